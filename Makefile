@@ -1,0 +1,23 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen switch
+CONFIGS = $(wildcard signoff/*.toml)
+
+.PHONY: typical test pytest signoff tight
+
+# whole driver at the typical corner, every bench
+typical:
+	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/driver.toml $$bench --corner tt || exit 1; done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# every configuration but the locked limits files, which the configurations include
+signoff:
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config || exit 1; done
+
+# settling, screening and distortion decks against a run ten times tighter
+tight:
+	$(PYTHON) scripts/tight_check.py

@@ -1,0 +1,39 @@
+.subckt test_mux vdd vss test p n tfp tfn tstp tstn
+
+* GATE DRIVE
+* minimum inverter, the only load on the test pin
+xinvert_n test_b test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert_p test_b test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* holds the 326 um of switch gates firmly at vss in normal mode
+xbuffer_n test_buffered test_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_p test_buffered test_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GAIN SWITCHES
+* Each NMOS sits in its own p-well with the body on the output side, which stays below the
+* Rt end while off; the layout needs deep n-well under these wells.
+* 0.92 kOhm at ss_cold and 0.9 V; L=0.15 keeps the gate-to-body load on the output lowest,
+* and fingers of 8.5 um stay clear of the narrow-width threshold rise below 7 um
+xgain_p_nmos tfp test_buffered p p sky130_fd_pr__nfet_01v8 w=51 l=0.15 nf=6 ad=7.395 as=9.86 pd=52.74 ps=70.32
+xgain_n_nmos tfn test_buffered n n sky130_fd_pr__nfet_01v8 w=51 l=0.15 nf=6 ad=7.395 as=9.86 pd=52.74 ps=70.32
+
+* a fifth of the NMOS width keeps the switch under 9 kOhm up to 1.15 V at ss_cold
+xgain_p_pmos tfp test_b p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xgain_n_pmos tfn test_b n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* TEST-PIN SWITCHES
+* Tie the body to the pin side so that a grounded test pin in normal mode reverse-biases the
+* well instead of pulling the output through the well diode.
+* about 280 Ohm at ss_cold; L=0.35 needs a third less width than L=0.15 at the slow corner,
+* and so a third less junction load on the output
+xpin_p_nmos p test_buffered pin_p pin_p sky130_fd_pr__nfet_01v8 w=112 l=0.35 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xpin_n_nmos n test_buffered pin_n pin_n sky130_fd_pr__nfet_01v8 w=112 l=0.35 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+
+* keeps the switch under 3.5 kOhm up to 1.15 V at ss_cold, where the NMOS is off
+xpin_p_pmos p test_b pin_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xpin_n_pmos n test_b pin_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* pin isolation, about 200 Ohm at tt; the widest body takes pad current with the least head share
+xisolate_p pin_p tstp vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+xisolate_n pin_n tstn vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+.ends test_mux

@@ -1,0 +1,3 @@
+from firmloop.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

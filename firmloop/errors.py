@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A figure cannot be measured from the given data."""

@@ -1,0 +1,235 @@
+"""Writes every .dat file under tests/cases from closed-form waveforms.
+
+Run `python3 tests/cases/make_cases.py` after changing a waveform here; the
+tests check that the committed files match what this script writes.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+
+VOCM = 0.9
+BETA = 0.5
+STEP_EDGES = (100e-9, 400e-9)
+STEP_SIZE = 0.25
+STEP_GAIN = 2.0
+STEP_ZETA = 0.55
+STEP_FN = 25e6
+EDGE_TIME = 1e-9
+IDD = 1.35e-3
+SCREEN_EDGE = 100e-9
+SCREEN_ZETA = 0.68
+SCREEN_FAINT_ZETA = 0.95
+SCREEN_FN = 40e6
+THD_F0 = 1e6
+THD_AMPLITUDE = 0.5
+THD_HARMONICS = {2: 0.6, 3: 0.8}
+THD_DB = -70.0
+STARTUP_T0 = 1e-6
+STARTUP_RUNS = {"normal": (0.3e-6, 0.4e-6), "test": (0.4e-6, 0.5e-6), "held": (1.2e-6, 0.6e-6)}
+
+
+# WRDATA FORMAT
+
+def write_wrdata(path, names, columns):
+    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    header = []
+    table = []
+    for name, column in zip(names, columns):
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            header += [name, name]
+            table += [column.real, column.imag]
+        else:
+            header.append(name)
+            table.append(column)
+    lines = [" " + "".join(f"{name:<16}" for name in header)]
+    for row in np.array(table).T:
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# LOOP GAIN
+
+def spec_loop(freq, second_pole):
+    s = 2j * np.pi * freq
+    return 1000 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * second_pole))
+                   * (1 + s / (2 * np.pi * 1e6)))
+
+
+def probe_runs(freq, loop, beta=BETA):
+    """Tian probe records of a bilateral two-port cut whose return ratio is loop.
+
+    The two-port holds the amplifier output at d and the load at l; y21 is
+    the reverse path from d back to l. y12 follows from
+    T = (y12 - y21) / (y11 + y22 + 2 y21).
+    """
+    s = 2j * np.pi * freq
+    y11 = 1 / 2e3 + s * 1e-12
+    y22 = 1 / 10e3 + s * 5e-9
+    y21 = -1 / 200e3 - s * 0.2e-12
+    y12 = y21 + loop * (y11 + y22 + 2 * y21)
+    total = y11 + y12 + y21 + y22
+
+    vx_v = (y11 + y21) / total
+    ix_v = y11 * (vx_v - 1) + y12 * vx_v
+    vx_i = 1 / total
+    ix_i = (y11 + y12) / total
+    run_v = {"vx": vx_v, "ix": ix_v, "vfb": beta * vx_v}
+    run_i = {"vx": vx_i, "ix": ix_i}
+    return run_v, run_i
+
+
+def write_loop(folder, suffix, second_pole, beta=BETA, outp=VOCM + 1.2e-3, outn=VOCM - 1.2e-3):
+    folder.mkdir(parents=True, exist_ok=True)
+    # ngspice names the op scale after one of the node vectors.
+    write_wrdata(folder / f"op{suffix}.dat", ["outp", "outp", "outn", "vocm"],
+                 [[outp], [outp], [outn], [VOCM]])
+    freq = np.logspace(0, 6, 121)
+    run_v, run_i = probe_runs(freq, spec_loop(freq, second_pole), beta)
+    write_wrdata(folder / f"tian_v{suffix}.dat", ["frequency", "vx", "ix", "vfb"],
+                 [freq, run_v["vx"], run_v["ix"], run_v["vfb"]])
+    write_wrdata(folder / f"tian_i{suffix}.dat", ["frequency", "vx", "ix"],
+                 [freq, run_i["vx"], run_i["ix"]])
+
+
+# STEP
+
+def ramp_integral(t, zeta, fn):
+    """Unit-ramp response of wn^2 / (s^2 + 2 zeta wn s + wn^2), zero before t = 0."""
+    wn = 2 * np.pi * fn
+    wd = wn * np.sqrt(1 - zeta**2)
+    t = np.maximum(t, 0)
+    decay = np.exp(-zeta * wn * t)
+    return (t - 2 * zeta / wn
+            + decay * (2 * zeta / wn * np.cos(wd * t) + (2 * zeta**2 - 1) / wd * np.sin(wd * t)))
+
+
+def edge_response(t, edge, size, zeta, fn):
+    """Response to an input that ramps by size over EDGE_TIME from edge."""
+    return size * (ramp_integral(t - edge, zeta, fn)
+                   - ramp_integral(t - edge - EDGE_TIME, zeta, fn)) / EDGE_TIME
+
+
+def input_edge(t, edge, size):
+    return size * np.clip((t - edge) / EDGE_TIME, 0, 1)
+
+
+def step_grid(stop):
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.3e-9, 0.7e-9, int(stop / 0.5e-9) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def step_output(t):
+    rise, fall = STEP_EDGES
+    size = STEP_GAIN * STEP_SIZE
+    return (-size / 2 + edge_response(t, rise, size, STEP_ZETA, STEP_FN)
+            - edge_response(t, fall, size, STEP_ZETA, STEP_FN))
+
+
+def step_input(t):
+    rise, fall = STEP_EDGES
+    return -STEP_SIZE / 2 + input_edge(t, rise, STEP_SIZE) - input_edge(t, fall, STEP_SIZE)
+
+
+def write_step(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = step_grid(STEP_EDGES[1] + 260e-9)
+    idd = IDD + 2e-12 * np.abs(np.gradient(step_output(time), time))
+    write_wrdata(folder / "step.dat", ["time", "vout", "vin", "idd"],
+                 [time, step_output(time), step_input(time), idd])
+
+
+def screen_output(t, zeta=SCREEN_ZETA):
+    return -0.05 + edge_response(t, SCREEN_EDGE, 0.1, zeta, SCREEN_FN)
+
+
+def write_screen(folder, zeta=SCREEN_ZETA):
+    write_loop(folder, "", 2e4)
+    time = step_grid(SCREEN_EDGE + 250e-9)
+    write_wrdata(folder / "screen.dat", ["time", "vtst"], [time, screen_output(time, zeta)])
+
+
+# DISTORTION
+
+def thd_output(t):
+    scale = THD_AMPLITUDE * 10 ** (THD_DB / 20)
+    signal = 0.02 + THD_AMPLITUDE * np.sin(2 * np.pi * THD_F0 * t)
+    for order, share in THD_HARMONICS.items():
+        signal += scale * share * np.sin(2 * np.pi * order * THD_F0 * t + 0.3 * order)
+    return signal
+
+
+def write_thd(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    rng = np.random.default_rng(11)
+    period = 1 / THD_F0
+    steps = rng.uniform(0.5, 1.5, 600) * period / 80
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < 6 * period], 6 * period)
+    write_wrdata(folder / "function.dat", ["time", "vout"], [time, thd_output(time)])
+
+
+# START-UP
+
+def startup_outputs(t, delay, tau, final=VOCM):
+    rising = np.clip(t - STARTUP_T0 - delay, 0, None)
+    outp = final * (1 - np.exp(-rising / tau))
+    outn = final * (1 - np.exp(-rising / (1.3 * tau)))
+    return outp, outn
+
+
+def startup_grid():
+    return np.linspace(0, 10e-6, 251)
+
+
+def write_startup(folder, runs, final=VOCM):
+    folder.mkdir(parents=True, exist_ok=True)
+    time = startup_grid()
+    for run, (delay, tau) in runs.items():
+        outp, outn = startup_outputs(time, delay, tau, final)
+        vocm = np.full_like(time, VOCM)
+        write_wrdata(folder / f"startup_{run}.dat", ["time", "outp", "outn", "vocm"],
+                     [time, outp, outn, vocm])
+
+
+# BROKEN CASES
+
+def write_garbled(folder):
+    write_loop(folder, "", 2e4)
+    path = folder / "tian_v.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[40].split()
+    fields[2] = "9.9e-0x"
+    lines[40] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_missing(folder):
+    write_loop(folder, "", 2e4)
+    (folder / "tian_i.dat").unlink()
+
+
+def write_cases(root=HERE):
+    root = Path(root)
+    write_loop(root / "loop", "", 2e4)
+    write_loop(root / "loop_modes", "_normal", 2e4)
+    write_loop(root / "loop_modes", "_test", 4e3, beta=1.0)
+    write_loop(root / "latched", "", 2e4, outp=0.0, outn=1.8)
+    write_garbled(root / "garbled")
+    write_missing(root / "missing")
+    write_step(root / "step")
+    write_screen(root / "screen")
+    write_screen(root / "screen_faint", SCREEN_FAINT_ZETA)
+    write_thd(root / "thd")
+    write_startup(root / "startup", STARTUP_RUNS)
+    write_startup(root / "startup_latched", {"normal": STARTUP_RUNS["normal"]}, final=0.0)
+
+
+if __name__ == "__main__":
+    write_cases(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)
