@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen switch
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: typical test pytest signoff tight
+.PHONY: typical test pytest signoff tight record
 
 # whole driver at the typical corner, every bench
 typical:
@@ -21,3 +21,9 @@ signoff:
 # settling, screening and distortion decks against a run ten times tighter
 tight:
 	$(PYTHON) scripts/tight_check.py
+
+# copy of the last full run's table, which the README quotes
+record:
+	$(SIGNOFF) run signoff/driver.toml
+	@{ echo "Copied by make record from build/signoff/driver/spec/table.md after signoff run signoff/driver.toml."; \
+	   echo; cat build/signoff/driver/spec/table.md; } > runs/driver_table.md

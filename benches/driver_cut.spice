@@ -4,7 +4,7 @@
 * while Cc stays inside the amplifier. tests/test_bench_tops.py holds the two files equal otherwise.
 .subckt driver_cut vdd vss ibias inp inn outp outn vocm test tstp tstn dp dn
 
-xbias vdd vss ibias nbias pbias bias
+xbias vss ibias nbias bias
 xcore vdd vss sp sn dp dn outp outn vocm nbias core
 xfeedback vss inp inn sp sn outp outn tfp tfn feedback
 xmux vdd vss test outp outn tfp tfn tstp tstn test_mux

@@ -4,7 +4,7 @@
 * keep their load. tests/test_bench_tops.py holds the file equal to the driver otherwise.
 .subckt driver_open vdd vss ibias inp inn outp outn vocm test tstp tstn gp gn sp sn
 
-xbias vdd vss ibias nbias pbias bias
+xbias vss ibias nbias bias
 xcore vdd vss gp gn outp outn outp outn vocm nbias core
 xfeedback vss inp inn sp sn outp outn tfp tfn feedback
 xmux vdd vss test outp outn tfp tfn tstp tstn test_mux

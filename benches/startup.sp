@@ -1,4 +1,4 @@
-start-up from a supply ramp in both modes and from outputs held at vss
+start-up from a supply ramp and from outputs held at vss, in both modes
 .include $ROOT/circuits/driver.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/benches/fixture.spice
@@ -31,10 +31,16 @@ tran 1n 12u 0 5n
 let vocm = v(vocm)
 wrdata startup_test.dat outp outn vocm
 
-* outputs held at vss with the supply up, released at 2 us
-alterparam mode=0
+* outputs held at vss with the supply up, released at 2 us, test mode
 alterparam ramp=0
 alterparam held=1
+reset
+tran 1n 14u 0 5n
+let vocm = v(vocm)
+wrdata startup_held_test.dat outp outn vocm
+
+* the same in normal mode
+alterparam mode=0
 reset
 tran 1n 14u 0 5n
 let vocm = v(vocm)

@@ -1,6 +1,6 @@
 .subckt driver vdd vss ibias inp inn outp outn vocm test tstp tstn
 
-xbias vdd vss ibias nbias pbias bias
+xbias vss ibias nbias bias
 xcore vdd vss sp sn outp outn outp outn vocm nbias core
 xfeedback vss inp inn sp sn outp outn tfp tfn feedback
 xmux vdd vss test outp outn tfp tfn tstp tstn test_mux
