@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen switch
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: typical test pytest signoff tight record
+.PHONY: typical test pytest signoff tight record plots
 
 # whole driver at the typical corner, every bench
 typical:
@@ -16,6 +16,7 @@ pytest:
 
 # every configuration but the locked limits files, which the configurations include
 signoff:
+	@echo "signoff/pending:"; cat signoff/pending; echo
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config || exit 1; done
 
 # settling, screening and distortion decks against a run ten times tighter
@@ -27,3 +28,7 @@ record:
 	$(SIGNOFF) run signoff/driver.toml
 	@{ echo "Copied by make record from build/signoff/driver/spec/table.md after signoff run signoff/driver.toml."; \
 	   echo; cat build/signoff/driver/spec/table.md; } > runs/driver_table.md
+
+# loop gain and settling pictures for the README, from the folders that record leaves
+plots:
+	PYTHONPATH=. $(PYTHON) scripts/plots.py

@@ -8,37 +8,5 @@ xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 
-* TIAN PROBE, ANTISYMMETRIC
-vtian_p outp dp dc 0 ac 1
-vtian_n outn dn dc 0 ac 1 180
-itian_p 0 outp dc 0 ac 0
-itian_n 0 outn dc 0 ac 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let outp = v(outp)
-let outn = v(outn)
-let vocm = v(vocm)
-wrdata op.dat outp outn vocm
-
-* voltage injection
-ac dec 40 10 10g
-let vx = (v(outp) - v(outn)) / 2
-let ix = (i(vtian_p) - i(vtian_n)) / 2
-let vfb = (v(xdut.sn) - v(xdut.sp)) / 2
-wrdata tian_v.dat vx ix vfb
-
-* current injection
-alter @vtian_p[acmag] = 0
-alter @vtian_n[acmag] = 0
-alter @itian_p[acmag] = 1
-alter @itian_n[acmag] = 1
-alter @itian_n[acphase] = 180
-ac dec 40 10 10g
-let vx = (v(outp) - v(outn)) / 2
-let ix = (i(vtian_p) - i(vtian_n)) / 2
-wrdata tian_i.dat vx ix
-.endc
+.include $ROOT/benches/tian_differential.spice
 .end

@@ -54,6 +54,13 @@ each bench's log under `build/signoff/driver/spec/`.
 | Margin from overshoot (stretch) | within 3 deg | not measured | | |
 | Model against transistors | within 4 deg | not built | | |
 
+The differential loop gain in both modes and the settling step at three corners are drawn by
+`make plots` from the folders of the same run.
+
+![Loop gain](doc/loop_gain.png)
+
+![Settling](doc/settling.png)
+
 Open items, unmet figures and parts not yet built are listed in `signoff/pending`, which CI prints
 with every run. The screening step does not overshoot enough to read a margin on this design (the
 test-mode margin is 73 to 79 deg), and the model, the drawn core and the datasheet are not built.
@@ -97,9 +104,11 @@ Pass the tests (pytest, then `signoff run` on every configuration in `signoff/`)
 make test
 ```
 
-Other targets are `make record`, which renews `runs/driver_table.md`, and `make tight`, which runs
-the settling, screening and distortion decks against a run ten times tighter and writes
-`runs/tolerance.csv`.
+Other targets are `make record`, which renews `runs/driver_table.md`, `make plots`, which redraws
+the two pictures from that run, and `make tight`, which runs the settling, screening and
+distortion decks against a run ten times tighter and writes `runs/tolerance.csv`. In the last
+record the tighter run moved settling by 0.003 ns and the distortion by 0.008 dB. The screening
+deck gave no figure in either run, because its step does not overshoot enough to be read.
 
 ## Layout of the repository
 
