@@ -1,9 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen switch
+BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: typical test pytest signoff tight record plots
+.PHONY: typical test pytest signoff tight record plots blocks
 
 # whole driver at the typical corner, every bench
 typical:
@@ -22,6 +22,10 @@ signoff:
 # settling, screening and distortion decks against a run ten times tighter
 tight:
 	$(PYTHON) scripts/tight_check.py
+
+# design benches of the blocks at every corner
+blocks:
+	@for bench in switch detector headroom; do $(SIGNOFF) sim signoff/driver.toml $$bench || exit 1; done
 
 # copy of the last full run's table, which the README quotes
 record:

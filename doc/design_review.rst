@@ -20,8 +20,8 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
        outputs latch low.
      - serious
      - The first-stage load is steered only by the CMFB, and a detector in ``cmfb`` pulls o1p and
-       o1n down while both outputs sit below about 0.4 to 0.55 V (0.38 V at ss_hot, 0.54 V at
-       ss_cold and ff_cold).
+       o1n down while both outputs sit below 0.36 to 0.55 V (``detector`` bench, ``make blocks``,
+       0.36 V at ss_hot and 0.55 V at ss_cold and ff_cold).
      - ``startup`` from a 1 us supply ramp in both modes and from outputs held at vss in both
        modes. Every AC bench refuses a figure unless both outputs sit within 50 mV of vocm. With
        the pull-down gates tied to vss in a copy, the held starts still recovered at all four
@@ -32,15 +32,18 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
        measures the gain-of-two loop.
      - serious
      - NMOS in an isolated p-well with the body on the terminal that is lower while off, PMOS in
-       parallel, sized at ss_cold (gain switch 0.92 kOhm, pin path 503 Ohm).
+       parallel, sized at ss_cold (gain switch 0.92 kOhm, pin path 503 Ohm, ``switch`` bench,
+       ``make blocks``).
      - ``loop_test`` prints no margin unless its own feedback factor is within 10% of 1/2
        (0.502 to 0.513). ``loop_diff`` holds its own at 1/3 the same way. ``switch`` bench.
    * - 3
      - Headroom assumed a 0.65 V PMOS threshold.
      - serious
-     - Sized on the measured thresholds. At ss_cold o1 sits at 0.41 V and the pair keeps
-       0.22 V against a Vdsat of 0.09 V.
-     - ``dc_gain`` at ss_cold (64.8 dB). The crossing runs are not made yet (pending).
+     - Sized on the measured thresholds. At ss_cold o1 sits at 0.46 V and the pair keeps
+       0.25 V against a Vdsat of 0.08 V. At ss_hot o1 sits at 0.76 V.
+     - ``dc_gain``, 64.6 dB at the worst corner (ss_hot), and the ``headroom`` bench
+       (``make blocks``), whose smallest margin above Vdsat is 80 mV in a CMFB sense device at
+       ss_cold. The crossing runs are not made yet (pending).
    * - 4
      - A cut between drain pins and sense pins leaves the differential loop closed through Rf.
      - serious
@@ -61,16 +64,16 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
    * - 7
      - Input-pair flicker noise was left out of the budget.
      - serious
-     - Pair W L of 40 um2. Cc was raised from 1 to 1.5 pF because the amplifier's own output
+     - Pair W L of 50 um2. Cc was raised from 1 to 1.5 pF because the amplifier's own output
        noise goes as kT/Cc (see ``doc/failures.rst``).
-     - ``noise``, 319 to 397 uV with the worst at ss_hot.
+     - ``noise``, 307 to 383 uV with the worst at ss_hot.
    * - 8
      - The gain against the source reads 1.98 with 50 Ohm per side, and narrow resistors fail
        the mismatch band.
      - moderate
      - Gain taken from v(inp, inn) at the pins. Ri, Rf and Rt are identical 5 kOhm units at
        w = 2.85 um.
-     - ``gain`` (1.996 to 1.998) and ``gain_mismatch`` (8 seeded samples, 1.9915 to 2.0042).
+     - ``gain`` (1.996 to 1.997) and ``gain_mismatch`` (8 seeded samples, 1.993 to 2.001).
    * - 9
      - Loop-gain code would pass a negated, swapped or NaN-holed loop gain.
      - moderate
@@ -86,7 +89,8 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - Simulator tolerance coarser than the figures.
      - moderate
      - reltol 1e-5 and a 0.1 ns maximum step in the settle, screen and function decks.
-     - ``make tight``, recorded in ``runs/tolerance.csv``.
+     - ``make tight`` at tt, recorded in ``runs/tolerance.csv``. Ten times tighter, settling
+       moved by 0.008 ns, the screening error by 0.02 deg and the distortion by 0.005 dB.
    * - 12
      - Known-answer tolerance too tight for the quoted digits.
      - minor
@@ -96,12 +100,12 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - The p2 budget left out the test pins.
      - minor
      - The loop benches load the test pins with 1 pF and 1 MOhm in both modes.
-     - ``loop_test`` (72.9 deg at ff_cold).
+     - ``loop_test`` (60.8 deg at ff_cold).
    * - 14
      - DC gain had no budget.
      - moderate
      - Pair and load at L of 1 and 0.5 um, output PMOS at L = 0.35 um.
-     - ``dc_gain``, 64.8 to 69.2 dB.
+     - ``dc_gain``, 64.6 to 68.0 dB.
    * - 15
      - Settling and the three margins are specified on the extracted core, but a configuration
        of kind models judges the schematic, so a drawn core could leave the pending list while
@@ -124,10 +128,8 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - ``loop_cm`` runs both modes with the pins loaded and prints the smaller margin and the
        larger count of conditional crossings.
      - ``pm_cm`` and ``stable_cm`` on the worst of both modes, and the project's own row
-       ``pm_cm_test`` (84.5 to 89.0 deg, the worst at ff_cold).
+       ``pm_cm_test`` (79.9 to 85.8 deg, the worst at ff_cold).
 
-The screening step does not measure a margin on this design yet. The test-mode margin is 73 to
-79 deg, and the 20 mV step overshoots by at most 0.0002% of the step, far below what a tester
-can read. A die would have to lose about 30 deg of margin before its overshoot reached the 23%
-that marks 45 deg, so the screen still rejects an unstable die. The stretch row ``pm_screen`` is
-listed as not measured in ``signoff/pending``.
+The test-mode margin is 61 to 68 deg, so the 20 mV screening step overshoots by 1.7% to 6.9%,
+and the margin read from it lies within 2.0 deg of the loop-gain margin at every corner
+(``pm_screen``, a stretch row).

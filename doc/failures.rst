@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, the cause and the fix. All were met on the schematic while the first
-cut was built, with ``signoff sim`` on one bench at a time.
+cut was built, with ``signoff sim`` on one bench at a time (``openloop`` for the gain and the
+bandwidth, ``noise``, ``loop_diff`` and ``loop_test`` for the margins, ``screen``, ``loop_cm`` and
+``detector``).
 
 DC gain short at typical
 ------------------------
@@ -23,7 +25,8 @@ Common-mode offset from unequal fingers
 
 The outputs sat 21 mV above vocm at tt. The CMFB diode was one finger of 4 um and each load two
 fingers of 5 um, so the 2.5 ratio did not hold. Both now use 2 um fingers (two for the diode,
-five for each load), and the offset is 13 to 17 mV over the corners.
+five for each load), and the offset is 14 to 20 mV over the corners (``loop_diff`` operating
+point).
 
 Output noise above the limit at ss_hot
 --------------------------------------
@@ -45,7 +48,8 @@ Start-up detector threshold too high at the cold corners
 
 The detector kept pulling o1 down up to an output of about 0.65 V at ss_cold, the bottom of the
 output range. We halved the pull-up current with a second long PMOS in series and tripled the
-width of the sensing NMOS, which moves the threshold to 0.54 V at ss_cold and 0.38 V at ss_hot.
+width of the sensing NMOS, which moves the threshold to 0.55 V at ss_cold and 0.36 V at ss_hot
+(``detector`` bench).
 
 Filter resistor not a full unit
 -------------------------------
@@ -66,3 +70,19 @@ Screen read a margin from simulator residue
 At tt the screening step overshot by 2e-11 of the step, and the post still turned that into a
 margin of 76 deg and an error of 0.3 deg. A tester cannot read such an overshoot. The post now
 refuses an overshoot below 0.1% of the step, so ``pm_screen`` stands as not measured.
+
+Screening step with nothing to read
+-----------------------------------
+
+With 500 uA in each output stage the test-mode margin was 73 to 79 deg, so the screening step
+overshot by at most 0.0002% and ``pm_screen`` had no figure at any corner. The second pole sat far
+above the crossover. We halved the output-stage current to 250 uA, which lowers gm2 and p2 and
+brings the test-mode margin to 61 to 68 deg. The step now overshoots by 1.7% to 6.9%, and the
+margin read from it lies within 2.0 deg of the loop-gain margin. Settling, noise and supply
+current all improved, and the normal-mode margin stays at 71 deg or more.
+
+Unity-gain bandwidth short again after the current change
+---------------------------------------------------------
+
+With the lower p2 the open-loop gain crossed unity at 58.7 MHz at ss_hot. We widened the input
+pair from 40 to 50 um, which gave 62.1 MHz.

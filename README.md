@@ -38,20 +38,20 @@ each bench's log under `build/signoff/driver/spec/`.
 
 | Row | Limit | Typical | Worst | Where |
 |---|---|---|---|---|
-| Settling, 0.5 V step to 0.1% | at most 80 ns | 37.0 ns | 50.6 ns | ss_hot |
-| Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_cold |
-| Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.994 to 2.002 | tt |
+| Settling, 0.5 V step to 0.1% | at most 80 ns | 25.5 ns | 38.9 ns | ss_hot |
+| Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_hot |
+| Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.993 to 2.001 | tt |
 | THD, 1 MHz, 1 V p-p differential | at most -60 dB | -98.6 dB | | tt only |
-| Supply current | at most 2 mA | 1.16 mA | | tt only |
-| Phase margin, gain of two | at least 55 deg | 81.3 deg | 79.3 deg | ff_cold |
-| Phase margin, test mode | at least 45 deg | 75.8 deg | 72.9 deg | ff_cold |
-| Common-mode margin, worse of both modes | at least 45 deg | 86.3 deg | 84.5 deg | ff_cold |
+| Supply current | at most 2 mA | 0.65 mA | | tt only |
+| Phase margin, gain of two | at least 55 deg | 73.7 deg | 71.5 deg | ff_cold |
+| Phase margin, test mode | at least 45 deg | 63.8 deg | 60.8 deg | ff_cold |
+| Common-mode margin, worse of both modes | at least 45 deg | 81.9 deg | 79.9 deg | ff_cold |
 | Conditionally stable crossings, all three loops | none | 0 | 0 | |
-| Start-up | at most 10 us | 1.01 us | 1.05 us | ss_cold |
-| DC open-loop gain | at least 60 dB | 67.9 dB | 64.8 dB | ss_cold |
-| Output noise, 1 kHz to 1 GHz | at most 450 uV | 357 uV | 397 uV | ss_hot |
-| Unity-gain bandwidth (stretch) | at least 60 MHz | | 63.7 MHz | ss_hot |
-| Margin from overshoot (stretch) | within 3 deg | not measured | | |
+| Start-up | at most 10 us | 1.01 us | 1.06 us | ss_cold |
+| DC open-loop gain | at least 60 dB | 66.9 dB | 64.6 dB | ss_hot |
+| Output noise, 1 kHz to 1 GHz | at most 450 uV | 347 uV | 383 uV | ss_hot |
+| Unity-gain bandwidth (stretch) | at least 60 MHz | | 62.1 MHz | ss_hot |
+| Margin from overshoot (stretch) | within 3 deg | 1.7 deg | 2.0 deg | ss_cold |
 | Model against transistors | within 4 deg | not built | | |
 
 The differential loop gain in both modes and the settling step at three corners are drawn by
@@ -61,9 +61,10 @@ The differential loop gain in both modes and the settling step at three corners 
 
 ![Settling](doc/settling.png)
 
-Open items, unmet figures and parts not yet built are listed in `signoff/pending`, which CI prints
-with every run. The screening step does not overshoot enough to read a margin on this design (the
-test-mode margin is 73 to 79 deg), and the model, the drawn core and the datasheet are not built.
+In test mode the 20 mV screening step overshoots by 4.4% at tt (1.7% to 6.9% over the corners), and
+the margin read from it by the second-order relation lies within 2.0 deg of the loop-gain margin.
+Open items and parts not yet built are listed in `signoff/pending`, which CI prints with every run.
+The model, the drawn core and the datasheet are not built yet.
 
 ## Blocks
 
@@ -106,9 +107,8 @@ make test
 
 Other targets are `make record`, which renews `runs/driver_table.md`, `make plots`, which redraws
 the two pictures from that run, and `make tight`, which runs the settling, screening and
-distortion decks against a run ten times tighter and writes `runs/tolerance.csv`. In the last
-record the tighter run moved settling by 0.003 ns and the distortion by 0.008 dB. The screening
-deck gave no figure in either run, because its step does not overshoot enough to be read.
+distortion decks against a run ten times tighter and writes `runs/tolerance.csv`. The last
+record is quoted in `doc/design_review.rst`.
 
 ## Layout of the repository
 
