@@ -105,10 +105,14 @@ Pass the tests (pytest, then `signoff run` on every configuration in `signoff/`)
 make test
 ```
 
-Other targets are `make record`, which renews `runs/driver_table.md`, `make plots`, which redraws
-the two pictures from that run, and `make tight`, which runs the settling, screening and
-distortion decks against a run ten times tighter and writes `runs/tolerance.csv`. The last
-record is quoted in `doc/design_review.rst`.
+Other targets are these:
+- `make record` renews `runs/driver_table.md`, and `make plots` redraws the two pictures from that
+  run.
+- `make tight` runs the settling, screening and distortion decks against a run ten times tighter
+  and writes `runs/tolerance.csv`, which `doc/design_review.rst` quotes.
+- `make blocks` runs the design benches of the blocks at every corner: the switch resistances and
+  feedback factors (`switch`), the start-up detector threshold (`detector`) and the saturation
+  margin of each device at rest (`headroom`). No row reads them, so `signoff run` skips them.
 
 ## Layout of the repository
 
