@@ -95,6 +95,18 @@ def test_loop_modes_print_worst_and_each_mode(monkeypatch, capsys):
     assert only(values, "beta_test") == pytest.approx(1.0, rel=1e-6)
 
 
+def test_loop_modes_pick_the_worst_in_either_order(monkeypatch, capsys):
+    results = []
+    for modes, betas in (("normal,test", "0.5,1.0"), ("test,normal", "1.0,0.5")):
+        code, out, err = run(monkeypatch, capsys, "loop_modes", "loop", "--modes", modes,
+                             "--beta", betas)
+        assert code == 0, err
+        values = figures(out)
+        results.append((only(values, "pm_deg"), only(values, "crossover_mhz")))
+    assert results[0] == results[1]
+    assert results[0][0] == pytest.approx(34.7, abs=0.1)
+
+
 def test_loop_with_feedback_factor_off_target_prints_nothing(monkeypatch, capsys):
     code, out, err = run(monkeypatch, capsys, "loop", "loop", "--beta", "0.4")
     assert code == 1
@@ -152,15 +164,16 @@ def test_current_folder_is_the_default(monkeypatch, capsys):
 
 # STEP
 
-def exact_step_figures():
+def exact_step_figures(zetas=None):
+    zetas = zetas or (MAKE_CASES["STEP_ZETA"],) * 2
     edges = MAKE_CASES["STEP_EDGES"]
     settle = []
     overshoot = []
     for edge in edges:
         time = np.linspace(edge, edge + 200e-9, 400_001)
-        vout = MAKE_CASES["step_output"](time)
+        vout = MAKE_CASES["step_output"](time, zetas)
         final = vout[-1]
-        size = vout[-1] - MAKE_CASES["step_output"](np.array([edge - 1e-9]))[0]
+        size = vout[-1] - MAKE_CASES["step_output"](np.array([edge - 1e-9]), zetas)[0]
         outside = np.flatnonzero(np.abs(vout - final) > 1e-3 * abs(size))
         settle.append(time[outside[-1]] - edge)
         overshoot.append(np.max((vout - final) * np.sign(size)) / abs(size))
@@ -176,6 +189,20 @@ def test_step_prints_settling_gains_current_and_overshoot(monkeypatch, capsys):
     assert only(values, "settle_ns") == pytest.approx(settle * 1e9, abs=0.05)
     assert values["gain"] == pytest.approx([2.0, 2.0], abs=1e-5)
     assert only(values, "idd_ma") == pytest.approx(1.35, rel=1e-4)
+    assert only(values, "overshoot_pct") == pytest.approx(overshoot * 100, abs=0.02)
+
+
+@pytest.mark.parametrize("case, ringing_edge", [("step_ringing_rise", 0), ("step_ringing_fall", 1)])
+def test_step_reports_the_slower_edge_in_either_order(monkeypatch, capsys, case, ringing_edge):
+    code, out, err = run(monkeypatch, capsys, case, "step", "--edges", "100e-9,400e-9")
+    assert code == 0, err
+    values = figures(out)
+    zetas = [MAKE_CASES["STEP_ZETA"]] * 2
+    zetas[ringing_edge] = MAKE_CASES["STEP_RINGING_ZETA"]
+    settle, overshoot = exact_step_figures(tuple(zetas))
+    calm, _ = exact_step_figures()
+    assert settle > 1.3 * calm
+    assert only(values, "settle_ns") == pytest.approx(settle * 1e9, abs=0.05)
     assert only(values, "overshoot_pct") == pytest.approx(overshoot * 100, abs=0.02)
 
 
@@ -222,6 +249,14 @@ def test_startup_prints_worst_and_each_run(monkeypatch, capsys):
     for name, value in expected.items():
         assert only(values, f"settle_us_{name}") == pytest.approx(value * 1e6, abs=2e-3)
     assert only(values, "settle_us") == pytest.approx(max(expected.values()) * 1e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("runs", ["held,normal,test", "test,held,normal"])
+def test_startup_picks_the_slowest_run_in_any_order(monkeypatch, capsys, runs):
+    code, out, err = run(monkeypatch, capsys, "startup", "startup", "--runs", runs, "--t0", "1e-6")
+    assert code == 0, err
+    expected = {name: exact_startup(*shape) for name, shape in MAKE_CASES["STARTUP_RUNS"].items()}
+    assert only(figures(out), "settle_us") == pytest.approx(max(expected.values()) * 1e6, abs=2e-3)
 
 
 def test_startup_takes_a_ramp_start_per_run(monkeypatch, capsys):

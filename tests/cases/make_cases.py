@@ -17,6 +17,7 @@ STEP_EDGES = (100e-9, 400e-9)
 STEP_SIZE = 0.25
 STEP_GAIN = 2.0
 STEP_ZETA = 0.55
+STEP_RINGING_ZETA = 0.35
 STEP_FN = 25e6
 EDGE_TIME = 1e-9
 IDD = 1.35e-3
@@ -125,11 +126,11 @@ def step_grid(stop):
     return np.append(time[time < stop], stop)
 
 
-def step_output(t):
+def step_output(t, zetas=(STEP_ZETA, STEP_ZETA)):
     rise, fall = STEP_EDGES
     size = STEP_GAIN * STEP_SIZE
-    return (-size / 2 + edge_response(t, rise, size, STEP_ZETA, STEP_FN)
-            - edge_response(t, fall, size, STEP_ZETA, STEP_FN))
+    return (-size / 2 + edge_response(t, rise, size, zetas[0], STEP_FN)
+            - edge_response(t, fall, size, zetas[1], STEP_FN))
 
 
 def step_input(t):
@@ -137,12 +138,13 @@ def step_input(t):
     return -STEP_SIZE / 2 + input_edge(t, rise, STEP_SIZE) - input_edge(t, fall, STEP_SIZE)
 
 
-def write_step(folder):
+def write_step(folder, zetas=(STEP_ZETA, STEP_ZETA)):
     folder.mkdir(parents=True, exist_ok=True)
     time = step_grid(STEP_EDGES[1] + 260e-9)
-    idd = IDD + 2e-12 * np.abs(np.gradient(step_output(time), time))
+    vout = step_output(time, zetas)
+    idd = IDD + 2e-12 * np.abs(np.gradient(vout, time))
     write_wrdata(folder / "step.dat", ["time", "vout", "vin", "idd"],
-                 [time, step_output(time), step_input(time), idd])
+                 [time, vout, step_input(time), idd])
 
 
 def screen_output(t, zeta=SCREEN_ZETA):
@@ -224,6 +226,8 @@ def write_cases(root=HERE):
     write_garbled(root / "garbled")
     write_missing(root / "missing")
     write_step(root / "step")
+    write_step(root / "step_ringing_rise", (STEP_RINGING_ZETA, STEP_ZETA))
+    write_step(root / "step_ringing_fall", (STEP_ZETA, STEP_RINGING_ZETA))
     write_screen(root / "screen")
     write_screen(root / "screen_faint", SCREEN_FAINT_ZETA)
     write_thd(root / "thd")
