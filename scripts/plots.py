@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from firmloop.datafile import read_wrdata
-from firmloop.loopgain import loop_gain, tian_margin
+from firmloop.loopgain import loop_gain, margin
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "driver" / "spec"
@@ -23,7 +23,8 @@ def loop(bench, corner):
     run_v = read_wrdata(folder / "tian_v.dat", ["frequency", "vx", "ix"])
     run_i = read_wrdata(folder / "tian_i.dat", ["frequency", "vx", "ix"])
     freq = run_v["frequency"]
-    return freq, loop_gain(run_v["vx"], run_i["ix"]), tian_margin(freq, run_v["vx"], run_i["ix"])
+    gain = loop_gain(run_v["vx"], run_i["ix"])
+    return freq, gain, margin(freq, gain)
 
 
 def plot_loop_gain():
