@@ -12,6 +12,8 @@ xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 
 * Cc is 1.5 pF rather than 1 pF because the output noise of the amplifier goes as kT/Cc.
 * Rz (about 700 Ohm) is 1/gm2 plus the value that puts the zero within a factor of two above
 * p2, which a hand estimate puts near 145 MHz at tt.
-xcc out zero sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* The MIM's top plate is listed first and sits on the Rz side, so the bottom plate's parasitic
+* lands on the low-impedance output.
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xrz zero in vss sky130_fd_pr__res_high_po w=2.85 l=4.9
 .ends output_stage

@@ -36,4 +36,14 @@ xpin_n_pmos n test_b pin_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 a
 * pin isolation, about 200 Ohm at tt; the widest body takes pad current with the least head share
 xisolate_p pin_p tstp vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 xisolate_n pin_n tstn vss sky130_fd_pr__res_high_po w=5.73 l=2.3
+
+* DEEP N-WELL JUNCTIONS
+* Estimate until the mux is drawn: each switch's isolated p-well over deep n-well tied to vdd,
+* sized as the device plus a 2 um tap ring (gain switch 10 x 12.5 um, pin switch 19 x 12 um), at
+* 0.9 V with 0.7 V of reverse bias (tt, ss at 1.62 V). Linear capacitors stand in for the kit's
+* pw2dn diode, whose charge model injects tens of microamps of numerical noise in transient.
+cwell_gain_p p vdd 50f
+cwell_gain_n n vdd 50f
+cwell_pin_p pin_p vdd 85f
+cwell_pin_n pin_n vdd 85f
 .ends test_mux
