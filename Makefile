@@ -1,38 +1,61 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+BASE_PYTHON ?= /usr/bin/python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: typical test pytest signoff tight record plots blocks
+# The benches' post steps call python3, so the project's environment goes first on the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: typical test pytest layout signoff tight record plots blocks caps
+
+# PYTHON ENVIRONMENT
+# Built once from requirements.txt, and again only when that file changes.
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 # whole driver at the typical corner, every bench
-typical:
+typical: $(VENV)/installed layout
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/driver.toml $$bench --corner tt || exit 1; done
 
-test: pytest signoff
+test: pytest layout signoff
 
-pytest:
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
+# drawn core, from its script
+layout: $(VENV)/installed
+	$(PYTHON) layout/core.py
+
 # every configuration but the locked limits files, which the configurations include
-signoff:
+signoff: $(VENV)/installed
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config || exit 1; done
 
+# extracted capacitance of each pair of mirrored nets in the drawn core
+caps: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/mirror_caps.py build/extracted/core.spice
+
 # settling, screening and distortion decks against a run ten times tighter
-tight:
+tight: $(VENV)/installed layout
 	$(PYTHON) scripts/tight_check.py
 
-# design benches of the blocks at every corner
-blocks:
-	@for bench in switch detector headroom; do $(SIGNOFF) sim signoff/driver.toml $$bench || exit 1; done
+# design benches of the blocks at every corner, on the schematic because they probe inner devices
+blocks: $(VENV)/installed
+	@for bench in switch detector headroom; do $(SIGNOFF) sim signoff/driver.toml $$bench --schematic || exit 1; done
 
 # copy of the last full run's table, which the README quotes
-record:
+record: $(VENV)/installed layout
 	$(SIGNOFF) run signoff/driver.toml
 	@{ echo "Copied by make record from build/signoff/driver/spec/table.md after signoff run signoff/driver.toml."; \
 	   echo; cat build/signoff/driver/spec/table.md; } > runs/driver_table.md
 
-# loop gain and settling pictures for the README, from the folders that record leaves
-plots:
+# loop gain and settling pictures for the README from the folders that record leaves, and the
+# layout picture
+plots: $(VENV)/installed layout
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
+	$(PYTHON) layout/plot.py

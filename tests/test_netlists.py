@@ -13,6 +13,8 @@ KIT_DEVICES = {
 }
 RESISTOR_WIDTHS = {0.35, 0.69, 1.41, 2.85, 5.73}
 JUNCTIONS = {"ad", "as", "pd", "ps"}
+ESTIMATES = {("cwire_", "WIRE LOAD ESTIMATES"), ("cwell_", "DEEP N-WELL JUNCTIONS")}
+DRAWN = {"core.spice", "input_stage.spice", "output_stage.spice", "cmfb.spice"}
 
 
 def cards(path):
@@ -63,9 +65,12 @@ def test_instance_is_a_kit_device_or_a_block(name, section, words):
     blocks = subcircuits()
     element = words[0].lower()
 
-    # estimated wire loads are the only ideal elements
+    # estimated wire loads and well junctions are the only ideal elements, and never in the drawn core
     if element[0] != "x":
-        assert element.startswith("cwire_") and section == "WIRE LOAD ESTIMATES", (name, words)
+        assert name not in DRAWN, (name, words)
+        assert (element, section) in ESTIMATES or any(
+            element.startswith(prefix) and section == heading for prefix, heading in ESTIMATES
+        ), (name, words)
         return
 
     nodes = [word for word in words[1:] if "=" not in word]
@@ -103,3 +108,16 @@ def test_input_pair_area():
         settings = parameters(words)
         assert float(settings["w"]) * float(settings["l"]) >= 25
     assert parameters(pair[0]) == parameters(pair[1])
+
+
+def test_input_pair_fills_a_two_row_common_centroid():
+    # two rows in finger pairs about shared drains need an even number of finger pairs a device
+    for words in (w for name, _, w in instances() if name == "input_stage.spice" and w[0].startswith("xpair")):
+        assert int(parameters(words)["nf"]) % 4 == 0, words
+
+
+def test_miller_capacitor_top_plate_on_the_resistor_side():
+    stage = {words[0]: words for name, _, words in instances() if name == "output_stage.spice"}
+    top, bottom = stage["xcc"][1:3]
+    assert top in stage["xrz"][1:3]
+    assert bottom == "out"
