@@ -58,6 +58,11 @@ def write_config(settings):
     lines += [f"{key} = {toml_value(value)}" for key, value in settings["library"].items()]
     lines += ["", "[spice]"]
     lines += [f"{key} = {toml_value(value)}" for key, value in settings["spice"].items()]
+
+    # The cell entries carry the drawn core, so both runs simulate its extraction.
+    for cell in settings.get("cell", []):
+        lines += ["", "[[cell]]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     for bench in settings["bench"]:
         if bench["name"] not in BENCHES:
             continue
