@@ -15,11 +15,22 @@ vsig_n sign 0 pwl(0 {vcm_src-step_in} 200n {vcm_src-step_in} 201n {vcm_src+step_
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn inp inn vdd#branch
+save outp outn inp inn vocm vdd#branch
 tran 0.02n 700n 0 0.1n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 let idd = -i(vdd)
 wrdata step.dat vout vin idd
+
+* IDLE OUTPUT LEVELS
+* The last 50 ns before each edge; two levels give the run's own gain and so its output offset.
+let cm_error = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
+meas tran cm_error_mv avg cm_error from=150n to=200n
+meas tran vout_low avg vout from=150n to=200n
+meas tran vout_high avg vout from=400n to=450n
+meas tran vin_low avg vin from=150n to=200n
+meas tran vin_high avg vin from=400n to=450n
+let offset_mv = (vout_low - vin_low * (vout_high - vout_low) / (vin_high - vin_low)) * 1000
+echo "offset_mv = $&offset_mv"
 .endc
 .end

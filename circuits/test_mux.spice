@@ -5,19 +5,21 @@
 xinvert_n test_b test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvert_p test_b test vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* holds the 326 um of switch gates firmly at vss in normal mode
+* holds the 530 um of switch gates firmly at vss in normal mode
 xbuffer_n test_buffered test_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuffer_p test_buffered test_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GAIN SWITCHES
 * Each NMOS sits in its own p-well with the body on the output side, which stays below the
 * Rt end while off; the layout needs deep n-well under these wells.
-* 0.92 kOhm at ss_cold and 0.9 V; L=0.15 keeps the gate-to-body load on the output lowest,
-* and fingers of 8.5 um stay clear of the narrow-width threshold rise below 7 um
-xgain_p_nmos tfp test_buffered p p sky130_fd_pr__nfet_01v8 w=51 l=0.15 nf=6 ad=7.395 as=9.86 pd=52.74 ps=70.32
-xgain_n_nmos tfn test_buffered n n sky130_fd_pr__nfet_01v8 w=51 l=0.15 nf=6 ad=7.395 as=9.86 pd=52.74 ps=70.32
+* At ss, -40 C and 1.62 V the switch is in weak inversion, and the DC current through Rt (which
+* vcm_src = 1.1 V doubles) makes it follow its Vgs, so at 51 um the feedback factor read 0.535.
+* 153 um holds it at 0.519. L=0.15 keeps the gate-to-body load on the output lowest, and fingers
+* of 8.5 um stay clear of the narrow-width threshold rise below 7 um.
+xgain_p_nmos tfp test_buffered p p sky130_fd_pr__nfet_01v8 w=153 l=0.15 nf=18 ad=22.185 as=24.65 pd=158.22 ps=175.8
+xgain_n_nmos tfn test_buffered n n sky130_fd_pr__nfet_01v8 w=153 l=0.15 nf=18 ad=22.185 as=24.65 pd=158.22 ps=175.8
 
-* a fifth of the NMOS width keeps the switch under 9 kOhm up to 1.15 V at ss_cold
+* 10 um keeps the switch under 9 kOhm up to 1.15 V at ss_cold, where the NMOS is off
 xgain_p_pmos tfp test_b p vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xgain_n_pmos tfn test_b n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
@@ -39,11 +41,11 @@ xisolate_n pin_n tstn vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
 * DEEP N-WELL JUNCTIONS
 * Estimate until the mux is drawn: each switch's isolated p-well over deep n-well tied to vdd,
-* sized as the device plus a 2 um tap ring (gain switch 10 x 12.5 um, pin switch 19 x 12 um), at
+* sized as the device plus a 2 um tap ring (gain switch 18 x 12.5 um, pin switch 19 x 12 um), at
 * 0.9 V with 0.7 V of reverse bias (tt, ss at 1.62 V). Linear capacitors stand in for the kit's
 * pw2dn diode, whose charge model injects tens of microamps of numerical noise in transient.
-cwell_gain_p p vdd 50f
-cwell_gain_n n vdd 50f
+cwell_gain_p p vdd 85f
+cwell_gain_n n vdd 85f
 cwell_pin_p pin_p vdd 85f
 cwell_pin_n pin_n vdd 85f
 .ends test_mux

@@ -13,6 +13,7 @@ TIGHT = ROOT / "build" / "tight"
 RECORD = ROOT / "runs" / "tolerance.csv"
 BENCHES = ["settle", "screen", "function"]
 FIGURE = re.compile(r"^(\w+) tt: (.*)$")
+NOTE = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in", re.M)
 
 
 class Unmeasured(Exception):
@@ -24,6 +25,12 @@ def figures(config, bench):
         ["signoff", "sim", str(config), bench, "--corner", "tt", "--samples", "0"],
         cwd=ROOT, capture_output=True, text=True,
     )
+    schematic = NOTE.search(result.stdout)
+    if not schematic:
+        raise Unmeasured("no note of the cells simulated from their schematic")
+    cells = schematic.group(1)
+    if "more" in cells or "core" in re.split(r",\s*|\s+and\s+", cells):
+        raise Unmeasured(f"the drawn core is not shown extracted: schematic of {cells}")
     for line in result.stdout.splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) == bench:
@@ -82,7 +89,7 @@ def main():
     settings = tomllib.loads(CONFIG.read_text())
     tight = write_config(settings)
 
-    rows = ["# written by scripts/tight_check.py; tt, committed decks against reltol=1e-6 and 0.01 ns steps",
+    rows = ["# written by scripts/tight_check.py; tt, extracted core, committed decks against reltol=1e-6 and 0.01 ns steps",
             "bench,figure,committed,tight,difference"]
     missed = 0
     for bench in BENCHES:
