@@ -8,7 +8,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 # The benches' post steps call python3, so the project's environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest layout signoff tight record plots blocks caps
+.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch
 
 # PYTHON ENVIRONMENT
 # Built once from requirements.txt, and again only when that file changes.
@@ -21,7 +21,7 @@ $(VENV)/installed: requirements.txt
 typical: $(VENV)/installed layout
 	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/driver.toml $$bench --corner tt || exit 1; done
 
-test: pytest layout signoff
+test: pytest layout caps signoff
 
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q
@@ -59,3 +59,12 @@ record: $(VENV)/installed layout
 plots: $(VENV)/installed layout
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
 	$(PYTHON) layout/plot.py
+
+# every bench once at the crossings of the specified ranges, outside CI, into runs/crossings.md
+crossings: $(VENV)/installed layout
+	$(PYTHON) scripts/crossings.py
+
+# eight mismatch samples at tt of the settling, loop, screening and start-up benches, into
+# runs/mismatch.md
+mismatch: $(VENV)/installed layout
+	$(PYTHON) scripts/mismatch.py

@@ -5,7 +5,7 @@ xdrive out in vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.35 nf=25 ad=37.7 as=37.7
 
 * sink, 12.5 reference units for 250 uA
 * The current also places p2. At 500 uA the test-mode margin was 73 to 79 deg and the screening
-* step did not overshoot enough to read; at 250 uA it is 61 to 68 deg.
+* step did not overshoot enough to read; at 250 uA it is 56 to 65 deg on the extracted core.
 xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=268 ps=268
 
 * MILLER COMPENSATION

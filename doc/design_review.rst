@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work started, and a second reading of the plan and the
-specification added three cases. Each row below gives the failing case, its severity, the fix,
-and the test or run that covers it now. Runs are ``signoff run signoff/driver.toml`` at the four
-locked corners on the schematic with estimated wire loads, unless a row says otherwise.
+specification added three cases (rows 15 to 17). A review of the drawn core added rows 18 to 23.
+Each row below gives the failing case, its severity, the fix, and the test or run that covers it
+now. Runs are ``signoff run signoff/driver.toml`` at the four locked corners with the core
+simulated from its extracted layout (``make record``, ``runs/driver_table.md``), unless a row
+says otherwise. Bias, feedback and test_mux stay schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -32,18 +34,22 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
        measures the gain-of-two loop.
      - serious
      - NMOS in an isolated p-well with the body on the terminal that is lower while off, PMOS in
-       parallel, sized at ss_cold (gain switch 0.92 kOhm, pin path 503 Ohm, ``switch`` bench,
-       ``make blocks``).
+       parallel, sized at ss_cold. The crossing run showed the gain switch in weak inversion at
+       ss_cold with a 1.1 V source, so it is now 153 um (0.31 kOhm at ss_cold, pin path
+       503 Ohm, ``switch`` bench in ``runs/crossings.md``).
      - ``loop_test`` prints no margin unless its own feedback factor is within 10% of 1/2
-       (0.502 to 0.513). ``loop_diff`` holds its own at 1/3 the same way. ``switch`` bench.
+       (0.502 to 0.506 at the locked corners, 0.519 in ``pm_test_high_cm``). ``loop_diff``
+       holds its own at 1/3 the same way. ``switch`` bench.
    * - 3
      - Headroom assumed a 0.65 V PMOS threshold.
      - serious
      - Sized on the measured thresholds. At ss_cold o1 sits at 0.46 V and the pair keeps
        0.25 V against a Vdsat of 0.08 V. At ss_hot o1 sits at 0.76 V.
-     - ``dc_gain``, 64.6 dB at the worst corner (ss_hot), and the ``headroom`` bench
-       (``make blocks``), whose smallest margin above Vdsat is 80 mV in a CMFB sense device at
-       ss_cold. The crossing runs are not made yet (pending).
+     - ``dc_gain``, 64.7 dB at the worst corner (ss_hot). The ``headroom`` bench at rest and
+       at the peaks of the 1 V swing, at every crossing of the ranges (``make crossings``,
+       ``runs/crossings.md``). At ss_cold with a 1.1 V source the input pair keeps 114 mV at
+       rest and 75 mV at the peaks. The CMFB sense devices enter triode at the peaks there,
+       which sets the distortion at -66.2 dB (row ``thd_high_cm``).
    * - 4
      - A cut between drain pins and sense pins leaves the differential loop closed through Rf.
      - serious
@@ -66,14 +72,14 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - serious
      - Pair W L of 50 um2. Cc was raised from 1 to 1.5 pF because the amplifier's own output
        noise goes as kT/Cc (see ``doc/failures.rst``).
-     - ``noise``, 307 to 383 uV with the worst at ss_hot.
+     - ``noise``, 305 to 380 uV with the worst at ss_hot.
    * - 8
      - The gain against the source reads 1.98 with 50 Ohm per side, and narrow resistors fail
        the mismatch band.
      - moderate
      - Gain taken from v(inp, inn) at the pins. Ri, Rf and Rt are identical 5 kOhm units at
        w = 2.85 um.
-     - ``gain`` (1.996 to 1.997) and ``gain_mismatch`` (8 seeded samples, 1.993 to 2.001).
+     - ``gain`` (1.996 to 1.997) and ``gain_mismatch`` (8 seeded samples, 1.990 to 2.001).
    * - 9
      - Loop-gain code would pass a negated, swapped or NaN-holed loop gain.
      - moderate
@@ -100,12 +106,12 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - The p2 budget left out the test pins.
      - minor
      - The loop benches load the test pins with 1 pF and 1 MOhm in both modes.
-     - ``loop_test`` (60.8 deg at ff_cold).
+     - ``loop_test`` (56.5 deg at ff_cold).
    * - 14
      - DC gain had no budget.
      - moderate
      - Pair and load at L of 1 and 0.5 um, output PMOS at L = 0.35 um.
-     - ``dc_gain``, 64.6 to 68.0 dB.
+     - ``dc_gain``, 64.7 to 68.4 dB.
    * - 15
      - Settling and the three margins are specified on the extracted core, but a configuration
        of kind models judges the schematic, so a drawn core could leave the pending list while
@@ -113,7 +119,9 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - serious
      - The core stays in ``signoff/pending`` until the whole-driver settle and loop benches meet
        the same limits around the extracted core in its own analog configuration.
-     - Not covered yet. The core is not drawn.
+     - ``signoff run signoff/driver.toml``, whose note names bias, feedback and test_mux as
+       the only cells simulated from SPICE. settle, loop_diff, loop_test, loop_cm, openloop
+       and screen meet their limits there, and the core has left ``signoff/pending``.
    * - 16
      - A model fitted with the normal-mode load reads the test-mode margin 5 deg high, beyond the
        4 deg row, and would set the screening limit wrong.
@@ -128,8 +136,52 @@ locked corners on the schematic with estimated wire loads, unless a row says oth
      - ``loop_cm`` runs both modes with the pins loaded and prints the smaller margin and the
        larger count of conditional crossings.
      - ``pm_cm`` and ``stable_cm`` on the worst of both modes, and the project's own row
-       ``pm_cm_test`` (79.9 to 85.8 deg, the worst at ff_cold).
+       ``pm_cm_test`` (76.2 to 83.6 deg, the worst at ff_cold).
+   * - 18
+     - The Cc fault stops being caught once the core is extracted, because it patched only the
+       schematic and the driver benches simulate the GDS built before the patch.
+     - serious
+     - The fault patches ``circuits/output_stage.spice`` and ``layout/core.py`` together and
+       redraws the core in its copy (``build = "make layout"``). It now returns Rz to vdd,
+       because a strap to vss would cross the via stack of the zero node.
+     - The faults check of ``signoff/driver.toml``. In the copy ``pm_diff`` reads -15.8 deg at
+       tt with the core extracted.
+   * - 19
+     - The core listed without its children has no subcircuits.
+     - moderate
+     - input_stage, output_stage and cmfb stay listed as schematic-only cells beside the drawn
+       core in both configurations.
+     - ``signoff run`` on ``signoff/core.toml`` and ``signoff/driver.toml``.
+   * - 20
+     - A res_high_po body drawn at its schematic length would extract 0.16 um long.
+     - minor
+     - Not taken as stated. With the heads that ``layout/core.py`` draws, Magic reads exactly
+       the drawn poly.res length, and a body drawn 0.16 um short extracted short and failed
+       the match (``doc/failures.rst``). Every body is drawn at its schematic length.
+     - ``signoff extract signoff/core.toml core``, whose match compares resistor length. The
+       extracted netlist gives l = 4.9 um for Rz and 41 um for the degeneration units.
+   * - 21
+     - Nothing shows that the driver rows ran on the extracted core, and the tolerance run
+       dropped the cell entries.
+     - moderate
+     - A figure counts as extracted only where the run's note of cells simulated from SPICE
+       leaves the core out. ``scripts/tight_check.py`` copies the cell entries and refuses a
+       run whose note lists the core or hides cells.
+     - The note of ``signoff run signoff/driver.toml`` (bias, feedback, test_mux), and
+       ``make tight`` (``runs/tolerance.csv``).
+   * - 22
+     - CI's virtual environment cannot import klayout.db.
+     - moderate
+     - ``klayout==0.30.12`` in ``requirements.txt``. ``make`` builds the environment in
+       ``build/venv`` for every target that needs it, and ``.ci/run`` calls ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME, which draws the core before signoff.
+   * - 23
+     - A two-row common centroid cannot hold ten fingers a device with a shared source.
+     - minor
+     - Each pair device has eight fingers (four finger pairs) at the same W and L.
+     - ``tests/test_netlists.py``, LVS of the drawn pair, and ``make caps``, which gives
+       16.25 fF on sp against 16.58 fF on sn (2.0%).
 
-The test-mode margin is 61 to 68 deg, so the 20 mV screening step overshoots by 1.7% to 6.9%,
-and the margin read from it lies within 2.0 deg of the loop-gain margin at every corner
-(``pm_screen``, a stretch row).
+The test-mode margin is 56.5 to 64.5 deg at the locked corners (55.9 deg at the worst crossing),
+so the 20 mV screening step overshoots by 3.6% to 11.0%, and the margin read from it lies within
+2.0 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row).

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. All were met on the schematic while the first
-cut was built, with ``signoff sim`` on one bench at a time (``openloop`` for the gain and the
-bandwidth, ``noise``, ``loop_diff`` and ``loop_test`` for the margins, ``screen``, ``loop_cm`` and
-``detector``).
+Each note gives what failed, the cause and the fix. The notes up to the second unity-gain
+bandwidth note were met on the schematic while the first cut was built, with ``signoff sim`` on
+one bench at a time (``openloop`` for the gain and the bandwidth, ``noise``, ``loop_diff`` and
+``loop_test`` for the margins, ``screen``, ``loop_cm`` and ``detector``). The later ones were met
+while the core was drawn and the crossings were run.
 
 DC gain short at typical
 ------------------------
@@ -86,3 +87,60 @@ Unity-gain bandwidth short again after the current change
 
 With the lower p2 the open-loop gain crossed unity at 58.7 MHz at ss_hot. We widened the input
 pair from 40 to 50 um, which gave 62.1 MHz.
+
+Unity-gain bandwidth with no room for the layout
+------------------------------------------------
+
+At 62.1 MHz on the schematic at ss_hot, the unity-gain bandwidth left almost nothing for the
+wiring that the drawn core adds to the 60 MHz stretch row. We raised the tail from 100 to 120 uA
+and the loads from 2.5 to 3 times the CMFB diode (12 um each), so the CMFB still balances at the
+new pair current, and split each pair device into eight fingers for the two-row common centroid.
+The schematic gave 71.8 MHz at ss_hot and the extracted core 67.5 MHz (``make record``). The
+supply current rose to 0.667 mA at tt, and the noise at ss_hot stayed at 380 uV extracted.
+
+Well-junction diode that injected simulator noise
+-------------------------------------------------
+
+The first estimate of the test-mux well junctions used the kit's p-well to deep n-well diode
+(``sky130_fd_pr__model__parasitic__diode_pw2dn``). Its AC capacitance was right (45 to 53 fF for
+the gain-switch well over the output swing), but in a transient it drew current steps of 30 to
+60 uA in multiples of 2^-15 A, a rounding residue of its charge model, and the distortion at tt
+read -60.6 dB against -97.3 dB without it. Linear capacitors at the operating-point value now
+stand in (``DEEP N-WELL JUNCTIONS`` in ``test_mux``).
+
+Test mode lost its feedback factor at ss_cold with a 1.1 V source
+-----------------------------------------------------------------
+
+The crossing run at ss, -40 C and 1.62 V with the source common mode at 1.1 V gave no test-mode
+margin, because the measured feedback factor was 0.5535 against 1/2. There the gain-switch NMOS
+sits in weak inversion (Vgs 0.72 V against a threshold of 0.79 V) and the PMOS half is off. The
+DC current through Rt, which the higher source common mode doubles, makes the weak-inversion
+switch follow its gate-source voltage, so the Rt branch stops acting as a resistor. The switch
+bench had measured 0.92 kOhm with 1 mV across the switch and no DC current, which hid this. We
+tripled each gain-switch NMOS to 153 um in 18 fingers, which gives 0.5185 and 63.1 deg there,
+and grew the well estimate with it. The test-mode margin at ff_cold fell by 0.8 deg to 56.5 deg
+and the distortion at tt rose to -88.8 dB, both far inside their limits. The case is kept as the
+row ``pm_test_high_cm``.
+
+Layout
+------
+
+These were met while drawing the core, each found by ``signoff extract`` or by
+``signoff run signoff/core.toml --only drc,lvs``:
+
+- The PMOS bodies were missing from the vdd port in LVS. The n-well rings touched the met1 rail,
+  but the port label sat on the met2 rail with no via1 between them. Both supply rails now carry
+  via1 arrays along their length.
+- Implant spacing (nsdm.1 and psdm.1, 0.38 um) failed between islands 0.4 um apart that each had
+  their own implant. One implant box now covers each group.
+- rpm spacing (rpm.2, 0.84 um) failed between stacked resistor units. One rpm covers the stack.
+- Contacts overlapped where two tap rings share a strip, because each ring centred its own cuts.
+  Ring contacts now sit on a fixed grid (0.34 um for licon, 0.36 um for mcon).
+- via1 at the end of a 0.3 um met2 rail lacked its 0.085 um enclosure on two adjacent edges
+  (m2.5). The rails now run 0.1 um past their end strips.
+- The met3 landing pad in the via stack from Rz to the MIM top plate was under the met3 minimum
+  area (m3.6). Pads in via stacks are now 0.5 um square.
+- A res_high_po body drawn 0.16 um short extracted 0.16 um short (l = 4.74 um for Rz) and failed
+  the match, which compares resistor length. With these heads Magic reads exactly the drawn
+  poly.res length, so every body is drawn at its schematic length, and the extraction gives
+  l = 4.9 and 41 um.

@@ -36,8 +36,8 @@ def find(total, net):
     return total[matches[0]]
 
 
-def main():
-    path = Path(sys.argv[1] if len(sys.argv) > 1 else "build/extracted/core.spice")
+def main(arguments):
+    path = Path(arguments[0] if arguments else "build/extracted/core.spice")
     if not path.exists():
         print(f"{path} not found; run signoff extract signoff/core.toml core first")
         return 1
@@ -51,10 +51,13 @@ def main():
             status = 1
             continue
         difference = 200 * abs(a - b) / (a + b)
-        flag = "" if difference <= LIMIT else "  over 5%"
+        flag = ""
+        if difference > LIMIT:
+            flag = f"  over {LIMIT:g}%"
+            status = 1
         print(f"{left:6} {a * 1e15:8.2f}   {right:6} {b * 1e15:8.2f}   {difference:9.2f}%{flag}")
     return status
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -30,29 +30,48 @@ pfet_01v8, res_high_po and cap_mim_m3_1 only, and nothing is trimmed.
 
 ## Results
 
-Every figure below is on the schematic with junction areas and estimated wire loads. The core is
-not drawn yet, so no figure is from an extracted layout. The worst case over the four locked
-corners comes from `make record` (`signoff run signoff/driver.toml`), copied in
-`runs/driver_table.md`. The typical column comes from the tt runs of the same command, read from
-each bench's log under `build/signoff/driver/spec/`.
+The amplifier core (input stage, both output stages, compensation and CMFB amplifier) is drawn
+by `layout/core.py` and every whole-driver bench simulates its extraction (Magic, capacitance
+only). Bias, feedback and test_mux stay schematic with junction areas and estimated wire loads.
+The run's note of cells simulated from SPICE names only those three, which is what makes a
+figure below an extracted one. The worst case over the four locked corners comes from
+`make record` (`signoff run signoff/driver.toml`), copied in `runs/driver_table.md`, and the
+typical column from the tt runs of the same command (`build/signoff/driver/spec/values.csv`).
 
-| Row | Limit | Typical | Worst | Where |
-|---|---|---|---|---|
-| Settling, 0.5 V step to 0.1% | at most 80 ns | 25.5 ns | 38.9 ns | ss_hot |
-| Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_hot |
-| Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.993 to 2.001 | tt |
-| THD, 1 MHz, 1 V p-p differential | at most -60 dB | -98.6 dB | | tt only |
-| Supply current | at most 2 mA | 0.65 mA | | tt only |
-| Phase margin, gain of two | at least 55 deg | 73.7 deg | 71.5 deg | ff_cold |
-| Phase margin, test mode | at least 45 deg | 63.8 deg | 60.8 deg | ff_cold |
-| Common-mode margin, worse of both modes | at least 45 deg | 81.9 deg | 79.9 deg | ff_cold |
-| Conditionally stable crossings, all three loops | none | 0 | 0 | |
-| Start-up | at most 10 us | 1.01 us | 1.06 us | ss_cold |
-| DC open-loop gain | at least 60 dB | 66.9 dB | 64.6 dB | ss_hot |
-| Output noise, 1 kHz to 1 GHz | at most 450 uV | 347 uV | 383 uV | ss_hot |
-| Unity-gain bandwidth (stretch) | at least 60 MHz | | 62.1 MHz | ss_hot |
-| Margin from overshoot (stretch) | within 3 deg | 1.7 deg | 2.0 deg | ss_cold |
-| Model against transistors | within 4 deg | not built | | |
+| Row | Limit | Typical | Worst | Where | Netlist |
+|---|---|---|---|---|---|
+| Settling, 0.5 V step to 0.1% | at most 80 ns | 20.6 ns | 34.6 ns | ss_hot | extracted core |
+| Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_hot | extracted core |
+| Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.990 to 2.001 | tt | extracted core |
+| THD, 1 MHz, 1 V p-p differential | at most -60 dB | -88.8 dB | | tt only | extracted core |
+| Supply current | at most 2 mA | 0.667 mA | | tt only | extracted core |
+| Phase margin, gain of two | at least 55 deg | 72.9 deg | 70.2 deg | ff_cold | extracted core |
+| Phase margin, test mode | at least 45 deg | 59.6 deg | 56.5 deg | ff_cold | extracted core |
+| Common-mode margin, worse of both modes | at least 45 deg | 78.6 deg | 76.2 deg | ff_cold | extracted core |
+| Conditionally stable crossings, all three loops | none | 0 | 0 | | extracted core |
+| Start-up | at most 10 us | 1.01 us | 1.04 us | ss_cold | extracted core |
+| DC open-loop gain | at least 60 dB | 67.1 dB | 64.7 dB | ss_hot | extracted core |
+| Output noise, 1 kHz to 1 GHz | at most 450 uV | 346 uV | 380 uV | ss_hot | extracted core |
+| Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.5 MHz | ss_hot | extracted core |
+| Margin from overshoot (stretch) | within 3 deg | 1.3 deg | 2.0 deg | ss_cold | extracted core |
+| Model against transistors | within 4 deg | not built | | | |
+
+The project adds rows of its own, held by the same run:
+
+| Row | Bound | Worst | Where |
+|---|---|---|---|
+| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 76.2 deg | ff_cold |
+| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 63.1 deg | ss_cold |
+| THD at ss_cold, 1.1 V source (`thd_high_cm`) | at most -60 dB | -66.2 dB | ss_cold |
+| Idle output common mode against vocm (`cm_error`) | within 50 mV | 26.3 mV | ss_cold |
+| The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 19.6 mV | tt |
+| Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | -6.3 mV | tt |
+
+The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
+extraction, and holds its open-loop gain with its bias and the driver's loads at 64.7 dB or more
+at the four corners (`signoff run signoff/core.toml`, SIGNOFF PASS). The extracted capacitance of
+each pair of mirrored nets agrees within 2% (`make caps`: o1p 51.7 against o1n 52.7 fF, sp 16.3
+against sn 16.6 fF, outp and outn 159.3 fF, senp and senn 4.8 fF).
 
 The differential loop gain in both modes and the settling step at three corners are drawn by
 `make plots` from the folders of the same run.
@@ -61,15 +80,32 @@ The differential loop gain in both modes and the settling step at three corners 
 
 ![Settling](doc/settling.png)
 
-In test mode the 20 mV screening step overshoots by 4.4% at tt (1.7% to 6.9% over the corners), and
-the margin read from it by the second-order relation lies within 2.0 deg of the loop-gain margin.
-Open items and parts not yet built are listed in `signoff/pending`, which CI prints with every run.
-The model, the drawn core and the datasheet are not built yet.
+In test mode the 20 mV screening step overshoots by 8.0% at tt (3.6% to 11.0% over the corners),
+and the margin read from it by the second-order relation lies within 2.0 deg of the loop-gain
+margin. Every bench was also run once at the crossings of the supply, temperature and source
+common-mode ranges (`make crossings`, `runs/crossings.md`), and the settling, loop, screening and
+start-up benches with 8 mismatch samples at tt (`make mismatch`, `runs/mismatch.md`). Open items
+and parts not yet built are listed in `signoff/pending`, which CI prints with every run. The
+model and the datasheet are not built yet.
+
+## Layout
+
+The core measures 160 um by 104.2 um (16,677 um2, `core.area_um2` from LVS). It is mirrored about
+a vertical centre line with the p half on the left. The output PMOS devices sit at the outer
+edges of the top n-well band, with the first-stage loads and the CMFB diode in the middle. The
+input pair is a two-row common centroid (ABBA over BAAB in finger pairs, dummies at the row
+ends) above its tail, and each CMFB sense device is split about its vocm reference. The output
+sinks sit at the outer edges of the lower band, the degeneration resistors in a row with a dummy
+at each end at the bottom, and each Miller capacitor (MIM, bottom plate on the output) with its
+Rz beside its output stage. The picture is drawn by `layout/plot.py` from the GDS that
+`make layout` builds.
+
+![Core layout](doc/core_layout.png)
 
 ## Blocks
 
 One block a file in `circuits/`. The core (input stage, both output stages and the CMFB amplifier)
-is the unit that will be drawn. Its drain pins are apart from its sense pins, and the top level
+is the unit that is drawn. Its drain pins are apart from its sense pins, and the top level
 joins each drain pin to the one node that carries the load, Rf, the mux and the sense pin.
 
 | Block | Ports | Contents |
@@ -89,9 +125,12 @@ at vss, so the pbias branch and its supply pin were removed to save 10 uA.
 
 ## Use
 
-The tools this project needs are ngspice and `signoff`, the project's sign-off command, together
-with Python 3 and the packages in `requirements.txt`. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools this project needs are ngspice, Magic, netgen, KLayout and `signoff`, the project's
+sign-off command, together with Python 3 and the packages in `requirements.txt`. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list. Every target builds the Python environment in `build/venv` from
+`requirements.txt` the first time, and draws the core into `build/layout/core.gds` where a bench
+needs it.
 
 Run the whole driver at the typical corner, one bench after another, printing its figures:
 
@@ -99,29 +138,42 @@ Run the whole driver at the typical corner, one bench after another, printing it
 make typical
 ```
 
-Pass the tests (pytest, then `signoff run` on every configuration in `signoff/`):
+Pass the tests (pytest, the layout and its mirrored-net check, then `signoff run` on every
+configuration in `signoff/`):
 
 ```
 make test
 ```
 
 Other targets are these:
-- `make record` renews `runs/driver_table.md`, and `make plots` redraws the two pictures from that
-  run.
+- `make layout` draws the core, and `make caps` extracts it, prints the capacitance of each
+  pair of mirrored nets and fails where a pair differs by more than 5%.
+- `make record` renews `runs/driver_table.md`, and `make plots` redraws the pictures from that
+  run and the layout.
 - `make tight` runs the settling, screening and distortion decks against a run ten times tighter
   and writes `runs/tolerance.csv`, which `doc/design_review.rst` quotes.
-- `make blocks` runs the design benches of the blocks at every corner: the switch resistances and
-  feedback factors (`switch`), the start-up detector threshold (`detector`) and the saturation
-  margin of each device at rest (`headroom`). No row reads them, so `signoff run` skips them.
+- `make crossings` runs every bench once at the crossings of the specified ranges and writes
+  `runs/crossings.md`, and `make mismatch` writes the spread over 8 mismatch samples at tt into
+  `runs/mismatch.md`. CI runs neither.
+- `make blocks` runs the design benches of the blocks at every corner on the schematic: the
+  switch resistances and feedback factors (`switch`), the start-up detector threshold
+  (`detector`) and the saturation margin of each device at rest and at the peaks of the swing
+  (`headroom`). No row reads them, so `signoff run` skips them.
+
+The design has no logic. The mode pin is a static level that two inverters buffer onto the
+switch gates, so there is no clocked circuit, logic bench or digital flow.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | the blocks, hand-written SPICE |
+| `layout/` | the klayout.db script that draws the core, its picture and the mirrored-net check |
 | `benches/` | ngspice decks, the shared fixture and the two bench-only top levels with the loop cut and the open-loop break |
 | `firmloop/` | measurement code that the benches' post steps run (Tian's loop gain, settling, distortion, start-up, screening) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the driver and core configurations, the locked limits and the pending list |
+| `crossings/` | the configuration with the crossings of the ranges, which only `make crossings` reads |
+| `scripts/` | the tolerance, crossing, mismatch and plot scripts |
 | `tests/` | pytest tests, their generated inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and the pictures |
 | `runs/` | records of runs quoted in the documents |
