@@ -95,8 +95,9 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - Simulator tolerance coarser than the figures.
      - moderate
      - reltol 1e-5 and a 0.1 ns maximum step in the settle, screen and function decks.
-     - ``make tight`` at tt, recorded in ``runs/tolerance.csv``. Ten times tighter, settling
-       moved by 0.008 ns, the screening error by 0.02 deg and the distortion by 0.005 dB.
+     - ``make tight`` at tt on the extracted core, recorded in ``runs/tolerance.csv``. Ten
+       times tighter, settling moved by 0.01 ns, the screening error by 0.024 deg and the
+       distortion by 0.002 dB.
    * - 12
      - Known-answer tolerance too tight for the quoted digits.
      - minor
