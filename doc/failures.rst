@@ -95,7 +95,8 @@ At 62.1 MHz on the schematic at ss_hot, the unity-gain bandwidth left almost not
 wiring that the drawn core adds to the 60 MHz stretch row. We raised the tail from 100 to 120 uA
 and the loads from 2.5 to 3 times the CMFB diode (12 um each), so the CMFB still balances at the
 new pair current, and split each pair device into eight fingers for the two-row common centroid.
-The schematic gave 71.8 MHz at ss_hot and the extracted core 67.5 MHz (``make record``). The
+The schematic gave 71.8 MHz at ss_hot (``signoff sim signoff/driver.toml openloop --corner
+ss_hot``) and the extracted core 67.5 MHz (``make record``). The
 supply current rose to 0.667 mA at tt, and the noise at ss_hot stayed at 380 uV extracted.
 
 Well-junction diode that injected simulator noise
@@ -104,15 +105,16 @@ Well-junction diode that injected simulator noise
 The first estimate of the test-mux well junctions used the kit's p-well to deep n-well diode
 (``sky130_fd_pr__model__parasitic__diode_pw2dn``). Its AC capacitance was right (45 to 53 fF for
 the gain-switch well over the output swing), but in a transient it drew current steps of 30 to
-60 uA in multiples of 2^-15 A, a rounding residue of its charge model, and the distortion at tt
-read -60.6 dB against -97.3 dB without it. Linear capacitors at the operating-point value now
+60 uA in multiples of 2^-15 A, a rounding residue of its charge model (a plain ngspice deck
+with the diode alone on a 1 MHz sine), and the distortion at tt read -60.6 dB against -97.3 dB
+without it (``signoff sim signoff/driver.toml function --corner tt``). Linear capacitors at the operating-point value now
 stand in (``DEEP N-WELL JUNCTIONS`` in ``test_mux``).
 
 Test mode lost its feedback factor at ss_cold with a 1.1 V source
 -----------------------------------------------------------------
 
-The crossing run at ss, -40 C and 1.62 V with the source common mode at 1.1 V gave no test-mode
-margin, because the measured feedback factor was 0.5535 against 1/2. There the gain-switch NMOS
+The crossing run (``make crossings``, ``runs/crossings.md``) at ss, -40 C and 1.62 V with the
+source common mode at 1.1 V gave no test-mode margin, because the measured feedback factor was 0.5535 against 1/2. There the gain-switch NMOS
 sits in weak inversion (Vgs 0.72 V against a threshold of 0.79 V) and the PMOS half is off. The
 DC current through Rt, which the higher source common mode doubles, makes the weak-inversion
 switch follow its gate-source voltage, so the Rt branch stops acting as a resistor. The switch
