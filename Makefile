@@ -31,7 +31,7 @@ layout: $(VENV)/installed
 	$(PYTHON) layout/core.py
 
 # every configuration but the locked limits files, which the configurations include
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed layout
 	@echo "signoff/pending:"; cat signoff/pending; echo
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(SIGNOFF) run $$config || exit 1; done
 

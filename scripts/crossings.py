@@ -154,6 +154,21 @@ def short(value):
     return f"{value:.4g}"
 
 
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        limit = f"{spec['min']} to {spec['max']}"
+    elif "min" in spec:
+        limit = f"at least {spec['min']}"
+    else:
+        limit = f"at most {spec['max']}"
+    limit += f" {spec.get('unit', '')}".rstrip()
+    if spec.get("stretch"):
+        limit += " (stretch)"
+    if spec.get("at"):
+        limit += ", at " + ", ".join(f"{key} = {value}" for key, value in spec["at"].items())
+    return limit
+
+
 def row_cell(run, spec_name):
     if run.problem and not run.rows:
         return "no run"
@@ -234,18 +249,8 @@ def write_record(runs, corners):
         bench = spec["figure"].split(".")[0]
         if bench not in ROW_BENCHES or spec.get("samples"):
             continue
-        limit = " to ".join(str(spec[key]) for key in ("min", "max") if key in spec)
-        if "min" in spec and "max" not in spec:
-            limit = f"at least {spec['min']}"
-        elif "max" in spec and "min" not in spec:
-            limit = f"at most {spec['max']}"
-        limit += f" {spec.get('unit', '')}".rstrip()
-        if spec.get("stretch"):
-            limit += " (stretch)"
-        if spec.get("at"):
-            limit += ", at " + ", ".join(f"{key} = {value}" for key, value in spec["at"].items())
         cells = [row_cell(by_key[(bench, name)], spec["name"]) for name in names]
-        lines.append(f"| {spec['name']} | {limit} | " + " | ".join(cells) + " |")
+        lines.append(f"| {spec['name']} | {limit_text(spec)} | " + " | ".join(cells) + " |")
 
     lines += [
         "",

@@ -4,10 +4,9 @@ and writes runs/mismatch.md."""
 import statistics
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from crossings import read_figures, write_keeping_findings
+from crossings import SPECS, limit_text, read_figures, short, write_keeping_findings
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/driver.toml")
@@ -57,45 +56,20 @@ def simulate(bench):
 
 # RECORD
 
-def load_specs():
-    specs = []
-    for path in (ROOT / "signoff" / "driver.limits.toml", ROOT / CONFIG):
-        specs += tomllib.loads(path.read_text()).get("spec", [])
-    return specs
-
-
-def limits(specs):
-    by_figure = {}
-    for spec in specs:
-        if "min" in spec and "max" in spec:
-            text = f"{spec['min']} to {spec['max']}"
-        elif "min" in spec:
-            text = f"at least {spec['min']}"
-        else:
-            text = f"at most {spec['max']}"
-        if spec.get("stretch"):
-            text += " (stretch)"
-        by_figure.setdefault(spec["figure"], text)
-    return by_figure
-
-
 def spread_line(bench, figure, limit):
     values = [sample[figure] for sample in bench.samples if figure in sample]
     nominal = bench.nominal.get(figure)
     if len(values) < SAMPLES:
-        return f"| {bench.name}.{figure} | {fmt(nominal)} | {len(values)} of {SAMPLES} samples | | | | {limit} |"
-    return (f"| {bench.name}.{figure} | {fmt(nominal)} | {fmt(min(values))} | {fmt(max(values))} | "
-            f"{fmt(statistics.mean(values))} | {fmt(statistics.stdev(values))} | {limit} |")
-
-
-def fmt(value):
-    return "" if value is None else f"{value:.4g}"
+        return f"| {bench.name}.{figure} | {short(nominal)} | {len(values)} of {SAMPLES} samples | | | | {limit} |"
+    return (f"| {bench.name}.{figure} | {short(nominal)} | {short(min(values))} | {short(max(values))} | "
+            f"{short(statistics.mean(values))} | {short(statistics.stdev(values))} | {limit} |")
 
 
 def write_record(benches):
-    specs = load_specs()
-    by_figure = limits(specs)
-    sampled = [spec["name"] for spec in specs if spec.get("samples")]
+    by_figure = {}
+    for spec in SPECS:
+        by_figure.setdefault(spec["figure"], limit_text(spec))
+    sampled = [spec["name"] for spec in SPECS if spec.get("samples")]
     lines = [
         "# Mismatch spread at tt",
         "",

@@ -20,38 +20,38 @@ The nominal column is the run without mismatch. Sigma is the sample standard dev
 
 | Figure | Nominal | Least | Greatest | Mean | Sigma | Limit |
 |---|---|---|---|---|---|---|
-| settle.cm_error_mv | 17.41 | 7.569 | 19.59 | 12.17 | 3.517 | -50 to 50 |
+| settle.cm_error_mv | 17.41 | 7.569 | 19.59 | 12.17 | 3.517 | -50 to 50 mV |
 | settle.vout_low | -0.2471 | -0.254 | -0.2424 | -0.2476 | 0.003767 |  |
 | settle.vout_high | 0.2471 | 0.2414 | 0.2518 | 0.2465 | 0.003272 |  |
 | settle.vin_low | 0.1238 | 0.1237 | 0.1238 | 0.1238 | 1.198e-05 |  |
 | settle.vin_high | -0.1238 | -0.1238 | -0.1237 | -0.1238 | 1.257e-05 |  |
-| settle.offset_mv | 0 | -6.311 | 4.69 | -0.6 | 3.526 | -20 to 20 |
-| settle.settle_ns | 20.63 | 20.36 | 25.41 | 23.03 | 2.401 | at most 80 |
-| settle.gain | 1.997 | 1.99 | 2.001 | 1.996 | 0.003522 | 1.98 to 2.02 |
-| settle.idd_ma | 0.667 | 0.6501 | 0.6788 | 0.6618 | 0.01142 | at most 2 |
+| settle.offset_mv | 0 | -6.311 | 4.69 | -0.6 | 3.526 | -20 to 20 mV |
+| settle.settle_ns | 20.63 | 20.36 | 25.41 | 23.03 | 2.401 | at most 80 ns |
+| settle.gain | 1.997 | 1.99 | 2.001 | 1.996 | 0.003522 | 1.98 to 2.02 V/V |
+| settle.idd_ma | 0.667 | 0.6501 | 0.6788 | 0.6618 | 0.01142 | at most 2 mA |
 | settle.overshoot_pct | 0.08841 | 0.07728 | 0.1081 | 0.09588 | 0.01134 |  |
 | loop_diff.beta | 0.3355 | 0.335 | 0.3363 | 0.3356 | 0.0003941 |  |
-| loop_diff.pm_deg | 72.93 | 72.76 | 73.01 | 72.88 | 0.1019 | at least 55 |
-| loop_diff.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 |
+| loop_diff.pm_deg | 72.93 | 72.76 | 73.01 | 72.88 | 0.1019 | at least 55 deg |
+| loop_diff.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 crossings |
 | loop_diff.crossover_mhz | 29.78 | 29.15 | 30.25 | 29.66 | 0.4017 |  |
 | loop_test.beta | 0.5024 | 0.5022 | 0.5031 | 0.5025 | 0.000309 |  |
-| loop_test.pm_deg | 59.61 | 59.37 | 59.71 | 59.54 | 0.1494 | at least 45 |
-| loop_test.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 |
+| loop_test.pm_deg | 59.61 | 59.37 | 59.71 | 59.54 | 0.1494 | at least 45 deg |
+| loop_test.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 crossings |
 | loop_test.crossover_mhz | 41.56 | 40.67 | 42.22 | 41.37 | 0.5717 |  |
-| loop_cm.pm_deg | 78.63 | 78.08 | 78.91 | 78.46 | 0.2705 | at least 45 |
-| loop_cm.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 |
+| loop_cm.pm_deg | 78.63 | 78.08 | 78.91 | 78.46 | 0.2705 | at least 45 deg |
+| loop_cm.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 crossings |
 | loop_cm.crossover_mhz | 18.72 | 18.63 | 18.97 | 18.8 | 0.09715 |  |
 | loop_cm.pm_deg_normal | 81.94 | 81.48 | 82.19 | 81.81 | 0.2374 |  |
 | loop_cm.conditional_normal | 0 | 0 | 0 | 0 | 0 |  |
 | loop_cm.crossover_mhz_normal | 19.39 | 19.31 | 19.65 | 19.48 | 0.1006 |  |
-| loop_cm.pm_deg_test | 78.63 | 78.08 | 78.91 | 78.46 | 0.2705 | at least 45 |
+| loop_cm.pm_deg_test | 78.63 | 78.08 | 78.91 | 78.46 | 0.2705 | at least 45 deg |
 | loop_cm.conditional_test | 0 | 0 | 0 | 0 | 0 |  |
 | loop_cm.crossover_mhz_test | 18.72 | 18.63 | 18.97 | 18.8 | 0.09715 |  |
 | screen.pm_overshoot_deg | 60.91 | 60.63 | 61.02 | 60.83 | 0.167 |  |
 | screen.pm_loop_deg | 59.61 | 59.37 | 59.71 | 59.54 | 0.1494 |  |
 | screen.overshoot_pct | 8.001 | 7.901 | 8.231 | 8.066 | 0.1413 |  |
-| screen.pm_error_deg | 1.298 | 1.26 | 1.318 | 1.291 | 0.01917 | at most 3 (stretch) |
-| startup.settle_us | 1.007 | 1.007 | 1.007 | 1.007 | 6.908e-05 | at most 10 |
+| screen.pm_error_deg | 1.298 | 1.26 | 1.318 | 1.291 | 0.01917 | at most 3 deg (stretch) |
+| startup.settle_us | 1.007 | 1.007 | 1.007 | 1.007 | 6.908e-05 | at most 10 us |
 | startup.settle_us_normal | 1.007 | 1.007 | 1.007 | 1.007 | 7.211e-05 |  |
 | startup.settle_us_test | 1.007 | 1.007 | 1.007 | 1.007 | 6.908e-05 |  |
 | startup.settle_us_held_test | 0.0647 | 0.06138 | 0.06529 | 0.06272 | 0.001311 |  |
