@@ -9,20 +9,3 @@ cdrive_p gp drive_p 1t
 cdrive_n gn drive_n 1t
 vdrive_p drive_p 0 dc 0 ac 0.5
 vdrive_n drive_n 0 dc 0 ac 0.5 180
-
-.control
-op
-let offset_p = abs(v(outp) - v(vocm))
-let offset_n = abs(v(outn) - v(vocm))
-if (offset_p < 0.05) & (offset_n < 0.05)
-  ac dec 40 1 10g
-  let gain = db((v(outp) - v(outn)) / (v(gp) - v(gn)))
-  let gain_db = gain[0]
-  meas ac ugb_hz when gain=0 fall=last
-  let ugb_mhz = ugb_hz / 1e6
-  echo "gain_db = $&gain_db"
-  echo "ugb_mhz = $&ugb_mhz"
-else
-  echo "operating point off: outputs not within 50 mV of vocm"
-end
-.endc

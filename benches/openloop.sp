@@ -9,4 +9,5 @@ vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 
 .include $ROOT/benches/gate_break.spice
+.include $ROOT/benches/gate_break_gain.spice
 .end

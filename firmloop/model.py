@@ -1,0 +1,401 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq, least_squares, minimize_scalar
+
+from firmloop.errors import MeasurementError
+from firmloop.loopgain import MAX_LOW_PHASE_DEG, MIN_LOW_GAIN, margin
+
+# The model margin must agree with Tian's within 4 deg, so each of the two fits may use at most
+# half of that.
+AMPLIFIER_MAX_DB = 0.5
+AMPLIFIER_MAX_DEG = 2.0
+# The input pair's Miller loading on the summing node grows with frequency, so the divider
+# holds one pole only near the crossover, and is judged over a narrower window.
+FEEDBACK_MAX_DB = 0.5
+FEEDBACK_MAX_DEG = 2.0
+FEEDBACK_WINDOW_RATIO = 2.0   # residual window [center/2, 2 center]
+
+MIN_FIT_POINTS = 20
+MIN_WINDOW_POINTS = 5
+WINDOW_RATIO = 3.0            # residual window [center/3, 3 center]
+# Full weight inside the residual window, and enough below it to pin a0 and fp1. Above it
+# the weight falls as 1/f so that the poles the zero lumps together do not drag the fit.
+# Points are also weighted by their share of log frequency, to make sweep density irrelevant.
+BELOW_WEIGHT = 0.1
+ABOVE_WEIGHT = 0.03
+MAX_EVALUATIONS = 2000
+
+GRID_POINTS_PER_DECADE = 200
+GRID_BELOW = 100.0            # grid starts this far below the lowest corner
+GRID_FLOOR = 1e-3             # |T| at the top of the grid
+GRID_MAX_DECADES = 30
+
+SETTLE_BAND = 1e-3
+STEP_SPAN = 50.0              # slowest closed-loop time constants
+STEP_START = 1e-2             # fastest closed-loop time constants
+STEP_POINTS_PER_DECADE = 2000
+OVERSHOOT_FLOOR = 1e-9        # smaller excursions are round-off or far-pole ringing
+
+
+class ModelError(MeasurementError):
+    pass
+
+
+# AMPLIFIER AND FEEDBACK
+
+@dataclass(frozen=True)
+class Amplifier:
+    """A(s) = a0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), fz_hz < 0 for a right-half-plane zero."""
+    a0: float
+    fp1_hz: float
+    fp2_hz: float
+    fz_hz: float = math.inf
+
+    def __post_init__(self):
+        if not all(_positive(value) for value in (self.a0, self.fp1_hz, self.fp2_hz)):
+            raise ModelError("a0, fp1 and fp2 must be finite and positive")
+        if math.isnan(self.fz_hz) or self.fz_hz == 0:
+            raise ModelError("fz must be nonzero, or infinite for no zero")
+
+    def response(self, freq_hz):
+        return np.exp(self.log_response(freq_hz))
+
+    def log_response(self, freq_hz):
+        """ln A(jw), with the phase continuous from 0 at DC."""
+        s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+        return (np.log(self.a0) + np.log(1 + s / (2 * np.pi * self.fz_hz))
+                - np.log(1 + s / (2 * np.pi * self.fp1_hz))
+                - np.log(1 + s / (2 * np.pi * self.fp2_hz)))
+
+
+@dataclass(frozen=True)
+class Feedback:
+    """b(s) = b0 / (1 + s Req Csum)."""
+    b0: float
+    req_ohm: float
+    csum_f: float
+
+    def __post_init__(self):
+        if not 0 < self.b0 <= 1:
+            raise ModelError(f"b0 = {self.b0} is outside (0, 1]")
+        if not (_positive(self.req_ohm) and _positive(self.csum_f)):
+            raise ModelError("Req and Csum must be finite and positive")
+
+    @property
+    def pole_hz(self):
+        return 1 / (2 * np.pi * self.req_ohm * self.csum_f)
+
+    def response(self, freq_hz):
+        return np.exp(self.log_response(freq_hz))
+
+    def log_response(self, freq_hz):
+        s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+        return np.log(self.b0) - np.log(1 + s * self.req_ohm * self.csum_f)
+
+
+# LOOP
+
+@dataclass(frozen=True)
+class Loop:
+    amplifier: Amplifier
+    feedback: Feedback
+
+    def gain(self, freq_hz):
+        return self.amplifier.response(freq_hz) * self.feedback.response(freq_hz)
+
+    @property
+    def dc_gain(self):
+        return self.amplifier.a0 * self.feedback.b0
+
+    @property
+    def ideal_gain(self):
+        return -(1 - self.feedback.b0) / self.feedback.b0
+
+    def margin(self):
+        return margin(*self._margin_grid())
+
+    def closed_loop(self, freq_hz):
+        loop = self.gain(freq_hz)
+        return self.ideal_gain * loop / (1 + loop)
+
+    def final_value(self, size=1.0):
+        return size * self.ideal_gain * self.dc_gain / (1 + self.dc_gain)
+
+    def step(self, time_s, size=1.0):
+        """Output for an input step of this size at t = 0, from rest."""
+        time_s = np.asarray(time_s, dtype=float)
+        if not np.all(np.isfinite(time_s)) or np.any(time_s < 0):
+            raise ModelError("step times must be finite and not negative")
+        state, input_, output = self._state_space()
+
+        # Augmented exponential, exact at any time
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = state
+        augmented[:3, 3] = input_
+        flow = expm(augmented * time_s.reshape(-1, 1, 1))
+        return size * (flow[:, :3, 3] @ output).reshape(time_s.shape)
+
+    def overshoot(self):
+        """Fractional overshoot of the step, 0 when it never passes the final value."""
+        final = self._settling_final()
+        time = self._step_grid()
+        excess = np.sign(final) * (self.step(time) - final)
+        k = int(np.argmax(excess))
+        if excess[k] <= OVERSHOOT_FLOOR * abs(final):
+            return 0.0
+        low, high = time[max(k - 1, 0)], time[min(k + 1, time.size - 1)]
+        peak = minimize_scalar(
+            lambda t: -np.sign(final) * (self.step(t) - final),
+            bounds=(low, high), method="bounded", options={"xatol": 1e-9 * (high - low)},
+        )
+        return max(float(excess[k]), float(-peak.fun)) / abs(final)
+
+    def settling_time(self, band=SETTLE_BAND):
+        """Last time the step is outside final +- band |final|."""
+        if not 0 < band < 1:
+            raise ModelError(f"settling band {band} is outside (0, 1)")
+        final = self._settling_final()
+        limit = band * abs(final)
+        time = self._step_grid()
+        outside = np.abs(self.step(time) - final) > limit
+        if outside[-1]:
+            raise ModelError(f"step has not settled to {band:g} at {time[-1]:.4g} s")
+        k = int(np.flatnonzero(outside)[-1])
+        return brentq(lambda t: abs(self.step(t) - final) - limit, time[k], time[k + 1],
+                      xtol=1e-15 * time[k + 1], rtol=1e-12)
+
+    def closed_loop_poles(self):
+        """Closed-loop poles in rad/s."""
+        return np.linalg.eigvals(self._state_space()[0])
+
+    # Grids
+    def _margin_grid(self):
+        if self.dc_gain <= MIN_LOW_GAIN:
+            raise ModelError(f"|T(0)| = {self.dc_gain:.3g}, need more than {MIN_LOW_GAIN:g}")
+        amplifier = self.amplifier
+        corners = [amplifier.fp1_hz, amplifier.fp2_hz, abs(amplifier.fz_hz), self.feedback.pole_hz]
+        corners = [corner for corner in corners if math.isfinite(corner)]
+        low = min(corners) / GRID_BELOW
+        high = max(corners) * GRID_BELOW
+        for _ in range(GRID_MAX_DECADES):
+            if abs(self.gain(high)) < GRID_FLOOR:
+                break
+            high *= 10
+        else:
+            raise ModelError(f"|T| is still above {GRID_FLOOR:g} at {high:.4g} Hz")
+        count = int(np.ceil(GRID_POINTS_PER_DECADE * np.log10(high / low))) + 1
+        freq = np.geomspace(low, high, count)
+        return freq, self.gain(freq)
+
+    def _step_grid(self):
+        poles = self.closed_loop_poles()
+        rates = -poles.real
+        if np.any(rates <= 0):
+            raise ModelError("closed loop is unstable")
+        start = STEP_START / np.max(np.abs(poles))
+        stop = STEP_SPAN / np.min(rates)
+        count = int(np.ceil(STEP_POINTS_PER_DECADE * np.log10(stop / start))) + 1
+        return np.concatenate(([0.0], np.geomspace(start, stop, count)))
+
+    def _settling_final(self):
+        final = self.final_value()
+        if final == 0:
+            raise ModelError("closed-loop gain is zero at b0 = 1")
+        return final
+
+    def _state_space(self):
+        # The states follow the blocks (summing node, first-pole node, second-pole node)
+        # rather than a companion form, whose coefficients span too many decades in s at
+        # these frequencies. The output takes k of the first-pole node and 1 - k of the
+        # second, which places the zero.
+        amplifier, feedback = self.amplifier, self.feedback
+        wp1 = 2 * np.pi * amplifier.fp1_hz
+        wp2 = 2 * np.pi * amplifier.fp2_hz
+        wb = 2 * np.pi * feedback.pole_hz
+        k = amplifier.fp2_hz / amplifier.fz_hz
+        b0 = feedback.b0
+        state = np.array([
+            [-wb, wb * b0 * k, wb * b0 * (1 - k)],
+            [-wp1 * amplifier.a0, -wp1, 0.0],
+            [0.0, wp2, -wp2],
+        ])
+        input_ = np.array([wb * (1 - b0), 0.0, 0.0])
+        output = np.array([0.0, k, 1 - k])
+        return state, input_, output
+
+
+# FITS
+
+@dataclass(frozen=True)
+class AmplifierFit:
+    amplifier: Amplifier
+    max_db: float
+    max_deg: float
+
+
+@dataclass(frozen=True)
+class FeedbackFit:
+    feedback: Feedback
+    max_db: float
+    max_deg: float
+
+
+def fit_amplifier(freq_hz, response, center_hz):
+    """Two poles and a signed zero fitted to A(jw) with the inverting sign removed."""
+    freq, log_data, weight, window = _fit_data(freq_hz, response, center_hz, "amplifier")
+    magnitude = np.exp(log_data.real)
+    phase_deg = np.degrees(log_data.imag)
+
+    # Initial guess
+    a0 = magnitude[0]
+    if a0 <= MIN_LOW_GAIN:
+        raise ModelError(f"|A| = {a0:.3g} at {freq[0]:.4g} Hz, need more than {MIN_LOW_GAIN:g}")
+    fp1 = _first_crossing(freq, np.log(magnitude / a0), -0.5 * np.log(2))
+    if fp1 is None:
+        raise ModelError("amplifier gain never falls 3 dB")
+    fp2 = _first_crossing(freq, phase_deg, -135.0)
+    if fp2 is None or fp2 <= fp1:
+        fp2 = freq[-1]
+
+    # Zero fitted as center/fz so that it can pass through infinity
+    def model(x):
+        amplifier = Amplifier(math.exp(x[0]), math.exp(x[1]), math.exp(x[2]),
+                              _zero(float(x[3]), center_hz))
+        return amplifier, amplifier.log_response(freq)
+
+    def residual(x):
+        error = model(x)[1] - log_data
+        return np.concatenate((weight * error.real, weight * error.imag))
+
+    # Where the zero cancels the second pole, the fit would push fp2 out of sight, so it is
+    # held inside the sweep.
+    top = math.log(freq[-1])
+    x0 = [math.log(a0), math.log(fp1), min(math.log(fp2), top), 0.0]
+    bounds = ([-np.inf, -np.inf, -np.inf, -np.inf], [np.inf, np.inf, top, np.inf])
+    result = _solve(residual, x0, "amplifier", bounds)
+    amplifier, log_model = model(result.x)
+    if amplifier.fp2_hz < amplifier.fp1_hz:
+        amplifier = Amplifier(amplifier.a0, amplifier.fp2_hz, amplifier.fp1_hz, amplifier.fz_hz)
+    max_db, max_deg = _window_error(log_model, log_data, window)
+    if max_db > AMPLIFIER_MAX_DB or max_deg > AMPLIFIER_MAX_DEG:
+        raise ModelError(
+            f"amplifier fit is off by {max_db:.2f} dB and {max_deg:.2f} deg "
+            f"near {center_hz:.4g} Hz, "
+            f"limits {AMPLIFIER_MAX_DB:g} dB and {AMPLIFIER_MAX_DEG:g} deg"
+        )
+    return AmplifierFit(amplifier, max_db, max_deg)
+
+
+def fit_feedback(freq_hz, ratio, rin_ohm, center_hz):
+    """b0 from the lowest frequency and Req Csum fitted near the crossover."""
+    if not _positive(rin_ohm):
+        raise ModelError(f"Rin = {rin_ohm} is not finite and positive")
+    freq, log_data, weight, window = _fit_data(freq_hz, ratio, center_hz, "feedback",
+                                               FEEDBACK_WINDOW_RATIO)
+    b0 = float(np.exp(log_data[0].real))
+    if not 0 < b0 < 1:
+        raise ModelError(f"feedback ratio {b0:.4g} at {freq[0]:.4g} Hz is outside (0, 1)")
+    req = rin_ohm * (1 - b0)
+
+    # Time constant scaled by the center frequency
+    scale = 2 * np.pi * center_hz
+    lag = -np.interp(np.log(center_hz), np.log(freq), log_data.imag)
+    x0 = [math.log(max(math.tan(min(lag, 1.5)), 1e-3))]
+
+    def model(x):
+        tau = math.exp(x[0]) / scale
+        feedback = Feedback(b0, req, tau / req)
+        return feedback, feedback.log_response(freq)
+
+    def residual(x):
+        error = model(x)[1] - log_data
+        return np.concatenate((weight * error.real, weight * error.imag))
+
+    result = _solve(residual, x0, "feedback")
+    feedback, log_model = model(result.x)
+    max_db, max_deg = _window_error(log_model, log_data, window)
+    if max_db > FEEDBACK_MAX_DB or max_deg > FEEDBACK_MAX_DEG:
+        raise ModelError(
+            f"feedback fit is off by {max_db:.2f} dB and {max_deg:.2f} deg "
+            f"near {center_hz:.4g} Hz, "
+            f"limits {FEEDBACK_MAX_DB:g} dB and {FEEDBACK_MAX_DEG:g} deg"
+        )
+    return FeedbackFit(feedback, max_db, max_deg)
+
+
+# HELPERS
+
+def _fit_data(freq_hz, response, center_hz, what, ratio=WINDOW_RATIO):
+    if np.iscomplexobj(freq_hz):
+        raise ModelError(f"{what} frequency is complex; arguments may be swapped")
+    freq = np.asarray(freq_hz, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.ndim != 1 or freq.shape != response.shape:
+        raise ModelError(f"{what}: {freq.size} frequencies for {response.size} points")
+    if freq.size < MIN_FIT_POINTS:
+        raise ModelError(f"{what}: {freq.size} points, need {MIN_FIT_POINTS}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(response))):
+        raise ModelError(f"{what} data holds a non-finite value")
+    if np.any(freq <= 0) or not np.all(np.diff(freq) > 0):
+        raise ModelError(f"{what} frequency is not positive and rising strictly")
+    if np.any(response == 0):
+        raise ModelError(f"{what} response is zero at some frequency")
+    if not _positive(center_hz):
+        raise ModelError(f"center {center_hz} Hz is not finite and positive")
+
+    log_data = np.log(np.abs(response)) + 1j * np.unwrap(np.angle(response))
+    low_phase = math.degrees(log_data[0].imag)
+    if abs(low_phase) > MAX_LOW_PHASE_DEG:
+        raise ModelError(
+            f"{what} phase is {low_phase:.1f} deg at {freq[0]:.4g} Hz; the sign may be reversed"
+        )
+    low, high = center_hz / ratio, center_hz * ratio
+    if freq[0] > low or freq[-1] < high:
+        raise ModelError(
+            f"{what} data span {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+            f"need {low:.4g} to {high:.4g} Hz around the crossover"
+        )
+    window = (freq >= low) & (freq <= high)
+    if np.count_nonzero(window) < MIN_WINDOW_POINTS:
+        raise ModelError(
+            f"{what}: {np.count_nonzero(window)} points from {low:.4g} to {high:.4g} Hz, "
+            f"need {MIN_WINDOW_POINTS}"
+        )
+    weight = np.where(freq < low, BELOW_WEIGHT, 1.0)
+    weight = np.where(freq > high, ABOVE_WEIGHT * high / freq, weight)
+    weight = weight * np.sqrt(np.gradient(np.log(freq)))
+    return freq, log_data, weight, window
+
+
+def _solve(residual, x0, what, bounds=(-np.inf, np.inf)):
+    result = least_squares(residual, x0, bounds=bounds, max_nfev=MAX_EVALUATIONS)
+    if result.status <= 0 or not np.all(np.isfinite(result.x)):
+        raise ModelError(f"{what} fit did not converge: {result.message}")
+    return result
+
+
+def _window_error(log_model, log_data, window):
+    error = (log_model - log_data)[window]
+    max_db = float(np.max(np.abs(error.real)) * 20 / np.log(10))
+    max_deg = float(np.degrees(np.max(np.abs(error.imag))))
+    return max_db, max_deg
+
+
+def _positive(value):
+    return math.isfinite(value) and value > 0
+
+
+def _zero(reciprocal, center_hz):
+    return math.inf if reciprocal == 0 else center_hz / reciprocal
+
+
+def _first_crossing(freq, values, level):
+    below = np.flatnonzero(values <= level)
+    if below.size == 0 or below[0] == 0:
+        return None
+    k = below[0]
+    log_freq = np.interp(level, [values[k], values[k - 1]], np.log(freq[[k, k - 1]]))
+    return float(np.exp(log_freq))
