@@ -8,7 +8,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 # The benches' post steps call python3, so the project's environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch
+.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread
 
 # PYTHON ENVIRONMENT
 # Built once from requirements.txt, and again only when that file changes.
@@ -68,3 +68,8 @@ crossings: $(VENV)/installed layout
 # runs/mismatch.md
 mismatch: $(VENV)/installed layout
 	$(PYTHON) scripts/mismatch.py
+
+# the loop model at every corner, its sweep across the process spread and past it, the screening
+# limit and the settling records, outside CI, into runs/spread.md and runs/spread.csv
+spread: $(VENV)/installed layout
+	$(PYTHON) scripts/spread.py

@@ -9,11 +9,15 @@ vsig_p sigp 0 dc {vcm_src} ac 1
 vsig_n sign 0 dc {vcm_src}
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let offset_p = abs(v(outp) - v(vocm))
 let offset_n = abs(v(outn) - v(vocm))
 if (offset_p < 0.05) & (offset_n < 0.05)
   noise v(outp, outn) vsig_p dec 40 1k 1g
+  setplot noise1
+  wrdata noise.dat onoise_spectrum
   setplot noise2
   let vn_uv = onoise_total * 1e6
   echo "vn_uv = $&vn_uv"

@@ -8,14 +8,15 @@ from scipy.optimize import brentq, least_squares, minimize_scalar
 from firmloop.errors import MeasurementError
 from firmloop.loopgain import MAX_LOW_PHASE_DEG, MIN_LOW_GAIN, margin
 
-# The model margin must agree with Tian's within 4 deg, so each of the two fits may use at most
-# half of that.
+# The model margin must agree with Tian's within 4 deg, so the amplifier fit, which carries the
+# loop, may use at most half of that.
 AMPLIFIER_MAX_DB = 0.5
 AMPLIFIER_MAX_DEG = 2.0
-# The input pair's Miller loading on the summing node grows with frequency, so the divider
-# holds one pole only near the crossover, and is judged over a narrower window.
-FEEDBACK_MAX_DB = 0.5
-FEEDBACK_MAX_DEG = 2.0
+# The input pair's Miller loading on the summing node grows with frequency, so the divider holds
+# one pole only near the crossover. What it leaves out passes to the amplifier fit, and this bound
+# only rejects a summing node that is not one pole at all.
+FEEDBACK_MAX_DB = 1.0
+FEEDBACK_MAX_DEG = 5.0
 FEEDBACK_WINDOW_RATIO = 2.0   # residual window [center/2, 2 center]
 
 MIN_FIT_POINTS = 20

@@ -149,11 +149,14 @@ def measure(folder, mode, rin):
             raise BenchError(f"{mode}: the runs sweep different frequencies")
     transistors = tian_margin(freq, run_v["vx"], run_i["ix"])
 
-    # The fits are weighted about the crossover of the two block responses themselves.
+    # The fits are weighted about the crossover of the two block responses themselves. The
+    # amplifier is fitted to the open-loop response times what the one-pole divider leaves out
+    # of the measured ratio, so that the loop of the two fits follows the loop of the blocks.
     ratio = run_v["vfb"] / run_v["vx"]
     center = margin(freq, opened["gain"] * ratio).crossover_hz
-    amplifier = fit_amplifier(freq, opened["gain"], center)
     feedback = fit_feedback(freq, ratio, rin, center)
+    divider_error = ratio / feedback.feedback.response(freq)
+    amplifier = fit_amplifier(freq, opened["gain"] * divider_error, center)
     loop = Loop(amplifier.amplifier, feedback.feedback)
     model = loop.margin()
     parameters = {
