@@ -22,6 +22,12 @@ class LoopResult:
     conditional: int
 
 
+@dataclass(frozen=True)
+class GainMargin:
+    phase_crossover_hz: float
+    gm_db: float
+
+
 # TIAN PROBE
 
 def voltage_ratio(vx_v):
@@ -125,6 +131,50 @@ def margin(freq, loop):
     pm = _wrap_degrees(180.0 + phase_at_crossing)
     conditional = _odd_crossings(log_freq, log_gain, phase, k)
     return LoopResult(float(np.exp(crossing)), pm, conditional)
+
+
+# GAIN MARGIN
+
+def gain_margin(freq, loop):
+    """Gain margin of T at the first -180 deg crossing of its phase above the crossover."""
+    result = margin(freq, loop)
+    if result.pm_deg <= 0:
+        raise LoopError(
+            f"phase margin {result.pm_deg:.1f} deg is not positive; "
+            "an unstable loop has no gain margin"
+        )
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    log_freq = np.log(freq)
+    log_gain = np.log(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # Phase from the crossover up
+    # With a positive margin the phase at the crossover lies strictly between two odd multiples
+    # of 180 deg, and T is next negative real where the phase leaves that interval.
+    crossing = np.log(result.crossover_hz)
+    start = int(np.searchsorted(log_freq, crossing, side="right"))
+    xs = np.concatenate(([crossing], log_freq[start:]))
+    phases = np.concatenate(([np.interp(crossing, log_freq, phase)], phase[start:]))
+    below = phases[0] - result.pm_deg
+    above = below + 360.0
+
+    for j in range(xs.size - 1):
+        if abs(phases[j + 1] - phases[j]) > MAX_PHASE_STEP_DEG:
+            raise LoopError(
+                f"phase steps {abs(phases[j + 1] - phases[j]):.0f} deg between points above "
+                "the crossover; sweep too coarse to unwrap"
+            )
+        if phases[j + 1] <= below or phases[j + 1] >= above:
+            line = below if phases[j + 1] <= below else above
+            fraction = (line - phases[j]) / (phases[j + 1] - phases[j])
+            x = xs[j] + fraction * (xs[j + 1] - xs[j])
+            gain_db = np.interp(x, log_freq, log_gain) * 20 / np.log(10)
+            return GainMargin(float(np.exp(x)), float(-gain_db))
+    raise LoopError(
+        f"phase of T does not reach -180 deg between the crossover and {freq[-1]:.4g} Hz, "
+        "the top of the sweep"
+    )
 
 
 def worst_loop(results):

@@ -9,8 +9,9 @@ import numpy as np
 
 from firmloop.datafile import read_wrdata
 from firmloop.errors import MeasurementError
-from firmloop.loopgain import feedback_factor, tian_margin, worst_loop
+from firmloop.loopgain import LoopError, feedback_factor, gain_margin, loop_gain, margin, worst_loop
 from firmloop.operating import check_outputs
+from firmloop.record import flat_mean, sample_before
 from firmloop.screen import margin_from_overshoot
 from firmloop.spectrum import thd_db
 from firmloop.startup import startup_time
@@ -18,11 +19,23 @@ from firmloop.step import idle_current, settle, step_gain, step_overshoot
 
 BETA_TOLERANCE = 0.10
 READABLE_OVERSHOOT = 1e-3
+SLEW_FROM = 0.2
+SLEW_TO = 0.8
+SLEW_WINDOW = 20e-9
+SLEW_FLATNESS = 2e-3
+MIN_SLEW_STEP = 0.1
+GAIN_ERROR = 1e-3
+RESOLVED_CONVERSION = 1e-10
+FREQUENCY_TAGS = ((1e9, "g"), (1e6, "m"), (1e3, "k"), (1.0, ""))
 RUN_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 class PostError(MeasurementError):
     pass
+
+
+class Remark(str):
+    """A plain sentence printed among the figures in place of one that cannot be measured."""
 
 
 # LOOP
@@ -33,14 +46,15 @@ def loop_figures(folder, args):
 
     results = {}
     measured = {}
+    margins = {}
     for mode, beta in zip(modes, betas):
         suffix = f"_{mode}" if mode else ""
-        measured[mode], results[mode] = measure_loop(folder, suffix, beta)
+        measured[mode], results[mode], margins[mode] = measure_loop_margins(folder, suffix, beta)
 
     if not args.modes:
         result = results[""]
         figures = [] if measured[""] is None else [("beta", measured[""])]
-        return figures + loop_lines(result, "")
+        return figures + loop_lines(result, *margins[""], "")
 
     worst = worst_loop(results.values())
     figures = [
@@ -48,22 +62,48 @@ def loop_figures(folder, args):
         ("conditional", worst.conditional),
         ("crossover_mhz", worst.crossover_hz * 1e-6),
     ]
+
+    # A mode without a gain margin in the sweep may still have the smallest one above it, so
+    # the worst is printed only when every mode has its own.
+    if all(gm_db is not None for gm_db, _ in margins.values()):
+        figures.append(("gm_db", min(gm_db for gm_db, _ in margins.values())))
     for mode in modes:
         if measured[mode] is not None:
             figures.append((f"beta_{mode}", measured[mode]))
-        figures += loop_lines(results[mode], f"_{mode}")
+        figures += loop_lines(results[mode], *margins[mode], f"_{mode}")
     return figures
 
 
-def loop_lines(result, suffix):
-    return [
+def loop_lines(result, gm_db, reason, suffix):
+    lines = [
         (f"pm_deg{suffix}", result.pm_deg),
         (f"conditional{suffix}", result.conditional),
         (f"crossover_mhz{suffix}", result.crossover_hz * 1e-6),
     ]
+    if gm_db is not None:
+        lines.append((f"gm_db{suffix}", gm_db))
+    else:
+        mode = f" in {suffix[1:]} mode" if suffix else ""
+        lines.append(Remark(f"no gain margin{mode}: {reason}"))
+    return lines
+
+
+def measure_loop_margins(folder, suffix, beta=None):
+    """Feedback factor, phase margin, and the gain margin or the reason that there is none."""
+    measured, freq, loop = read_loop(folder, suffix, beta)
+    result = margin(freq, loop)
+    try:
+        return measured, result, (gain_margin(freq, loop).gm_db, None)
+    except LoopError as error:
+        return measured, result, (None, str(error))
 
 
 def measure_loop(folder, suffix, beta=None):
+    measured, freq, loop = read_loop(folder, suffix, beta)
+    return measured, margin(freq, loop)
+
+
+def read_loop(folder, suffix, beta=None):
     check_operating_point(folder / f"op{suffix}.dat")
 
     names_v = ["frequency", "vx", "ix"] + (["vfb"] if beta is not None else [])
@@ -83,7 +123,7 @@ def measure_loop(folder, suffix, beta=None):
                 f"feedback factor {measured:.4g} is more than "
                 f"{BETA_TOLERANCE:.0%} from the expected {beta:g}"
             )
-    return measured, tian_margin(freq, run_v["vx"], run_i["ix"])
+    return measured, freq, loop_gain(run_v["vx"], run_i["ix"])
 
 
 def check_operating_point(path):
@@ -158,6 +198,180 @@ def screen_figures(folder, args):
         ("overshoot_pct", overshoot * 100),
         ("pm_error_deg", abs(pm_overshoot - loop.pm_deg)),
     ]
+
+
+# SLEW
+
+def slew_figures(folder, args):
+    check_operating_point(folder / "op.dat")
+    data = read_tran(folder / "slew.dat", ["time", "vout"])
+    time, vout = data["time"], data["vout"]
+    edges = sorted(args.edges)
+    if edges[0] - SLEW_WINDOW < time[0] or edges[-1] + SLEW_WINDOW > time[-1]:
+        raise PostError(
+            f"edges at {edges[0]:.4g} to {edges[-1]:.4g} s leave no level window inside "
+            f"the record [{time[0]:.4g}, {time[-1]:.4g}] s"
+        )
+
+    # Each level is the mean over the last 20 ns before an edge or the end of the record. A tail
+    # that still creeps by a millivolt or two moves a 20% to 80% rate by far less than 0.1%, so
+    # the levels need not be settled to the 0.1% of the settling bench.
+    slews = {}
+    for edge, end in zip(edges, edges[1:] + [time[-1]]):
+        before = sample_before(time, edge)
+        stop = sample_before(time, end)
+        what = f"output before the edge at {edge:.4g} s"
+        initial = flat_mean(time, vout, edge - SLEW_WINDOW, before, SLEW_FLATNESS, what)
+        what = f"output before {end:.4g} s"
+        final = flat_mean(time, vout, stop - SLEW_WINDOW, stop, SLEW_FLATNESS, what)
+        size = final - initial
+        if abs(size) < MIN_SLEW_STEP:
+            raise PostError(f"output steps {abs(size) * 1e3:.3g} mV at {edge:.4g} s, "
+                            f"need {MIN_SLEW_STEP * 1e3:g} mV")
+
+        direction = "rise" if size > 0 else "fall"
+        if direction in slews:
+            raise PostError(f"two {direction} edges, need one rising and one falling output edge")
+        start = crossing_time(time, vout, edge, stop, initial + SLEW_FROM * size)
+        finish = crossing_time(time, vout, edge, stop, initial + SLEW_TO * size)
+        slews[direction] = (SLEW_TO - SLEW_FROM) * abs(size) / (finish - start)
+    for direction in ("rise", "fall"):
+        if direction not in slews:
+            raise PostError(f"no {direction} edge among the edges given")
+    return [
+        ("slew_rise_v_per_us", slews["rise"] * 1e-6),
+        ("slew_fall_v_per_us", slews["fall"] * 1e-6),
+    ]
+
+
+def crossing_time(time, signal, start, stop, level):
+    """First time in [start, stop] at which signal passes level, interpolated between samples."""
+    first = int(np.searchsorted(time, start, side="left"))
+    last = int(np.searchsorted(time, stop, side="right"))
+    side = np.sign(signal[first:last] - level)
+    if side.size == 0 or side[0] == 0:
+        raise PostError(f"output already sits at {level:.4g} V at {start:.4g} s")
+    passed = np.flatnonzero(side != side[0])
+    if passed.size == 0:
+        raise PostError(f"output does not reach {level:.4g} V between {start:.4g} and {stop:.4g} s")
+    j = first + int(passed[0])
+    fraction = (level - signal[j - 1]) / (signal[j] - signal[j - 1])
+    return float(time[j - 1] + fraction * (time[j] - time[j - 1]))
+
+
+# SWING
+
+def swing_figures(folder, args):
+    check_operating_point(folder / "op.dat")
+    data = read_wrdata(folder / "swing.dat", ["v-sweep", "vin", "vout"], scale="v-sweep")
+    for name, values in data.items():
+        if np.iscomplexobj(values):
+            raise PostError(f"swing.dat: {name} is complex; a DC sweep must be real")
+    sweep, vin, vout = data["v-sweep"], data["vin"], data["vout"]
+    if sweep.size < 3 or not np.all(np.diff(sweep) > 0) or not np.all(np.diff(vin) > 0):
+        raise PostError("swing.dat: the sweep and the input must rise strictly")
+
+    # Small-signal gain from the two points either side of zero input
+    zero = int(np.argmin(np.abs(sweep)))
+    if abs(sweep[zero]) > 1e-3 * np.min(np.diff(sweep)) or zero in (0, sweep.size - 1):
+        raise PostError("swing.dat: the sweep holds no interior point at zero input")
+    gain = (vout[zero + 1] - vout[zero - 1]) / (vin[zero + 1] - vin[zero - 1])
+    if gain == 0:
+        raise PostError("swing.dat: the small-signal gain is zero")
+    ideal = gain * (vin - vin[zero])
+    deviation = vout - vout[zero] - ideal
+    with np.errstate(divide="ignore", invalid="ignore"):
+        error = np.abs(deviation) / np.abs(ideal)
+
+    sides = {}
+    for indices in (np.arange(zero + 1, sweep.size), np.arange(zero - 1, -1, -1)):
+        excursion = swing_limit(error, vout - vout[zero], indices)
+        sides["high" if excursion > 0 else "low"] = abs(excursion)
+    if len(sides) != 2:
+        raise PostError("swing.dat: the output does not leave its idle level both ways")
+    return [
+        ("swing_vpp", 2 * min(sides.values())),
+        ("swing_high_v", sides["high"]),
+        ("swing_low_v", sides["low"]),
+        ("gain", abs(gain)),
+    ]
+
+
+def swing_limit(error, excursion, indices):
+    """Output excursion at which the gain error first reaches GAIN_ERROR along indices."""
+    beyond = np.flatnonzero(error[indices] > GAIN_ERROR)
+    if beyond.size == 0:
+        raise PostError(
+            f"gain error stays within {GAIN_ERROR:.1%} up to {excursion[indices[-1]]:+.4g} V, "
+            "the end of the sweep"
+        )
+    if beyond[0] == 0:
+        raise PostError(f"gain error exceeds {GAIN_ERROR:.1%} at the first step of the sweep")
+    inside, outside = indices[beyond[0] - 1], indices[beyond[0]]
+    fraction = (GAIN_ERROR - error[inside]) / (error[outside] - error[inside])
+    return float(excursion[inside] + fraction * (excursion[outside] - excursion[inside]))
+
+
+# REJECTION
+
+def rejection_figures(folder, args):
+    check_operating_point(folder / "op.dat")
+    runs = {
+        name: read_ac(folder / f"rejection_{name}.dat", ["frequency", "vod", "voc"])
+        for name in ("diff", "cm", "supply")
+    }
+    freq = np.real(runs["diff"]["frequency"])
+    for name, run in runs.items():
+        other = np.real(run["frequency"])
+        if other.shape != freq.shape or not np.allclose(other, freq, rtol=1e-9, atol=0):
+            raise PostError(f"rejection_{name}.dat and rejection_diff.dat sweep other frequencies")
+    if freq.size < 2 or np.any(freq <= 0) or not np.all(np.diff(freq) > 0):
+        raise PostError("rejection_diff.dat: frequency must be positive and rise strictly")
+
+    figures = []
+    for target in args.at:
+        tag = frequency_tag(target)
+        gain = {
+            (run, vector): magnitude_at(freq, runs[run][vector], target)
+            for run in runs
+            for vector in ("vod", "voc")
+        }
+        differential = gain["diff", "vod"]
+        cm_input = "common-mode input"
+        ratios = [
+            (f"cmrr_{tag}_db", differential, gain["cm", "vod"], cm_input, "differential"),
+            (f"cmrr_cm_{tag}_db", 1.0, gain["cm", "voc"], cm_input, "common-mode"),
+            (f"psrr_{tag}_db", differential, gain["supply", "vod"], "supply", "differential"),
+            (f"psrr_cm_{tag}_db", 1.0, gain["supply", "voc"], "supply", "common-mode"),
+        ]
+        for name, reference, leak, source, output in ratios:
+            if leak < RESOLVED_CONVERSION:
+                figures.append(Remark(
+                    f"no {name}: the {source} reaches the {output} output by {leak:.2g} V/V, "
+                    f"below the {RESOLVED_CONVERSION:g} V/V that the simulation resolves"
+                ))
+            else:
+                figures.append((name, 20 * math.log10(reference / leak)))
+    return figures
+
+
+def magnitude_at(freq, values, target):
+    """|values| at target, interpolated on log scales."""
+    if not freq[0] <= target <= freq[-1]:
+        raise PostError(f"{target:.4g} Hz is outside the sweep [{freq[0]:.4g}, {freq[-1]:.4g}] Hz")
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0):
+        return float(np.interp(np.log(target), np.log(freq), magnitude))
+    return float(np.exp(np.interp(np.log(target), np.log(freq), np.log(magnitude))))
+
+
+def frequency_tag(hz):
+    """1e3 as 1k, 10e6 as 10m: the frequency in a figure name."""
+    for scale, suffix in FREQUENCY_TAGS:
+        count = hz / scale
+        if count >= 1 and abs(count - round(count)) < 1e-9 * count:
+            return f"{round(count)}{suffix}"
+    raise PostError(f"{hz:g} Hz is not a whole number of hertz")
 
 
 # COMMAND LINE
@@ -251,6 +465,19 @@ def build_parser():
     screen = modes.add_parser("screen", help="overshoot margin against loop margin")
     screen.add_argument("--edge", type=finite, required=True, help="test step edge in s")
     screen.set_defaults(handler=screen_figures)
+
+    slew = modes.add_parser("slew", help="slew rate of one rising and one falling output step")
+    slew.add_argument("--edges", type=list_of(finite), required=True, help="edge times in s")
+    slew.set_defaults(handler=slew_figures)
+
+    swing = modes.add_parser("swing", help="output swing within 0.1% gain error")
+    swing.set_defaults(handler=swing_figures)
+
+    rejection = modes.add_parser("rejection", help="common-mode and supply rejection")
+    rejection.add_argument(
+        "--at", type=list_of(positive), required=True, help="frequencies in Hz"
+    )
+    rejection.set_defaults(handler=rejection_figures)
     return parser
 
 
@@ -270,15 +497,18 @@ def main(argv=None):
         if not folder.is_dir():
             raise PostError(f"{folder}: no such folder")
         figures = args.handler(folder, args)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise PostError(f"{name} is not finite")
+        for figure in figures:
+            if not isinstance(figure, Remark) and not math.isfinite(figure[1]):
+                raise PostError(f"{figure[0]} is not finite")
     except MeasurementError as error:
         print(f"firmloop.post {args.mode}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {format_figure(value)}")
+    for figure in figures:
+        if isinstance(figure, Remark):
+            print(figure)
+        else:
+            print(f"{figure[0]} = {format_figure(figure[1])}")
     return 0
 
 

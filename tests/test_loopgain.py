@@ -7,6 +7,7 @@ from firmloop.loopgain import (
     LoopResult,
     current_ratio,
     feedback_factor,
+    gain_margin,
     loop_gain,
     margin,
     tian_margin,
@@ -332,6 +333,82 @@ def test_phase_beyond_minus_360_wraps_margin_and_still_counts_crossing():
     result = margin(freq, 10**log_gain * np.exp(1j * np.radians(phase)))
     assert result.pm_deg == pytest.approx(140.0, abs=1e-6)
     assert result.conditional == 1
+
+
+# GAIN MARGIN
+
+@pytest.mark.parametrize("second_pole", [4e3, 2e4])
+def test_three_pole_gain_margin_in_closed_form(second_pole):
+    # (1 + jx/a)(1 + jx/b)(1 + jx/c) is real where x^2 = ab + bc + ca, and there it equals
+    # 1 - (ab + bc + ca)(a + b + c) / abc
+    a, b, c = 10, second_pole, 1e6
+    pairs = a * b + b * c + c * a
+    expected_db = 20 * np.log10(pairs * (a + b + c) / (a * b * c) - 1) - 20 * np.log10(1000)
+    result = gain_margin(SWEEP, spec_loop(SWEEP, second_pole))
+    assert result.phase_crossover_hz == pytest.approx(np.sqrt(pairs), rel=1e-4)
+    assert result.gm_db == pytest.approx(expected_db, abs=0.01)
+    assert result.phase_crossover_hz > margin(SWEEP, spec_loop(SWEEP, second_pole)).crossover_hz
+
+
+def test_two_pole_loop_has_no_gain_margin():
+    s = 2j * np.pi * SWEEP
+    loop = 1000 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e5)))
+    assert margin(SWEEP, loop).pm_deg > 80
+    with pytest.raises(MeasurementError, match="does not reach -180 deg"):
+        gain_margin(SWEEP, loop)
+
+
+def test_gain_margin_of_conditionally_stable_loop_lies_above_the_crossover():
+    def conditional_loop(freq):
+        s = 2j * np.pi * freq
+        return (1e9 * (1 + s / (2 * np.pi * 1e3)) ** 2
+                / ((1 + s / (2 * np.pi * 10)) ** 3 * (1 + s / (2 * np.pi * 1e7)) ** 2))
+
+    freq = np.logspace(-2, 9, 1101)
+    loop = conditional_loop(freq)
+    crossover = margin(freq, loop).crossover_hz
+    exact = brentq(
+        lambda f: pole_zero_phase(f, poles=(10, 10, 10, 1e7, 1e7), zeros=(1e3, 1e3)) + 180,
+        crossover, 1e9,
+    )
+    result = gain_margin(freq, loop)
+    assert result.phase_crossover_hz == pytest.approx(exact, rel=1e-3)
+    assert result.gm_db == pytest.approx(-20 * np.log10(abs(conditional_loop(exact))), abs=0.01)
+
+
+def test_gain_margin_beyond_minus_360_takes_the_next_odd_multiple():
+    freq = np.logspace(0, 8, 801)
+    x = np.log10(freq)
+    log_gain = np.interp(x, [0, 6, 8], [3, 0, -2])
+    phase = np.interp(x, [0, 6, 8], [0, -400, -600])
+    result = gain_margin(freq, 10**log_gain * np.exp(1j * np.radians(phase)))
+    assert result.phase_crossover_hz == pytest.approx(10**7.4, rel=1e-6)
+    assert result.gm_db == pytest.approx(28.0, abs=1e-6)
+
+
+def test_unstable_loop_has_no_gain_margin():
+    freq = np.logspace(0, 8, 801)
+    s = 2j * np.pi * freq
+    loop = 1e4 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e4)) ** 3)
+    with pytest.raises(MeasurementError, match="unstable"):
+        gain_margin(freq, loop)
+
+
+def test_phase_jump_above_the_crossover_raises():
+    freq = np.logspace(0, 8, 81)
+    x = np.log10(freq)
+    log_gain = np.interp(x, [0, 6, 8], [3, 0, -2])
+    phase = np.interp(x, [0, 6, 8], [0, -100, -150])
+    phase[x >= 7] -= 100
+    loop = 10**log_gain * np.exp(1j * np.radians(phase))
+    assert margin(freq, loop).pm_deg == pytest.approx(80.0, abs=1e-6)
+    with pytest.raises(MeasurementError, match="coarse"):
+        gain_margin(freq, loop)
+
+
+def test_gain_margin_checks_the_loop_like_the_phase_margin():
+    with pytest.raises(MeasurementError, match="phase"):
+        gain_margin(SWEEP, -spec_loop(SWEEP, 2e4))
 
 
 # REFUSALS

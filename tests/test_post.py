@@ -1,4 +1,5 @@
 import os
+import re
 import runpy
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from firmloop.post import main
+from firmloop.post import frequency_tag, main
 from firmloop.screen import margin_from_damping
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -68,11 +69,19 @@ def test_loop_prints_margin_crossover_and_beta(monkeypatch, capsys):
     code, out, err = run(monkeypatch, capsys, "loop", "loop", "--beta", "0.5")
     assert code == 0, err
     values = figures(out)
-    assert list(values) == ["beta", "pm_deg", "conditional", "crossover_mhz"]
+    assert list(values) == ["beta", "pm_deg", "conditional", "crossover_mhz", "gm_db"]
     assert only(values, "beta") == pytest.approx(0.5, rel=1e-6)
     assert only(values, "pm_deg") == pytest.approx(65.07, abs=0.1)
     assert only(values, "conditional") == 0
     assert only(values, "crossover_mhz") == pytest.approx(9.1015e-3, rel=1e-3)
+    assert only(values, "gm_db") == pytest.approx(three_pole_gain_margin(2e4), abs=0.01)
+
+
+def three_pole_gain_margin(second_pole):
+    """Gain margin of the case loop: T is real where f^2 = ab + bc + ca."""
+    a, b, c = 10, second_pole, 1e6
+    pairs = a * b + b * c + c * a
+    return 20 * np.log10(pairs * (a + b + c) / (a * b * c) - 1) - 60
 
 
 def test_loop_without_beta_prints_no_beta(monkeypatch, capsys):
@@ -93,6 +102,44 @@ def test_loop_modes_print_worst_and_each_mode(monkeypatch, capsys):
     assert only(values, "pm_deg_test") == pytest.approx(34.7, abs=0.1)
     assert only(values, "beta_normal") == pytest.approx(0.5, rel=1e-6)
     assert only(values, "beta_test") == pytest.approx(1.0, rel=1e-6)
+    assert only(values, "gm_db_normal") == pytest.approx(three_pole_gain_margin(2e4), abs=0.01)
+    assert only(values, "gm_db_test") == pytest.approx(three_pole_gain_margin(4e3), abs=0.01)
+    assert only(values, "gm_db") == pytest.approx(three_pole_gain_margin(4e3), abs=0.01)
+
+
+def split_remarks(out):
+    """Figure lines and the plain sentences printed among them."""
+    lines = out.splitlines()
+    remarks = [line for line in lines if " = " not in line]
+    kept = "\n".join(line for line in lines if " = " in line)
+    return figures(kept), remarks
+
+
+def test_loop_without_minus_180_prints_margin_and_says_so(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "loop_two_pole", "loop", "--beta", "0.5")
+    assert code == 0, err
+    values, remarks = split_remarks(out)
+    assert list(values) == ["beta", "pm_deg", "conditional", "crossover_mhz"]
+    assert only(values, "pm_deg") > 80
+    (remark,) = remarks
+    assert remark.startswith("no gain margin: phase of T does not reach -180 deg")
+    assert "1e+06 Hz" in remark
+    # signoff reads a line that starts with a name and an equals sign as a figure
+    assert re.match(r"\s*[A-Za-z_]\w*\s*=", remark) is None
+
+
+def test_loop_mode_without_minus_180_prints_no_worst_gain_margin(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "loop_modes_two_pole", "loop", "--modes",
+                         "normal,test", "--beta", "0.5,1.0")
+    assert code == 0, err
+    values, remarks = split_remarks(out)
+    assert only(values, "gm_db_normal") == pytest.approx(three_pole_gain_margin(2e4), abs=0.01)
+    assert "gm_db" not in values
+    assert "gm_db_test" not in values
+    assert only(values, "pm_deg") == pytest.approx(only(values, "pm_deg_normal"))
+    (remark,) = remarks
+    assert remark.startswith("no gain margin in test mode:")
+
 
 
 def test_loop_modes_pick_the_worst_in_either_order(monkeypatch, capsys):
@@ -319,6 +366,176 @@ def test_screen_at_wrong_edge_prints_nothing(monkeypatch, capsys):
     assert out == ""
 
 
+# SLEW
+
+def test_slew_prints_both_edges(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "slew", "slew", "--edges", "200e-9,450e-9")
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["slew_rise_v_per_us", "slew_fall_v_per_us"]
+    rates = MAKE_CASES["SLEW_RATES"]
+    assert only(values, "slew_rise_v_per_us") == pytest.approx(rates["rise"] * 1e-6, rel=1e-6)
+    assert only(values, "slew_fall_v_per_us") == pytest.approx(rates["fall"] * 1e-6, rel=1e-6)
+
+
+def test_slew_takes_edges_in_either_order(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "slew", "slew", "--edges", "450e-9,200e-9")
+    assert code == 0, err
+    assert only(figures(out), "slew_fall_v_per_us") == pytest.approx(45, rel=1e-6)
+
+
+def test_slew_rate_does_not_depend_on_the_tail(tmp_path, monkeypatch, capsys):
+    # the 20% to 80% span lies on the ramp while the tail stays well short of a fifth
+    monkeypatch.setitem(MAKE_CASES["write_slew"].__globals__, "SLEW_TAIL", 0.15)
+    MAKE_CASES["write_slew"](tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["slew", "--edges", "200e-9,450e-9"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert only(values, "slew_rise_v_per_us") == pytest.approx(60, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "edges, message",
+    [
+        ("210e-9,450e-9", "before the edge at 2.1e-07 s"),
+        ("200e-9,450e-9,650e-9", "no level window inside the record"),
+        ("10e-9,200e-9,450e-9", "no level window inside the record"),
+    ],
+)
+def test_slew_with_unsuitable_edges_prints_nothing(monkeypatch, capsys, edges, message):
+    code, out, err = run(monkeypatch, capsys, "slew", "slew", "--edges", edges)
+    assert code == 1
+    assert out == ""
+    assert message in err
+
+
+def test_slew_with_two_falling_edges_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(MAKE_CASES["write_slew"].__globals__, "SLEW_LEVELS", (0.0, 0.8, -0.8, -1.0))
+    MAKE_CASES["write_slew"](tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["slew", "--edges", "200e-9,450e-9"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "two fall edges" in captured.err
+
+
+def test_slew_with_one_edge_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(MAKE_CASES["write_slew"].__globals__, "SLEW_LEVELS", (0.0, -0.8, 0.8))
+    MAKE_CASES["write_slew"](tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["slew", "--edges", "200e-9"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no fall edge" in captured.err
+
+
+def test_slew_of_a_small_step_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(MAKE_CASES["write_slew"].__globals__, "SLEW_LEVELS",
+                        (0.0, -0.8, -0.75, -0.8))
+    MAKE_CASES["write_slew"](tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["slew", "--edges", "200e-9,450e-9"]) == 1
+    assert "output steps 50 mV at 2e-07 s" in capsys.readouterr().err
+
+
+# SWING
+
+def test_swing_prints_smaller_side_twice(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "swing", "swing")
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["swing_vpp", "swing_high_v", "swing_low_v", "gain"]
+    gain = MAKE_CASES["SWING_GAIN"]
+    limits = MAKE_CASES["SWING_LIMITS"]
+    # at the limit the output lies 0.1% short of g0 times the input
+    high = gain * limits["high"] * (1 - 1e-3)
+    low = gain * limits["low"] * (1 - 1e-3)
+    assert only(values, "swing_high_v") == pytest.approx(high, abs=1e-4)
+    assert only(values, "swing_low_v") == pytest.approx(low, abs=1e-4)
+    assert only(values, "swing_vpp") == pytest.approx(2 * min(high, low), abs=2e-4)
+    assert only(values, "gain") == pytest.approx(gain, rel=1e-6)
+
+
+def test_swing_beyond_the_sweep_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_swing"](tmp_path, {"low": 0.6, "high": 0.9})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["swing"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "end of the sweep" in captured.err
+
+
+def test_swing_without_zero_input_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_swing"](tmp_path)
+    path = tmp_path / "swing.dat"
+    lines = path.read_text().splitlines()
+    del lines[201]
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["swing"]) == 1
+    assert "zero input" in capsys.readouterr().err
+
+
+# REJECTION
+
+def exact_rejection(frequency, conversion=1.0):
+    runs = MAKE_CASES["rejection_runs"](np.array([frequency]), conversion)
+    gains = {(name, vector): abs(values[0])
+             for name, pair in runs.items() for vector, values in zip(("vod", "voc"), pair)}
+    return {
+        "cmrr": 20 * np.log10(gains["diff", "vod"] / gains["cm", "vod"]),
+        "cmrr_cm": -20 * np.log10(gains["cm", "voc"]),
+        "psrr": 20 * np.log10(gains["diff", "vod"] / gains["supply", "vod"]),
+        "psrr_cm": -20 * np.log10(gains["supply", "voc"]),
+    }
+
+
+def test_rejection_prints_four_figures_at_each_frequency(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "rejection", "rejection", "--at", "1e3,10e6")
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == [f"{name}_{tag}_db" for tag in ("1k", "10m")
+                            for name in ("cmrr", "cmrr_cm", "psrr", "psrr_cm")]
+    for tag, frequency in (("1k", 1e3), ("10m", 10e6)):
+        for name, expected in exact_rejection(frequency).items():
+            assert only(values, f"{name}_{tag}_db") == pytest.approx(expected, rel=1e-5)
+
+
+def test_rejection_between_sweep_points_is_interpolated(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "rejection", "rejection", "--at", "2e6")
+    assert code == 0, err
+    values = figures(out)
+    for name, expected in exact_rejection(2e6).items():
+        assert only(values, f"{name}_2m_db") == pytest.approx(expected, abs=0.05)
+
+
+def test_rejection_without_conversion_names_the_figure_it_cannot_resolve(
+    tmp_path, monkeypatch, capsys
+):
+    MAKE_CASES["write_rejection"](tmp_path, conversion=0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["rejection", "--at", "1e3"]) == 0
+    values, remarks = split_remarks(capsys.readouterr().out)
+    assert list(values) == ["cmrr_cm_1k_db", "psrr_cm_1k_db"]
+    assert [remark.split(":")[0] for remark in remarks] == ["no cmrr_1k_db", "no psrr_1k_db"]
+    for remark in remarks:
+        assert re.match(r"\s*[A-Za-z_]\w*\s*=", remark) is None
+
+
+def test_rejection_outside_the_sweep_prints_nothing(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "rejection", "rejection", "--at", "1e3,1e9")
+    assert code == 1
+    assert out == ""
+    assert "outside the sweep" in err
+
+
+@pytest.mark.parametrize(
+    "hertz, tag", [(1e3, "1k"), (10e6, "10m"), (2.5e3, "2500"), (1e9, "1g"), (50.0, "50")]
+)
+def test_frequency_tags(hertz, tag):
+    assert frequency_tag(hertz) == tag
+
+
 # USAGE
 
 @pytest.mark.parametrize(
@@ -332,6 +549,9 @@ def test_screen_at_wrong_edge_prints_nothing(monkeypatch, capsys):
         ["startup", "--runs", "normal,../up", "--t0", "1e-6"],
         ["startup", "--runs", "normal,normal", "--t0", "1e-6"],
         ["loop", "--beta", "0"],
+        ["slew"],
+        ["rejection", "--at", "-1e3"],
+        ["swing", "--edges", "1e-7"],
     ],
 )
 def test_bad_arguments_exit_with_usage_error(monkeypatch, capsys, argv):

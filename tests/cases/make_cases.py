@@ -31,6 +31,15 @@ THD_HARMONICS = {2: 0.6, 3: 0.8}
 THD_DB = -70.0
 STARTUP_T0 = 1e-6
 STARTUP_RUNS = {"normal": (0.3e-6, 0.4e-6), "test": (0.4e-6, 0.5e-6), "held": (1.2e-6, 0.6e-6)}
+SLEW_EDGES = (50e-9, 200e-9, 450e-9)
+SLEW_LEVELS = (0.0, -0.8, 0.8, -0.8)
+SLEW_RATES = {"rise": 60e6, "fall": 45e6}
+SLEW_TAIL = 0.1
+SWING_GAIN = 2.0
+SWING_OFFSET = 3e-3
+SWING_INPUT_SHARE = 0.99
+SWING_LIMITS = {"low": 0.6, "high": 0.5}
+REJECTION_SWEEP = (2, 8, 61)
 
 
 # WRDATA FORMAT
@@ -55,10 +64,12 @@ def write_wrdata(path, names, columns):
 
 # LOOP GAIN
 
-def spec_loop(freq, second_pole):
+def spec_loop(freq, second_pole, third_pole=1e6):
     s = 2j * np.pi * freq
-    return 1000 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * second_pole))
-                   * (1 + s / (2 * np.pi * 1e6)))
+    loop = 1000 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * second_pole)))
+    if third_pole is not None:
+        loop /= 1 + s / (2 * np.pi * third_pole)
+    return loop
 
 
 def probe_runs(freq, loop, beta=BETA):
@@ -84,13 +95,14 @@ def probe_runs(freq, loop, beta=BETA):
     return run_v, run_i
 
 
-def write_loop(folder, suffix, second_pole, beta=BETA, outp=VOCM + 1.2e-3, outn=VOCM - 1.2e-3):
+def write_loop(folder, suffix, second_pole, beta=BETA, outp=VOCM + 1.2e-3, outn=VOCM - 1.2e-3,
+               third_pole=1e6):
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice names the op scale after one of the node vectors.
     write_wrdata(folder / f"op{suffix}.dat", ["outp", "outp", "outn", "vocm"],
                  [[outp], [outp], [outn], [VOCM]])
     freq = np.logspace(0, 6, 121)
-    run_v, run_i = probe_runs(freq, spec_loop(freq, second_pole), beta)
+    run_v, run_i = probe_runs(freq, spec_loop(freq, second_pole, third_pole), beta)
     write_wrdata(folder / f"tian_v{suffix}.dat", ["frequency", "vx", "ix", "vfb"],
                  [freq, run_v["vx"], run_v["ix"], run_v["vfb"]])
     write_wrdata(folder / f"tian_i{suffix}.dat", ["frequency", "vx", "ix"],
@@ -200,6 +212,78 @@ def write_startup(folder, runs, final=VOCM):
                      [time, outp, outn, vocm])
 
 
+# SLEW
+
+def slewing_edge(t, edge, initial, final, rate):
+    """Output that slews at rate from the edge and enters final exponentially for its last tenth."""
+    size = final - initial
+    tail = SLEW_TAIL * abs(size)
+    ramp_end = edge + (abs(size) - tail) / rate
+    direction = np.sign(size)
+    ramp = initial + direction * rate * np.clip(t - edge, 0, None)
+    settling = final - direction * tail * np.exp(-rate * np.clip(t - ramp_end, 0, None) / tail)
+    return np.where(t < ramp_end, ramp, settling)
+
+
+def slew_output(t):
+    signal = np.full_like(t, SLEW_LEVELS[0])
+    for edge, initial, final in zip(SLEW_EDGES, SLEW_LEVELS, SLEW_LEVELS[1:]):
+        rate = SLEW_RATES["rise" if final > initial else "fall"]
+        signal = np.where(t >= edge, slewing_edge(t, edge, initial, final, rate), signal)
+    return signal
+
+
+def write_slew(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_wrdata(folder / "op.dat", ["outp", "outp", "outn", "vocm"],
+                 [[VOCM + 1e-3], [VOCM + 1e-3], [VOCM - 1e-3], [VOCM]])
+    time = step_grid(660e-9)
+    write_wrdata(folder / "slew.dat", ["time", "vout"], [time, slew_output(time)])
+
+
+# SWING
+
+def swing_transfer(vin, limits=SWING_LIMITS):
+    """Inverting cubic whose chord gain error reaches 0.1% at each side's input limit."""
+    # vout = -g (vin - a vin^3), so the chord gain error is a vin^2
+    low = 1e-3 / limits["low"] ** 2
+    high = 1e-3 / limits["high"] ** 2
+    cubic = np.where(vin > 0, low, high)
+    return SWING_OFFSET - SWING_GAIN * (vin - cubic * vin**3)
+
+
+def write_swing(folder, limits=SWING_LIMITS):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_wrdata(folder / "op.dat", ["outp", "outp", "outn", "vocm"],
+                 [[VOCM + 1.5e-3], [VOCM + 1.5e-3], [VOCM - 1.5e-3], [VOCM]])
+    sweep = np.linspace(-0.8, 0.8, 401)
+    vin = SWING_INPUT_SHARE * sweep
+    write_wrdata(folder / "swing.dat", ["v-sweep", "vin", "vout"],
+                 [sweep, vin, swing_transfer(vin, limits)])
+
+
+# REJECTION
+
+def rejection_runs(freq, conversion=1.0):
+    """Closed-form outputs per volt of differential, common-mode and supply input."""
+    s = 2j * np.pi * freq
+    return {
+        "diff": (-2 / (1 + s / (2 * np.pi * 50e6)), 1e-15 + 0 * s),
+        "cm": (conversion * 1e-3 * (1 + s / (2 * np.pi * 1e6)), 0.03 * (1 + s / (2 * np.pi * 2e7))),
+        "supply": (conversion * 1e-5 * (1 + s / (2 * np.pi * 1e5)),
+                   5e-3 * (1 + s / (2 * np.pi * 3e5)) / (1 + s / (2 * np.pi * 3e7))),
+    }
+
+
+def write_rejection(folder, conversion=1.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_wrdata(folder / "op.dat", ["outp", "outp", "outn", "vocm"],
+                 [[VOCM + 1e-3], [VOCM + 1e-3], [VOCM - 1e-3], [VOCM]])
+    freq = np.logspace(*REJECTION_SWEEP)
+    for name, (vod, voc) in rejection_runs(freq, conversion).items():
+        write_wrdata(folder / f"rejection_{name}.dat", ["frequency", "vod", "voc"], [freq, vod, voc])
+
+
 # BROKEN CASES
 
 def write_garbled(folder):
@@ -223,6 +307,9 @@ def write_cases(root=HERE):
     write_loop(root / "loop_modes", "_normal", 2e4)
     write_loop(root / "loop_modes", "_test", 4e3, beta=1.0)
     write_loop(root / "latched", "", 2e4, outp=0.0, outn=1.8)
+    write_loop(root / "loop_two_pole", "", 1e5, third_pole=None)
+    write_loop(root / "loop_modes_two_pole", "_normal", 2e4)
+    write_loop(root / "loop_modes_two_pole", "_test", 1e5, beta=1.0, third_pole=None)
     write_garbled(root / "garbled")
     write_missing(root / "missing")
     write_step(root / "step")
@@ -233,6 +320,9 @@ def write_cases(root=HERE):
     write_thd(root / "thd")
     write_startup(root / "startup", STARTUP_RUNS)
     write_startup(root / "startup_latched", {"normal": STARTUP_RUNS["normal"]}, final=0.0)
+    write_slew(root / "slew")
+    write_swing(root / "swing")
+    write_rejection(root / "rejection")
 
 
 if __name__ == "__main__":
