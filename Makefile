@@ -8,7 +8,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 # The benches' post steps call python3, so the project's environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread
+.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread datasheet
 
 # PYTHON ENVIRONMENT
 # Built once from requirements.txt, and again only when that file changes.
@@ -73,3 +73,8 @@ mismatch: $(VENV)/installed layout
 # limit and the settling records, outside CI, into runs/spread.md and runs/spread.csv
 spread: $(VENV)/installed layout
 	$(PYTHON) scripts/spread.py
+
+# every bench at the four corners and the mismatch benches at tt, into the table of
+# doc/datasheet.rst
+datasheet: $(VENV)/installed layout
+	$(PYTHON) scripts/datasheet.py

@@ -65,8 +65,12 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 6
      - A model closed through a constant feedback factor misses 7 to 14 deg at crossover.
      - serious
-     - Feedback b0 / (1 + s Req Csum) from the corner's block run.
-     - Not covered. The model is not built and stands in ``signoff/pending``.
+     - Feedback b0 / (1 + s Req Csum), with b0 and Req Csum from the ratio of summing node to
+       output in the model bench's own run and Req from the input resistor. The amplifier's
+       effective zero absorbs the Rz C1 pole and what the one-pole divider leaves out, and its
+       fit is weighted near the crossover and refused beyond 0.5 dB and 2 deg there.
+     - The ``model`` bench and the row ``model_pm``: the model's margin lies within 1.02 deg of
+       Tian's method at the four corners, the worse of both modes (ss_cold, test mode).
    * - 7
      - Input-pair flicker noise was left out of the budget.
      - serious
@@ -129,7 +133,10 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - serious
      - A second parameter set fitted in test mode with the pins loaded, which sets the screening
        map, and ``model_pm`` printing the larger error of the two modes.
-     - Not covered yet. The rule stands with the model in ``signoff/pending``.
+     - The ``model`` bench fits both sets and prints ``pm_error_deg`` as the larger error
+       (0.75 to 1.02 deg, ``make record``). ``make spread`` takes the screening map from the four
+       test-mode sets (``runs/spread.md``), and the row ``model_pm_test`` holds the model's
+       test-mode margin at 45 deg or more (57.2 deg at ff_cold).
    * - 17
      - The common-mode margin is checked only in normal mode, while the test pins load the outputs
        most in test mode.

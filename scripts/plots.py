@@ -43,10 +43,10 @@ def plot_loop_gain():
             magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), style, label=label)
             phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), style)
     for mode, bench in (("normal", "loop_diff"), ("test", "loop_test")):
-        loop = model_loop(json.loads((RUNS / "model" / "tt" / mode / "parameters.json").read_text()))
+        model = model_loop(json.loads((RUNS / "model" / "tt" / mode / "parameters.json").read_text()))
         freq = np.geomspace(10, 1e10, 801)
-        gain = loop.gain(freq)
-        label = f"model {mode} tt, {loop.margin().pm_deg:.1f} deg"
+        gain = model.gain(freq)
+        label = f"model {mode} tt, {model.margin().pm_deg:.1f} deg"
         magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), ":", color="black", label=label)
         phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), ":", color="black")
     magnitude.axhline(0, color="grey", linewidth=0.5)

@@ -54,7 +54,7 @@ typical column from the tt runs of the same command (`build/signoff/driver/spec/
 | Output noise, 1 kHz to 1 GHz | at most 450 uV | 346 uV | 380 uV | ss_hot | extracted core |
 | Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.5 MHz | ss_hot | extracted core |
 | Margin from overshoot (stretch) | within 3 deg | 1.3 deg | 2.0 deg | ss_cold | extracted core |
-| Model against transistors | within 4 deg | not built | | | |
+| Model against transistors, larger of both modes | within 4 deg | 0.77 deg | 1.02 deg | ss_cold | model of the extracted core |
 
 The project adds rows of its own, held by the same run:
 
@@ -66,6 +66,7 @@ The project adds rows of its own, held by the same run:
 | Idle output common mode against vocm (`cm_error`) | within 50 mV | 26.3 mV | ss_cold |
 | The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 19.6 mV | tt |
 | Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | -6.3 mV | tt |
+| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 57.2 deg | ff_cold |
 
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
 extraction, and holds its open-loop gain with its bias and the driver's loads at 64.7 dB or more
@@ -85,8 +86,18 @@ and the margin read from it by the second-order relation lies within 2.0 deg of 
 margin. Every bench was also run once at the crossings of the supply, temperature and source
 common-mode ranges (`make crossings`, `runs/crossings.md`), and the settling, loop, screening and
 start-up benches with 8 mismatch samples at tt (`make mismatch`, `runs/mismatch.md`). Open items
-and parts not yet built are listed in `signoff/pending`, which CI prints with every run. The
-model and the datasheet are not built yet.
+and parts not yet built are listed in `signoff/pending`, which CI prints with every run.
+
+The loop model has two poles and a zero, A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), closed through
+the feedback network b0 / (1 + s Req Csum) (`firmloop/model.py`). The model bench fits one set in
+normal mode and one in test mode with the test pins loaded, at every corner, from its own runs of
+the extracted driver, and its margins agree with Tian's method within 1.02 deg. From the four
+test-mode fits, `make spread` sweeps 200 seeded points across the process spread and 384 past it
+toward a defective die, and maps the overshoot of the test-mode step to margin
+(`runs/spread.md`). **The screening limit is 19.9% overshoot** (45 deg plus a guard band of
+3.2 deg): every point of the spread passes it, and no modelled point under 45 deg does. The
+[datasheet](doc/datasheet.rst) gives the pins, the operating conditions, the characteristics at
+each corner from one `make datasheet` run, the screening procedure and the curves.
 
 ## Layout
 
@@ -149,7 +160,11 @@ Other targets are these:
 - `make layout` draws the core, and `make caps` extracts it, prints the capacitance of each
   pair of mirrored nets and fails where a pair differs by more than 5%.
 - `make record` renews `runs/driver_table.md`, and `make plots` redraws the pictures from that
-  run and the layout.
+  run, `runs/spread.csv` and the layout.
+- `make spread` fits the model at every corner, sweeps it across the process spread and past
+  it, sets the screening limit and runs the settling records through the model, into
+  `runs/spread.md` and `runs/spread.csv`. `make datasheet` runs every bench at the four corners
+  and the mismatch benches at tt, and renews the table in `doc/datasheet.rst`. CI runs neither.
 - `make tight` runs the settling, screening and distortion decks against a run ten times tighter
   and writes `runs/tolerance.csv`, which `doc/design_review.rst` quotes.
 - `make crossings` runs every bench once at the crossings of the specified ranges and writes
@@ -170,10 +185,10 @@ switch gates, so there is no clocked circuit, logic bench or digital flow.
 | `circuits/` | the blocks, hand-written SPICE |
 | `layout/` | the klayout.db script that draws the core, its picture and the mirrored-net check |
 | `benches/` | ngspice decks, the shared fixture and the two bench-only top levels with the loop cut and the open-loop break |
-| `firmloop/` | measurement code that the benches' post steps run (Tian's loop gain, settling, distortion, start-up, screening) |
+| `firmloop/` | measurement code that the benches' post steps run (Tian's loop gain, gain margin, settling, slew, swing, rejection, distortion, start-up, screening), the loop model and the model bench |
 | `signoff/` | the driver and core configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the crossings of the ranges, which only `make crossings` reads |
-| `scripts/` | the tolerance, crossing, mismatch and plot scripts |
+| `scripts/` | the tolerance, crossing, mismatch, spread, datasheet and plot scripts |
 | `tests/` | pytest tests, their generated inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the notes on design failures and the pictures |
+| `doc/` | the datasheet, the design review table, the notes on design failures and the pictures |
 | `runs/` | records of runs quoted in the documents |

@@ -18,10 +18,11 @@ Copied by make record from build/signoff/driver/spec/table.md after signoff run 
 | Differential output noise, 1 kHz to 1 GHz, gain of two | at most 450 | 380.4 | uV | ss_hot | 304.62 | 380.4 | met on the schematic |
 | Unity-gain bandwidth into 2 pF at the slow corners | at least 60 | 67.498 | MHz | ss_hot | 67.498 | 99.79 | met on the schematic (stretch) |
 | Margin inferred from test-mode overshoot against the loop-gain margin | at most 3 | 1.9881 | deg | ss_cold | 1.0382 | 1.9881 | met on the schematic (stretch) |
-| Phase margin of the fitted model against the transistors | at most 4 |  | deg |  |  |  | not measured |
+| Phase margin of the fitted model against the transistors | at most 4 | 1.0181 | deg | ss_cold | 0.74765 | 1.0181 | met on the schematic |
 | Common-mode loop phase margin in test mode, test pins loaded | at least 45 | 76.171 | deg | ff_cold | 76.171 | 83.59 | met on the schematic |
 | Differential phase margin in test mode, ss_cold with the source common mode at 1.1 V | at least 45 | 63.054 | deg | ss_cold vcm_src=1.1 | 63.054 | 63.054 | met on the schematic |
 | Total harmonic distortion, ss_cold with the source common mode at 1.1 V | at most -60 | -66.249 | dB | ss_cold vcm_src=1.1 | -66.249 | -66.249 | met on the schematic |
 | Idle output common mode against vocm | at least -50, at most 50 | 26.295 | mV | ss_cold | 15.86 | 26.295 | met on the schematic |
 | Idle output common mode against vocm with mismatch | at least -50, at most 50 | 19.59 | mV | tt sample 5 | 7.5693 | 19.59 | met on the schematic |
 | Differential output offset with mismatch, normal mode | at least -20, at most 20 | -6.3108 | mV | tt sample 3 | -6.3108 | 4.6899 | met on the schematic |
+| Differential phase margin in test mode of the fitted model | at least 45 | 57.199 | deg | ff_cold | 57.199 | 65.511 | met on the schematic |
