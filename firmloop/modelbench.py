@@ -10,7 +10,7 @@ import numpy as np
 from firmloop.datafile import read_wrdata
 from firmloop.errors import MeasurementError
 from firmloop.loopgain import margin, tian_margin
-from firmloop.model import Loop, fit_amplifier, fit_feedback
+from firmloop.model import Amplifier, Feedback, Loop, fit_amplifier, fit_feedback
 from firmloop.post import check_operating_point, format_figure, read_ac
 
 ROOT = Path.cwd()
@@ -191,6 +191,16 @@ def measure(folder, mode, rin):
         "settle_model_{}_ns": loop.settling_time() * 1e9,
         "overshoot_model_{}_pct": loop.overshoot() * 100,
     }
+
+
+def loop_from(parameters):
+    """The model loop of one parameter set, as the bench writes it in parameters.json."""
+    amplifier = Amplifier(parameters["a0"], parameters["fp1_hz"], parameters["fp2_hz"], parameters["fz_hz"])
+    return Loop(amplifier, Feedback(parameters["b0"], parameters["req_ohm"], parameters["csum_f"]))
+
+
+def read_loop(path):
+    return loop_from(json.loads(Path(path).read_text()))
 
 
 # COMMAND

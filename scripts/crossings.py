@@ -82,9 +82,9 @@ def simulate(run):
 
 
 def read_figures(folder):
-    """Every "name = number" line of a run's deck log and post log."""
+    """Every "name = number" line of a run's deck log, post log and command log."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():

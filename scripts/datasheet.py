@@ -4,11 +4,12 @@ markers."""
 
 import json
 import math
-import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
+
+from crossings import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/driver.toml"
@@ -23,7 +24,6 @@ CORES = 4
 CORNER_BENCHES = ["settle", "loop_diff", "loop_test", "loop_cm", "openloop", "noise", "function",
                   "startup", "screen", "model", "slew", "swing", "rejection"]
 SAMPLE_BENCHES = ["settle", "rejection"]
-FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)(\s+\w+=.*)?\s*$")
 
 # The noise gain of the inverting stage, 1 + Rf/Ri, is 3 by the unit count of the network.
 NOISE_GAIN = 3.0
@@ -140,21 +140,6 @@ def signoff_sim(benches, samples, corner=None, out="corners"):
                     for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")})
     failures = [line for line in result.stdout.splitlines() if "exited with" in line or "gave no value" in line]
     return ROOT / folder / "spec", " ".join(command), notes, result.returncode, failures
-
-
-def read_figures(folder):
-    figures = {}
-    for name in ("run.log", "post.log", "command.log"):
-        path = folder / name
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    try:
-                        figures[match.group(1)] = float(match.group(2))
-                    except ValueError:
-                        pass
-    return figures
 
 
 # TABLE

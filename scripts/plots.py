@@ -3,7 +3,6 @@ make record leaves in build/signoff/driver/spec, and the screening map from runs
 writes doc/loop_gain.png, doc/settling.png, doc/noise.png and doc/screening.png."""
 
 import csv
-import json
 import math
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 
 from firmloop.datafile import read_wrdata
 from firmloop.loopgain import loop_gain, margin
-from firmloop.model import Amplifier, Feedback, Loop
+from firmloop.modelbench import read_loop
 from firmloop.screen import overshoot_from_margin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +42,7 @@ def plot_loop_gain():
             magnitude.semilogx(freq, 20 * np.log10(np.abs(gain)), style, label=label)
             phase.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))), style)
     for mode, bench in (("normal", "loop_diff"), ("test", "loop_test")):
-        model = model_loop(json.loads((RUNS / "model" / "tt" / mode / "parameters.json").read_text()))
+        model = read_loop(RUNS / "model" / "tt" / mode / "parameters.json")
         freq = np.geomspace(10, 1e10, 801)
         gain = model.gain(freq)
         label = f"model {mode} tt, {model.margin().pm_deg:.1f} deg"
@@ -83,11 +82,6 @@ def plot_settling():
     figure.suptitle("0.5 V differential step at gain of two, 0.1% band, extracted core")
     figure.tight_layout()
     figure.savefig(DOC / "settling.png", dpi=90)
-
-
-def model_loop(parameters):
-    amplifier = Amplifier(parameters["a0"], parameters["fp1_hz"], parameters["fp2_hz"], parameters["fz_hz"])
-    return Loop(amplifier, Feedback(parameters["b0"], parameters["req_ohm"], parameters["csum_f"]))
 
 
 def plot_noise():

@@ -14,8 +14,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from firmloop.model import Amplifier, Feedback, Loop, ModelError  # noqa: E402
+from firmloop.model import ModelError  # noqa: E402
+from firmloop.modelbench import loop_from  # noqa: E402
 from firmloop.screen import margin_from_overshoot, overshoot_from_margin  # noqa: E402
+from crossings import read_figures  # noqa: E402
 
 CONFIG = "signoff/driver.toml"
 OUT = ROOT / "build" / "spread"
@@ -51,20 +53,6 @@ def signoff_sim(bench):
     return folder / "spec" / bench, " ".join(command), note
 
 
-def figures(folder):
-    """Every "name = number" line of a run's logs."""
-    values = {}
-    text = "".join(path.read_text() for name in ("command.log", "run.log", "post.log")
-                   if (path := folder / name).exists())
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            continue
-    return values
-
-
 def corner_sets(runs):
     sets = {}
     for corner in CORNERS:
@@ -73,16 +61,11 @@ def corner_sets(runs):
     return sets
 
 
-def loop_of(parameters):
-    amplifier = Amplifier(parameters["a0"], parameters["fp1_hz"], parameters["fp2_hz"], parameters["fz_hz"])
-    return Loop(amplifier, Feedback(parameters["b0"], parameters["req_ohm"], parameters["csum_f"]))
-
-
 # POINTS
 
 def evaluate(kind, corner, parameters):
     point = {"kind": kind, "corner": corner, **{key: parameters[key] for key in PARAMETERS}}
-    loop = loop_of(parameters)
+    loop = loop_from(parameters)
     point["pm_deg"] = loop.margin().pm_deg
     try:
         overshoot = loop.overshoot()
@@ -171,7 +154,7 @@ def settling_records(sets):
     rows = []
     for corner in CORNERS:
         for mode in ("normal", "test"):
-            loop = loop_of(sets[corner, mode])
+            loop = loop_from(sets[corner, mode])
             gain = loop.final_value()
             time = np.concatenate(([0.0], np.geomspace(1e-12, 2e-6, 200001)))
             unit = loop.step(time)
@@ -237,7 +220,7 @@ def write_record(commands, notes, sets, box, limit, corners, spread, defects, tr
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (corner, mode), p in sets.items():
-        loop = loop_of(p)
+        loop = loop_from(p)
         lines.append(
             f"| {corner} | {mode} | {20 * math.log10(p['a0']):.2f} | {p['fp1_hz'] / 1e3:.1f} | "
             f"{p['fp2_hz'] / 1e6:.1f} | {p['fz_hz'] / 1e6:.0f} | {p['b0']:.4f} | {p['req_ohm']:.0f} | "
@@ -343,9 +326,9 @@ def main():
     screen_runs, screen_command, screen_note = signoff_sim("screen")
     settle_runs, settle_command, settle_note = signoff_sim("settle")
     sets = corner_sets(runs)
-    model_error = max(figures(runs / corner)["pm_error_deg"] for corner in CORNERS)
-    transistors = {corner: figures(screen_runs / corner) for corner in CORNERS}
-    settles = {corner: figures(settle_runs / corner) for corner in CORNERS}
+    model_error = max(read_figures(runs / corner)["pm_error_deg"] for corner in CORNERS)
+    transistors = {corner: read_figures(screen_runs / corner) for corner in CORNERS}
+    settles = {corner: read_figures(settle_runs / corner) for corner in CORNERS}
 
     corners = [evaluate("corner", corner, sets[corner, "test"]) for corner in CORNERS]
     box, spread = spread_points(sets, np.random.default_rng(SEED))
