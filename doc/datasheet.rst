@@ -760,13 +760,14 @@ spread (p2 lowered to a fifth, the zero moved out into the right half plane) the
 test-mode margin under 45 deg overshoot by 23.7% or more, and none passes. These figures are
 model figures from ``make spread``, recorded in ``runs/spread.md``. The transistors' own screening
 step at the four corners overshoots by 3.6% to 11.0%, which maps to margins within 2.0 deg of
-Tian's method.
+Tian's method (the test-mode rows of the table above, ``make datasheet``).
 
 Layout
 ------
 
 The core (input stage, both output stages with their Miller capacitors and nulling resistors,
-and the common-mode amplifier) measures 160 um by 104.2 um, 16,677 um2. It is mirrored about a
+and the common-mode amplifier) measures 160 um by 104.2 um, 16,677 um2 (``core.area_um2`` from
+LVS in ``signoff run signoff/core.toml``). It is mirrored about a
 vertical centre line, with a common-centroid input pair, interdigitated loads with dummies, and
 each Miller capacitor beside its output stage. It passes DRC in KLayout and Magic and LVS in
 netgen (``signoff run signoff/core.toml``).

@@ -175,19 +175,23 @@ Planted circuit fault for the model
 -----------------------------------
 
 Three slips inside the core were tried in a copy, each patched into the schematic and the
-layout script together and checked by LVS. A shorted Rz cost about 14 deg of test-mode margin
+layout script together and checked by LVS, with ``signoff sim signoff/driver.toml loop_test``
+and ``loop_diff`` at each corner in the copy. A shorted Rz cost about 14 deg of test-mode margin
 and failed only at ff_cold (43.7 deg), and an output sink at half its fingers failed only at tt
 and ff_cold. Each Miller MIM drawn 19.1 um square instead of 27 um takes the test-mode margin to
 29.4 to 38.1 deg at every corner with the operating point unchanged, so that slip is the fault
 (``tests/faults/cc_half_area.patch``). The model bench reads it as p1 doubled and p2 lowered,
-and its test-mode margin falls to 29.8 to 38.7 deg, which fails ``model_pm_test``.
+and its test-mode margin falls to 29.8 to 38.7 deg, which fails ``model_pm_test`` (the faults
+check of ``signoff run signoff/driver.toml``).
 
 Large steps at the slow corners
 -------------------------------
 
 The datasheet benches showed two limits that no row reads. The output swing within 0.1% of the
 small-signal gain is only 1.22 V peak to peak at ss_hot and 1.43 V at ss_cold, against 2.40 V at
-tt, so the 1.6 V step of the slew bench ends beyond it there. After that large step at ss_cold
-the output sags by 2 to 3 mV and takes 100 to 150 ns to recover, which failed the first slew run
+tt (``make datasheet``), so the 1.6 V step of the slew bench ends beyond it there. After that
+large step at ss_cold the output sags by 2 to 3 mV and takes 100 to 150 ns to recover
+(``signoff sim signoff/driver.toml slew --corner ss_cold``), which failed the first slew run
 against the settling bench's 0.25 mV flatness check. The slew post step checks its levels to
-2 mV instead. The 0.5 V step of the specification settles in 34.6 ns or less at every corner.
+2 mV instead. The 0.5 V step of the specification settles in 34.6 ns or less at every corner
+(``make record``).

@@ -268,8 +268,7 @@ def fit_amplifier(freq_hz, response, center_hz):
         return amplifier, amplifier.log_response(freq)
 
     def residual(x):
-        error = model(x)[1] - log_data
-        return np.concatenate((weight * error.real, weight * error.imag))
+        return _weighted_error(model(x)[1], log_data, weight)
 
     # Where the zero cancels the second pole, the fit would push fp2 out of sight, so it is
     # held inside the sweep.
@@ -280,13 +279,8 @@ def fit_amplifier(freq_hz, response, center_hz):
     amplifier, log_model = model(result.x)
     if amplifier.fp2_hz < amplifier.fp1_hz:
         amplifier = Amplifier(amplifier.a0, amplifier.fp2_hz, amplifier.fp1_hz, amplifier.fz_hz)
-    max_db, max_deg = _window_error(log_model, log_data, window)
-    if max_db > AMPLIFIER_MAX_DB or max_deg > AMPLIFIER_MAX_DEG:
-        raise ModelError(
-            f"amplifier fit is off by {max_db:.2f} dB and {max_deg:.2f} deg "
-            f"near {center_hz:.4g} Hz, "
-            f"limits {AMPLIFIER_MAX_DB:g} dB and {AMPLIFIER_MAX_DEG:g} deg"
-        )
+    max_db, max_deg = _window_error(log_model, log_data, window, center_hz, "amplifier",
+                                    AMPLIFIER_MAX_DB, AMPLIFIER_MAX_DEG)
     return AmplifierFit(amplifier, max_db, max_deg)
 
 
@@ -312,18 +306,12 @@ def fit_feedback(freq_hz, ratio, rin_ohm, center_hz):
         return feedback, feedback.log_response(freq)
 
     def residual(x):
-        error = model(x)[1] - log_data
-        return np.concatenate((weight * error.real, weight * error.imag))
+        return _weighted_error(model(x)[1], log_data, weight)
 
     result = _solve(residual, x0, "feedback")
     feedback, log_model = model(result.x)
-    max_db, max_deg = _window_error(log_model, log_data, window)
-    if max_db > FEEDBACK_MAX_DB or max_deg > FEEDBACK_MAX_DEG:
-        raise ModelError(
-            f"feedback fit is off by {max_db:.2f} dB and {max_deg:.2f} deg "
-            f"near {center_hz:.4g} Hz, "
-            f"limits {FEEDBACK_MAX_DB:g} dB and {FEEDBACK_MAX_DEG:g} deg"
-        )
+    max_db, max_deg = _window_error(log_model, log_data, window, center_hz, "feedback",
+                                    FEEDBACK_MAX_DB, FEEDBACK_MAX_DEG)
     return FeedbackFit(feedback, max_db, max_deg)
 
 
@@ -378,10 +366,21 @@ def _solve(residual, x0, what, bounds=(-np.inf, np.inf)):
     return result
 
 
-def _window_error(log_model, log_data, window):
+def _weighted_error(log_model, log_data, weight):
+    error = log_model - log_data
+    return np.concatenate((weight * error.real, weight * error.imag))
+
+
+def _window_error(log_model, log_data, window, center_hz, what, bound_db, bound_deg):
+    """Largest error inside the window, refused beyond its bounds."""
     error = (log_model - log_data)[window]
     max_db = float(np.max(np.abs(error.real)) * 20 / np.log(10))
     max_deg = float(np.degrees(np.max(np.abs(error.imag))))
+    if max_db > bound_db or max_deg > bound_deg:
+        raise ModelError(
+            f"{what} fit is off by {max_db:.2f} dB and {max_deg:.2f} deg near {center_hz:.4g} Hz, "
+            f"limits {bound_db:g} dB and {bound_deg:g} deg"
+        )
     return max_db, max_deg
 
 

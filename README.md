@@ -91,7 +91,8 @@ and parts not yet built are listed in `signoff/pending`, which CI prints with ev
 The loop model has two poles and a zero, A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), closed through
 the feedback network b0 / (1 + s Req Csum) (`firmloop/model.py`). The model bench fits one set in
 normal mode and one in test mode with the test pins loaded, at every corner, from its own runs of
-the extracted driver, and its margins agree with Tian's method within 1.02 deg. From the four
+the extracted driver, and its margins agree with Tian's method within 1.02 deg (`make record`).
+From the four
 test-mode fits, `make spread` sweeps 200 seeded points across the process spread and 384 past it
 toward a defective die, and maps the overshoot of the test-mode step to margin
 (`runs/spread.md`). **The screening limit is 19.9% overshoot** (45 deg plus a guard band of
