@@ -2,13 +2,13 @@ SIGNOFF ?= signoff
 BASE_PYTHON ?= /usr/bin/python3
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen
+BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model
 CONFIGS = $(wildcard signoff/*.toml)
 
 # The benches' post steps call python3, so the project's environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread datasheet
+.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread datasheet screen-step
 
 # PYTHON ENVIRONMENT
 # Built once from requirements.txt, and again only when that file changes.
@@ -19,7 +19,7 @@ $(VENV)/installed: requirements.txt
 
 # whole driver at the typical corner, every bench
 typical: $(VENV)/installed layout
-	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/driver.toml $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do $(SIGNOFF) sim signoff/driver.toml $$bench --corner tt --samples 0 || exit 1; done
 
 test: pytest layout caps signoff
 
@@ -73,6 +73,11 @@ mismatch: $(VENV)/installed layout
 # limit and the settling records, outside CI, into runs/spread.md and runs/spread.csv
 spread: $(VENV)/installed layout
 	$(PYTHON) scripts/spread.py
+
+# the screen bench over steps of 20 to 150 mV and pins of 1, 5 and 10 pF at the four corners, outside
+# CI, into runs/screen_step.md
+screen-step: $(VENV)/installed layout
+	$(PYTHON) scripts/screen_step.py
 
 # every bench at the four corners and the mismatch benches at tt, into the table of
 # doc/datasheet.rst

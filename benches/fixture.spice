@@ -1,6 +1,8 @@
 * BENCH FIXTURE
 * Everything around the driver that every bench shares. A deck defines the signal sources on
 * sigp and sign and the parameters mode (0 normal, 1 test) and ramp (1 for a 1 us supply ramp).
+* cpin is the tester's capacitance on each test pin, 1 to 10 pF in production.
+.param cpin=1p
 
 * supply and bias
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1u {vdd})
@@ -22,8 +24,8 @@ rmode mode_drive test 100
 cload_p outp 0 2p
 cload_n outn 0 2p
 
-* test pins, pad and active probe
-ctst_p tstp 0 1p
+* test pins, tester capacitance and active probe
+ctst_p tstp 0 {cpin}
 rtst_p tstp 0 1meg
-ctst_n tstn 0 1p
+ctst_n tstn 0 {cpin}
 rtst_n tstn 0 1meg

@@ -8,10 +8,10 @@ if (offset_p < 0.05) & (offset_n < 0.05)
   ac dec 40 1 10g
   let gain = db((v(outp) - v(outn)) / (v(gp) - v(gn)))
   let gain_db = gain[0]
-  meas ac ugb_hz when gain=0 fall=last
-  let ugb_mhz = ugb_hz / 1e6
+  let frequency_mhz = frequency / 1e6
+  setscale frequency_mhz
+  meas ac ugb_mhz when gain=0 fall=last
   echo "gain_db = $&gain_db"
-  echo "ugb_mhz = $&ugb_mhz"
 else
   echo "operating point off: outputs not within 50 mV of vocm"
 end

@@ -3,22 +3,28 @@ screening step in test mode read at the test pins, against its own loop gain
 .include $ROOT/circuits/core.spice
 .include $ROOT/benches/fixture.spice
 .param mode=1 ramp=0
-.param step_in=0.005
+* 150 mV is the largest step of the sweep in runs/screen_step.md whose mapped margin stays within
+* the guard band at every corner and both pin loads. A die at the screening limit overshoots by
+* about 29 mV at the pins, and the outputs' steepest slope (33 V/us at ff_cold) stays well under
+* the slew rate, so the step is read in the linear range.
+.param vstep=0.15
 .options reltol=1e-5 method=gear
 
 xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut
 
-* 20 mV differential step at the test pins, gain of one
-vsig_p sigp 0 pwl(0 {vcm_src+step_in} 100n {vcm_src+step_in} 101n {vcm_src-step_in})
-vsig_n sign 0 pwl(0 {vcm_src-step_in} 100n {vcm_src-step_in} 101n {vcm_src+step_in})
+* differential step of vstep at the test pins, gain of one, so vstep/4 on each source
+vsig_p sigp 0 dc {vcm_src} pwl(0 {vcm_src+vstep/4} 100n {vcm_src+vstep/4} 101n {vcm_src-vstep/4})
+vsig_n sign 0 dc {vcm_src} pwl(0 {vcm_src-vstep/4} 100n {vcm_src-vstep/4} 101n {vcm_src+vstep/4})
 
 .control
 set wr_singlescale
 set wr_vecnames
-save tstp tstn
+save tstp tstn inp inn outp outn
 tran 0.02n 400n 0 0.1n
 let vtst = v(tstp) - v(tstn)
-wrdata screen.dat vtst
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata screen.dat vtst vin vout
 .endc
 
 .include $ROOT/benches/tian_differential.spice

@@ -26,11 +26,11 @@ wrdata step.dat vout vin idd
 * The last 50 ns before each edge; two levels give the run's own gain and so its output offset.
 let cm_error = ((v(outp) + v(outn)) / 2 - v(vocm)) * 1000
 meas tran cm_error_mv avg cm_error from=150n to=200n
-meas tran vout_low avg vout from=150n to=200n
-meas tran vout_high avg vout from=400n to=450n
-meas tran vin_low avg vin from=150n to=200n
-meas tran vin_high avg vin from=400n to=450n
-let offset_mv = (vout_low - vin_low * (vout_high - vout_low) / (vin_high - vin_low)) * 1000
+meas tran vout_low_v avg vout from=150n to=200n
+meas tran vout_high_v avg vout from=400n to=450n
+meas tran vin_low_v avg vin from=150n to=200n
+meas tran vin_high_v avg vin from=400n to=450n
+let offset_mv = (vout_low_v - vin_low_v * (vout_high_v - vout_low_v) / (vin_high_v - vin_low_v)) * 1000
 echo "offset_mv = $&offset_mv"
 .endc
 .end

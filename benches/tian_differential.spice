@@ -21,7 +21,8 @@ ac dec 40 10 10g
 let vx = (v(outp) - v(outn)) / 2
 let ix = (i(vtian_p) - i(vtian_n)) / 2
 let vfb = (v(xdut.sn) - v(xdut.sp)) / 2
-wrdata tian_v.dat vx ix vfb
+let vpin = (v(tstp) - v(tstn)) / 2
+wrdata tian_v.dat vx ix vfb vpin
 
 * current injection
 alter @vtian_p[acmag] = 0

@@ -26,10 +26,13 @@ xgain_n_pmos tfn test_b n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 a
 * TEST-PIN SWITCHES
 * Tie the body to the pin side so that a grounded test pin in normal mode reverse-biases the
 * well instead of pulling the output through the well diode.
-* about 280 Ohm at ss_cold; L=0.35 needs a third less width than L=0.15 at the slow corner,
-* and so a third less junction load on the output
-xpin_p_nmos p test_buffered pin_p pin_p sky130_fd_pr__nfet_01v8 w=112 l=0.35 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-xpin_n_nmos n test_buffered pin_n pin_n sky130_fd_pr__nfet_01v8 w=112 l=0.35 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+* L=0.35 needs a third less width than L=0.15 at the slow corner, and so a third less junction
+* load on the output. At ss_cold the NMOS is in weak inversion, and with a 10 pF tester pin the
+* pin path's pole falls near the test-mode crossover and eats the overshoot that the screen
+* reads. 224 um halves the switch to about 140 Ohm there; 336 um gained 0.5 deg of reading error
+* for 1.5 deg less test-mode margin at every corner.
+xpin_p_nmos p test_buffered pin_p pin_p sky130_fd_pr__nfet_01v8 w=224 l=0.35 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
+xpin_n_nmos n test_buffered pin_n pin_n sky130_fd_pr__nfet_01v8 w=224 l=0.35 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7
 
 * keeps the switch under 3.5 kOhm up to 1.15 V at ss_cold, where the NMOS is off
 xpin_p_pmos p test_b pin_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -41,11 +44,11 @@ xisolate_n pin_n tstn vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
 * DEEP N-WELL JUNCTIONS
 * Estimate until the mux is drawn: each switch's isolated p-well over deep n-well tied to vdd,
-* sized as the device plus a 2 um tap ring (gain switch 18 x 12.5 um, pin switch 19 x 12 um), at
+* sized as the device plus a 2 um tap ring (gain switch 18 x 12.5 um, pin switch 33 x 12 um), at
 * 0.9 V with 0.7 V of reverse bias (tt, ss at 1.62 V). Linear capacitors stand in for the kit's
 * pw2dn diode, whose charge model injects tens of microamps of numerical noise in transient.
 cwell_gain_p p vdd 85f
 cwell_gain_n n vdd 85f
-cwell_pin_p pin_p vdd 85f
-cwell_pin_n pin_n vdd 85f
+cwell_pin_p pin_p vdd 150f
+cwell_pin_n pin_n vdd 150f
 .ends test_mux

@@ -19,6 +19,11 @@ FEEDBACK_MAX_DB = 1.0
 FEEDBACK_MAX_DEG = 5.0
 FEEDBACK_WINDOW_RATIO = 2.0   # residual window [center/2, 2 center]
 
+# The tester reads the step at the pins, so the pin filter's error near the crossover passes
+# into the reading as the amplifier's does into the margin.
+PIN_MAX_DB = 0.2
+PIN_MAX_DEG = 2.0
+
 MIN_FIT_POINTS = 20
 MIN_WINDOW_POINTS = 5
 WINDOW_RATIO = 3.0            # residual window [center/3, 3 center]
@@ -97,12 +102,90 @@ class Feedback:
         return np.log(self.b0) - np.log(1 + s * self.req_ohm * self.csum_f)
 
 
+# TEST PINS
+
+@dataclass(frozen=True)
+class PinFilter:
+    """p(s) = g0 / (1 + s tau), the test pin against its output."""
+    gain: float
+    tau_s: float
+
+    def __post_init__(self):
+        if not 0 < self.gain <= 1:
+            raise ModelError(f"pin gain {self.gain} is outside (0, 1]")
+        if not _positive(self.tau_s):
+            raise ModelError(f"pin time constant {self.tau_s} s is not finite and positive")
+
+    @property
+    def pole_hz(self):
+        return 1 / (2 * np.pi * self.tau_s)
+
+    def response(self, freq_hz):
+        return np.exp(self.log_response(freq_hz))
+
+    def log_response(self, freq_hz):
+        s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+        return np.log(self.gain) - np.log(1 + s * self.tau_s)
+
+
+@dataclass(frozen=True)
+class PinPath:
+    """tau(C) = Rpin (C + C0): the switch and Riso in series, C the tester's load on the pin."""
+    gain: float
+    ohm: float
+    parasitic_f: float
+
+    def __post_init__(self):
+        if not 0 < self.gain <= 1:
+            raise ModelError(f"pin gain {self.gain} is outside (0, 1]")
+        if not _positive(self.ohm):
+            raise ModelError(f"pin resistance {self.ohm} Ohm is not finite and positive")
+        if not (math.isfinite(self.parasitic_f) and self.parasitic_f >= 0):
+            raise ModelError(f"pin parasitic {self.parasitic_f} F is not finite and not negative")
+
+    @classmethod
+    def from_filters(cls, low, high, low_load_f, high_load_f):
+        """The path that gives these two filters at these two tester loads."""
+        if not (_positive(low_load_f) and high_load_f > low_load_f and math.isfinite(high_load_f)):
+            raise ModelError(f"pin loads {low_load_f} and {high_load_f} F must be positive and rising")
+        ohm = (high.tau_s - low.tau_s) / (high_load_f - low_load_f)
+        if not _positive(ohm):
+            raise ModelError(
+                f"pin time constant {high.tau_s:.4g} s at {high_load_f:.3g} F is not above "
+                f"{low.tau_s:.4g} s at {low_load_f:.3g} F"
+            )
+        return cls(low.gain, ohm, max(low.tau_s / ohm - low_load_f, 0.0))
+
+    def tau_s(self, load_f):
+        return self.ohm * (load_f + self.parasitic_f)
+
+    def filter(self, load_f):
+        if not (math.isfinite(load_f) and load_f >= 0):
+            raise ModelError(f"pin load {load_f} F is not finite and not negative")
+        return PinFilter(self.gain, self.tau_s(load_f))
+
+
+def pin_load_weight(freq_hz, tau_low_s, tau_high_s, tau_s):
+    """Share w of the run at tau_high in a figure that is linear in the pin branch's admittance.
+
+    Each output sees its pin branch as one admittance Y = s C / (1 + s Rpin C) to ground, so 1/A
+    and the Tian run's vfb/vx are linear in Y, and between runs at tau_low and tau_high
+    w = (tau - tau_low) / (tau_high - tau_low) (1 + s tau_high) / (1 + s tau).
+    The tester's 1 MOhm draws under a microamp and is left out of Y.
+    """
+    if not all(_positive(tau) for tau in (tau_low_s, tau_high_s, tau_s)) or tau_high_s <= tau_low_s:
+        raise ModelError("pin time constants must be finite, positive and the second above the first")
+    s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+    return (tau_s - tau_low_s) / (tau_high_s - tau_low_s) * (1 + s * tau_high_s) / (1 + s * tau_s)
+
+
 # LOOP
 
 @dataclass(frozen=True)
 class Loop:
     amplifier: Amplifier
     feedback: Feedback
+    pin: PinFilter | None = None
 
     def gain(self, freq_hz):
         return self.amplifier.response(freq_hz) * self.feedback.response(freq_hz)
@@ -122,37 +205,41 @@ class Loop:
         loop = self.gain(freq_hz)
         return self.ideal_gain * loop / (1 + loop)
 
-    def final_value(self, size=1.0):
-        return size * self.ideal_gain * self.dc_gain / (1 + self.dc_gain)
+    def final_value(self, size=1.0, at_pins=False):
+        value = size * self.ideal_gain * self.dc_gain / (1 + self.dc_gain)
+        return value * self._pin(at_pins).gain if at_pins else value
 
-    def step(self, time_s, size=1.0):
-        """Output for an input step of this size at t = 0, from rest."""
+    def step(self, time_s, size=1.0, at_pins=False):
+        """Output, or test pin, for an input step of this size at t = 0, from rest."""
         time_s = np.asarray(time_s, dtype=float)
         if not np.all(np.isfinite(time_s)) or np.any(time_s < 0):
             raise ModelError("step times must be finite and not negative")
-        state, input_, output = self._state_space()
+        state, input_, output = self._state_space(at_pins)
+        order = input_.size
 
         # Augmented exponential, exact at any time
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = state
-        augmented[:3, 3] = input_
+        augmented = np.zeros((order + 1, order + 1))
+        augmented[:order, :order] = state
+        augmented[:order, order] = input_
         flow = expm(augmented * time_s.reshape(-1, 1, 1))
-        return size * (flow[:, :3, 3] @ output).reshape(time_s.shape)
+        return size * (flow[:, :order, order] @ output).reshape(time_s.shape)
 
-    def overshoot(self):
+    def overshoot(self, at_pins=False):
         """Fractional overshoot of the step, 0 when it never passes the final value."""
-        final = self._settling_final()
-        time = self._step_grid()
-        excess = np.sign(final) * (self.step(time) - final)
-        k = int(np.argmax(excess))
-        if excess[k] <= OVERSHOOT_FLOOR * abs(final):
+        final = self._settling_final(at_pins)
+        time = self._step_grid(at_pins)
+
+        def excess(t):
+            return np.sign(final) * (self.step(t, at_pins=at_pins) - final)
+
+        sampled = excess(time)
+        k = int(np.argmax(sampled))
+        if sampled[k] <= OVERSHOOT_FLOOR * abs(final):
             return 0.0
         low, high = time[max(k - 1, 0)], time[min(k + 1, time.size - 1)]
-        peak = minimize_scalar(
-            lambda t: -np.sign(final) * (self.step(t) - final),
-            bounds=(low, high), method="bounded", options={"xatol": 1e-9 * (high - low)},
-        )
-        return max(float(excess[k]), float(-peak.fun)) / abs(final)
+        peak = minimize_scalar(lambda t: -excess(t), bounds=(low, high), method="bounded",
+                               options={"xatol": 1e-9 * (high - low)})
+        return max(float(sampled[k]), float(-peak.fun)) / abs(final)
 
     def settling_time(self, band=SETTLE_BAND):
         """Last time the step is outside final +- band |final|."""
@@ -171,6 +258,11 @@ class Loop:
     def closed_loop_poles(self):
         """Closed-loop poles in rad/s."""
         return np.linalg.eigvals(self._state_space()[0])
+
+    def _pin(self, at_pins):
+        if at_pins and self.pin is None:
+            raise ModelError("the loop has no pin filter to read the test pins through")
+        return self.pin
 
     # Grids
     def _margin_grid(self):
@@ -191,8 +283,8 @@ class Loop:
         freq = np.geomspace(low, high, count)
         return freq, self.gain(freq)
 
-    def _step_grid(self):
-        poles = self.closed_loop_poles()
+    def _step_grid(self, at_pins=False):
+        poles = np.linalg.eigvals(self._state_space(at_pins)[0])
         rates = -poles.real
         if np.any(rates <= 0):
             raise ModelError("closed loop is unstable")
@@ -201,17 +293,17 @@ class Loop:
         count = int(np.ceil(STEP_POINTS_PER_DECADE * np.log10(stop / start))) + 1
         return np.concatenate(([0.0], np.geomspace(start, stop, count)))
 
-    def _settling_final(self):
-        final = self.final_value()
+    def _settling_final(self, at_pins=False):
+        final = self.final_value(at_pins=at_pins)
         if final == 0:
             raise ModelError("closed-loop gain is zero at b0 = 1")
         return final
 
-    def _state_space(self):
-        # The states follow the blocks (summing node, first-pole node, second-pole node)
-        # rather than a companion form, whose coefficients span too many decades in s at
-        # these frequencies. The output takes k of the first-pole node and 1 - k of the
-        # second, which places the zero.
+    def _state_space(self, at_pins=False):
+        # The states follow the blocks (summing node, first-pole node, second-pole node, and
+        # the test pin when read there) rather than a companion form, whose coefficients span
+        # too many decades in s at these frequencies. The output takes k of the first-pole node
+        # and 1 - k of the second, which places the zero.
         amplifier, feedback = self.amplifier, self.feedback
         wp1 = 2 * np.pi * amplifier.fp1_hz
         wp2 = 2 * np.pi * amplifier.fp2_hz
@@ -225,7 +317,15 @@ class Loop:
         ])
         input_ = np.array([wb * (1 - b0), 0.0, 0.0])
         output = np.array([0.0, k, 1 - k])
-        return state, input_, output
+        if not at_pins:
+            return state, input_, output
+
+        # Pin node
+        pin = self._pin(at_pins)
+        wt = 1 / pin.tau_s
+        state = np.block([[state, np.zeros((3, 1))],
+                          [wt * pin.gain * output.reshape(1, 3), np.array([[-wt]])]])
+        return state, np.append(input_, 0.0), np.array([0.0, 0.0, 0.0, 1.0])
 
 
 # FITS
@@ -313,6 +413,39 @@ def fit_feedback(freq_hz, ratio, rin_ohm, center_hz):
     max_db, max_deg = _window_error(log_model, log_data, window, center_hz, "feedback",
                                     FEEDBACK_MAX_DB, FEEDBACK_MAX_DEG)
     return FeedbackFit(feedback, max_db, max_deg)
+
+
+@dataclass(frozen=True)
+class PinFit:
+    pin: PinFilter
+    max_db: float
+    max_deg: float
+
+
+def fit_pin(freq_hz, ratio, center_hz):
+    """g0 from the lowest frequency and tau fitted near the crossover, to the pin over the output."""
+    freq, log_data, weight, window = _fit_data(freq_hz, ratio, center_hz, "pin")
+    gain = float(np.exp(log_data[0].real))
+    if not 0 < gain <= 1:
+        raise ModelError(f"pin ratio {gain:.6g} at {freq[0]:.4g} Hz is outside (0, 1]")
+
+    # Time constant scaled by the center frequency
+    scale = 2 * np.pi * center_hz
+    lag = -np.interp(np.log(center_hz), np.log(freq), log_data.imag)
+    x0 = [math.log(max(math.tan(min(max(lag, 0.0), 1.5)), 1e-3))]
+
+    def model(x):
+        pin = PinFilter(gain, math.exp(x[0]) / scale)
+        return pin, pin.log_response(freq)
+
+    def residual(x):
+        return _weighted_error(model(x)[1], log_data, weight)
+
+    result = _solve(residual, x0, "pin")
+    pin, log_model = model(result.x)
+    max_db, max_deg = _window_error(log_model, log_data, window, center_hz, "pin",
+                                    PIN_MAX_DB, PIN_MAX_DEG)
+    return PinFit(pin, max_db, max_deg)
 
 
 # HELPERS

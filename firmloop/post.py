@@ -11,11 +11,19 @@ from firmloop.datafile import read_wrdata
 from firmloop.errors import MeasurementError
 from firmloop.loopgain import LoopError, feedback_factor, gain_margin, loop_gain, margin, worst_loop
 from firmloop.operating import check_outputs
+from firmloop.reading import (
+    averages_needed,
+    read_pins,
+    reading_sigma,
+    refusal,
+    slope_bound,
+    spectrum_slope_sigma,
+)
 from firmloop.record import flat_mean, sample_before
 from firmloop.screen import margin_from_overshoot
 from firmloop.spectrum import thd_db
 from firmloop.startup import startup_time
-from firmloop.step import idle_current, settle, step_gain, step_overshoot
+from firmloop.step import idle_current, settle, step_gain
 
 BETA_TOLERANCE = 0.10
 READABLE_OVERSHOOT = 1e-3
@@ -185,18 +193,56 @@ def startup_figures(folder, args):
 
 def screen_figures(folder, args):
     _, loop = measure_loop(folder, "")
-    data = read_tran(folder / "screen.dat", ["time", "vtst"])
-    overshoot = step_overshoot(data["time"], data["vtst"], args.edge)
+    data = read_tran(folder / "screen.dat", ["time", "vtst", "vin"])
+    reading = read_pins(data["time"], data["vtst"], data["vin"], args.edge)
+    bound = slope_bound(reading.expected, args.limit_pct / 100)
+    figures = [
+        ("step_error_pct", reading.step_error * 100),
+        ("end_slope_mv_per_us", reading.slope * 1e-3),
+        ("end_slope_bound_mv_per_us", bound * 1e-3),
+    ]
+    reason = refusal(reading, bound)
+    if reason is not None:
+        return figures + [Remark(f"reading refused: {reason}")]
 
     # Below 0.1% of the step the overshoot is simulator residue, not a reading a tester could make.
-    if overshoot < READABLE_OVERSHOOT:
-        raise PostError(f"overshoot {overshoot:.3g} of the step is below the readable {READABLE_OVERSHOOT:g}")
-    pm_overshoot = margin_from_overshoot(overshoot)
-    return [
+    if reading.overshoot < READABLE_OVERSHOOT:
+        return figures + [Remark(
+            f"reading refused: the overshoot of {reading.overshoot:.3g} of the step is below "
+            f"the readable {READABLE_OVERSHOOT:g}"
+        )]
+    pm_overshoot = margin_from_overshoot(reading.overshoot)
+    return figures + [
         ("pm_overshoot_deg", pm_overshoot),
         ("pm_loop_deg", loop.pm_deg),
-        ("overshoot_pct", overshoot * 100),
+        ("overshoot_pct", reading.overshoot * 100),
         ("pm_error_deg", abs(pm_overshoot - loop.pm_deg)),
+    ]
+
+
+# READING NOISE
+
+def averaging_figures(folder, args):
+    total = read_wrdata(folder / "noise_pins.dat", ["onoise_total"], scale="onoise_total")
+    noise = total["onoise_total"]
+    if noise.size != 1 or np.iscomplexobj(noise) or not noise[0] > 0:
+        raise PostError(f"noise_pins.dat: total noise {noise} is not one positive real value")
+    noise = float(noise[0])
+    spectrum = read_wrdata(folder / "noise_pins_spectrum.dat", ["frequency", "onoise_spectrum"],
+                           scale="frequency")
+    frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"]
+    if np.iscomplexobj(density) or frequency.size < 2 or not np.all(np.diff(frequency) > 0):
+        raise PostError("noise_pins_spectrum.dat: need a real density over a rising frequency")
+
+    limit = args.limit_pct / 100
+    sigma_pm = reading_sigma(noise, args.step, limit)
+    count = averages_needed(sigma_pm)
+    slope = spectrum_slope_sigma(frequency, density) / math.sqrt(count)
+    return [
+        ("sigma_pm_deg", sigma_pm),
+        ("averages", count),
+        ("end_slope_sigma_mv_per_us", slope * 1e-3),
+        ("end_slope_bound_sigmas", slope_bound(args.step, limit) / slope),
     ]
 
 
@@ -402,6 +448,13 @@ def positive(text):
     return value
 
 
+def percent(text):
+    value = finite(text)
+    if not 0 < value < 100:
+        raise argparse.ArgumentTypeError(f"{text!r} is not between 0 and 100")
+    return value
+
+
 def whole(text):
     try:
         value = int(text)
@@ -464,7 +517,17 @@ def build_parser():
 
     screen = modes.add_parser("screen", help="overshoot margin against loop margin")
     screen.add_argument("--edge", type=finite, required=True, help="test step edge in s")
+    screen.add_argument(
+        "--limit-pct", type=percent, required=True, help="screening limit, overshoot in %%"
+    )
     screen.set_defaults(handler=screen_figures)
+
+    averaging = modes.add_parser("averaging", help="screening steps to average for the noise")
+    averaging.add_argument("--step", type=positive, required=True, help="pin step in V")
+    averaging.add_argument(
+        "--limit-pct", type=percent, required=True, help="screening limit, overshoot in %%"
+    )
+    averaging.set_defaults(handler=averaging_figures)
 
     slew = modes.add_parser("slew", help="slew rate of one rising and one falling output step")
     slew.add_argument("--edges", type=list_of(finite), required=True, help="edge times in s")

@@ -54,3 +54,16 @@ def overshoot_from_margin(pm_deg):
 def margin_from_overshoot(overshoot):
     """Phase margin in degrees of the loop whose step overshoots by this fraction."""
     return margin_from_damping(damping_from_overshoot(overshoot))
+
+
+def margin_slope(overshoot):
+    """dPM/d(overshoot) in degrees per unit overshoot, by central difference."""
+    overshoot = float(overshoot)
+    # The mapping is solved to 1e-15, so a step of 1e-5 leaves the difference exact to about
+    # eight digits.
+    step = 1e-5
+    if not step < overshoot < 1 - step:
+        raise ScreenError(f"overshoot {overshoot} is outside ({step:g}, {1 - step:g})")
+    return (margin_from_overshoot(overshoot + step) - margin_from_overshoot(overshoot - step)) / (
+        2 * step
+    )

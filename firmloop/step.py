@@ -74,13 +74,6 @@ def settle(time, vout, edges, band=BAND_FRACTION):
     return steps
 
 
-def step_overshoot(time, signal, edge):
-    """Fractional excursion beyond the final value in the direction of the step."""
-    time, signal = as_record(time, signal)
-    initial, final = levels(time, signal, edge)
-    return _overshoot(time, signal, edge, initial, final)
-
-
 def step_gain(time, vout, vin, edges):
     """|delta vout / delta vin| for each edge."""
     time, vout, vin = as_record(time, vout, vin)

@@ -22,7 +22,7 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 SAMPLES = 8
 CORES = 4
 CORNER_BENCHES = ["settle", "loop_diff", "loop_test", "loop_cm", "openloop", "noise", "function",
-                  "startup", "screen", "model", "slew", "swing", "rejection"]
+                  "startup", "screen", "noise_pins", "model", "slew", "swing", "rejection"]
 SAMPLE_BENCHES = ["settle", "rejection"]
 
 # The noise gain of the inverting stage, 1 + Rf/Ri, is 3 by the unit count of the network.
@@ -102,11 +102,26 @@ SECTIONS = [
         Row("Output common mode against vocm", "idle", "settle.cm_error_mv", "mV", "within 50"),
     ]),
     ("Test mode", [
-        Row("Screening step overshoot", "20 mV step, read at the test pins", "screen.overshoot_pct", "%",
-            "at most the screening limit"),
-        Row("Margin mapped from the overshoot", "second-order relation", "screen.pm_overshoot_deg", "deg"),
-        Row("Mapped margin against Tian's method", "", "screen.pm_error_deg", "deg",
+        Row("Phase margin, test mode", "10 pF on each test pin", "loop_test.pm_deg", "deg",
+            "at least 45", at="cpin_10p"),
+        Row("Screening step overshoot", "150 mV step, read at the test pins, 1 pF", "screen.overshoot_pct",
+            "%", "at most the screening limit"),
+        Row("Margin mapped from the overshoot", "second-order relation, 1 pF", "screen.pm_overshoot_deg",
+            "deg"),
+        Row("Mapped margin against Tian's method", "1 pF", "screen.pm_error_deg", "deg",
             "at most 3 (stretch)", digits=2),
+        Row("Screening step overshoot", "10 pF, beyond the screen's pin load", "screen.overshoot_pct", "%",
+            at="cpin_10p"),
+        Row("Mapped margin against Tian's method", "10 pF", "screen.pm_error_deg", "deg", "at most 3",
+            digits=2, at="cpin_10p"),
+        Row("Step at the pins against its expected size", "1 pF", "screen.step_error_pct", "%",
+            "within 5", digits=2),
+        Row("Pin path, switch and Riso", "", "model.pin_ohm", "Ohm", source=MODEL),
+        Row("Noise at the test pins", "1 kHz to 500 MHz, differential, 1 pF", "noise_pins.vn_pins_uv",
+            "uV rms"),
+        Row("Mapped margin of one reading, sigma", "near the screening limit", "noise_pins.sigma_pm_deg",
+            "deg", digits=2),
+        Row("Steps averaged for 0.3 deg at three sigma", "", "noise_pins.averages", ""),
     ]),
     ("Loop model, fitted at each corner", [
         *[row for mode in ("normal", "test") for row in (
@@ -148,7 +163,8 @@ def value(row, corner, corner_runs, sample_runs, problems):
     if corner not in row.corners:
         return ""
     if row.statistic is None:
-        figures = read_figures(corner_runs / row.bench / corner)
+        run = f"{corner}_{row.at}" if row.at else corner
+        figures = read_figures(corner_runs / row.bench / run)
         if row.name not in figures:
             problems.append(f"{row.bench}.{row.name} at {corner}")
             return "missing"

@@ -101,8 +101,9 @@ def plot_noise():
 
 def plot_screening():
     lines = SPREAD.read_text().splitlines()
-    limit = float(lines[0].split("overshoot limit ")[1].split()[0])
-    points = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    limit = float(lines[0].split("by pin load 1 to 2 pF ")[1].split()[0])
+    points = [p for p in csv.DictReader(line for line in lines if not line.startswith("#"))
+              if float(p["load_pf"]) == 1]
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     styles = {"defect": ("x", "grey", "past the spread"), "spread": (".", "tab:blue", "process spread"),
               "corner": ("o", "black", "corner fits")}
@@ -113,12 +114,13 @@ def plot_screening():
     margins = np.linspace(5, 76, 300)
     axes.plot(margins, [100 * overshoot_from_margin(m) for m in margins], color="tab:red",
               linewidth=0.8, label="second-order relation")
-    axes.axhline(100 * limit, color="tab:green", linewidth=0.8, label=f"screening limit {100 * limit:.1f}%")
+    axes.axhline(100 * limit, color="tab:green", linewidth=0.8,
+                 label=f"screening limit {100 * limit:.1f}%, 1 to 2 pF pins")
     axes.axvline(45, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlim(0, 80)
     axes.set_ylim(0, 80)
     axes.set_xlabel("test-mode phase margin, model (deg)")
-    axes.set_ylabel("test-mode step overshoot (%)")
+    axes.set_ylabel("test-mode step overshoot at 1 pF pins (%)")
     axes.legend(fontsize=8)
     figure.suptitle("Screening map, model fitted to the extracted core (make spread)")
     figure.tight_layout()

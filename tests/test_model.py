@@ -13,8 +13,12 @@ from firmloop.model import (
     Feedback,
     Loop,
     ModelError,
+    PinFilter,
+    PinPath,
     fit_amplifier,
     fit_feedback,
+    fit_pin,
+    pin_load_weight,
 )
 from firmloop.screen import overshoot_from_margin
 
@@ -328,3 +332,159 @@ def test_feedback_frequency_not_rising_raises():
 def test_feedback_lengths_differ_raise():
     with pytest.raises(ModelError):
         fit_feedback(FREQ, TYPICAL_FEEDBACK.response(FREQ[:-1]), 2e3, typical_center())
+
+
+# TEST PINS
+
+def second_order_loop(pin=None):
+    # T0 = 1e4 with fp1 far below fp2, so the loop is an integrator and one pole.
+    return Loop(Amplifier(2e4, 1e3, 1e7), feedback_with_pole(0.5, 1e13), pin)
+
+
+def pin_step_by_scipy(loop, tau, time):
+    """The closed loop times g0 / (1 + s tau), as polynomials in s/w with w = 2 pi 10 MHz."""
+    w = 2 * np.pi * 10e6
+
+    def factor(corner_hz):
+        return np.array([w / (2 * np.pi * corner_hz), 1.0])
+
+    numerator = np.array([loop.amplifier.a0 * loop.feedback.b0])
+    denominator = np.polymul(np.polymul(factor(loop.amplifier.fp1_hz), factor(loop.amplifier.fp2_hz)),
+                             factor(loop.feedback.pole_hz))
+    closed = signal.lti(loop.ideal_gain * loop.pin.gain * numerator,
+                        np.polymul(np.polyadd(denominator, numerator), [w * tau, 1.0]))
+    _, response = signal.step(closed, T=time * w)
+    return response
+
+
+@pytest.mark.parametrize("tau", [0.3e-9, 3e-9, 10e-9])
+def test_pin_step_and_overshoot_match_scipy(tau):
+    loop = second_order_loop(PinFilter(0.999, tau))
+    time = np.linspace(0, 300e-9, 30001)
+    expected = pin_step_by_scipy(loop, tau, time)
+    np.testing.assert_allclose(loop.step(time, at_pins=True), expected, atol=1e-8)
+    final = loop.final_value(at_pins=True)
+    assert loop.step(5e-6, at_pins=True) == pytest.approx(final, rel=1e-9)
+    dense_overshoot = (expected.min() - final) / final
+    assert loop.overshoot(at_pins=True) == pytest.approx(dense_overshoot, abs=1e-6)
+
+
+def test_pin_pole_hides_overshoot():
+    bare = second_order_loop().overshoot()
+    readings = [second_order_loop(PinFilter(1.0, tau)).overshoot(at_pins=True)
+                for tau in (1e-12, 3e-9, 10e-9)]
+    assert readings[0] == pytest.approx(bare, abs=1e-6)
+    assert bare > readings[1] > readings[2]
+
+
+def test_pin_filter_leaves_the_margin_and_the_output_alone():
+    bare = second_order_loop()
+    pinned = second_order_loop(PinFilter(0.99, 5e-9))
+    assert pinned.margin().pm_deg == bare.margin().pm_deg
+    assert pinned.overshoot() == bare.overshoot()
+    assert pinned.final_value(at_pins=True) == pytest.approx(0.99 * bare.final_value(), rel=1e-12)
+
+
+def test_loop_without_pin_filter_cannot_read_the_pins():
+    with pytest.raises(ModelError, match="no pin filter"):
+        second_order_loop().overshoot(at_pins=True)
+
+
+@pytest.mark.parametrize("tau", [-1e-9, 0.0, math.nan, math.inf])
+def test_pin_time_constant_must_be_finite_and_positive(tau):
+    with pytest.raises(ModelError, match="time constant"):
+        PinFilter(0.999, tau)
+
+
+@pytest.mark.parametrize("gain", [0.0, 1.01, math.nan])
+def test_pin_gain_must_be_a_fraction(gain):
+    with pytest.raises(ModelError, match="gain"):
+        PinFilter(gain, 1e-9)
+
+
+# PIN FIT
+
+@pytest.mark.parametrize("tau", [0.25e-9, 2.5e-9])
+def test_pin_fit_recovers_gain_and_time_constant(tau):
+    ratio = PinFilter(0.9996, tau).response(FREQ)
+    fit = fit_pin(FREQ, ratio, typical_center())
+    assert fit.pin.gain == pytest.approx(0.9996, rel=1e-9)
+    assert fit.pin.tau_s == pytest.approx(tau, rel=1e-6)
+    assert fit.max_db < 1e-6
+    assert fit.max_deg < 1e-6
+
+
+def test_second_pin_pole_near_crossover_is_refused():
+    center = typical_center()
+    ratio = PinFilter(1.0, 1 / (2 * np.pi * center)).response(FREQ) * first_order(FREQ, center)
+    with pytest.raises(ModelError, match="off by"):
+        fit_pin(FREQ, ratio, center)
+
+
+def test_nan_in_pin_ratio_raises():
+    ratio = PinFilter(1.0, 1e-9).response(FREQ)
+    ratio[150] = np.nan
+    with pytest.raises(ModelError, match="non-finite"):
+        fit_pin(FREQ, ratio, typical_center())
+
+
+def test_negated_pin_ratio_raises():
+    with pytest.raises(ModelError, match="phase"):
+        fit_pin(FREQ, -PinFilter(1.0, 1e-9).response(FREQ), typical_center())
+
+
+def test_pin_ratio_above_one_raises():
+    with pytest.raises(ModelError, match=r"outside \(0, 1\]"):
+        fit_pin(FREQ, 2 * PinFilter(1.0, 1e-9).response(FREQ), typical_center())
+
+
+def test_truncated_pin_ratio_raises():
+    keep = FREQ < typical_center()
+    with pytest.raises(ModelError, match="span"):
+        fit_pin(FREQ[keep], PinFilter(1.0, 1e-9).response(FREQ[keep]), typical_center())
+
+
+# PIN PATH AND LOAD
+
+def test_pin_path_from_two_loads():
+    ohm, parasitic = 250.0, 60e-15
+    low = PinFilter(0.9997, ohm * (1e-12 + parasitic))
+    high = PinFilter(0.9997, ohm * (10e-12 + parasitic))
+    path = PinPath.from_filters(low, high, 1e-12, 10e-12)
+    assert path.ohm == pytest.approx(ohm, rel=1e-12)
+    assert path.parasitic_f == pytest.approx(parasitic, rel=1e-9)
+    assert path.filter(5e-12).tau_s == pytest.approx(ohm * (5e-12 + parasitic), rel=1e-12)
+
+
+def test_pin_path_with_falling_time_constant_raises():
+    with pytest.raises(ModelError, match="not above"):
+        PinPath.from_filters(PinFilter(1.0, 2e-9), PinFilter(1.0, 1e-9), 1e-12, 10e-12)
+
+
+def test_pin_path_with_loads_out_of_order_raises():
+    with pytest.raises(ModelError, match="rising"):
+        PinPath.from_filters(PinFilter(1.0, 1e-9), PinFilter(1.0, 2e-9), 10e-12, 1e-12)
+
+
+def test_pin_load_weight_rebuilds_a_thevenin_output_at_any_load():
+    # A(C) = A_open / (1 + Y(C) Zout), Y(C) = s C' / (1 + s Rpin C'), with a known Zout.
+    ohm, parasitic = 300.0, 80e-15
+    s = 2j * np.pi * FREQ
+    unloaded = typical_amplifier().response(FREQ)
+    zout = 400 / (1 + s / (2 * np.pi * 200e6))
+
+    def loaded(load):
+        total = load + parasitic
+        return unloaded / (1 + s * total / (1 + s * ohm * total) * zout)
+
+    taus = {load: ohm * (load + parasitic) for load in (1e-12, 4e-12, 10e-12)}
+    weight = pin_load_weight(FREQ, taus[1e-12], taus[10e-12], taus[4e-12])
+    rebuilt = 1 / ((1 - weight) / loaded(1e-12) + weight / loaded(10e-12))
+    np.testing.assert_allclose(rebuilt, loaded(4e-12), rtol=1e-10)
+    assert pin_load_weight(FREQ, taus[1e-12], taus[10e-12], taus[1e-12]) == pytest.approx(0.0)
+    np.testing.assert_allclose(pin_load_weight(FREQ, taus[1e-12], taus[10e-12], taus[10e-12]), 1.0)
+
+
+def test_pin_load_weight_refuses_equal_runs():
+    with pytest.raises(ModelError, match="second above the first"):
+        pin_load_weight(FREQ, 1e-9, 1e-9, 2e-9)

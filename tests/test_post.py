@@ -8,8 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scipy.integrate import quad
+from scipy.optimize import brentq
+
+from firmloop.datafile import read_wrdata
+from firmloop.errors import MeasurementError
 from firmloop.post import frequency_tag, main
-from firmloop.screen import margin_from_damping
+from firmloop.record import flat_mean
+from firmloop.screen import margin_from_damping, overshoot_from_damping
+from firmloop.step import FLAT_LIMIT
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -336,34 +343,254 @@ def test_startup_latched_prints_nothing(monkeypatch, capsys):
 
 # SCREEN
 
+LIMIT = ["--limit-pct", "19.9"]
+ACCEPTANCE = ["step_error_pct", "end_slope_mv_per_us", "end_slope_bound_mv_per_us"]
+MARGINS = ["pm_overshoot_deg", "pm_loop_deg", "overshoot_pct", "pm_error_deg"]
+
+
+def screen(monkeypatch, capsys, case, *argv):
+    return run(monkeypatch, capsys, case, "screen", "--edge", "100e-9", *LIMIT, *argv)
+
+
+def mapping_slope(overshoot):
+    """dPM/d(overshoot) through the damping, a route apart from the post's own."""
+    zeta = brentq(lambda z: overshoot_from_damping(z) - overshoot, 0.01, 0.99, xtol=1e-14)
+    step = 1e-6
+    pm = margin_from_damping(zeta + step) - margin_from_damping(zeta - step)
+    return pm / (overshoot_from_damping(zeta + step) - overshoot_from_damping(zeta - step))
+
+
+def expected_bound(input_step):
+    """Twelve sigmas of the least-squares slope of white noise, 50 samples over 50 ns."""
+    noise = 0.1 / abs(mapping_slope(0.199)) * abs(input_step)
+    return 12 * noise * np.sqrt(12 / 50) / 50e-9
+
+
+def exact_screen_overshoot(**shape):
+    time = np.linspace(100e-9, 300e-9, 200_001)
+    vtst = MAKE_CASES["screen_output"](time, **shape)
+    size = vtst[-1] - MAKE_CASES["screen_output"](np.array([99e-9]), **shape)[0]
+    return np.max((vtst - vtst[-1]) * np.sign(size)) / abs(size)
+
+
 def test_screen_compares_overshoot_margin_with_loop_margin(monkeypatch, capsys):
-    code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "100e-9")
+    code, out, err = screen(monkeypatch, capsys, "screen")
     assert code == 0, err
     values = figures(out)
+    assert list(values) == ACCEPTANCE + MARGINS
     assert only(values, "pm_loop_deg") == pytest.approx(65.07, abs=0.1)
     assert only(values, "pm_overshoot_deg") == pytest.approx(
         margin_from_damping(MAKE_CASES["SCREEN_ZETA"]), abs=0.2
     )
     error = abs(only(values, "pm_overshoot_deg") - only(values, "pm_loop_deg"))
     assert only(values, "pm_error_deg") == pytest.approx(error, abs=1e-4)
-
-    time = np.linspace(100e-9, 300e-9, 200_001)
-    vtst = MAKE_CASES["screen_output"](time)
-    exact = (vtst.max() - vtst[-1]) / (vtst[-1] + 0.05)
+    exact = exact_screen_overshoot()
     assert only(values, "overshoot_pct") == pytest.approx(exact * 100, abs=0.02)
 
 
-def test_screen_without_readable_overshoot_prints_nothing(monkeypatch, capsys):
-    code, out, err = run(monkeypatch, capsys, "screen_faint", "screen", "--edge", "100e-9")
+def test_screen_prints_step_error_and_end_slope(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen")
+    assert code == 0, err
+    values = figures(out)
+    # 100 mV at the pins against minus the 101 mV input step
+    assert only(values, "step_error_pct") == pytest.approx(-100 / 101, abs=1e-3)
+    assert only(values, "end_slope_mv_per_us") == pytest.approx(0, abs=1e-6)
+    bound = expected_bound(MAKE_CASES["SCREEN_INPUT_STEP"]) * 1e-3
+    assert only(values, "end_slope_bound_mv_per_us") == pytest.approx(bound, rel=1e-5)
+    assert 9 < bound < 13
+
+
+def test_screen_bound_scales_with_the_limit(monkeypatch, capsys):
+    _, out, _ = screen(monkeypatch, capsys, "screen")
+    at_limit = only(figures(out), "end_slope_bound_mv_per_us")
+    code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "100e-9",
+                         "--limit-pct", "8.687")
+    assert code == 0, err
+    ratio = mapping_slope(0.199) / mapping_slope(0.08687)
+    assert only(figures(out), "end_slope_bound_mv_per_us") == pytest.approx(at_limit * ratio,
+                                                                            rel=2e-5)
+
+
+def refused(out):
+    values, remarks = split_remarks(out)
+    assert list(values) == ACCEPTANCE
+    (remark,) = remarks
+    assert remark.startswith("reading refused: ")
+    assert re.match(r"\s*[A-Za-z_]\w*\s*=", remark) is None
+    return values, remark
+
+
+def test_screen_refuses_a_step_ten_percent_short(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_short")
+    assert code == 0, err
+    values, remark = refused(out)
+    assert only(values, "step_error_pct") == pytest.approx(-10, abs=1e-3)
+    assert "-10.0% off the expected 100 mV" in remark
+
+
+def test_screen_refuses_a_step_of_the_wrong_sign(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_inverted")
+    assert code == 0, err
+    values, remark = refused(out)
+    assert only(values, "step_error_pct") == pytest.approx(-100 * 201 / 101, abs=1e-3)
+    assert "pin step of -100 mV" in remark
+
+
+def test_screen_accepts_a_noisy_end_that_a_peak_to_peak_bound_refuses(monkeypatch, capsys):
+    data = read_wrdata(CASES / "screen_noisy" / "screen.dat", ["time", "vtst"])
+    time, vtst = data["time"], data["vtst"]
+    with pytest.raises(MeasurementError, match="moves"):
+        flat_mean(time, vtst, 250e-9, 300e-9, FLAT_LIMIT, "pins")
+    noise = 0.1 / abs(mapping_slope(0.199)) * abs(MAKE_CASES["SCREEN_INPUT_STEP"])
+    assert MAKE_CASES["SCREEN_NOISE"] == pytest.approx(noise, rel=0.05)
+
+    code, out, err = screen(monkeypatch, capsys, "screen_noisy")
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ACCEPTANCE + MARGINS
+    _, clean, _ = screen(monkeypatch, capsys, "screen")
+    clean = figures(clean)
+    assert only(values, "step_error_pct") == pytest.approx(only(clean, "step_error_pct"), abs=0.1)
+    assert abs(only(values, "end_slope_mv_per_us")) < only(values, "end_slope_bound_mv_per_us") / 4
+    assert only(values, "pm_overshoot_deg") == pytest.approx(only(clean, "pm_overshoot_deg"),
+                                                             abs=0.3)
+
+
+def test_screen_refuses_a_drifting_end(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_drifting")
+    assert code == 0, err
+    values, remark = refused(out)
+    drift = MAKE_CASES["SCREEN_DRIFT"]
+    assert only(values, "end_slope_mv_per_us") == pytest.approx(drift * 1e-3, rel=1e-4)
+    # the drift adds its mean over the final window to the step, within the 5%
+    step = 0.1 + drift * (275e-9 - MAKE_CASES["SCREEN_DRIFT_FROM"])
+    assert only(values, "step_error_pct") == pytest.approx((step / 0.101 - 1) * 100, abs=1e-3)
+    assert "still moves 30 mV/us" in remark
+
+
+def test_screen_without_readable_overshoot_prints_no_margin(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_faint")
+    assert code == 0, err
+    values, remark = refused(out)
+    assert only(values, "step_error_pct") == pytest.approx(-100 / 101, abs=1e-3)
+    assert "readable" in remark
+
+
+def test_screen_with_garbled_record_prints_nothing(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_garbled")
     assert code == 1
     assert out == ""
-    assert "readable" in err
+    assert "unparsable" in err
+
+
+@pytest.mark.parametrize("name", ["screen.dat", "tian_i.dat", "op.dat"])
+def test_screen_with_missing_record_prints_nothing(tmp_path, monkeypatch, capsys, name):
+    MAKE_CASES["write_screen"](tmp_path)
+    (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["screen", "--edge", "100e-9", *LIMIT]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such file" in captured.err
+
+
+def test_screen_without_input_record_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_screen"](tmp_path)
+    data = read_wrdata(tmp_path / "screen.dat", ["time", "vtst"])
+    MAKE_CASES["write_wrdata"](tmp_path / "screen.dat", ["time", "vtst"],
+                               [data["time"], data["vtst"]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["screen", "--edge", "100e-9", *LIMIT]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "missing vector vin" in captured.err
 
 
 def test_screen_at_wrong_edge_prints_nothing(monkeypatch, capsys):
-    code, out, _ = run(monkeypatch, capsys, "screen", "screen", "--edge", "110e-9")
+    code, out, _ = run(monkeypatch, capsys, "screen", "screen", "--edge", "110e-9", *LIMIT)
     assert code == 1
     assert out == ""
+
+
+# READING NOISE
+
+def expected_reading_sigma(noise, step=0.1, limit=0.199):
+    spread = 1 + (1 + limit) ** 2 / 50 + limit**2 / 20
+    return noise * np.sqrt(spread) / step * abs(mapping_slope(limit))
+
+
+def white_slope_sigma(noise):
+    """Least-squares slope of white noise over the band, integrated from a sine's fitted slope."""
+    low, high = MAKE_CASES["PINS_BAND"]
+    density = noise**2 / (high - low)
+    half = 25e-9
+
+    def response(frequency):
+        omega = 2 * np.pi * frequency
+        integral = 2 * (np.sin(omega * half) / omega**2 - half * np.cos(omega * half) / omega)
+        return 12 / (2 * half) ** 3 * integral
+
+    power, _ = quad(lambda f: density * response(f) ** 2, low, high, limit=5000)
+    return np.sqrt(power)
+
+
+@pytest.mark.parametrize("case, count", [("noise_pins", 8), ("noise_pins_quiet", 1)])
+def test_averaging_prints_reading_sigma_and_count(monkeypatch, capsys, case, count):
+    code, out, err = run(monkeypatch, capsys, case, "averaging", "--step", "0.1", *LIMIT)
+    assert code == 0, err
+    values = figures(out)
+    assert list(values) == ["sigma_pm_deg", "averages", "end_slope_sigma_mv_per_us",
+                            "end_slope_bound_sigmas"]
+    noise = MAKE_CASES["PINS_NOISE"][case]
+    sigma = expected_reading_sigma(noise)
+    assert only(values, "sigma_pm_deg") == pytest.approx(sigma, rel=1e-5)
+    assert only(values, "averages") == count == np.ceil((sigma / 0.1) ** 2)
+    slope = white_slope_sigma(noise) / np.sqrt(count)
+    assert only(values, "end_slope_sigma_mv_per_us") == pytest.approx(slope * 1e-3, rel=2e-3)
+    # white noise to 500 MHz is the bound's own assumption, 50 independent samples
+    assert slope == pytest.approx(noise / np.sqrt(count) * np.sqrt(12 / 50) / 50e-9, rel=0.02)
+    sigmas = expected_bound(0.1) / slope
+    assert only(values, "end_slope_bound_sigmas") == pytest.approx(sigmas, rel=2e-3)
+
+
+def test_averaging_count_brings_three_sigma_to_the_target(monkeypatch, capsys):
+    _, out, _ = run(monkeypatch, capsys, "noise_pins", "averaging", "--step", "0.1", *LIMIT)
+    values = figures(out)
+    count = only(values, "averages")
+    assert 3 * only(values, "sigma_pm_deg") / np.sqrt(count) <= 0.3
+    assert 3 * only(values, "sigma_pm_deg") / np.sqrt(count - 1) > 0.3
+
+
+def test_averaging_with_a_larger_step_needs_fewer_steps(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "noise_pins", "averaging", "--step", "0.2", *LIMIT)
+    assert code == 0, err
+    values = figures(out)
+    sigma = expected_reading_sigma(MAKE_CASES["PINS_NOISE"]["noise_pins"], step=0.2)
+    assert only(values, "sigma_pm_deg") == pytest.approx(sigma, rel=1e-5)
+    assert only(values, "averages") == 2
+
+
+@pytest.mark.parametrize("name", ["noise_pins.dat", "noise_pins_spectrum.dat"])
+def test_averaging_with_missing_file_prints_nothing(tmp_path, monkeypatch, capsys, name):
+    MAKE_CASES["write_noise_pins"](tmp_path, 272e-6)
+    (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["averaging", "--step", "0.1", *LIMIT]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no such file" in captured.err
+
+
+@pytest.mark.parametrize("total", [[0.0], [-272e-6], [272e-6, 272e-6]])
+def test_averaging_without_one_positive_total_prints_nothing(tmp_path, monkeypatch, capsys, total):
+    MAKE_CASES["write_noise_pins"](tmp_path, 272e-6)
+    MAKE_CASES["write_wrdata"](tmp_path / "noise_pins.dat", ["onoise_total", "onoise_total"],
+                               [total, total])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["averaging", "--step", "0.1", *LIMIT]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not one positive" in captured.err
 
 
 # SLEW
@@ -552,6 +779,11 @@ def test_frequency_tags(hertz, tag):
         ["slew"],
         ["rejection", "--at", "-1e3"],
         ["swing", "--edges", "1e-7"],
+        ["screen", "--edge", "100e-9"],
+        ["screen", "--edge", "100e-9", "--limit-pct", "120"],
+        ["averaging", "--step", "0.1"],
+        ["averaging", "--step", "-0.1", "--limit-pct", "19.9"],
+        ["averaging", "--step", "0.1", "--limit-pct", "0"],
     ],
 )
 def test_bad_arguments_exit_with_usage_error(monkeypatch, capsys, argv):

@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from firmloop.errors import MeasurementError
-from firmloop.step import idle_current, settle, step_gain, step_overshoot
+from firmloop.step import idle_current, settle, step_gain
 
 ZETA = 0.5
 FN = 30e6
@@ -80,7 +80,6 @@ def test_overshoot_matches_second_order_peak():
     expected = np.exp(-np.pi * ZETA / np.sqrt(1 - ZETA**2))
     for step in settle(time, vout, [100e-9, 400e-9]):
         assert step.overshoot == pytest.approx(expected, abs=2e-4)
-    assert step_overshoot(time, vout, 400e-9) == pytest.approx(expected, abs=2e-4)
 
 
 def test_overdamped_step_has_no_overshoot():

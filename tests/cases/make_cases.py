@@ -25,6 +25,14 @@ SCREEN_EDGE = 100e-9
 SCREEN_ZETA = 0.68
 SCREEN_FAINT_ZETA = 0.95
 SCREEN_FN = 40e6
+SCREEN_STEP = 0.1
+SCREEN_INPUT_STEP = -0.101
+SCREEN_NOISE = 0.1e-3
+SCREEN_NOISE_SPACING = 1e-9
+SCREEN_DRIFT = 30e3
+SCREEN_DRIFT_FROM = 200e-9
+PINS_NOISE = {"noise_pins": 272e-6, "noise_pins_quiet": 90e-6}
+PINS_BAND = (1e3, 500e6)
 THD_F0 = 1e6
 THD_AMPLITUDE = 0.5
 THD_HARMONICS = {2: 0.6, 3: 0.8}
@@ -159,14 +167,49 @@ def write_step(folder, zetas=(STEP_ZETA, STEP_ZETA)):
                  [time, vout, step_input(time), idd])
 
 
-def screen_output(t, zeta=SCREEN_ZETA):
-    return -0.05 + edge_response(t, SCREEN_EDGE, 0.1, zeta, SCREEN_FN)
+def screen_output(t, zeta=SCREEN_ZETA, size=SCREEN_STEP):
+    return -size / 2 + edge_response(t, SCREEN_EDGE, size, zeta, SCREEN_FN)
 
 
-def write_screen(folder, zeta=SCREEN_ZETA):
+def screen_input(t, size=SCREEN_INPUT_STEP):
+    return -size / 2 + input_edge(t, SCREEN_EDGE, size)
+
+
+def pin_noise(t, rms, seed):
+    """Seeded noise of independent samples 1 ns apart (the tester's 500 MHz), joined linearly."""
+    rng = np.random.default_rng(seed)
+    knots = np.arange(0, t[-1] + 2 * SCREEN_NOISE_SPACING, SCREEN_NOISE_SPACING)
+    return np.interp(t, knots, rng.normal(0, rms, knots.size))
+
+
+def write_screen(folder, zeta=SCREEN_ZETA, size=SCREEN_STEP, input_step=SCREEN_INPUT_STEP,
+                 noise=0.0, drift=0.0):
     write_loop(folder, "", 2e4)
     time = step_grid(SCREEN_EDGE + 250e-9)
-    write_wrdata(folder / "screen.dat", ["time", "vtst"], [time, screen_output(time, zeta)])
+    vtst = screen_output(time, zeta, size)
+    vtst = vtst + drift * np.clip(time - SCREEN_DRIFT_FROM, 0, None)
+    if noise:
+        vtst = vtst + pin_noise(time, noise, 5)
+    write_wrdata(folder / "screen.dat", ["time", "vtst", "vin"],
+                 [time, vtst, screen_input(time, input_step)])
+
+
+# READING NOISE
+
+def pins_spectrum(frequency, total):
+    """White density over the tester's band with this rms total."""
+    low, high = PINS_BAND
+    return np.full_like(frequency, total / np.sqrt(high - low))
+
+
+def write_noise_pins(folder, total):
+    folder.mkdir(parents=True, exist_ok=True)
+    # A scalar's file names it as the scale and as the vector.
+    write_wrdata(folder / "noise_pins.dat", ["onoise_total", "onoise_total"], [[total], [total]])
+    low, high = PINS_BAND
+    frequency = np.logspace(np.log10(low), np.log10(high), 231)
+    write_wrdata(folder / "noise_pins_spectrum.dat", ["frequency", "onoise_spectrum"],
+                 [frequency, pins_spectrum(frequency, total)])
 
 
 # DISTORTION
@@ -301,6 +344,16 @@ def write_missing(folder):
     (folder / "tian_i.dat").unlink()
 
 
+def write_screen_garbled(folder):
+    write_screen(folder)
+    path = folder / "screen.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[300].split()
+    fields[1] = "4.9e-0x"
+    lines[300] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_cases(root=HERE):
     root = Path(root)
     write_loop(root / "loop", "", 2e4)
@@ -317,6 +370,13 @@ def write_cases(root=HERE):
     write_step(root / "step_ringing_fall", (STEP_ZETA, STEP_RINGING_ZETA))
     write_screen(root / "screen")
     write_screen(root / "screen_faint", SCREEN_FAINT_ZETA)
+    write_screen(root / "screen_short", size=0.9 * SCREEN_STEP, input_step=-SCREEN_STEP)
+    write_screen(root / "screen_inverted", size=-SCREEN_STEP)
+    write_screen(root / "screen_noisy", noise=SCREEN_NOISE)
+    write_screen(root / "screen_drifting", drift=SCREEN_DRIFT)
+    write_screen_garbled(root / "screen_garbled")
+    for name, total in PINS_NOISE.items():
+        write_noise_pins(root / name, total)
     write_thd(root / "thd")
     write_startup(root / "startup", STARTUP_RUNS)
     write_startup(root / "startup_latched", {"normal": STARTUP_RUNS["normal"]}, final=0.0)

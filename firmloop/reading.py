@@ -1,0 +1,161 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from firmloop.errors import MeasurementError
+from firmloop.record import as_record, finite_time, sample_before, window
+from firmloop.screen import margin_slope
+from firmloop.step import BEFORE_WINDOW, FINAL_WINDOW, SETTLE_WINDOW, levels
+
+TESTER_BANDWIDTH = 500e6
+MARGIN_SIGMA = 0.1  # deg, three sigma of 0.3 deg after averaging
+STEP_TOLERANCE = 0.05
+FIT_POINTS = 1001
+
+# The end slope is refused beyond twelve sigmas of the white-noise figure. The driver's noise at
+# the pins is not white up to the tester's bandwidth (half of it lies below about 50 MHz), so
+# neighbouring samples are correlated and the fitted slope scatters about twice as much as
+# sqrt(12 / M) / T says. The averaging bench prints the scatter from the spectrum and the bound in
+# its sigmas, at least five at every corner, so a good die is refused in fewer than one reading
+# in a million.
+SLOPE_SIGMAS = 12
+
+
+class ReadingError(MeasurementError):
+    pass
+
+
+@dataclass(frozen=True)
+class PinReading:
+    expected: float
+    initial: float
+    final: float
+    slope: float
+    overshoot: float
+
+    @property
+    def size(self):
+        return self.final - self.initial
+
+    @property
+    def step_error(self):
+        """Signed error of the pin step against its expected size, as a fraction."""
+        return (self.size - self.expected) / abs(self.expected)
+
+
+# NOISE OF A READING
+
+def independent_samples(duration):
+    return 2 * TESTER_BANDWIDTH * duration
+
+
+def averaged_noise(step, limit):
+    """Pin noise left after averaging, by design worth MARGIN_SIGMA of margin at the limit."""
+    return MARGIN_SIGMA / abs(margin_slope(limit)) * abs(step)
+
+
+def slope_sigma(noise, duration=FINAL_WINDOW):
+    """Sigma of a least-squares slope over duration of white noise band-limited to the tester."""
+    return noise * math.sqrt(12 / independent_samples(duration)) / duration
+
+
+def slope_bound(step, limit):
+    return SLOPE_SIGMAS * slope_sigma(averaged_noise(step, limit))
+
+
+def reading_sigma(noise, step, limit):
+    """Sigma in degrees of one reading's mapped margin near the limit, from the pin noise rms.
+
+    The overshoot (peak - final) / (final - initial) takes the peak from one sample and each level
+    from the mean of its window.
+    """
+    overshoot = limit
+    spread = (
+        1
+        + (1 + overshoot) ** 2 / independent_samples(FINAL_WINDOW)
+        + overshoot**2 / independent_samples(BEFORE_WINDOW)
+    )
+    return noise * math.sqrt(spread) / abs(step) * abs(margin_slope(limit))
+
+
+def averages_needed(sigma_pm):
+    """Repeated steps whose average brings the mapped margin to MARGIN_SIGMA or less."""
+    return max(1, math.ceil((sigma_pm / MARGIN_SIGMA) ** 2))
+
+
+def spectrum_slope_sigma(frequency, density, duration=FINAL_WINDOW):
+    """Sigma of the least-squares slope over duration of noise with this density in V/rtHz."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
+        raise ReadingError("noise frequencies must be positive and rise strictly")
+    if not np.all(density > 0):
+        raise ReadingError("noise density must be positive")
+
+    # The weight's transform ripples every 1 / T, finer than a sweep by decades resolves at the
+    # top of the band, so the density is carried onto an even grid of 40 points a ripple.
+    even = np.linspace(frequency[0], frequency[-1], int(40 * duration * frequency[-1]) + 2)
+    level = np.exp(np.interp(np.log(even), np.log(frequency), np.log(density)))
+    response = slope_response(even, duration)
+    return math.sqrt(float(np.trapezoid(level**2 * response**2, even)))
+
+
+def slope_response(frequency, duration=FINAL_WINDOW):
+    """Largest least-squares slope over duration of a unit sine at frequency, over its phase."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    half = omega * duration / 2
+    return np.abs(24 / duration**3 * (duration / 2 * np.cos(half) - np.sin(half) / omega) / omega)
+
+
+# PIN READING
+
+def read_pins(time, vtst, vin, edge):
+    """Step, end slope and overshoot at the test pins, against the step at the driver's input.
+
+    The gain in test mode is one and inverting, so the expected pin step is minus the input step.
+    The pin levels are window means without a flatness test, because the tester's reading carries
+    noise that a peak-to-peak bound would refuse.
+    """
+    time, vtst, vin = as_record(time, vtst, vin)
+    edge = finite_time(edge, "edge time")
+    in_initial, in_final = levels(time, vin, edge, "input")
+
+    initial = window_mean(time, vtst, edge - BEFORE_WINDOW, sample_before(time, edge))
+    end = edge + SETTLE_WINDOW
+    final = window_mean(time, vtst, end - FINAL_WINDOW, end)
+    slope = fitted_slope(time, vtst, end - FINAL_WINDOW, end)
+
+    # The peak is sought before the final window, where a slow tail would read as overshoot.
+    size = final - initial
+    inside = (time >= edge) & (time <= end - FINAL_WINDOW)
+    excursion = (vtst[inside] - final) * np.sign(size)
+    overshoot = max(float(excursion.max()), 0.0) / abs(size) if size != 0 else 0.0
+    return PinReading(-(in_final - in_initial), initial, final, slope, overshoot)
+
+
+def window_mean(time, signal, start, stop):
+    times, values = window(time, signal, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def fitted_slope(time, signal, start, stop):
+    # The window is resampled evenly, so the simulator's step density does not weight the fit.
+    even = np.linspace(start, stop, FIT_POINTS)
+    values = np.interp(even, time, signal)
+    return float(np.polyfit(even - (start + stop) / 2, values, 1)[0])
+
+
+def refusal(reading, bound):
+    """Why a reading is refused, or None when it is accepted."""
+    if abs(reading.step_error) > STEP_TOLERANCE:
+        return (
+            f"the pin step of {reading.size * 1e3:.4g} mV is {reading.step_error:+.1%} off "
+            f"the expected {reading.expected * 1e3:.4g} mV, beyond {STEP_TOLERANCE:.0%}"
+        )
+    if abs(reading.slope) > bound:
+        return (
+            f"the pin reading still moves {reading.slope * 1e-3:.3g} mV/us over the last "
+            f"{FINAL_WINDOW * 1e9:.0f} ns, beyond {bound * 1e-3:.3g} mV/us"
+        )
+    return None
