@@ -45,7 +45,8 @@ Pins
      - low for normal operation, high (``vdd``) for test mode
    * - ``tstp``, ``tstn``
      - analog output
-     - test pins, each output through a switch and about 200 Ohm, open in normal mode
+     - test pins, each output through a switch and Riso (228 Ohm at tt, 182 to 411 Ohm over the
+       corners, model bench), open in normal mode
 
 Operating conditions
 --------------------
@@ -88,6 +89,11 @@ Operating conditions
      - 20
      -
      - uA
+   * - Tester load, each test pin to ground, for the screen
+     - 1
+     -
+     - 2
+     - pF
 
 The characteristics are given at four corners of process, supply and temperature. Resistors and
 capacitors follow the process: high with ss and low with ff.
@@ -130,7 +136,8 @@ Electrical characteristics
 --------------------------
 
 Every bench feeds the driver from 50 Ohm per side with 1 ns edges, loads each output with 2 pF
-and each test pin with 1 pF and 1 MOhm, and drives ``vocm`` through 1 kOhm. A figure marked
+and each test pin with 1 pF and 1 MOhm (10 pF where a row says so), and drives ``vocm`` through
+1 kOhm. A figure marked
 *extracted core* is the transistors with the drawn core extracted (Magic, capacitance only). A
 figure marked *model* is the two-pole, one-zero loop model, which the model bench fits at each
 corner to the same extracted driver and compares with Tian's method on the transistors. The
@@ -148,7 +155,7 @@ the size or sign of the step, and it carries no slewing.
 
 Written by ``make datasheet`` from one run of these commands:
 
-- ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen model slew swing rejection -j 4 --samples 0 --out build/datasheet/corners``
+- ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model slew swing rejection -j 4 --samples 0 --out build/datasheet/corners``
 - ``signoff sim signoff/driver.toml settle rejection -j 4 --samples 8 --out build/datasheet/samples --corner tt``
 
 signoff's note of the cells simulated from SPICE, for every bench: Schematic of bias, feedback, test_mux.
@@ -167,19 +174,19 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Settling, 0.5 V differential step to 0.1%
      - 
-     - 20.6
-     - 34.6
-     - 22.8
-     - 26.7
+     - 25.4
+     - 34.1
+     - 22.9
+     - 26.4
      - ns
      - at most 80
      - extracted core
    * - Settling, 0.5 V step, model
      - 
-     - 20.6
-     - 33.8
-     - 18.7
-     - 26.1
+     - 20
+     - 33.4
+     - 18.8
+     - 25.9
      - ns
      - 
      - model
@@ -213,17 +220,17 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - Slew rate, rising
      - 1.6 V differential step
      - 68.1
-     - 58.5
+     - 58.4
      - 78.9
-     - 58.5
+     - 58.4
      - V/us
      - 
      - extracted core
    * - Slew rate, falling
      - 1.6 V differential step
-     - 68.2
-     - 58.3
-     - 79.7
+     - 68.1
+     - 58.2
+     - 79.6
      - 58.2
      - V/us
      - 
@@ -248,10 +255,10 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Output noise
      - 1 kHz to 1 GHz, differential
-     - 346
+     - 345
      - 380
      - 317
-     - 305
+     - 304
      - uV rms
      - at most 450
      - extracted core
@@ -270,18 +277,18 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Phase margin, gain of two
      - Tian's method
-     - 72.9
-     - 75.7
-     - 70.2
-     - 76.4
+     - 72.7
+     - 75.5
+     - 70
+     - 76.3
      - deg
      - at least 55
      - extracted core
    * - Crossover, gain of two
      - 
      - 29.8
-     - 22.6
-     - 38.1
+     - 22.5
+     - 38
      - 30.1
      - MHz
      - 
@@ -290,71 +297,71 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 
      - 21.9
      - 22.9
-     - 21.1
+     - 21
      - 21.4
      - dB
      - 
      - extracted core
    * - Phase margin, test mode
      - test pins loaded
-     - 59.6
-     - 63.3
-     - 56.5
-     - 64.5
+     - 58.1
+     - 61.9
+     - 54.8
+     - 63
      - deg
      - at least 45
      - extracted core
    * - Gain margin, test mode
      - 
-     - 17.9
-     - 19.7
-     - 16.5
-     - 19.1
+     - 17.5
+     - 19.3
+     - 16.2
+     - 18.8
      - dB
      - 
      - extracted core
    * - Common-mode loop phase margin
      - worse of both modes
-     - 78.6
-     - 80.8
-     - 76.2
-     - 83.6
+     - 77.9
+     - 80.2
+     - 75.3
+     - 83
      - deg
      - at least 45
      - extracted core
    * - Common-mode loop gain margin
      - worse of both modes
-     - 29.5
-     - 30.3
-     - 28.3
-     - 29.2
+     - 29.6
+     - 30.4
+     - 28.4
+     - 29.3
      - dB
      - 
      - extracted core
    * - Phase margin, gain of two, model
      - 
-     - 73.7
-     - 76.4
-     - 71
-     - 77.2
+     - 73.5
+     - 76.2
+     - 70.8
+     - 77
      - deg
      - 
      - model
    * - Phase margin, test mode, model
      - 
-     - 60.4
-     - 64
-     - 57.2
-     - 65.5
+     - 58.8
+     - 62.6
+     - 55.5
+     - 63.9
      - deg
      - at least 45
      - model
    * - Model against Tian's method
      - larger of both modes
      - 0.77
-     - 0.75
+     - 0.72
      - 0.85
-     - 1
+     - 0.91
      - deg
      - at most 4
      - model
@@ -382,10 +389,10 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Unity-gain bandwidth
      - into 2 pF per side
-     - 88.5
-     - 67.5
+     - 88.1
+     - 67.2
      - 112
-     - 99.8
+     - 99.3
      - MHz
      - at least 60 at ss (stretch)
      - extracted core
@@ -458,7 +465,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Supply to output common mode, 10 MHz
      - 
-     - 7.32
+     - 7.31
      - 5.31
      - 9.43
      - 6.51
@@ -505,32 +512,104 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - Unit
      - Limit
      - From
+   * - Phase margin, test mode
+     - 10 pF on each test pin
+     - 50.3
+     - 54.4
+     - 47.8
+     - 61.2
+     - deg
+     - at least 45
+     - extracted core
    * - Screening step overshoot
-     - 20 mV step, read at the test pins
-     - 8
-     - 4.87
-     - 11
-     - 3.63
+     - 150 mV step, read at the test pins, 1 pF
+     - 9.4
+     - 6.07
+     - 12.3
+     - 4.78
      - %
      - at most the screening limit
      - extracted core
    * - Margin mapped from the overshoot
-     - second-order relation
-     - 60.9
-     - 64.8
-     - 57.5
-     - 66.5
+     - second-order relation, 1 pF
+     - 59.3
+     - 63.3
+     - 56
+     - 64.9
      - deg
      - 
      - extracted core
    * - Mapped margin against Tian's method
-     - 
+     - 1 pF
+     - 1.2
      - 1.3
-     - 1.5
-     - 1
-     - 2
+     - 1.2
+     - 1.9
      - deg
      - at most 3 (stretch)
+     - extracted core
+   * - Screening step overshoot
+     - 10 pF, beyond the screen's pin load
+     - 16.1
+     - 12.4
+     - 18.4
+     - 4.04
+     - %
+     - 
+     - extracted core
+   * - Mapped margin against Tian's method
+     - 10 pF
+     - 1.7
+     - 1.5
+     - 1.9
+     - 4.7
+     - deg
+     - at most 3
+     - extracted core
+   * - Step at the pins against its expected size
+     - 1 pF
+     - -0.14
+     - -0.25
+     - -0.14
+     - 0.13
+     - %
+     - within 5
+     - extracted core
+   * - Pin path, switch and Riso
+     - 
+     - 228
+     - 324
+     - 182
+     - 411
+     - Ohm
+     - 
+     - model
+   * - Noise at the test pins
+     - 1 kHz to 500 MHz, differential, 1 pF
+     - 271
+     - 298
+     - 248
+     - 233
+     - uV rms
+     - 
+     - extracted core
+   * - Mapped margin of one reading, sigma
+     - near the screening limit
+     - 0.18
+     - 0.2
+     - 0.16
+     - 0.15
+     - deg
+     - 
+     - extracted core
+   * - Steps averaged for 0.3 deg at three sigma
+     - 
+     - 4
+     - 4
+     - 3
+     - 3
+     - 
+     - 
      - extracted core
 
 .. list-table:: Loop model, fitted at each corner
@@ -559,25 +638,25 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 40.2
      - 40.1
      - 44.9
-     - 45.5
+     - 45.4
      - kHz
      - 
      - model
    * - fp2, normal mode
      - 
-     - 177
-     - 163
-     - 194
+     - 172
+     - 157
+     - 189
      - 10000
      - MHz
      - 
      - model
    * - fz, normal mode
      - negative in the right half plane
-     - 550
-     - 499
-     - 643
-     - -1106
+     - 542
+     - 484
+     - 639
+     - -992
      - MHz
      - 
      - model
@@ -628,19 +707,19 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - model
    * - fp2, test mode
      - 
-     - 122
-     - 104
-     - 141
-     - 218
+     - 110
+     - 94.8
+     - 126
+     - 186
      - MHz
      - 
      - model
    * - fz, test mode
      - negative in the right half plane
-     - 1025
-     - 595
-     - 1765
-     - 823
+     - 994
+     - 608
+     - 1653
+     - 789
      - MHz
      - 
      - model
@@ -737,37 +816,65 @@ Test mode and screening
 With ``test`` high the mux puts a second pair of feedback resistors in parallel with the first,
 which sets the gain to one and the feedback factor to one half, and connects each output through
 its switch and isolation resistor to its test pin. The loop is then at its least margin (the
-test-mode rows of the table above).
+test-mode rows of the table above). The screen reads the overshoot of a step at the test pins,
+maps it to a phase margin by the exact second-order relation, and accepts a die whose reading is
+at most the screening limit.
 
 The tester screens each die as follows:
 
-1. Hold ``test`` at ``vdd``, ``vocm`` at 0.9 V and the inputs at the source common mode.
-2. Apply a 20 mV differential step at ``inp`` and ``inn`` with an edge of 1 ns or less.
-3. Record ``tstp`` minus ``tstn``, with a probe of at most 1 pF and 1 MOhm, from 20 ns before
-   the edge to 200 ns after it.
+1. Load each test pin with 1 to 2 pF and 1 MOhm (an active probe) and a bandwidth of 500 MHz.
+2. Hold ``test`` at ``vdd``, ``vocm`` at 0.9 V and the inputs at the source common mode.
+3. Apply a 150 mV differential step at ``inp`` and ``inn`` (37.5 mV on each side) with an edge
+   of 1 ns or less, and record ``tstp`` minus ``tstn`` from 20 ns before the edge to 200 ns after
+   it. Repeat the step and average 4 records, the largest count over the corners (``averages``
+   in the table above, from the ``noise_pins`` bench).
 4. Take the initial level as the mean over the 20 ns before the edge and the final level as the
-   mean from 150 ns to 200 ns after it. The overshoot is the largest excursion beyond the final
-   level in the first 150 ns, as a fraction of the step.
-5. Accept the die if the overshoot is at most the screening limit.
+   mean from 150 ns to 200 ns after it. Do not judge the end by its peak-to-peak, which the
+   reading noise sets.
+5. Check the reading. The step (final less initial level) must be within 5% of minus the
+   applied input step, because the test-mode gain is one and inverting. The slope fitted by
+   least squares from 150 ns to 200 ns must be within 17.9 mV/us at the 150 mV step (twelve
+   sigmas of the white-noise figure of the averaged record, and at least five sigmas of the
+   scatter that the pins' noise spectrum gives at every corner). A die that fails either check
+   fails the screen, because its pin path is broken or its loop has not settled.
+6. Take the overshoot as the largest excursion beyond the final level in the first 150 ns, as a
+   fraction of the step, and accept the die if it is at most the screening limit.
 
-**Screening limit: 19.9% overshoot.** A second-order loop with 48.2 deg of margin overshoots by
-19.9%. The limit is 45 deg plus a guard band of 3.2 deg, which is the largest amount by which the
-second-order relation overstates the model's margin over every modelled point (2.15 deg) plus
-the largest difference between the model and the transistors at the corners (1.02 deg). Over a
-process spread of 200 seeded points inside the box of the four corner fits, and the corners
-themselves, the largest overshoot is 17.8% and every point passes. Over 384 points past the
-spread (p2 lowered to a fifth, the zero moved out into the right half plane) the 241 with a
-test-mode margin under 45 deg overshoot by 23.7% or more, and none passes. These figures are
-model figures from ``make spread``, recorded in ``runs/spread.md``. The transistors' own screening
-step at the four corners overshoots by 3.6% to 11.0%, which maps to margins within 2.0 deg of
-Tian's method (the test-mode rows of the table above, ``make datasheet``).
+**Screening limit: 19.6% overshoot at the pins, with 1 to 2 pF on each pin.** A second-order
+loop with 48.5 deg of margin overshoots by 19.6%. The limit refers to the test-mode margin with
+1 pF pins, the condition of the ``pm_test`` row, and is 45 deg plus a guard band of 3.5 deg:
+
+- 2.00 deg, the most by which the mapped margin overstates the 1 pF margin over every modelled
+  die read at 1 or 2 pF (the model carries the pin switch, Riso and the pin load),
+- 1.16 deg, the largest difference between the model and the transistors (both modes at 1 pF,
+  and test mode at 10 pF),
+- 0.3 deg, three sigma of the mapped margin after the averaging of step 3.
+
+Over the 200 seeded dies of the process spread and the corners, every die passes at 1 pF and
+202 of 204 at 2 pF, and none of the 264 modelled dies under 45 deg passes at either load. These
+figures are model figures from ``make spread``, recorded in ``runs/spread.md``, which also gives
+the limits at heavier loads. At 5 pF the guard-banded limit of 18.5% fails 52 of the 204 dies
+of the spread, and at 10 pF the pin pole at ss_cold hides the overshoot, so that a die under
+45 deg reads 51.5 deg while the worst die of the spread reads 49.4 deg. The screen is therefore
+stated for 1 to 2 pF only. The loop itself stays stable with 10 pF on each pin (47.8 deg at
+ff_cold, ``pm_test_pins``).
+
+The step was chosen from a sweep of 20, 50, 100 and 150 mV at the four corners with 1, 5 and
+10 pF pins (``make screen-step``, ``runs/screen_step.md``). At 150 mV a die at the limit
+overshoots about 29 mV at the pins, the mapped margin lies within 1.94 deg of Tian's method at
+every corner with 1 pF, and the outputs' steepest slope is 33 V/us against a slew rate of 58 V/us
+at ss_hot.
+
+A reading means that the die's test-mode loop, the hardest loop of the product, has at least
+45 deg of margin with 1 pF on its pins. It says nothing of the normal-mode settling, which the
+design holds with margin at every corner (the rows above).
 
 Layout
 ------
 
 The core (input stage, both output stages with their Miller capacitors and nulling resistors,
-and the common-mode amplifier) measures 160 um by 104.2 um, 16,677 um2 (``core.area_um2`` from
-LVS in ``signoff run signoff/core.toml``). It is mirrored about a
+and the common-mode amplifier) measures 160.36 um by 104.0 um (the bounding box of the GDS that ``make layout`` draws),
+16,677 um2 (``core.area_um2`` from LVS in ``signoff run signoff/core.toml``). It is mirrored about a
 vertical centre line, with a common-centroid input pair, interdigitated loads with dummies, and
 each Miller capacitor beside its output stage. It passes DRC in KLayout and Magic and LVS in
 netgen (``signoff run signoff/core.toml``).

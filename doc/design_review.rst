@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work started, and a second reading of the plan and the
 specification added three cases (rows 15 to 17). A review of the drawn core added rows 18 to 23.
-Each row below gives the failing case, its severity, the fix, and the test or run that covers it
+A third round read the landed design as a production tester and a converter meet it, and the
+plan for the work beyond the specification (rows 24 to 33). Each row below gives the failing case, its severity, the fix, and the test or run that covers it
 now. Runs are ``signoff run signoff/driver.toml`` at the four locked corners with the core
 simulated from its extracted layout (``make record``, ``runs/driver_table.md``), unless a row
 says otherwise. Bias, feedback and test_mux stay schematic with estimated wire loads.
@@ -69,8 +70,9 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        output in the model bench's own run and Req from the input resistor. The amplifier's
        effective zero absorbs the Rz C1 pole and what the one-pole divider leaves out, and its
        fit is weighted near the crossover and refused beyond 0.5 dB and 2 deg there.
-     - The ``model`` bench and the row ``model_pm``: the model's margin lies within 1.02 deg of
-       Tian's method at the four corners, the worse of both modes (ss_cold, test mode).
+     - The ``model`` bench and the row ``model_pm``: the model's margin lies within 0.91 deg of
+       Tian's method at the four corners, the worse of both modes (ss_cold), and within 1.16 deg
+       in test mode with 10 pF pins (``model_pm_pins``).
    * - 7
      - Input-pair flicker noise was left out of the budget.
      - serious
@@ -100,8 +102,8 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - moderate
      - reltol 1e-5 and a 0.1 ns maximum step in the settle, screen and function decks.
      - ``make tight`` at tt on the extracted core, recorded in ``runs/tolerance.csv``. Ten
-       times tighter, settling moved by 0.01 ns, the screening error by 0.024 deg and the
-       distortion by 0.002 dB.
+       times tighter, settling moved by 0.027 ns, the screening error by 0.020 deg (150 mV step)
+       and the distortion by 0.002 dB.
    * - 12
      - Known-answer tolerance too tight for the quoted digits.
      - minor
@@ -111,7 +113,8 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - The p2 budget left out the test pins.
      - minor
      - The loop benches load the test pins with 1 pF and 1 MOhm in both modes.
-     - ``loop_test`` (56.5 deg at ff_cold).
+     - ``loop_test`` (54.8 deg at ff_cold), and ``pm_test_pins`` with 10 pF pins (47.8 deg at
+       ff_cold).
    * - 14
      - DC gain had no budget.
      - moderate
@@ -134,9 +137,9 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - A second parameter set fitted in test mode with the pins loaded, which sets the screening
        map, and ``model_pm`` printing the larger error of the two modes.
      - The ``model`` bench fits both sets and prints ``pm_error_deg`` as the larger error
-       (0.75 to 1.02 deg, ``make record``). ``make spread`` takes the screening map from the four
+       (0.72 to 0.91 deg, ``make record``). ``make spread`` takes the screening map from the four
        test-mode sets (``runs/spread.md``), and the row ``model_pm_test`` holds the model's
-       test-mode margin at 45 deg or more (57.2 deg at ff_cold).
+       test-mode margin at 45 deg or more (55.5 deg at ff_cold).
    * - 17
      - The common-mode margin is checked only in normal mode, while the test pins load the outputs
        most in test mode.
@@ -190,6 +193,78 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - ``tests/test_netlists.py``, LVS of the drawn pair, and ``make caps``, which gives
        16.25 fF on sp against 16.58 fF on sn (2.0%).
 
-The test-mode margin is 56.5 to 64.5 deg at the locked corners (55.9 deg at the worst crossing),
-so the 20 mV screening step overshoots by 3.6% to 11.0%, and the margin read from it lies within
-2.0 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row).
+   * - 24
+     - The screening reading is a few millivolts: the 20 mV step overshoots 3.9 mV at the pins at
+       the limit and 0.72 mV at ss_cold, about three times the output noise.
+     - serious
+     - The step is a parameter of the screen deck (``vstep``) and was swept over 20, 50, 100 and
+       150 mV at the four corners with 1 and 10 pF pins. The largest step whose mapped margin
+       stays within the guard band of its pin load is 150 mV, which overshoots about 29 mV at
+       the pins at the 1 pF limit. The ``noise_pins`` bench gives the noise at the pins over the
+       tester's 500 MHz and the number of steps to average for 0.3 deg at three sigma.
+     - ``make screen-step`` (``runs/screen_step.md``), ``pm_screen`` at the new step, and
+       ``noise_pins`` (``screen_slope_sigmas``) at the four corners.
+   * - 25
+     - The screen assumes a 1 pF tester pin, and 10 or 20 pF moves the margin and hides the
+       overshoot.
+     - serious
+     - The fixture's pin load is the parameter ``cpin``. The pin switch NMOS was doubled to
+       224 um, and the model carries the pin path (Rpin and its parasitic from two pin loads),
+       so ``make spread`` gives the screening limits by pin load. Not fully met: at 10 pF the pin
+       pole at ss_cold hides the overshoot, ``screen_pins`` misses, and no limit separates good
+       dies from bad ones above 5 pF, so the datasheet states pins of 1 to 5 pF.
+     - ``pm_test_pins`` and ``screen_pins`` at 10 pF at every corner, ``model_pm_pins``, and
+       ``make spread`` (``runs/spread.md``). ``screen_pins`` and the 10 pF range stand in
+       ``signoff/pending``, with the attempts in ``doc/failures.rst``.
+   * - 26
+     - A die whose pin step is wrong or still moving reads no overshoot and passes.
+     - serious
+     - The screen post prints the pin step's error against minus the input step
+       (``step_error_pct``) and the slope fitted over the last 50 ns, and refuses the reading
+       beyond 5% or beyond a slope bound set from the averaged reading noise.
+     - ``screen_step`` at every corner, the post's tests (a step 10% short, a step of the wrong
+       sign, a drifting end), and the planted fault ``tests/faults/pin_gate.patch``, caught by
+       ``screen_step``.
+   * - 27
+     - The CMFB sense devices leave saturation at the peaks of the full scale.
+     - serious
+     - For later work (the CMFB attenuators of the plan).
+     - Not yet covered.
+   * - 28
+     - The gain-switch well is forward-biased at full scale at 125 C.
+     - serious
+     - For later work (the well switched with the mode).
+     - Not yet covered.
+   * - 29
+     - NMOS sense gates cannot follow 0.5 to 1.3 V at ss_cold.
+     - serious
+     - For later work (the CMFB attenuators of the plan).
+     - Not yet covered.
+   * - 30
+     - The trim code would follow the tester's pin load.
+     - serious
+     - For later work (the trim, picked at the tester's condition and referred to a 1 pF pin).
+     - Not yet covered.
+   * - 31
+     - A flatness check on the peak-to-peak fails good dies on noise.
+     - serious
+     - The screen judges the end of the pin step by its least-squares slope over the last 50 ns,
+       with a bound of twelve sigmas of the averaged noise's white-noise figure. The pins' own
+       spectrum gives the real scatter, and the bound is at least five of those sigmas at every
+       corner.
+     - The post's tests (a seeded noisy flat end that a 0.25 mV peak-to-peak bound refuses is
+       accepted), and ``screen_slope_sigmas`` at every corner.
+   * - 32
+     - Code zero of the trim was not 250 uA.
+     - minor
+     - For later work (the trim units).
+     - Not yet covered.
+   * - 33
+     - A transmission gate as the converter's switch measures itself.
+     - minor
+     - For later work (the ``sample`` bench with a bootstrapped switch).
+     - Not yet covered.
+
+The test-mode margin is 54.8 to 63.0 deg at the locked corners with 1 pF pins, so the 150 mV
+screening step overshoots by 4.8% to 12.3% at the pins, and the margin read from it lies within
+1.94 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row).

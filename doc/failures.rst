@@ -195,3 +195,69 @@ large step at ss_cold the output sags by 2 to 3 mV and takes 100 to 150 ns to re
 against the settling bench's 0.25 mV flatness check. The slew post step checks its levels to
 2 mV instead. The 0.5 V step of the specification settles in 34.6 ns or less at every corner
 (``make record``).
+
+Screening step off its loop run's operating point
+-------------------------------------------------
+
+The first sweep of the screening step (``make screen-step``) gave no figure at 150 mV at any
+corner. The screen deck's Tian run took its operating point from the step sources at their first
+level, which puts each output 37.5 mV from its idle level, and with the idle common-mode error
+of 14 to 20 mV the outputs sat 51 to 55 mV from vocm, beyond the 50 mV that every AC bench
+accepts. The step sources now give their DC value at the source common mode, so the loop run sits
+at the balanced point of ``loop_test`` and the transient still starts from the first level of
+the step.
+
+Test-mode reading with 10 pF tester pins at ss_cold
+---------------------------------------------------
+
+With 10 pF on each test pin and a 100 mV step, the margin mapped from the pin overshoot at
+ss_cold was 6.25 deg above the Tian margin, against 3 deg for ``screen_pins`` (``signoff sim
+signoff/driver.toml screen --at cpin=10p --at vstep=0.1``). The pin switch NMOS is in weak
+inversion there (Vgs 0.72 V at 1.62 V and -40 C), so the pin path is 503 Ohm (``switch`` bench),
+its pole with 10 pF lies near the test-mode crossover, and the pin reading overshoots 0.40%.
+The error also grew with the step (4.74 deg at 20 mV), because the switch current saturates in
+weak inversion. Each attempt below was run with the same command at the four corners with 1 and
+10 pF pins:
+
+- Switch doubled to 224 um (nf = 28): pin path 364 Ohm at ss_cold, error 3.99 deg. The test-mode
+  margin with 1 pF pins fell by about 1.6 deg at every corner (54.8 deg at ff_cold), and the
+  margin with 10 pF pins is 47.8 deg at ff_cold.
+- Switch tripled to 336 um: error 3.48 deg, for a further 1.5 deg of test-mode margin at every
+  corner (53.3 deg at ff_cold with 1 pF).
+- Switch doubled and Riso halved (l = 1.15 um): error 3.36 deg, but the 10 pF pins then load the
+  outputs directly and the test-mode margin with them fell to 44.6 deg at ff_cold, below the
+  45 deg of ``pm_test_pins``.
+- Switch at L = 0.15 um, 336 um and 512 um wide: errors 4.24 and 3.59 deg, with the test-mode
+  margin at 1 pF about that of the L = 0.35 um switches of the same resistance. A single-device
+  run at ss and -40 C gave 0.35 um as the length that conducts best per width.
+
+The pin switch trades the load on the outputs against the pole of the reading, and no size of
+kit device meets both rows at ss_cold. The mux keeps the doubled switch, and ``screen_pins``
+stays in ``signoff/pending`` with its figure. With the 150 mV step that the sweep chose it reads
+4.67 deg at ss_cold (``make screen-step``), because the larger step drives the weak-inversion
+switch further into saturation.
+
+The same pole limits the screen over the tester's pin load. ``make spread`` carries the pin path
+in the model and gives a guard band of 3.5 deg for 1 to 2 pF, but at 5 pF the guard-banded limit
+fails 52 of the 204 dies of the spread, and at 10 pF a die under 45 deg reads 51.5 deg against
+49.4 deg for the worst die of the spread (``runs/spread.md``). The datasheet states the screen
+for 1 to 2 pF pins, and the wider range stays in ``signoff/pending``.
+
+Normal-mode settling at tt after the wider pin switch
+-----------------------------------------------------
+
+The doubled pin switch adds its drain junction and its well to the outputs in normal mode too.
+At tt the 0.5 V step then overshoots 0.110% instead of 0.088%, just past the 0.1% band, so the
+last entry into the band moves from the first approach to after the overshoot and the settling
+time rose from 20.6 to 25.4 ns (``signoff sim signoff/driver.toml settle --corner tt``). The row
+limit is 80 ns, and we kept the switch for the reading at the test pins.
+
+Model bench under the half-Cc fault
+-----------------------------------
+
+Once the model bench fitted the test-mode loop with 10 pF pins as well, the half-Cc fault made
+that fit fail its 0.5 dB bound (0.91 dB and 5.89 deg near 42 MHz), the bench exited 1, and the
+faults check found no figure where ``model_pm_test`` should fail. The heavy-load fit is the
+model's reach, not a failed simulation, so the bench now prints its figures at the run's load
+and a line with the reason in place of the heavy-load figures, whose row then fails for want of
+a figure. A failed simulation still fails the bench.

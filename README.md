@@ -40,33 +40,43 @@ typical column from the tt runs of the same command (`build/signoff/driver/spec/
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| Settling, 0.5 V step to 0.1% | at most 80 ns | 20.6 ns | 34.6 ns | ss_hot | extracted core |
+| Settling, 0.5 V step to 0.1% | at most 80 ns | 25.4 ns | 34.1 ns | ss_hot | extracted core |
 | Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_hot | extracted core |
 | Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.990 to 2.001 | tt | extracted core |
 | THD, 1 MHz, 1 V p-p differential | at most -60 dB | -88.8 dB | | tt only | extracted core |
-| Supply current | at most 2 mA | 0.667 mA | | tt only | extracted core |
-| Phase margin, gain of two | at least 55 deg | 72.9 deg | 70.2 deg | ff_cold | extracted core |
-| Phase margin, test mode | at least 45 deg | 59.6 deg | 56.5 deg | ff_cold | extracted core |
-| Common-mode margin, worse of both modes | at least 45 deg | 78.6 deg | 76.2 deg | ff_cold | extracted core |
+| Supply current | at most 2 mA at tt | 0.667 mA | 0.673 mA | ff_cold (`make datasheet`) | extracted core |
+| Phase margin, gain of two | at least 55 deg | 72.7 deg | 70.0 deg | ff_cold | extracted core |
+| Phase margin, test mode | at least 45 deg | 58.1 deg | 54.8 deg | ff_cold | extracted core |
+| Common-mode margin, worse of both modes | at least 45 deg | 77.9 deg | 75.3 deg | ff_cold | extracted core |
 | Conditionally stable crossings, all three loops | none | 0 | 0 | | extracted core |
 | Start-up | at most 10 us | 1.01 us | 1.04 us | ss_cold | extracted core |
 | DC open-loop gain | at least 60 dB | 67.1 dB | 64.7 dB | ss_hot | extracted core |
-| Output noise, 1 kHz to 1 GHz | at most 450 uV | 346 uV | 380 uV | ss_hot | extracted core |
-| Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.5 MHz | ss_hot | extracted core |
-| Margin from overshoot (stretch) | within 3 deg | 1.3 deg | 2.0 deg | ss_cold | extracted core |
-| Model against transistors, larger of both modes | within 4 deg | 0.77 deg | 1.02 deg | ss_cold | model of the extracted core |
+| Output noise, 1 kHz to 1 GHz | at most 450 uV | 345 uV | 380 uV | ss_hot | extracted core |
+| Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.2 MHz | ss_hot | extracted core |
+| Margin from overshoot (stretch) | within 3 deg | 1.21 deg | 1.94 deg | ss_cold | extracted core |
+| Model against transistors, larger of both modes | within 4 deg | 0.77 deg | 0.91 deg | ss_cold | model of the extracted core |
 
-The project adds rows of its own, held by the same run:
+The specification bounds the supply current at tt, so the row judges that corner alone, and the
+worst column gives the other corners from the datasheet. The project adds rows of its own, held by the same run:
 
 | Row | Bound | Worst | Where |
 |---|---|---|---|
-| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 76.2 deg | ff_cold |
-| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 63.1 deg | ss_cold |
+| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 75.3 deg | ff_cold |
+| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 61.5 deg | ss_cold |
 | THD at ss_cold, 1.1 V source (`thd_high_cm`) | at most -60 dB | -66.2 dB | ss_cold |
 | Idle output common mode against vocm (`cm_error`) | within 50 mV | 26.3 mV | ss_cold |
 | The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 19.6 mV | tt |
 | Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | -6.3 mV | tt |
-| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 57.2 deg | ff_cold |
+| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 55.5 deg | ff_cold |
+| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 1.16 deg | ss_cold |
+| Test-mode margin with 10 pF on each test pin (`pm_test_pins`) | at least 45 deg | 47.8 deg | ff_cold |
+| Margin from overshoot with 10 pF pins (`screen_pins`) | within 3 deg | **4.67 deg, missed** | ss_cold |
+| Screening step at the pins against its expected size (`screen_step`) | within 5% | -0.25% | ss_hot |
+| End-slope bound in sigmas of the averaged reading (`screen_slope_sigmas`) | at least 5 | 5.06 | ss_hot |
+
+`screen_pins` is missed at ss_cold, where the pin switch is in weak inversion and its pole with
+10 pF hides the overshoot. It stands in `signoff/pending` with the attempts in
+`doc/failures.rst`, so the run ends in SIGNOFF OPEN.
 
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
 extraction, and holds its open-loop gain with its bias and the driver's loads at 64.7 dB or more
@@ -81,28 +91,38 @@ The differential loop gain in both modes and the settling step at three corners 
 
 ![Settling](doc/settling.png)
 
-In test mode the 20 mV screening step overshoots by 8.0% at tt (3.6% to 11.0% over the corners),
-and the margin read from it by the second-order relation lies within 2.0 deg of the loop-gain
-margin. Every bench was also run once at the crossings of the supply, temperature and source
-common-mode ranges (`make crossings`, `runs/crossings.md`), and the settling, loop, screening and
-start-up benches with 8 mismatch samples at tt (`make mismatch`, `runs/mismatch.md`). Open items
-and parts not yet built are listed in `signoff/pending`, which CI prints with every run.
+In test mode the 150 mV screening step overshoots by 9.4% at tt (4.8% to 12.3% over the corners)
+at the test pins with 1 pF, and the margin read from it by the second-order relation lies within
+1.94 deg of the loop-gain margin. The step was chosen from a sweep of 20 to 150 mV at the four
+corners with 1, 5 and 10 pF pins (`make screen-step`, `runs/screen_step.md`). The screen post
+refuses a reading whose pin step is more than 5% off minus the input step or whose end still
+moves, and the `noise_pins` bench gives the number of steps the tester averages. Every bench was
+also run once at the crossings of the supply, temperature and source common-mode ranges
+(`make crossings`, `runs/crossings.md`), and the settling, loop, screening and start-up benches
+with 8 mismatch samples at tt (`make mismatch`, `runs/mismatch.md`). Open items and parts not yet
+built are listed in `signoff/pending`, which CI prints with every run.
 
 The loop model has two poles and a zero, A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), closed through
-the feedback network b0 / (1 + s Req Csum) (`firmloop/model.py`). The model bench fits one set in
-normal mode and one in test mode with the test pins loaded, at every corner, from its own runs of
-the extracted driver, and its margins agree with Tian's method within 1.02 deg (`make record`).
-From the four
-test-mode fits, `make spread` sweeps 200 seeded points across the process spread and 384 past it
-toward a defective die, and maps the overshoot of the test-mode step to margin
-(`runs/spread.md`). **The screening limit is 19.9% overshoot** (45 deg plus a guard band of
-3.2 deg): every point of the spread passes it, and no modelled point under 45 deg does. The
+the feedback network b0 / (1 + s Req Csum), and in test mode it reads the step at the test pins
+through the pin path g0 / (1 + s Rpin (C + C0)) (`firmloop/model.py`). The model bench fits one
+set in normal mode and one in test mode with the test pins loaded, and the pin path from a second
+test-mode run with 10 pF pins, at every corner, from its own runs of the extracted driver. Its
+margins agree with Tian's method within 0.91 deg at 1 pF and 1.16 deg at 10 pF (`make record`).
+From the corner fits, `make spread` sweeps 200 seeded dies across the process spread and 384 past
+it toward a defective die, at pin loads of 1, 2, 5 and 10 pF, and maps the overshoot at the pins
+to margin (`runs/spread.md`). **The screening limit is 19.6% overshoot at the pins, with 1 to
+2 pF on each pin** (45 deg plus a guard band of 3.5 deg): every die of the spread passes at
+1 pF and 202 of 204 at 2 pF, and no modelled die under 45 deg passes. Above 2 pF the pin pole
+hides the overshoot at ss_cold. At 5 pF the guard-banded limit fails a quarter of the spread, and
+at 10 pF no limit keeps the spread while it rejects every die under 45 deg, so the heavier tester
+loads stand in `signoff/pending`. The
 [datasheet](doc/datasheet.rst) gives the pins, the operating conditions, the characteristics at
 each corner from one `make datasheet` run, the screening procedure and the curves.
 
 ## Layout
 
-The core measures 160 um by 104.2 um (16,677 um2, `core.area_um2` from LVS). It is mirrored about
+The core measures 160.36 um by 104.0 um (the bounding box of `build/layout/core.gds`), 16,677 um2
+(`core.area_um2` from LVS). It is mirrored about
 a vertical centre line with the p half on the left. The output PMOS devices sit at the outer
 edges of the top n-well band, with the first-stage loads and the CMFB diode in the middle. The
 input pair is a two-row common centroid (ABBA over BAAB in finger pairs, dummies at the row
@@ -144,14 +164,15 @@ the pending list. Every target builds the Python environment in `build/venv` fro
 `requirements.txt` the first time, and draws the core into `build/layout/core.gds` where a bench
 needs it.
 
-Run the whole driver at the typical corner, one bench after another, printing its figures:
+Run the whole driver at the typical corner alone, one bench of a row after another, printing its
+figures (about two minutes, without the mismatch samples that `signoff run` adds):
 
 ```
 make typical
 ```
 
 Pass the tests (pytest, the layout and its mirrored-net check, then `signoff run` on every
-configuration in `signoff/`):
+configuration in `signoff/`, TEST_TIME on eight cores from a clean clone):
 
 ```
 make test
@@ -163,9 +184,13 @@ Other targets are these:
 - `make record` renews `runs/driver_table.md`, and `make plots` redraws the pictures from that
   run, `runs/spread.csv` and the layout.
 - `make spread` fits the model at every corner, sweeps it across the process spread and past
-  it, sets the screening limit and runs the settling records through the model, into
+  it at tester pin loads of 1 to 10 pF, sets the screening limits and runs the settling records
+  through the model, into
   `runs/spread.md` and `runs/spread.csv`. `make datasheet` runs every bench at the four corners
   and the mismatch benches at tt, and renews the table in `doc/datasheet.rst`. CI runs neither.
+- `make screen-step` runs the screen bench over steps of 20 to 150 mV and pins of 1, 5 and
+  10 pF at the four corners and writes `runs/screen_step.md`, from which the screening step is
+  chosen. It reads the screening limits from `runs/spread.csv`, so it follows `make spread`.
 - `make tight` runs the settling, screening and distortion decks against a run ten times tighter
   and writes `runs/tolerance.csv`, which `doc/design_review.rst` quotes.
 - `make crossings` runs every bench once at the crossings of the specified ranges and writes
@@ -186,7 +211,7 @@ switch gates, so there is no clocked circuit, logic bench or digital flow.
 | `circuits/` | the blocks, hand-written SPICE |
 | `layout/` | the klayout.db script that draws the core, its picture and the mirrored-net check |
 | `benches/` | ngspice decks, the shared fixture and the two bench-only top levels with the loop cut and the open-loop break |
-| `firmloop/` | measurement code that the benches' post steps run (Tian's loop gain, gain margin, settling, slew, swing, rejection, distortion, start-up, screening), the loop model and the model bench |
+| `firmloop/` | measurement code that the benches' post steps run (Tian's loop gain, gain margin, settling, slew, swing, rejection, distortion, start-up, the screen with its reading checks and averaging count), the loop model with the test-pin path and the model bench |
 | `signoff/` | the driver and core configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the crossings of the ranges, which only `make crossings` reads |
 | `scripts/` | the tolerance, crossing, mismatch, spread, datasheet and plot scripts |

@@ -39,25 +39,28 @@ Each figure is signoff's own reading against the row's limit. The rows that the 
 
 | Row | Limit | tt | slow_cold_low_cm | slow_cold_high_cm | fast_hot_low_cm | fast_hot_high_cm | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|---|---|---|
-| settling | at most 80 ns | 20.634 | 26.704 | 24.719 | 28.681 | 28.82 | 28.545 | 22.855 |
+| settling | at most 80 ns | 25.434 | 26.431 | 24.41 | 28.826 | 28.91 | 28.825 | 22.608 |
 | gain | 1.98 to 2.02 V/V | 1.9967 | 1.9964 | 1.995 | 1.9948 | 1.9945 | 1.9948 | 1.9976 |
-| thd | at most -60 dB | -88.819 | -70.35 | -66.249 | -73.021 | -82.203 | -80.613 | -91.667 |
-| supply_current | at most 2 mA | 0.667 | 0.66784 | 0.65789 | 0.67865 | 0.66542 | 0.65736 | 0.67653 |
-| pm_diff | at least 55 deg | 72.931 | 76.445 | 75.615 | 70.4 | 69.796 | 70.696 | 75.522 |
+| thd | at most -60 dB | -88.823 | -70.338 | -66.24 | -73.023 | -82.208 | -80.615 | -91.67 |
+| supply_current | at most 2 mA | 0.667 | 0.66784 | 0.65789 | 0.67865 | 0.66543 | 0.65736 | 0.67653 |
+| pm_diff | at least 55 deg | 72.722 | 76.254 | 75.421 | 70.186 | 69.578 | 70.451 | 75.351 |
 | stable_diff | at most 0 crossings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pm_test | at least 45 deg | 59.608 | 64.493 | 63.054 | 56.823 | 55.897 | 55.934 | 64.515 |
+| pm_test | at least 45 deg | 58.066 | 62.969 | 61.477 | 55.337 | 54.403 | 54.443 | 62.977 |
 | stable_test | at most 0 crossings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| pm_cm | at least 45 deg | 78.632 | 83.59 | 83.266 | 73.47 | 73.01 | 72.239 | 84.521 |
+| pm_cm | at least 45 deg | 77.88 | 83.034 | 82.702 | 72.665 | 72.191 | 71.459 | 83.879 |
 | stable_cm | at most 0 crossings | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| startup | at most 10 us | 1.0073 | 1.0435 | 1.0446 | 1.0056 | 1.0055 | 1.0053 | 1.0106 |
+| startup | at most 10 us | 1.0075 | 1.0432 | 1.0444 | 1.0056 | 1.0054 | 1.0053 | 1.0106 |
 | dc_gain | at least 60 dB | 67.132 | 66.103 | 63.419 | 63.441 | 62.878 | 63.38 | 69.559 |
-| noise | at most 450 uV | 345.66 | 304.62 | 303.84 | 396.99 | 398.13 | 391.76 | 313.75 |
-| ugb | at least 60 MHz (stretch) | 88.526 | 99.79 | 99.441 | 78.203 | 78.144 | 76.133 | 105.56 |
-| pm_screen | at most 3 deg (stretch) | 1.2982 | 1.9881 | 1.9917 | 0.92367 | 0.8283 | 0.85492 | 2.0789 |
-| pm_cm_test | at least 45 deg | 78.632 | 83.59 | 83.266 | 73.47 | 73.01 | 72.239 | 84.521 |
-| pm_test_high_cm | at least 45 deg, at vcm_src = 1.1 | 59.179 | 63.054 | 63.054 | 55.897 | 55.897 | 55.934 | 63.756 |
-| thd_high_cm | at most -60 dB, at vcm_src = 1.1 | -88.375 | -66.249 | -66.249 | -82.203 | -82.203 | -80.613 | -90.204 |
+| noise | at most 450 uV | 345.08 | 303.98 | 303.2 | 396.44 | 397.58 | 391.14 | 313.17 |
+| ugb | at least 60 MHz (stretch) | 88.144 | 99.324 | 98.962 | 77.876 | 77.81 | 75.762 | 105.09 |
+| pm_screen | at most 3 deg (stretch) | 1.2074 | 1.9444 | 1.8016 | 0.97711 | 0.8815 | 0.89286 | 1.7129 |
+| pm_cm_test | at least 45 deg | 77.88 | 83.034 | 82.702 | 72.665 | 72.191 | 71.459 | 83.879 |
+| pm_test_high_cm | at least 45 deg, at vcm_src = 1.1 | 57.631 | 61.477 | 61.477 | 54.403 | 54.403 | 54.443 | 62.2 |
+| thd_high_cm | at most -60 dB, at vcm_src = 1.1 | -88.379 | -66.24 | -66.24 | -82.208 | -82.208 | -80.615 | -90.206 |
 | cm_error | -50 to 50 mV | 17.408 | 26.295 | 30.399 | 17.123 | 19.681 | 18.85 | 17.422 |
+| pm_test_pins | at least 45 deg, at cpin = 10p | 50.323 | 61.248 | 60.719 | 48.34 | 47.678 | 48.416 | 55.096 |
+| screen_pins | at most 3 deg, at cpin = 10p | 1.6801 | **4.6707 missed** | **5.3608 missed** | 1.8845 | 1.9033 | 2.0957 | 1.427 |
+| screen_step | -5 to 5 % | -0.13548 | 0.12558 | -2.4792 | -0.10341 | -0.25144 | -0.28321 | -0.12382 |
 
 ## Saturation margins
 
@@ -81,37 +84,43 @@ Figures that no row reads, from the same runs.
 
 | Figure | tt | slow_cold_low_cm | slow_cold_high_cm | fast_hot_low_cm | fast_hot_high_cm | slow_low_passives | fast_high_passives |
 |---|---|---|---|---|---|---|---|
-| settle.vout_low | -0.2471 | -0.2473 | -0.2471 | -0.2466 | -0.2466 | -0.2466 | -0.2475 |
-| settle.vout_high | 0.2471 | 0.2473 | 0.2471 | 0.2466 | 0.2466 | 0.2466 | 0.2475 |
-| settle.vin_low | 0.1238 | 0.1239 | 0.1239 | 0.1236 | 0.1236 | 0.1236 | 0.1239 |
-| settle.vin_high | -0.1238 | -0.1239 | -0.1239 | -0.1236 | -0.1236 | -0.1236 | -0.1239 |
-| settle.overshoot_pct | 0.08841 | 0 | 0.01074 | 0.4916 | 0.7199 | 0.3507 | 0.0322 |
+| settle.vout_low_v | -0.2471 | -0.2473 | -0.2471 | -0.2466 | -0.2466 | -0.2466 | -0.2475 |
+| settle.vout_high_v | 0.2471 | 0.2473 | 0.2471 | 0.2466 | 0.2466 | 0.2466 | 0.2475 |
+| settle.vin_low_v | 0.1238 | 0.1239 | 0.1239 | 0.1236 | 0.1236 | 0.1236 | 0.1239 |
+| settle.vin_high_v | -0.1238 | -0.1239 | -0.1239 | -0.1236 | -0.1236 | -0.1236 | -0.1239 |
+| settle.overshoot_pct | 0.1101 | 0 | 0.01416 | 0.5662 | 0.813 | 0.429 | 0.03742 |
 | loop_diff.beta | 0.3355 | 0.3353 | 0.3353 | 0.3358 | 0.3358 | 0.3358 | 0.3353 |
-| loop_diff.crossover_mhz | 29.78 | 30.14 | 30.07 | 27.98 | 28.08 | 27.67 | 30.92 |
+| loop_diff.crossover_mhz | 29.76 | 30.12 | 30.05 | 27.95 | 28.05 | 27.64 | 30.9 |
+| loop_diff.gm_db | 21.91 | 21.38 | 21.39 | 21.23 | 21.02 | 20.82 | 21.68 |
 | loop_test.beta | 0.5024 | 0.5062 | 0.5185 | 0.5025 | 0.5031 | 0.5037 | 0.5022 |
-| loop_test.crossover_mhz | 41.56 | 43.09 | 43.88 | 38.35 | 38.29 | 37.52 | 44.7 |
-| loop_cm.crossover_mhz | 18.72 | 16.7 | 16.71 | 19.54 | 19.47 | 19.51 | 17.09 |
-| loop_cm.pm_deg_normal | 81.94 | 85.93 | 85.73 | 77.12 | 76.86 | 76.06 | 87.13 |
+| loop_test.crossover_mhz | 41.11 | 42.87 | 43.63 | 37.91 | 37.83 | 37.1 | 44.29 |
+| loop_test.gm_db | 17.55 | 18.77 | 18.39 | 16.75 | 16.45 | 16.53 | 17.93 |
+| loop_cm.crossover_mhz | 18.61 | 16.65 | 16.66 | 19.4 | 19.33 | 19.36 | 17.02 |
+| loop_cm.gm_db | 29.56 | 29.29 | 29.8 | 27.1 | 27.03 | 26.15 | 28.65 |
+| loop_cm.pm_deg_normal | 81.8 | 85.82 | 85.62 | 76.96 | 76.7 | 75.88 | 87.03 |
 | loop_cm.conditional_normal | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| loop_cm.crossover_mhz_normal | 19.39 | 17.24 | 17.24 | 20.39 | 20.36 | 20.44 | 17.56 |
+| loop_cm.crossover_mhz_normal | 19.38 | 17.23 | 17.23 | 20.38 | 20.35 | 20.43 | 17.56 |
+| loop_cm.gm_db_normal | 29.56 | 29.29 | 29.8 | 27.1 | 27.03 | 26.15 | 28.65 |
 | loop_cm.conditional_test | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| loop_cm.crossover_mhz_test | 18.72 | 16.7 | 16.71 | 19.54 | 19.47 | 19.51 | 17.09 |
-| openloop.ugb_hz | 8.853e+07 | 9.979e+07 | 9.944e+07 | 7.82e+07 | 7.814e+07 | 7.613e+07 | 1.056e+08 |
+| loop_cm.crossover_mhz_test | 18.61 | 16.65 | 16.66 | 19.4 | 19.33 | 19.36 | 17.02 |
+| loop_cm.gm_db_test | 33.59 | 33.67 | 33.9 | 29.67 | 29.49 | 28.18 | 33.4 |
 | startup.settle_us_normal | 1.007 | 1.042 | 1.044 | 1.005 | 1.005 | 1.005 | 1.011 |
-| startup.settle_us_test | 1.007 | 1.044 | 1.045 | 1.006 | 1.006 | 1.005 | 1.011 |
-| startup.settle_us_held_test | 0.0647 | 0.07705 | 0.0806 | 0.06247 | 0.06478 | 0.06426 | 0.06496 |
-| startup.settle_us_held | 0.06526 | 0.07723 | 0.08113 | 0.06273 | 0.06514 | 0.06518 | 0.06528 |
-| screen.pm_overshoot_deg | 60.91 | 66.49 | 65.05 | 57.75 | 56.72 | 56.79 | 66.59 |
-| screen.pm_loop_deg | 59.61 | 64.5 | 63.05 | 56.82 | 55.9 | 55.93 | 64.52 |
-| screen.overshoot_pct | 8.001 | 3.632 | 4.682 | 10.75 | 11.68 | 11.62 | 3.557 |
+| startup.settle_us_test | 1.007 | 1.043 | 1.044 | 1.006 | 1.005 | 1.005 | 1.011 |
+| startup.settle_us_held_test | 0.06456 | 0.07697 | 0.08003 | 0.06212 | 0.06489 | 0.06444 | 0.06489 |
+| startup.settle_us_held | 0.06526 | 0.07728 | 0.08121 | 0.06263 | 0.06513 | 0.06507 | 0.06528 |
+| screen.end_slope_mv_per_us | 8.089e-06 | -1.373e-05 | 2.691e-05 | 7.281e-06 | 1.073e-05 | 1.01e-05 | 5.359e-06 |
+| screen.end_slope_bound_mv_per_us | 17.91 | 17.92 | 17.92 | 17.89 | 17.89 | 17.89 | 17.92 |
+| screen.pm_overshoot_deg | 59.27 | 64.91 | 63.28 | 56.31 | 55.28 | 55.34 | 64.69 |
+| screen.pm_loop_deg | 58.07 | 62.97 | 61.48 | 55.34 | 54.4 | 54.44 | 62.98 |
+| screen.overshoot_pct | 9.403 | 4.781 | 6.051 | 12.05 | 13 | 12.95 | 4.951 |
 | switch.unit_kohm | 5 | 5.511 | 5.511 | 4.538 | 4.538 | 4.503 | 5.554 |
 | switch.roff_gain_mohm | 1.519e+05 | 1.136e+05 | 2.942e+05 | 179.4 | 292.7 | 292.8 | 7.037e+04 |
 | switch.beta_normal | 0.3333 | 0.3333 | 0.3333 | 0.3333 | 0.3333 | 0.3333 | 0.3333 |
 | switch.gain_normal | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
 | switch.ileak_gain_na | 0.004841 | 0.0008385 | 0.0007042 | 29.74 | 6.243 | 6.243 | 0.001199 |
-| switch.ileak_pin_na | 0.0178 | 0.003499 | 0.003499 | 3.424 | 3.424 | 1.892 | 0.02085 |
+| switch.ileak_pin_na | 0.02857 | 0.003512 | 0.003512 | 6.711 | 6.711 | 3.696 | 0.02089 |
 | switch.ron_gain_kohm | 0.02006 | 0.3059 | 0.3059 | 0.05118 | 0.05118 | 0.07539 | 0.006282 |
-| switch.ron_pin_ohm | 250.1 | 502.5 | 502.5 | 282.2 | 282.2 | 322 | 246.6 |
+| switch.ron_pin_ohm | 226.7 | 364.1 | 364.1 | 236.3 | 236.3 | 255.5 | 236.4 |
 | switch.beta_test | 0.4999 | 0.5036 | 0.5111 | 0.4998 | 0.5004 | 0.5009 | 0.4999 |
 | switch.gain_test | 1.001 | 0.9998 | 0.9853 | 1.002 | 1.001 | 1 | 1 |
 | detector.threshold_v | 0.4755 | 0.5453 | 0.5453 | 0.3421 | 0.3421 | 0.3615 | 0.5477 |
@@ -130,7 +139,7 @@ The slow and cold crossing with vcm_src = 1.0 V is the locked ss_cold corner its
 - slow_low_passives runs slow transistors at 125 C, where gm2 is lowest, so the zero of the low Rz sits nearest p2 while the low Cc raises the unity-gain frequency. The low Rf + Ri loads the output stage hardest, and 1.62 V with vcm_src = 1.1 V leaves the least room above o1.
 - fast_high_passives runs fast transistors at -40 C and 1.98 V, where gm1 is highest, while the high Ri, Rf and Rz pull the input pole and the compensation zero down toward the crossover.
 
-In the run above every row holds at every crossing. The thinnest figures are the test-mode margin at fast_hot_high_cm and slow_low_passives (55.9 deg against 45), the DC gain at fast_hot_high_cm (62.9 dB against 60), the noise at fast_hot_high_cm (398 uV against 450), the distortion at slow_cold_high_cm (-66.2 dB against -60), the idle common mode at slow_cold_high_cm (30.4 mV against 50) and the screening error at fast_high_passives (2.08 deg against the 3 deg stretch row). The CMFB tail that goes negative at a peak is the tail under the sense device whose gate sits at the low output, which the 0.25 V swing per side steers almost off. That is expected and costs nothing.
+In the run above every row holds at every crossing but `screen_pins`, which misses at both slow and cold crossings (4.67 deg at slow_cold_low_cm and 5.36 deg at slow_cold_high_cm against 3), as it does at the locked ss_cold corner, because the pin switch is in weak inversion there and the pin pole with 10 pF hides the overshoot (`signoff/pending`, `doc/failures.rst`). The thinnest figures of the rows that hold are the test-mode margin at fast_hot_high_cm (54.4 deg against 45, and 47.7 deg with 10 pF pins), the DC gain at fast_hot_high_cm (62.9 dB against 60), the noise at fast_hot_high_cm (398 uV against 450), the distortion at slow_cold_high_cm (-66.2 dB against -60), the idle common mode at slow_cold_high_cm (30.4 mV against 50), the screening step at slow_cold_high_cm (-2.48% against 5%) and the screening error at slow_cold_low_cm (1.94 deg against the 3 deg stretch row). The CMFB tail that goes negative at a peak is the tail under the sense device whose gate sits at the low output, which the 0.25 V swing per side steers almost off. That is expected and costs nothing.
 
 ### Test mode at slow and cold with vcm_src = 1.1 V
 
@@ -146,7 +155,7 @@ In test mode the summing nodes sit halfway between the source and the outputs, n
 
 At ss, -40 C and 1.62 V the NMOS is in weak inversion, and the PMOS half sees about 1.0 V against its 1.12 V threshold and is off as well. A switch in weak inversion follows its gate-source voltage far more than its drain-source voltage, and its source is the output, so the Rt branch takes a current from the output through the switch's transconductance as well as through its conductance, and the branch no longer behaves as a resistor. The error grows with the DC current, which vcm_src = 1.1 V doubles. The 0.92 kOhm that the switch bench reported at ss_cold is measured with 1 mV across the switch and no DC current, which hides this.
 
-The mend is in the run above: both gain-switch NMOS devices are 153/0.15 with nf=18 (the same 8.5 um fingers) and their well estimate is 85 fF. At slow_cold_high_cm loop_test now reads a feedback factor of 0.5185 and a margin of 63.1 deg, and the switch bench a gain of 0.985. The test-mode margin at tt went from 60.3 to 59.6 deg. A width of 102 um (nf=12) was the least that brought the feedback factor inside 10% (0.527) in a scratch copy.
+The mend is in the run above: both gain-switch NMOS devices are 153/0.15 with nf=18 (the same 8.5 um fingers) and their well estimate is 85 fF. At slow_cold_high_cm loop_test then read a feedback factor of 0.5185 and a margin of 63.1 deg (61.5 deg in the run above, after the pin switch was doubled), and the switch bench a gain of 0.985. The test-mode margin at tt went from 60.3 to 59.6 deg. A width of 102 um (nf=12) was the least that brought the feedback factor inside 10% (0.527) in a scratch copy.
 
 The wider switches cost distortion in normal mode, where they are off. Scratch copies of the present tree with only the gain switches changed gave:
 
