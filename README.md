@@ -172,7 +172,7 @@ make typical
 ```
 
 Pass the tests (pytest, the layout and its mirrored-net check, then `signoff run` on every
-configuration in `signoff/`, TEST_TIME on eight cores from a clean clone):
+configuration in `signoff/`, about two and a half minutes on eight cores from a clean clone):
 
 ```
 make test
