@@ -36,8 +36,9 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - serious
      - NMOS in an isolated p-well with the body on the terminal that is lower while off, PMOS in
        parallel, sized at ss_cold. The crossing run showed the gain switch in weak inversion at
-       ss_cold with a 1.1 V source, so it is now 153 um (0.31 kOhm at ss_cold, pin path
-       503 Ohm, ``switch`` bench in ``runs/crossings.md``).
+       ss_cold with a 1.1 V source, so it is now 153 um (0.31 kOhm at ss_cold). The pin switch
+       was doubled to 224 um for the tester's pin load (row 25), which brings the pin path to
+       364 Ohm at ss_cold (``switch`` bench in ``runs/crossings.md``).
      - ``loop_test`` prints no margin unless its own feedback factor is within 10% of 1/2
        (0.502 to 0.506 at the locked corners, 0.519 in ``pm_test_high_cm``). ``loop_diff``
        holds its own at 1/3 the same way. ``switch`` bench.
