@@ -1,19 +1,21 @@
 * BENCH FIXTURE
 * Everything around the driver that every bench shares. A deck defines the signal sources on
 * sigp and sign and the parameters mode (0 normal, 1 test) and ramp (1 for a 1 us supply ramp).
-* cpin is the tester's capacitance on each test pin, 1 to 10 pF in production.
-.param cpin=1p
+* cpin is the tester's capacitance on each test pin, 1 to 10 pF in production. The source
+* resistance, the vocm level, the bias current and the load are parameters for the datasheet's
+* sweeps and the converter benches; their defaults are the operating conditions.
+.param cpin=1p rsrc=50 vocm_dc=0.9 ibias_dc=20u cload=2p
 
 * supply and bias
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1u {vdd})
-ibias vdd ibias dc 20u pwl(0 {20u*(1-ramp)} 1u 20u)
+ibias vdd ibias dc {ibias_dc} pwl(0 {ibias_dc*(1-ramp)} 1u {ibias_dc})
 
 * source impedance, 50 Ohm per side
-rsrc_p sigp inp 50
-rsrc_n sign inn 50
+rsrc_p sigp inp {rsrc}
+rsrc_n sign inn {rsrc}
 
 * output common mode through 1 kOhm
-vocm_src vocm_drive 0 0.9
+vocm_src vocm_drive 0 {vocm_dc}
 rocm vocm_drive vocm 1k
 
 * mode pin through 100 Ohm, 1 ns edges
@@ -21,8 +23,8 @@ vmode mode_drive 0 dc {mode*vdd} pwl(0 {mode*vdd*(1-ramp)} 1u {mode*vdd})
 rmode mode_drive test 100
 
 * converter sampling capacitor
-cload_p outp 0 2p
-cload_n outn 0 2p
+cload_p outp 0 {cload}
+cload_n outn 0 {cload}
 
 * test pins, tester capacitance and active probe
 ctst_p tstp 0 {cpin}
