@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work started, and a second reading of the plan and the
 specification added three cases (rows 15 to 17). A review of the drawn core added rows 18 to 23.
 A third round read the landed design as a production tester and a converter meet it, and the
-plan for the work beyond the specification (rows 24 to 33). Each row below gives the failing case, its severity, the fix, and the test or run that covers it
+plan for the work beyond the specification (rows 24 to 33). A fourth round ran the landed screen
+against defective dies and at a tester's supply, and read the plan for the tester's condition
+(rows 34 to 41). Each row below gives the failing case, its severity, the fix, and the test or run that covers it
 now. Runs are ``signoff run signoff/driver.toml`` at the four locked corners with the core
 simulated from its extracted layout (``make record``, ``runs/driver_table.md``), unless a row
 says otherwise. Bias, feedback and test_mux stay schematic with estimated wire loads.
@@ -264,6 +266,57 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - A transmission gate as the converter's switch measures itself.
      - minor
      - For later work (the ``sample`` bench with a bootstrapped switch).
+     - Not yet covered.
+   * - 34
+     - A slow pin path passes the screen at the tester's usual condition: with one test-pin NMOS
+       off the pin step is 2.2% off and flat at tt, the pin pole removes the overshoot, and the
+       datasheet's procedure passes the die.
+     - serious
+     - For later work (the pin path measured at DC, and one meaning for a reading under the
+       readable floor in the post and the datasheet).
+     - Not yet covered. ``pin_gate.patch`` is caught by ``screen_step`` at ss_cold and ff_cold
+       only.
+   * - 35
+     - The pin-load range was set at 1.62 V, a supply no tester needs.
+     - serious
+     - For later work (the screen at 1.8 V with pins of 1 to 20 pF and a limit table by load).
+     - Not yet covered.
+   * - 36
+     - The gain-switch well cannot be tied to vss by a device inside it: in test mode the
+       vss-side diffusion is forward-biased by the well's 0.9 V, clamps the well near 0.6 V and
+       forms a vertical NPN with the deep n-well.
+     - serious
+     - WELL36FIX
+     - WELL36COVER
+   * - 37
+     - A pin-speed check taken from the step lets equally slow pin paths pass.
+     - serious
+     - For later work (each pin path's resistance read at DC with a forced current).
+     - Not yet covered.
+   * - 38
+     - The trim's referral to a 1 pF pin is coarser than a trim step at heavy pin loads.
+     - moderate
+     - For later work (the trim rows over the spread and up to 20 pF).
+     - Not yet covered.
+   * - 39
+     - Entering test mode with 20 pF pins held at 0 V pulls the outputs down (a run of the
+       landed driver gave a dip to 0.58 V and a return within 11.4 ns).
+     - minor
+     - No design change. For later work (a test-mode entry bench and the wait in the datasheet).
+     - Not yet covered.
+   * - 40
+     - Drawing the mux drops two thirds of the well junction capacitance, because the extraction
+       reads a p-well over deep n-well as overlap capacitance.
+     - moderate
+     - For later work (the part that the extraction leaves out kept as stated linear capacitors
+       once the mux is drawn). Until then the mux is simulated from its schematic with the
+       linear well estimates of ``circuits/test_mux.spice``.
+     - Not yet covered.
+   * - 41
+     - A floor on the overshoot can sit under the reading's own noise.
+     - minor
+     - For later work (a reading under the floor fails only where no good die of the spread
+       reads under it).
      - Not yet covered.
 
 The test-mode margin is 54.8 to 63.0 deg at the locked corners with 1 pF pins, so the 150 mV
