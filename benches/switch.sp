@@ -53,8 +53,8 @@ let gain_normal = (tf3.alpha_p + alpha_n) / (tf1.beta_p + tf2.beta_n)
 echo "beta_normal = $&beta_normal"
 echo "gain_normal = $&gain_normal"
 
-* off across the output swing, test pins grounded
-dc vout_p 0.65 1.15 0.01
+* off across the converter's full scale, test pins grounded
+dc vout_p 0.5 1.3 0.01
 let ileak_gain_na = vecmax(abs(i(vend_p))) / 1n
 let ileak_pin_na = vecmax(abs(i(vpin_p))) / 1n
 echo "ileak_gain_na = $&ileak_gain_na"
