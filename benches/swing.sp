@@ -7,8 +7,8 @@ output swing of the driver at gain of two within 0.1% of its small-signal gain
 
 xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
 
-* differential source about vcm_src, swept at DC
-vdiff diff 0 dc 0
+* differential source about vcm_src, zero for the operating point and a ramp in the transient
+vdiff diff 0 dc 0 pwl(0 -0.8 1m 0.8)
 vsource_cm source_cm 0 {vcm_src}
 esig_p sigp source_cm diff 0 0.5
 esig_n sign source_cm diff 0 -0.5
@@ -19,8 +19,11 @@ esig_n sign source_cm diff 0 -0.5
 * transfer keeps |vout(vin) - vout(0) - g0 vin| within 0.1% of |g0 vin|. The post step finds
 * that span on each side and prints twice the smaller side as swing_vpp, so that a full-scale
 * sine about the idle output stays inside it.
-* signoff runs ngspice in HSPICE compatibility, where each DC point costs about 0.1 s, so the
-* sweep steps 4 mV and the post step interpolates the error between points.
+* The transfer is traced by a 1 ms ramp instead of a DC sweep. On the extracted core nearly every
+* DC point falls back on gmin stepping, so a 4 mV sweep took about 70 s a run against a few
+* seconds for the ramp. The ramp's lag is a constant offset that drops out with vout(0), and at
+* the four corners with both source levels its swing_vpp lay within 0.4 mV of the sweep's
+* (signoff sim signoff/driver.toml swing with each deck, before the gain wells were switched).
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,7 +34,7 @@ let outn = v(outn)
 let vocm = v(vocm)
 wrdata op.dat outp outn vocm
 
-dc vdiff -0.8 0.8 4m
+tran 1u 1m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata swing.dat vin vout

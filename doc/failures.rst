@@ -261,3 +261,39 @@ faults check found no figure where ``model_pm_test`` should fail. The heavy-load
 model's reach, not a failed simulation, so the bench now prints its figures at the run's load
 and a line with the reason in place of the heavy-load figures, whose row then fails for want of
 a figure. A failed simulation still fails the bench.
+
+Gain-switch well forward-biased at full scale
+---------------------------------------------
+
+With each gain-switch well on its output, a 1.6 V peak-to-peak output at ss_hot gave -41.8 dB of
+distortion with a 1.0 V source and -49.2 dB with 1.1 V, and the swing at 0.1% gain error there
+was 0.98 and 1.22 V (``signoff sim signoff/driver.toml function --at vout_pp=1.6 --at
+vcm_src=1.0,1.1`` and ``swing`` at the four corners, on a copy with the previous mux). In normal
+mode the off switch has its drain at the summing node, near 1 V, so at the positive peaks the
+output forward-biases the drain junction through the well, which at 125 C passes current into
+Rt. Each well is now held at vss in normal mode by an NMOS in the substrate, with its drain on the
+well tap, and tied to its output in test mode by a small NMOS inside the well. The same runs then
+gave -73.9 and -72.5 dB and a swing of 1.85 and 1.81 V at ss_hot, and the ``well`` bench puts each
+well within 0.1 uV of its output in test mode, 9.3 ns or less after the mode edge.
+
+The change costs normal-mode margin. With its body on the output, the off switch coupled tfp to
+the output through its drain-to-body capacitance, which gave the feedback through Rt a little
+phase lead. With the well on vss that path is gone, and the gain-of-two margin fell by 3.9 to
+5.8 deg over the corners (66.1 deg at ff_cold) and settling at ss_hot rose from 34.1 to 36.7 ns
+(``signoff sim signoff/driver.toml settle loop_diff`` at the four corners, before and after),
+and the output noise at ss_hot rose from 380 uV (``runs/driver_table.md``) to 398 uV
+(``signoff sim signoff/driver.toml noise``). A 40 fF capacitor from tfp to the output restored 2.7 deg of it at
+tt in a scratch copy, while removing the switch's junction areas moved the margin by under
+0.5 deg. Every locked row still holds, and the design keeps the switched well.
+
+Full-scale rows on the present CMFB
+-----------------------------------
+
+On the present core, at the converter's 1.6 V peak-to-peak full scale, the output common mode at
+the peaks of the sine stands 245 and 248 mV from vocm at ss_cold and 86 and 97 mV at ss_hot
+(against 50 mV), the distortion at ss_cold is -53.5 and -47.0 dB (against -66 dB), and the swing
+at 0.1% gain error at ss_cold is 1.43 and 1.04 V (against 1.6 V), each with a 1.0 and a 1.1 V
+source (``signoff sim signoff/driver.toml function --at vout_pp=1.6 --at vcm_src=1.0,1.1`` and
+``swing`` at the four corners). The CMFB sense devices leave saturation at these peaks (rows 27 and
+29 of the design review). The fix is the CMFB attenuator of the plan, which is not built yet, so
+``cm_peak``, ``thd_full_scale`` and ``swing_full_scale`` stand missed until then.

@@ -21,7 +21,7 @@ from firmloop.reading import (
 )
 from firmloop.record import flat_mean, sample_before
 from firmloop.screen import margin_from_overshoot
-from firmloop.spectrum import thd_db
+from firmloop.spectrum import harmonic_amplitudes, thd_db, values_at_peaks
 from firmloop.startup import startup_time
 from firmloop.step import idle_current, settle, step_gain
 
@@ -33,6 +33,8 @@ SLEW_WINDOW = 20e-9
 SLEW_FLATNESS = 2e-3
 MIN_SLEW_STEP = 0.1
 GAIN_ERROR = 1e-3
+SWING_GAIN_SPAN = 25e-3
+MIN_GAIN_SAMPLES = 5
 RESOLVED_CONVERSION = 1e-10
 FREQUENCY_TAGS = ((1e9, "g"), (1e6, "m"), (1e3, "k"), (1.0, ""))
 RUN_NAME = re.compile(r"[A-Za-z0-9_]+")
@@ -170,11 +172,20 @@ def step_figures(folder, args):
     return figures
 
 
-# DISTORTION
+# DISTORTION AND COMMON MODE AT THE PEAKS
 
 def thd_figures(folder, args):
-    data = read_tran(folder / "function.dat", ["time", "vout"])
-    return [("thd_db", thd_db(data["time"], data["vout"], args.f0, args.periods))]
+    data = read_tran(folder / "function.dat", ["time", "vout", "vcm_error"])
+    time, vout = data["time"], data["vout"]
+    fundamental = harmonic_amplitudes(time, vout, args.f0, args.periods, harmonics=1)[0]
+    peaks = values_at_peaks(time, vout, data["vcm_error"], args.f0, args.periods)
+    return [
+        ("thd_db", thd_db(time, vout, args.f0, args.periods)),
+        ("fundamental_vpp", 2 * fundamental),
+        ("cm_peak_mv", peaks.worst * 1e3),
+        ("cm_peak_high_mv", peaks.worst_high * 1e3),
+        ("cm_peak_low_mv", peaks.worst_low * 1e3),
+    ]
 
 
 # START-UP
@@ -309,32 +320,35 @@ def crossing_time(time, signal, start, stop, level):
 
 def swing_figures(folder, args):
     check_operating_point(folder / "op.dat")
-    data = read_wrdata(folder / "swing.dat", ["v-sweep", "vin", "vout"], scale="v-sweep")
-    for name, values in data.items():
-        if np.iscomplexobj(values):
-            raise PostError(f"swing.dat: {name} is complex; a DC sweep must be real")
-    sweep, vin, vout = data["v-sweep"], data["vin"], data["vout"]
-    if sweep.size < 3 or not np.all(np.diff(sweep) > 0) or not np.all(np.diff(vin) > 0):
-        raise PostError("swing.dat: the sweep and the input must rise strictly")
+    data = read_tran(folder / "swing.dat", ["time", "vin", "vout"])
+    vin, vout = data["vin"], data["vout"]
+    if not np.all(np.diff(vin) > 0):
+        raise PostError("swing.dat: the input must rise strictly")
+    if not (vin[0] < -SWING_GAIN_SPAN and vin[-1] > SWING_GAIN_SPAN):
+        raise PostError(
+            f"swing.dat: the input spans {vin[0]:.4g} to {vin[-1]:.4g} V, "
+            f"need more than {SWING_GAIN_SPAN * 1e3:g} mV either side of zero"
+        )
 
-    # Small-signal gain from the two points either side of zero input
-    zero = int(np.argmin(np.abs(sweep)))
-    if abs(sweep[zero]) > 1e-3 * np.min(np.diff(sweep)) or zero in (0, sweep.size - 1):
-        raise PostError("swing.dat: the sweep holds no interior point at zero input")
-    gain = (vout[zero + 1] - vout[zero - 1]) / (vin[zero + 1] - vin[zero - 1])
+    # Small-signal gain and idle output from a line through the samples near zero input. The
+    # error is judged only beyond that span, where the ideal output is far above the residue.
+    near = np.abs(vin) <= SWING_GAIN_SPAN
+    if np.count_nonzero(near) < MIN_GAIN_SAMPLES:
+        raise PostError(
+            f"swing.dat: {np.count_nonzero(near)} samples within {SWING_GAIN_SPAN * 1e3:g} mV "
+            f"of zero input, need {MIN_GAIN_SAMPLES}"
+        )
+    gain, idle = np.polyfit(vin[near], vout[near], 1)
     if gain == 0:
         raise PostError("swing.dat: the small-signal gain is zero")
-    ideal = gain * (vin - vin[zero])
-    deviation = vout - vout[zero] - ideal
-    with np.errstate(divide="ignore", invalid="ignore"):
-        error = np.abs(deviation) / np.abs(ideal)
+    excursion = vout - idle
+    error = np.abs(excursion - gain * vin) / np.abs(gain * vin)
 
-    sides = {}
-    for indices in (np.arange(zero + 1, sweep.size), np.arange(zero - 1, -1, -1)):
-        excursion = swing_limit(error, vout - vout[zero], indices)
-        sides["high" if excursion > 0 else "low"] = abs(excursion)
-    if len(sides) != 2:
+    high = swing_limit(error, excursion, np.flatnonzero(vin > SWING_GAIN_SPAN))
+    low = swing_limit(error, excursion, np.flatnonzero(vin < -SWING_GAIN_SPAN)[::-1])
+    if np.sign(high) == np.sign(low):
         raise PostError("swing.dat: the output does not leave its idle level both ways")
+    sides = {"high": max(high, low), "low": -min(high, low)}
     return [
         ("swing_vpp", 2 * min(sides.values())),
         ("swing_high_v", sides["high"]),
@@ -349,10 +363,10 @@ def swing_limit(error, excursion, indices):
     if beyond.size == 0:
         raise PostError(
             f"gain error stays within {GAIN_ERROR:.1%} up to {excursion[indices[-1]]:+.4g} V, "
-            "the end of the sweep"
+            "the end of the ramp"
         )
     if beyond[0] == 0:
-        raise PostError(f"gain error exceeds {GAIN_ERROR:.1%} at the first step of the sweep")
+        raise PostError(f"gain error exceeds {GAIN_ERROR:.1%} next to zero input")
     inside, outside = indices[beyond[0] - 1], indices[beyond[0]]
     fraction = (GAIN_ERROR - error[inside]) / (error[outside] - error[inside])
     return float(excursion[inside] + fraction * (excursion[outside] - excursion[inside]))
@@ -503,7 +517,7 @@ def build_parser():
     step.add_argument("--edges", type=list_of(finite), required=True, help="edge times in s")
     step.set_defaults(handler=step_figures)
 
-    thd = modes.add_parser("thd", help="harmonic distortion")
+    thd = modes.add_parser("thd", help="harmonic distortion and output common mode at the peaks")
     thd.add_argument("--f0", type=positive, required=True, help="fundamental in Hz")
     thd.add_argument("--periods", type=whole, required=True, help="whole periods to analyse")
     thd.set_defaults(handler=thd_figures)

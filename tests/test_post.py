@@ -267,18 +267,83 @@ def test_step_with_truncated_edge_prints_nothing(monkeypatch, capsys):
     assert "truncated" in err
 
 
-# DISTORTION
+# DISTORTION AND COMMON MODE AT THE PEAKS
 
-def test_thd_prints_distortion(monkeypatch, capsys):
-    code, out, err = run(monkeypatch, capsys, "thd", "thd", "--f0", "1e6", "--periods", "5")
+THD = ["thd", "--f0", "1e6", "--periods", "5"]
+
+
+def common_mode_at_peaks(case):
+    """Common mode in mV at the positive and the negative peaks of the case's tone."""
+    offset, fundamental, second = MAKE_CASES["THD_COMMON_MODE"][case]
+    return (offset + fundamental - second) * 1e3, (offset - fundamental - second) * 1e3
+
+
+def test_thd_prints_distortion_amplitude_and_common_mode(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "thd", *THD)
     assert code == 0, err
-    assert only(figures(out), "thd_db") == pytest.approx(MAKE_CASES["THD_DB"], abs=0.1)
+    values = figures(out)
+    assert list(values) == ["thd_db", "fundamental_vpp", "cm_peak_mv", "cm_peak_high_mv",
+                            "cm_peak_low_mv"]
+    assert only(values, "thd_db") == pytest.approx(MAKE_CASES["THD_DB"], abs=0.1)
+    assert only(values, "fundamental_vpp") == pytest.approx(2 * MAKE_CASES["THD_AMPLITUDE"],
+                                                            rel=1e-4)
+    high, low = common_mode_at_peaks("thd")
+    assert (high, low) == pytest.approx((50.0, -30.0))
+    assert only(values, "cm_peak_high_mv") == pytest.approx(high, abs=0.05)
+    assert only(values, "cm_peak_low_mv") == pytest.approx(low, abs=0.05)
+    assert only(values, "cm_peak_mv") == pytest.approx(high, abs=0.05)
+
+
+def test_common_mode_at_the_negative_peaks_can_be_the_worst(monkeypatch, capsys):
+    code, out, err = run(monkeypatch, capsys, "thd_low_worse", *THD)
+    assert code == 0, err
+    values = figures(out)
+    high, low = common_mode_at_peaks("thd_low_worse")
+    assert (high, low) == pytest.approx((30.0, -50.0))
+    assert only(values, "cm_peak_high_mv") == pytest.approx(high, abs=0.05)
+    assert only(values, "cm_peak_low_mv") == pytest.approx(low, abs=0.05)
+    assert only(values, "cm_peak_mv") == pytest.approx(low, abs=0.05)
 
 
 def test_thd_asking_for_too_many_periods_prints_nothing(monkeypatch, capsys):
     code, out, _ = run(monkeypatch, capsys, "thd", "thd", "--f0", "1e6", "--periods", "7")
     assert code == 1
     assert out == ""
+
+
+def test_thd_without_common_mode_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_thd"](tmp_path)
+    data = read_wrdata(tmp_path / "function.dat", ["time", "vout"])
+    MAKE_CASES["write_wrdata"](tmp_path / "function.dat", ["time", "vout"],
+                               [data["time"], data["vout"]])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(THD) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "missing vector vcm_error" in captured.err
+
+
+def test_thd_with_garbled_common_mode_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_thd"](tmp_path)
+    path = tmp_path / "function.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[2] = "1.2e-0x"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(THD) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "function.dat:201: unparsable number" in captured.err
+
+
+def test_thd_without_its_record_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(THD) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "function.dat: no such file" in captured.err
 
 
 # START-UP
@@ -667,40 +732,115 @@ def test_slew_of_a_small_step_prints_nothing(tmp_path, monkeypatch, capsys):
 
 # SWING
 
+def swing_sides(limits):
+    # at the limit the output lies 0.1% short of g0 times the input
+    gain = MAKE_CASES["SWING_GAIN"]
+    return gain * limits["high"] * (1 - 1e-3), gain * limits["low"] * (1 - 1e-3)
+
+
 def test_swing_prints_smaller_side_twice(monkeypatch, capsys):
     code, out, err = run(monkeypatch, capsys, "swing", "swing")
     assert code == 0, err
     values = figures(out)
     assert list(values) == ["swing_vpp", "swing_high_v", "swing_low_v", "gain"]
-    gain = MAKE_CASES["SWING_GAIN"]
-    limits = MAKE_CASES["SWING_LIMITS"]
-    # at the limit the output lies 0.1% short of g0 times the input
-    high = gain * limits["high"] * (1 - 1e-3)
-    low = gain * limits["low"] * (1 - 1e-3)
+    high, low = swing_sides(MAKE_CASES["SWING_LIMITS"])
+    assert (high, low) == pytest.approx((0.999, 1.1988))
     assert only(values, "swing_high_v") == pytest.approx(high, abs=1e-4)
     assert only(values, "swing_low_v") == pytest.approx(low, abs=1e-4)
-    assert only(values, "swing_vpp") == pytest.approx(2 * min(high, low), abs=2e-4)
-    assert only(values, "gain") == pytest.approx(gain, rel=1e-6)
+    assert only(values, "swing_vpp") == pytest.approx(2 * high, abs=2e-4)
+    assert only(values, "gain") == pytest.approx(MAKE_CASES["SWING_GAIN"], rel=1e-6)
 
 
-def test_swing_beyond_the_sweep_prints_nothing(tmp_path, monkeypatch, capsys):
-    MAKE_CASES["write_swing"](tmp_path, {"low": 0.6, "high": 0.9})
+def swing_case(tmp_path, monkeypatch, limits=None, edit=None):
+    MAKE_CASES["write_swing"](tmp_path, limits or MAKE_CASES["SWING_LIMITS"])
+    if edit is not None:
+        data = read_wrdata(tmp_path / "swing.dat", ["time", "vin", "vout"], scale="time")
+        columns = edit(data["time"], data["vin"], data["vout"])
+        MAKE_CASES["write_wrdata"](tmp_path / "swing.dat", ["time", "vin", "vout"], columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return main(["swing"])
+
+
+def test_swing_takes_the_low_side_when_it_is_smaller(tmp_path, monkeypatch, capsys):
+    limits = {"low": 0.45, "high": 0.55}
+    assert swing_case(tmp_path, monkeypatch, limits) == 0
+    values = figures(capsys.readouterr().out)
+    high, low = swing_sides(limits)
+    assert only(values, "swing_high_v") == pytest.approx(high, abs=1e-4)
+    assert only(values, "swing_low_v") == pytest.approx(low, abs=1e-4)
+    assert only(values, "swing_vpp") == pytest.approx(2 * low, abs=2e-4)
+
+
+def test_swing_does_not_depend_on_the_lag_of_the_ramp(tmp_path, monkeypatch, capsys):
+    # a ramp's lag behind the static transfer is a constant offset of the output
+    assert swing_case(tmp_path, monkeypatch, edit=lambda t, vin, vout: [t, vin, vout + 2e-3]) == 0
+    values = figures(capsys.readouterr().out)
+    high, low = swing_sides(MAKE_CASES["SWING_LIMITS"])
+    assert only(values, "swing_high_v") == pytest.approx(high, abs=1e-4)
+    assert only(values, "swing_low_v") == pytest.approx(low, abs=1e-4)
+
+
+def test_swing_beyond_the_ramp_prints_nothing(tmp_path, monkeypatch, capsys):
+    assert swing_case(tmp_path, monkeypatch, {"low": 0.6, "high": 0.9}) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "end of the ramp" in captured.err
+
+
+def keep(mask):
+    return lambda t, vin, vout: [t[mask(vin)], vin[mask(vin)], vout[mask(vin)]]
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (keep(lambda vin: vin > -0.02), "need more than 25 mV either side of zero"),
+        (keep(lambda vin: vin < 0.02), "need more than 25 mV either side of zero"),
+        (keep(lambda vin: (np.abs(vin) > 0.022) | (np.abs(vin) < 0.002)), "samples within 25 mV"),
+        (lambda t, vin, vout: [t, vin[::-1], vout[::-1]], "the input must rise strictly"),
+    ],
+)
+def test_swing_without_a_usable_ramp_prints_nothing(tmp_path, monkeypatch, capsys, edit, message):
+    assert swing_case(tmp_path, monkeypatch, edit=edit) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_swing_kink_next_to_zero_prints_nothing(tmp_path, monkeypatch, capsys):
+    def kink(t, vin, vout):
+        return [t, vin, vout + 0.1 * np.clip(vin - 0.025, 0, None)]
+
+    assert swing_case(tmp_path, monkeypatch, edit=kink) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "next to zero input" in captured.err
+
+
+@pytest.mark.parametrize("name", ["swing.dat", "op.dat"])
+def test_swing_without_its_records_prints_nothing(tmp_path, monkeypatch, capsys, name):
+    MAKE_CASES["write_swing"](tmp_path)
+    (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["swing"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "end of the sweep" in captured.err
+    assert "no such file" in captured.err
 
 
-def test_swing_without_zero_input_prints_nothing(tmp_path, monkeypatch, capsys):
+def test_swing_with_a_garbled_record_prints_nothing(tmp_path, monkeypatch, capsys):
     MAKE_CASES["write_swing"](tmp_path)
     path = tmp_path / "swing.dat"
     lines = path.read_text().splitlines()
-    del lines[201]
+    fields = lines[300].split()
+    fields[2] = "1.3e+0x"
+    lines[300] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["swing"]) == 1
-    assert "zero input" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "swing.dat:301: unparsable number" in captured.err
 
 
 # REJECTION

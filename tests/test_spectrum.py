@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from firmloop.errors import MeasurementError
-from firmloop.spectrum import harmonic_amplitudes, thd_db
+from firmloop.spectrum import harmonic_amplitudes, signed_worst, thd_db, values_at_peaks
 
 F0 = 1e6
 AMPLITUDE = 0.5
@@ -108,3 +108,89 @@ def test_bad_fundamental_raises(f0):
     time = uniform_time()
     with pytest.raises(MeasurementError):
         thd_db(time, distorted_sine(time), f0, 5)
+
+
+# VALUES AT THE PEAKS
+
+def common_mode(time, offset=2e-3, fundamental=15e-3, second=-25e-3):
+    """Positive peaks of distorted_sine read offset + fundamental - second, negative ones
+    offset - fundamental - second."""
+    phase = 2 * np.pi * F0 * time + 0.2
+    return offset + fundamental * np.sin(phase) + second * np.cos(2 * phase)
+
+
+def test_values_at_peaks_of_a_known_tone():
+    time = jittered_time()
+    peaks = values_at_peaks(time, distorted_sine(time), common_mode(time), F0, 4)
+    assert peaks.high.size == peaks.low.size == 4
+    assert peaks.high == pytest.approx(np.full(4, 42e-3), abs=20e-6)
+    assert peaks.low == pytest.approx(np.full(4, 12e-3), abs=20e-6)
+    assert peaks.worst == pytest.approx(42e-3, abs=20e-6)
+
+
+def test_values_at_peaks_follow_the_tone_not_the_sign_of_the_record():
+    time = jittered_time()
+    peaks = values_at_peaks(time, -distorted_sine(time), common_mode(time), F0, 4)
+    assert peaks.high == pytest.approx(np.full(4, 12e-3), abs=20e-6)
+    assert peaks.low == pytest.approx(np.full(4, 42e-3), abs=20e-6)
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -5.0, 4.0], -5.0), ([-3.0, 5.0, -4.0], 5.0),
+                                           ([1.0, 2.0], 2.0), ([2.0, 1.0], 2.0)])
+def test_signed_worst_keeps_the_sign_in_either_order(values, worst):
+    assert signed_worst(values) == worst
+
+
+def test_worst_peak_is_taken_over_both_sides_in_either_order():
+    time = jittered_time()
+    signal = distorted_sine(time)
+    high_worse = values_at_peaks(time, signal, common_mode(time, 0.0, 30e-3, 5e-3), F0, 4)
+    low_worse = values_at_peaks(time, signal, common_mode(time, 0.0, -30e-3, 5e-3), F0, 4)
+    assert (high_worse.worst_high, high_worse.worst_low) == pytest.approx((25e-3, -35e-3), abs=2e-5)
+    assert high_worse.worst == pytest.approx(-35e-3, abs=2e-5)
+    assert (low_worse.worst_high, low_worse.worst_low) == pytest.approx((-35e-3, 25e-3), abs=2e-5)
+    assert low_worse.worst == pytest.approx(-35e-3, abs=2e-5)
+
+
+def test_one_peak_off_the_rest_is_the_worst():
+    time = uniform_time(per_period=200)
+    other = common_mode(time)
+    last_high = 5.25 / F0 - 0.2 / (2 * np.pi * F0)
+    other = other + 0.05 * np.exp(-(((time - last_high) * F0 / 0.05) ** 2))
+    peaks = values_at_peaks(time, distorted_sine(time), other, F0, 4)
+    assert peaks.high[:3] == pytest.approx(np.full(3, 42e-3), abs=20e-6)
+    assert peaks.high[3] == pytest.approx(92e-3, abs=1e-3)
+    assert peaks.worst == pytest.approx(92e-3, abs=1e-3)
+
+
+def test_glitch_taken_for_a_peak_raises():
+    time = uniform_time(per_period=200)
+    signal = distorted_sine(time)
+    signal[np.argmin(np.abs(time - 4.02 / F0))] += 2 * AMPLITUDE
+    with pytest.raises(MeasurementError, match="half a period"):
+        values_at_peaks(time, signal, common_mode(time), F0, 4)
+
+
+def test_peaks_of_a_record_without_a_tone_raise():
+    time = uniform_time()
+    with pytest.raises(MeasurementError, match="too small"):
+        values_at_peaks(time, 1e-4 * distorted_sine(time, offset=0.0), common_mode(time), F0, 4)
+
+
+def test_peaks_with_a_hole_in_the_other_record_raise():
+    time = uniform_time()
+    other = common_mode(time)
+    other[300] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        values_at_peaks(time, distorted_sine(time), other, F0, 4)
+
+
+def test_peaks_with_a_short_other_record_raise():
+    time = uniform_time()
+    with pytest.raises(MeasurementError, match="samples"):
+        values_at_peaks(time, distorted_sine(time), common_mode(time)[:-1], F0, 4)
+
+
+def test_signed_worst_of_nothing_raises():
+    with pytest.raises(MeasurementError, match="no peak values"):
+        signed_worst([])

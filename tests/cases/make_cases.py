@@ -37,6 +37,10 @@ THD_F0 = 1e6
 THD_AMPLITUDE = 0.5
 THD_HARMONICS = {2: 0.6, 3: 0.8}
 THD_DB = -70.0
+# output common mode against vocm: offset, a part at the fundamental and a part at twice it, in
+# cos(2 w t); the positive peaks of the tone read offset + fundamental - second, the negative
+# peaks offset - fundamental - second
+THD_COMMON_MODE = {"thd": (0.0, 40e-3, -10e-3), "thd_low_worse": (0.0, 40e-3, 10e-3)}
 STARTUP_T0 = 1e-6
 STARTUP_RUNS = {"normal": (0.3e-6, 0.4e-6), "test": (0.4e-6, 0.5e-6), "held": (1.2e-6, 0.6e-6)}
 SLEW_EDGES = (50e-9, 200e-9, 450e-9)
@@ -47,6 +51,8 @@ SWING_GAIN = 2.0
 SWING_OFFSET = 3e-3
 SWING_INPUT_SHARE = 0.99
 SWING_LIMITS = {"low": 0.6, "high": 0.5}
+SWING_KNEE = 0.1
+SWING_RAMP = 1e-3
 REJECTION_SWEEP = (2, 8, 61)
 
 
@@ -222,14 +228,20 @@ def thd_output(t):
     return signal
 
 
-def write_thd(folder):
+def thd_common_mode(t, offset, fundamental, second):
+    phase = 2 * np.pi * THD_F0 * t
+    return offset + fundamental * np.sin(phase) + second * np.cos(2 * phase)
+
+
+def write_thd(folder, common_mode=THD_COMMON_MODE["thd"]):
     folder.mkdir(parents=True, exist_ok=True)
     rng = np.random.default_rng(11)
     period = 1 / THD_F0
     steps = rng.uniform(0.5, 1.5, 600) * period / 80
     time = np.concatenate(([0.0], np.cumsum(steps)))
     time = np.append(time[time < 6 * period], 6 * period)
-    write_wrdata(folder / "function.dat", ["time", "vout"], [time, thd_output(time)])
+    write_wrdata(folder / "function.dat", ["time", "vout", "vcm_error"],
+                 [time, thd_output(time), thd_common_mode(time, *common_mode)])
 
 
 # START-UP
@@ -287,22 +299,32 @@ def write_slew(folder):
 # SWING
 
 def swing_transfer(vin, limits=SWING_LIMITS):
-    """Inverting cubic whose chord gain error reaches 0.1% at each side's input limit."""
-    # vout = -g (vin - a vin^3), so the chord gain error is a vin^2
-    low = 1e-3 / limits["low"] ** 2
-    high = 1e-3 / limits["high"] ** 2
-    cubic = np.where(vin > 0, low, high)
-    return SWING_OFFSET - SWING_GAIN * (vin - cubic * vin**3)
+    """Inverting transfer, straight within SWING_KNEE of zero input and cubic beyond, whose chord
+    gain error reaches 0.1% at each side's input limit."""
+    # vout = -g (vin - c (|vin| - knee)^3 sign(vin)), so the chord gain error is
+    # c (|vin| - knee)^3 / |vin|
+    bend = np.clip(np.abs(vin) - SWING_KNEE, 0, None)
+    cubic = {side: 1e-3 * limit / (limit - SWING_KNEE) ** 3 for side, limit in limits.items()}
+    scale = np.where(vin > 0, cubic["low"], cubic["high"])
+    return SWING_OFFSET - SWING_GAIN * (vin - scale * bend**3 * np.sign(vin))
+
+
+def swing_grid():
+    """Uneven transient steps of about 1 us over the 1 ms ramp."""
+    rng = np.random.default_rng(13)
+    steps = rng.uniform(0.5e-6, 1.5e-6, 1100)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < SWING_RAMP], SWING_RAMP)
 
 
 def write_swing(folder, limits=SWING_LIMITS):
     folder.mkdir(parents=True, exist_ok=True)
     write_wrdata(folder / "op.dat", ["outp", "outp", "outn", "vocm"],
                  [[VOCM + 1.5e-3], [VOCM + 1.5e-3], [VOCM - 1.5e-3], [VOCM]])
-    sweep = np.linspace(-0.8, 0.8, 401)
-    vin = SWING_INPUT_SHARE * sweep
-    write_wrdata(folder / "swing.dat", ["v-sweep", "vin", "vout"],
-                 [sweep, vin, swing_transfer(vin, limits)])
+    time = swing_grid()
+    vin = SWING_INPUT_SHARE * (-0.8 + 1.6 * time / SWING_RAMP)
+    write_wrdata(folder / "swing.dat", ["time", "vin", "vout"],
+                 [time, vin, swing_transfer(vin, limits)])
 
 
 # REJECTION
@@ -377,7 +399,8 @@ def write_cases(root=HERE):
     write_screen_garbled(root / "screen_garbled")
     for name, total in PINS_NOISE.items():
         write_noise_pins(root / name, total)
-    write_thd(root / "thd")
+    for name, common_mode in THD_COMMON_MODE.items():
+        write_thd(root / name, common_mode)
     write_startup(root / "startup", STARTUP_RUNS)
     write_startup(root / "startup_latched", {"normal": STARTUP_RUNS["normal"]}, final=0.0)
     write_slew(root / "slew")
