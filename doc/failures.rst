@@ -261,3 +261,35 @@ faults check found no figure where ``model_pm_test`` should fail. The heavy-load
 model's reach, not a failed simulation, so the bench now prints its figures at the run's load
 and a line with the reason in place of the heavy-load figures, whose row then fails for want of
 a figure. A failed simulation still fails the bench.
+
+CMFB over the converter's full scale
+------------------------------------
+
+These were met while the CMFB was rebuilt for outputs of 0.5 to 1.3 V, on the schematic, with
+``signoff sim signoff/driver.toml headroom --corner C --schematic --at vcm_src=1.0,1.1`` for the
+margins and the common mode at the peaks, ``loop_cm`` for the margin and ``settle --samples 24``
+at tt for the spread of the idle common mode over mismatch (the row itself takes the first 8).
+
+- With each sense gate at vocm behind a divider of eight and the sense drains on the diode node
+  (0.31 V at ss_cold), the sense devices kept only 31 mV above saturation at the positive peak.
+  The window between the CMFB tail's saturation and the sense device's is about 90 mV at ss_cold,
+  and the weak-inversion pair's source rises by about 30 mV with the signal at that attenuation.
+  Placing the source lower needs either a shorter, narrower sense device (an offset we could not
+  afford) or a divider leg to vss, which draws several microamps from the vocm pin. We lifted the
+  diode's drain instead: a 2.2 uA sink through one resistor unit puts the sense drains about
+  90 mV above the load gates, and the reference drains sit on an identical copy.
+- The attenuation multiplies every current error of the loop at the outputs, not only the sense
+  pairs' offset. At an attenuation of eight the idle common mode spread with sigma 17 mV over the
+  first 8 samples, against 8.4 mV over 24 samples for the degenerated pairs before. Over 24
+  samples it was 15.2 mV at four, 18.4 mV at five and about 25 mV at five drawn in units. Runs with
+  one group's mismatch switched off showed the CMFB diode against the first-stage loads as the
+  main part: without it the spread at four fell to 7.1 mV, while larger sense devices, tails,
+  sinks or lift resistors changed it by less than a millivolt. A diode at L = 1 um has four times
+  the area but moved the idle common mode by 56 to 131 mV over the corners against the
+  L = 0.5 um loads, so the diode stays matched to the loads, and the attenuation is four, the
+  least allowed.
+- At four each pair steers about 90% of its tail at the peaks, so the loop has little gain there
+  and the common mode at the peaks follows the balance of the tails against the diode. With the
+  sink at 2 um it stood 36.3 mV above vocm at ss_cold with a 1.1 V source, and at 2.4 um 35.6 mV
+  below it at ff_cold with a 1.0 V source. At 2.2 um the idle common mode is -1.4 to 9.3 mV and
+  the common mode at the peaks -19.7 to 20.7 mV over the four corners and both source levels.
