@@ -146,6 +146,10 @@ def mos_row(pen, x, y, kind, w, l, gates, sds):
         net, side = gates[i]
         x0, x1 = x + SD + i * pitch, x + SD + j * pitch + l
         bars.append((net, gate_bar(pen, x0, x1, y + w if side > 0 else y, side)))
+        if i > 0 and gates[i - 1][1] == side:
+            # one npc across the gap to the neighbouring bar, which stands closer than npc spacing
+            b = bars[-1][1]
+            pen.rect("npc", x0 - SD, min(b.bottom, b.top) - 0.1, x0, max(b.bottom, b.top) + 0.1)
         i = j + 1
     return {"box": db.DBox(x, y, x + width, y + w), "bars": bars, "strips": strips}
 
@@ -238,8 +242,8 @@ def res_unit(pen, x, y, w, l, horizontal=False):
     pen.rect("npc", *box(-0.095, -0.095, w + 0.095, length + 0.095))
     heads = []
     for b0 in (0, length - RES_HEAD - 0.08):
-        a = 0.265
-        while a + 0.19 <= w - 0.265 + 1e-6:
+        a = 0.265 if w > 0.72 else (w - 0.19) / 2   # a narrow body takes one column
+        while a + 0.19 <= w - min(a, 0.265) + 1e-6:
             pen.rect("licon", *box(a, b0 + 0.08, a + 0.19, b0 + 2.08))
             a += 0.71
         pen.rect("li", *box(0, b0, w, b0 + 2.16))
@@ -270,23 +274,33 @@ LINE = 0.4            # met2 line width
 
 # lower band
 LOW_Y = 37.0
-SENSE_X = -32.2       # ring edges, left half
-TAIL2_X = -40.0
-KICK_X = -21.3
 SINK_X = -80.0
+TAIL2_X = -41.4       # ring edge of the CMFB tail; the groups to its right follow in order
+SENSE_LINE_Y = 48.5   # senp from the divider to the start-up gate
+BUS_Y = 34.0          # vss bus under the lower band
+# lower-band lines, each across its groups toward the centre
+SRC_Y, CMFB_Y, DRAIN_Y, KICK_Y, REF_DRAIN_Y = 39.0, 38.2, 41.0, 42.0, 44.0
 # middle band
 TAIL_Y = 51.0
 KICK_UP_Y = VDD_BOTTOM - TAP - BAR - 0.25 - 0.42
 PULL_X, PULL_Y = -16.9, 66.0
 MIM_X, MIM_Y, MIM_SIZE = -79.6, 52.5, 27.0
 RZ_X, RZ_Y = -47.0, 70.0
-# bottom band
-RES_X, RES_Y, RES_PITCH = -22.58, 6.0, 3.45
+# bottom band: divider units and their MIM units
+DIV_X, DIV_Y, DIV_PITCH, DIV_L = -66.2, 5.5, 0.95, 50.0
+CAP_Y, CAP_SIZE = 23.0, 6.0
+# MIM units from the left, on the vocm plate, the output plate and the lift's plate; units on one
+# plate stand 0.84 um apart, plates 1.2 um
+CAP_X = [-69.6, -62.76, -55.92, -49.08, -42.24, -34.64, -27.04, -20.2]
+VOCM_Y, SENSE_CAP_Y, LIFT_Y = 21.0, 20.0, 19.0      # lines under the MIM row
+REF_GATE_Y, GATE_Y, DRAIN_CAP_Y = 30.8, 31.8, 32.8  # lines over it, 1.34 um or more from capm
 # vertical straps, left half
-X_OUT, X_SINK_TIES = -79.0, (-70.0, -50.0)
-X_TAIL2_TIE, X_SRC1, X_SRC2, X_VDD_REF = -36.0, -27.0, -28.2, -24.3
-X_KICK_TIE, X_KICK = -16.6, -13.5
+X_OUT, X_SINK_TIE, X_BUS_TIE = -79.0, -77.0, -3.6
+X_DIV_DRAIN, X_DIV_SENSE, X_DIV_VOCM = -74.0, -73.0, -72.0
+X_DIV_LIFT, X_DIV_GATE, X_DIV_REF_GATE = -12.0, -11.0, -10.0
+X_KICK = -13.5
 X_TAIL_TIE, X_O1, X_KICK_GATE, X_TAIL, X_SP, X_NBIAS = -9.5, -8.6, -6.3, -4.8, -3.0, -1.2
+X_DRAIN = -2.1        # sense drains up to the diode on the left, reference drains on the right
 
 
 def strap(pen, x, y0, y1, vias=()):
@@ -320,13 +334,19 @@ def tie(pen, x, y):
     pen.via(x, y, "met1", "met3")
 
 
+def bus_tie(pen, x, y):
+    """vss strap from a substrate tap strip at height y down to the vss bus."""
+    strap(pen, x, BUS_Y, y, vias=(BUS_Y,))
+    pen.via(x, y, "met1", "met3")
+
+
 def centre(box):
     return box.center().x, box.center().y
 
 
 def output_half(pen, side):
     """Output stage, Cc and Rz, and the half of the CMFB and start-up on one side."""
-    o1, out, sen, src1, src2 = ("o1" + side, "out" + side, "sen" + side, "src" + side + "1", "src" + side + "2")
+    o1, out, sen = "o1" + side, "out" + side, "sen" + side
 
     # output PMOS at the outer edge of the top band, gates toward the middle
     drive_y = VDD_BOTTOM - TAP - BAR - 0.25 - 10
@@ -342,8 +362,8 @@ def output_half(pen, side):
                           [([("nbias", 1)] * 25, ["vss" if i % 2 == 0 else out for i in range(26)])], "vss")
     rail(pen, rows, out, LOW_Y + 2.5, 1.5, x0=X_OUT - 0.6)
     nbias_bar = rows[0]["bars"][0][1]
-    for x in X_SINK_TIES:
-        tie(pen, x, ring.bottom + TAP / 2)
+    tie(pen, X_SINK_TIE, ring.bottom + TAP / 2)
+    pen.via(X_SINK_TIE, BUS_Y, "met2", "met3")
     strap(pen, X_OUT, LOW_Y + 2.5, drive_y + 3.0, vias=(LOW_Y + 2.5, drive_y + 3.0))
     pen.text("met3", out, X_OUT, LOW_Y + 8)
 
@@ -356,94 +376,159 @@ def output_half(pen, side):
     pen.via(rz_x, in_y, "met1", "met2")
     strap(pen, rz_x, in_y, o1_y, vias=(in_y, o1_y))
 
-    # CMFB tails, one finger each about a shared vss strip
-    ring, tail_rows = group_at(pen, TAIL2_X, LOW_Y, "n", 10, 1,
-                               [([("nbias", 1)] * 2, [src1, "vss", src2])], "vss")
-    tie(pen, X_TAIL2_TIE, ring.bottom + TAP / 2)
+    # CMFB tail
+    src, gate, ref_gate = "src" + side, "gs" + side, "gr" + side
+    ring, tail_rows = group_at(pen, TAIL2_X, LOW_Y + 1, "n", 9, 1,
+                               [([("nbias", 1)] * 2, [src, "vss", src])], "vss")
+    bus_tie(pen, tail_rows[0]["strips"][1][0], ring.bottom + TAP / 2)
 
-    # sense device split about its vocm reference, A BB A
-    sense = [(sen, 1)]
-    ring, rows = group_at(pen, SENSE_X, LOW_Y, "n", 5, 0.5,
-                          [(sense, ["cmfb", src1]), ([("vocm", 1)] * 2, ["vdd", src2, "vdd"]),
-                           (sense, [src1, "cmfb"])], "vss")
-    both = tail_rows + rows
-    src1_y, src2_y, cmfb_y, vdd_y = LOW_Y + 1.7, LOW_Y + 2.7, LOW_Y + 0.7, LOW_Y + 3.7
-    rail(pen, both, src1, src1_y, LINE)
-    rail(pen, both, src2, src2_y, LINE)
-    rail(pen, rows, "cmfb", cmfb_y, LINE, x1=0)
-    rail(pen, rows, "vdd", vdd_y, LINE, x1=X_VDD_REF + 0.3)
-    strap(pen, X_VDD_REF, vdd_y, VDD_BOTTOM + 2, vias=(vdd_y, VDD_BOTTOM + 2))
-    bars = [bar for net, bar in rows[0]["bars"] + rows[2]["bars"]]
-    vocm_bar = rows[1]["bars"][0][1]
-    sense_y, vocm_y = LOW_Y + 7.7, LOW_Y + 9.5
-    for x, y in [centre(bar) for bar in bars]:
-        strap(pen, x, y, sense_y, vias=(y, sense_y))
-    x, y = centre(vocm_bar)
-    strap(pen, x, y, vocm_y, vias=(y, vocm_y))
-    line(pen, vocm_y, x, 0)
+    # reference diode, one finger on each half, its well on vdd through its own strap
+    ring, diode_rows = group_at(pen, ring.right + 1.2, LOW_Y + 6, "p", 2, 0.5,
+                                [([("ref_gate", 1)], ["ref_drain", "vdd"])], "vdd")
+    vdd_x = diode_rows[0]["strips"][1][0]
+    pen.via(vdd_x, LOW_Y + 7.6, "met1", "met3")
+    strap(pen, vdd_x, LOW_Y + 7.6, VDD_BOTTOM + 2, vias=(VDD_BOTTOM + 2,))
+    diode_bar = diode_rows[0]["bars"][0][1]
+    line(pen, diode_bar.center().y, diode_bar.left, 0)
+
+    # sense pair against its reference, A BB A in finger pairs about shared drains, bars below
+    s, r = (gate, -1), (ref_gate, -1)
+    ring, pair_rows = group_at(pen, ring.right + 1.2, LOW_Y, "n", 10, 0.5,
+                               [([s, s, r, r, r, r, s, s],
+                                 [src, "sense_drain", src, "ref_drain", src, "ref_drain", src, "sense_drain", src])],
+                               "vss")
+    bus_tie(pen, ring.left + 1.0, ring.bottom + TAP / 2)
+    rail(pen, tail_rows + pair_rows, src, SRC_Y, LINE)
+    rail(pen, pair_rows, "sense_drain", DRAIN_Y, LINE, x1=0)
+    rail(pen, diode_rows + pair_rows, "ref_drain", REF_DRAIN_Y, LINE, x1=0)
+    for net, bar in pair_rows[0]["bars"]:
+        x, y = centre(bar)
+        low = GATE_Y if net == gate else REF_GATE_Y
+        strap(pen, x, low, y, vias=(low, y))
 
     # start-up pull-down on the sensed output
-    ring, rows = group_at(pen, KICK_X, LOW_Y, "n", 6, 0.5, [([(sen, 1)], ["kick", "vss"])], "vss")
+    ring, rows = group_at(pen, ring.right + 0.8, LOW_Y, "n", 6, 0.5, [([(sen, 1)], ["kick", "vss"])], "vss")
     x, y = centre(rows[0]["bars"][0][1])
-    strap(pen, x, y, sense_y, vias=(y, sense_y))
-    line(pen, sense_y, bars[0].center().x, x)
-    pen.text("met2", sen, (bars[1].center().x + x) / 2, sense_y)
-    kick_y = LOW_Y + 3.0
-    rail(pen, rows, "kick", kick_y, LINE, x1=0)
-    tie(pen, X_KICK_TIE, ring.bottom + TAP / 2)
+    strap(pen, x, y, SENSE_LINE_Y, vias=(y, SENSE_LINE_Y))
+    line(pen, SENSE_LINE_Y, X_DIV_SENSE, x)
+    pen.text("met2", sen, -45.0, SENSE_LINE_Y)
+    rail(pen, rows, "kick", KICK_Y, LINE, x0=X_KICK - 0.3, x1=0)
+    bus_tie(pen, rows[0]["strips"][1][0], ring.bottom + TAP / 2)
+
+    # Lift sink, on the diode's gate here and on the reference diode's gate on the n half, which
+    # reaches the bottom band through the n half's place of the nbias strap.
+    lift_drain, lift_gate = ("sense_drain", "cmfb") if side == "p" else ("ref_drain", "ref_gate")
+    ring, rows = group_at(pen, ring.right + 0.8, LOW_Y, "n", 2.2, 1,
+                          [([("nbias", 1)], [lift_gate, "vss"])], "vss", dummies=False)
+    bus_tie(pen, rows[0]["strips"][1][0], ring.bottom + TAP / 2)
+    rail(pen, rows, lift_gate, CMFB_Y, LINE, x1=0 if side == "p" else X_NBIAS)
+    x, y = centre(rows[0]["bars"][0][1])
+    nbias_y = nbias_bar.center().y
+    strap(pen, x, y, nbias_y, vias=(y, nbias_y))
 
     # nbias line over every mirror bar of the lower band
-    line(pen, nbias_bar.center().y, nbias_bar.left, 0)
+    line(pen, nbias_y, nbias_bar.left, 0)
 
     # start-up pull-down on o1, in the middle band beside the pair
     ring, rows = group_at(pen, PULL_X, PULL_Y, "n", 0.42, 1, [([("kick", 1)], ["vss", o1])], "vss")
     pull_bar = rows[0]["bars"][0][1]
     rail(pen, rows, o1, PULL_Y + 0.21, 0.3, x1=X_O1)
-    strap(pen, X_KICK, kick_y, KICK_UP_Y + 0.21, vias=(kick_y, pull_bar.center().y, KICK_UP_Y + 0.21))
+    strap(pen, X_KICK, KICK_Y, KICK_UP_Y + 0.21, vias=(KICK_Y, pull_bar.center().y, KICK_UP_Y + 0.21))
     pull_ring = ring
 
-    # tail ties and bias through the lower and bottom bands
-    tie(pen, X_TAIL_TIE, TAIL_Y - TAP_SPACE - TAP / 2)
+    # tail ties and bias
+    bus_tie(pen, X_TAIL_TIE, TAIL_Y - TAP_SPACE - TAP / 2)
     tail_bar_y = TAIL_Y + 10 + 0.42
-    strap(pen, X_NBIAS, nbias_bar.center().y, tail_bar_y, vias=(nbias_bar.center().y, tail_bar_y))
+    if side == "p":
+        strap(pen, X_NBIAS, nbias_y, tail_bar_y, vias=(nbias_y, tail_bar_y))
+    else:
+        ref_gate_y = diode_bar.center().y
+        strap(pen, X_NBIAS, LIFT_Y, ref_gate_y, vias=(LIFT_Y, CMFB_Y, ref_gate_y))
+
+    dividers(pen, side, sen, gate, ref_gate, lift_drain, lift_gate)
     return o1_y, pull_ring
 
 
-def resistors(pen):
-    """Degeneration units along x, stacked with a dummy at each end: p1 p2 p3 n3 n2 n1."""
-    units = []
-    for i in range(8):
-        units.append(res_unit(pen, RES_X, RES_Y + i * RES_PITCH, 2.85, 41, horizontal=True))
+def dividers(pen, side, sen, gate, ref_gate, lift_drain, lift_gate):
+    """Sense and reference dividers of one half and the lift resistor, in one stack of units along
+    x with a dummy at each end, and their MIM units in a row above.
+    Rows from the bottom: dummy, sense 1 to 4, reference 4 to 1, lift, dummy. Neighbouring units
+    of a chain are joined head to head, so each chain turns at every row."""
+    units = [res_unit(pen, DIV_X, DIV_Y + i * DIV_PITCH, 0.35, DIV_L, horizontal=True) for i in range(11)]
 
     # One rpm over the whole stack, because the units' own rpm would stand closer than the
     # 0.84 um rpm spacing.
-    pen.rect("rpm", RES_X - 0.2, RES_Y - 0.2, -RES_X + 0.2, RES_Y + 7 * RES_PITCH + 2.85 + 0.2)
+    length = DIV_L + 2 * RES_HEAD
+    pen.rect("rpm", DIV_X - 0.2, DIV_Y - 0.2, DIV_X + length + 0.2, DIV_Y + 10 * DIV_PITCH + 0.35 + 0.2)
 
-    # dummies to vss
-    for head in units[0]:
-        pen.rect("met1", head.left, 0, head.right, head.bottom + 0.1)
-    top_y = units[7][0].center().y
-    for head in units[7]:
-        pen.via(head.center().x, top_y, "met1", "met2")
-    line(pen, top_y, units[7][0].center().x, units[7][1].center().x, 1.0)
-    strap(pen, 0, VSS_TOP / 2, top_y, vias=(VSS_TOP / 2, top_y))
+    # dummies to vss through a met1 strip beside each end
+    left, right = units[0][0].left - 0.6, units[0][1].right + 0.45
+    for x in (left, right):
+        pen.rect("met1", x - 0.15, 0, x + 0.15, units[10][0].top)
+    for row in (0, 10):
+        pen.rect("met1", left, units[row][0].bottom, units[row][0].right, units[row][0].top)
+        pen.rect("met1", units[row][1].left, units[row][1].bottom, right, units[row][1].top)
 
     # series links between neighbouring heads
-    for lower, end in ((1, 1), (2, 0), (4, 1), (5, 0)):
+    links = {}
+    for lower, end in ((1, 1), (3, 1), (5, 1), (7, 1), (2, 0), (4, 0), (6, 0)):
         a, b = units[lower][end], units[lower + 1][end]
         pen.rect("met1", a.left, a.top - 0.1, a.right, b.bottom + 0.1)
+        links[(lower, end)] = ((a.left + a.right) / 2, (a.top + b.bottom) / 2)
 
-    # chain ends out to the sense groups, both on their own side
-    for pen_side, (first, last) in ((pen, (units[1][0], units[3][1])),
-                                    (pen.mirrored(), (units[6][1], units[4][0]))):
-        first_x = first.center().x if pen_side is pen else -first.center().x
-        last_x = last.center().x if pen_side is pen else -last.center().x
-        pen_side.via(first_x, first.center().y, "met1", "met2")
-        line(pen_side, first.center().y, first_x, X_SRC1)
-        strap(pen_side, X_SRC1, first.center().y, LOW_Y + 1.7, vias=(first.center().y, LOW_Y + 1.7))
-        pen_side.via(last_x, last.center().y, "met1", "met2")
-        line(pen_side, last.center().y, last_x, X_SRC2, 1.0)
-        strap(pen_side, X_SRC2, last.center().y, LOW_Y + 2.7, vias=(last.center().y, LOW_Y + 2.7))
+    def out(point, x_strap, top, vias=()):
+        """From a head or link out to a vertical strap."""
+        x, y = point
+        pen.via(x, y, "met1", "met2")
+        line(pen, y, x, x_strap, 0.3)
+        strap(pen, x_strap, y, top, vias=(y,) + tuple(vias))
+
+    # MIM units from the left: reference 3 2 1 and sense 3 2 on vocm, sense 1 on the output, lift 2 1
+    plates = [mim(pen, x, CAP_Y, CAP_SIZE) for x in CAP_X]
+    for first, last in ((0, 4), (6, 7)):
+        pen.rect("met3", CAP_X[first] - 0.2, CAP_Y - 0.2, CAP_X[last] + CAP_SIZE + 0.2, CAP_Y + CAP_SIZE + 0.2)
+    for first, last in ((0, 2), (3, 5), (6, 7)):
+        pen.rect("met4", plates[first].left, CAP_Y + 2, plates[last].right, CAP_Y + 4)
+
+    def bottom_tab(index, y):
+        x = CAP_X[index] + CAP_SIZE / 2
+        pen.rect("met3", x - 0.25, y - 0.25, x + 0.25, CAP_Y)
+        pen.via(x, y, "met2", "met3")
+        return x
+
+    def top_tab(index, y):
+        x = CAP_X[index] + CAP_SIZE / 2
+        pen.rect("met4", x - 0.25, CAP_Y + CAP_SIZE - 0.2, x + 0.25, y + 0.25)
+        pen.via(x, y, "met2", "met4")
+        return x
+
+    # vocm: sense 4 with reference 4, reference 1, the vocm plate, and on to the centre
+    out(links[(4, 0)], X_DIV_VOCM, VOCM_Y)
+    out(centre(units[8][0]), X_DIV_VOCM, VOCM_Y)
+    pen.via(X_DIV_VOCM, VOCM_Y, "met2", "met3")
+    bottom_tab(2, VOCM_Y)
+    line(pen, VOCM_Y, X_DIV_VOCM, 0)
+
+    # sensed output: sense 1, its plate, and up to the start-up gate
+    out(centre(units[1][0]), X_DIV_SENSE, SENSE_LINE_Y, vias=(SENSE_CAP_Y, SENSE_LINE_Y))
+    line(pen, SENSE_CAP_Y, X_DIV_SENSE, bottom_tab(5, SENSE_CAP_Y))
+
+    # gates: the sense and reference taps, the top plates, and the pair's gate bars
+    out(links[(3, 1)], X_DIV_GATE, GATE_Y, vias=(GATE_Y,))
+    line(pen, GATE_Y, top_tab(4, GATE_Y), X_DIV_GATE)
+    out(links[(5, 1)], X_DIV_REF_GATE, REF_GATE_Y, vias=(REF_GATE_Y,))
+    line(pen, REF_GATE_Y, top_tab(1, REF_GATE_Y), X_DIV_REF_GATE)
+
+    # lift: drain end and top plates toward the centre strap, gate end and bottom plates
+    out(centre(units[9][0]), X_DIV_DRAIN, DRAIN_CAP_Y, vias=(DRAIN_CAP_Y,))
+    line(pen, DRAIN_CAP_Y, X_DIV_DRAIN, X_DRAIN)
+    top_tab(6, DRAIN_CAP_Y)
+    out(centre(units[9][1]), X_DIV_LIFT, LIFT_Y, vias=(LIFT_Y,))
+    line(pen, LIFT_Y, bottom_tab(7, LIFT_Y), 0 if side == "p" else X_NBIAS)
+
+    # vss bus under the lower band, to the rail at the outer edge and near the centre
+    line(pen, BUS_Y, -WIDTH / 2 + 1, 0, 0.6)
+    strap(pen, X_BUS_TIE, VSS_TOP / 2, BUS_Y, vias=(VSS_TOP / 2, BUS_Y))
 
 
 def core():
@@ -464,7 +549,6 @@ def core():
     # HALVES
     o1_y, pull_ring = output_half(pen, "p")
     output_half(pen.mirrored(), "n")
-    resistors(pen)
 
     # INPUT PAIR AND TAIL
     # Both rows carry sp bars on top and sn bars below; row 1 is row 2 turned by 180 degrees
@@ -516,22 +600,24 @@ def core():
     rail(pen, rows, "kick", KICK_UP_Y + 0.21, 0.3)
     kick_gate_y = rows[0]["bars"][0][1].center().y
     load_y = kick_ring.bottom - BAR - 0.25 - 2
-    pairs = ["o1p", "o1n", "o1p", "cmfb", "o1n", "o1p", "o1n"]
+    pairs = ["o1p", "o1n", "o1p", "sense_drain", "o1n", "o1p", "o1n"]
     ring, rows = group_centred(pen, load_y, "p", 2, 0.5,
                                [([("cmfb", -1)] * 14, ["vdd"] + [s for net in pairs for s in (net, "vdd")])], "vdd")
     rail(pen, rows, "o1p", load_y + 0.5, 0.3, x0=X_O1 - 0.3)
     rail(pen, rows, "o1n", load_y + 1.0, 0.3, x1=-X_O1 + 0.3)
-    rail(pen, rows, "cmfb", load_y + 1.5, 0.3)
+    rail(pen, rows, "sense_drain", load_y + 1.5, 0.3)
     load_bar_y = rows[0]["bars"][0][1].center().y
     strap(pen, X_O1, PULL_Y + 0.21, load_y + 0.5, vias=(PULL_Y + 0.21, o1_y, load_y + 0.5))
     strap(pen, -X_O1, rings[0].bottom + TAP + BAR + 1.25, load_y + 1.0, vias=(PULL_Y + 0.21, o1_y, load_y + 1.0))
-    strap(pen, 0, LOW_Y + 0.7, load_y + 1.5, vias=(LOW_Y + 0.7, load_bar_y, load_y + 1.5))
+    strap(pen, 0, LIFT_Y, load_bar_y, vias=(LIFT_Y, CMFB_Y, load_bar_y))
+    strap(pen, X_DRAIN, DRAIN_CAP_Y, load_y + 1.5, vias=(DRAIN_CAP_Y, DRAIN_Y, load_y + 1.5))
+    strap(pen, -X_DRAIN, DRAIN_CAP_Y, REF_DRAIN_Y, vias=(DRAIN_CAP_Y, REF_DRAIN_Y))
     for x in (X_KICK_GATE, -X_KICK_GATE):
         strap(pen, x, pair_top - TAP / 2, kick_gate_y, vias=(kick_gate_y,))
         pen.via(x, pair_top - TAP / 2, "met1", "met3")
 
     # LABELS
-    pen.text("met2", "vocm", 0, LOW_Y + 9.5)
+    pen.text("met2", "vocm", 0, VOCM_Y)
     pen.text("met2", "nbias", -30.0, LOW_Y + 10.42)
     return layout
 
