@@ -283,8 +283,8 @@ at tt for the spread of the idle common mode over mismatch (the row itself takes
   first 8 samples, against 8.4 mV over 24 samples for the degenerated pairs before. Over 24
   samples it was 15.2 mV at four, 18.4 mV at five and about 25 mV at five drawn in units. Runs with
   one group's mismatch switched off showed the CMFB diode against the first-stage loads as the
-  main part: without it the spread at four fell to 7.1 mV, while larger sense devices, tails,
-  sinks or lift resistors changed it by less than a millivolt. A diode at L = 1 um has four times
+  main part: without it the spread at four fell to 7.1 mV, while switching off the mismatch of the
+  sense devices, the tails, the sinks or the lift resistors changed it by less than a millivolt. A diode at L = 1 um has four times
   the area but moved the idle common mode by 56 to 131 mV over the corners against the
   L = 0.5 um loads, so the diode stays matched to the loads, and the attenuation is four, the
   least allowed.
@@ -293,3 +293,27 @@ at tt for the spread of the idle common mode over mismatch (the row itself takes
   sink at 2 um it stood 36.3 mV above vocm at ss_cold with a 1.1 V source, and at 2.4 um 35.6 mV
   below it at ff_cold with a 1.0 V source. At 2.2 um the idle common mode is -1.4 to 9.3 mV and
   the common mode at the peaks -19.7 to 20.7 mV over the four corners and both source levels.
+
+Layout of the CMFB over the full scale
+--------------------------------------
+
+These were met while the core was redrawn with the dividers, each found by ``signoff extract
+signoff/core.toml core`` or by ``signoff run signoff/core.toml --only drc``:
+
+- The start-up strap from the kick rail to the o1 pull-downs and the strap from the lift sink's
+  gate to the nbias line came 0.1 um apart, so LVS found kick merged into nbias. The start-up
+  device now stands between the sense pair and the lift sink, which keeps its own strap clear.
+- On the n half the lift sink's drain rail ran only to the lift strap and missed the drain
+  strip, so the reference gate came apart in two nets. The rail now runs from the strip to the
+  strap that takes the n half's place of the nbias strap.
+- The three gate bars of a sense pair stand 0.29 um apart on one side of the row, and their npc
+  layers came 0.09 um apart against 0.27 um (npc.2). One npc now bridges each gap.
+- Tap rings 0.5 um apart failed psdm spacing (psdm.1, 0.38 um), so the lower-band rings stand
+  0.8 um apart.
+- MIM bottom plates of different nets need 1.2 um (capm.2b), and Magic keeps capm 1.34 um from
+  unrelated metal3 (capm.11), which the via pads of the lines above the row broke at 1.05 um. Units
+  on one plate stand 0.84 um apart and plates 1.2 um, and the lines above the row moved up.
+- A vss tie placed 0.1 um beside a body strip failed metal1 spacing (met1.2), so the ties now sit
+  on the body strips.
+- The res_high_po units of 0.35 um take a single contact column in each head. Extraction read
+  them at l = 50 um, the drawn poly.res length, as with the wider units.
