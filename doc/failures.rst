@@ -261,3 +261,39 @@ faults check found no figure where ``model_pm_test`` should fail. The heavy-load
 model's reach, not a failed simulation, so the bench now prints its figures at the run's load
 and a line with the reason in place of the heavy-load figures, whose row then fails for want of
 a figure. A failed simulation still fails the bench.
+
+Recovery post read the closing switch into the held level
+---------------------------------------------------------
+
+The first recovery post took the held level over the 20 ns up to the clock edge itself, and the
+reset check read the sampled level at that instant. On the generated record of
+``tests/cases/make_recovery_cases.py`` the sample after the edge already carries the dip of the
+closing switches, so interpolation to the edge drew 227 mV into a window that must be flat within
+a quarter of the band, and the post refused every record. Both now stop at the last sample not
+after the edge, as the step post does.
+
+Reference cut after a supply ramp leaves the outputs driven
+-----------------------------------------------------------
+
+The driver has no power-down pin, so the ``bias_off`` bench takes ibias to zero. Cut while the
+driver runs, the supply current falls to 0.21 to 0.53 uA and both outputs go to the source common
+mode through the feedback network. After a supply ramp with ibias already at zero, the first-stage
+outputs float with no current in the input pair or its loads, stay near 0.9 V and leave each
+output PMOS on, so the outputs sit at 1.20 to 1.46 V and the supply carries 25 to 74 uA into the
+feedback network at 20 us (``signoff sim signoff/driver.toml bias_off`` at the four corners). A
+1 ms run at tt showed it still falling slowly (41 uA), because leakage alone moves those nodes.
+The state is set by leakage and history, so the datasheet must not promise a power-down by the
+reference. A fix belongs in the core or the bias (a pull-up on each first-stage output that nbias
+releases, or a power-down pin) and is not made here.
+
+Output common mode off vocm at ss_cold away from 0.9 V
+------------------------------------------------------
+
+Sweeping ``vocm_dc`` from 0.7 to 1.1 V in 50 mV steps (``signoff sim`` of ``settle``,
+``loop_diff``, ``loop_test``, ``loop_cm`` and ``swing`` with ``--at vocm_dc=...``), the idle output
+common mode stays within 50 mV of vocm at ss_cold only from 0.85 to 0.95 V: it is 52.4 mV off at
+0.8 V and 71.6 mV at 1.0 V, and at 1.1 V the outputs stop following the input. The other corners
+hold from 0.8 to 1.1 V (tt, ff_cold) or 0.75 to 1.1 V (ss_hot). The cause is the window of the NMOS
+sense gates at ss_cold, which the CMFB attenuator of the full-scale work is meant to widen. The
+same window shows in the ``sample`` bench, where the output common mode sits 250 mV above vocm at
+ss_cold with 0.8 V differential held. No fix is made in this change.

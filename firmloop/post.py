@@ -20,6 +20,7 @@ from firmloop.reading import (
     spectrum_slope_sigma,
 )
 from firmloop.record import flat_mean, sample_before
+from firmloop.recovery import recovery_figures
 from firmloop.screen import margin_from_overshoot
 from firmloop.spectrum import thd_db
 from firmloop.startup import startup_time
@@ -541,6 +542,12 @@ def build_parser():
         "--at", type=list_of(positive), required=True, help="frequencies in Hz"
     )
     rejection.set_defaults(handler=rejection_figures)
+
+    recovery = modes.add_parser("recovery", help="recovery of the converter's sampling capacitors")
+    recovery.add_argument(
+        "--levels", type=list_of(finite), required=True, help="held differential levels in V"
+    )
+    recovery.set_defaults(handler=recovery_figures)
     return parser
 
 
