@@ -3,14 +3,16 @@ distortion and output common mode of the driver with a 1 MHz sine
 .include $ROOT/circuits/core.spice
 .include $ROOT/benches/fixture.spice
 .param mode=0 ramp=0
-* differential output peak to peak at the nominal gain of two, so each source swings vout_pp/8
-* (0.2 V per side for the converter's 1.6 V full scale)
+* differential output peak to peak; each source swings vout_pp/8 at the nominal gain of two,
+* raised by the source resistance against the 5 kOhm input units (0.202 V per side for the
+* converter's 1.6 V full scale with 50 Ohm)
 .param vout_pp=1
+.param source_amplitude={vout_pp/8*(1+rsrc/5k)}
 .options reltol=1e-5 method=gear
 
 xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
-vsig_p sigp 0 sin({vcm_src} {vout_pp/8} 1meg)
-vsig_n sign 0 sin({vcm_src} {-vout_pp/8} 1meg)
+vsig_p sigp 0 sin({vcm_src} {source_amplitude} 1meg)
+vsig_n sign 0 sin({vcm_src} {-source_amplitude} 1meg)
 
 .control
 set wr_singlescale

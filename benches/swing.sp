@@ -8,7 +8,10 @@ output swing of the driver at gain of two within 0.1% of its small-signal gain
 xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
 
 * differential source about vcm_src, zero for the operating point and a ramp in the transient
-vdiff diff 0 dc 0 pwl(0 -0.8 1m 0.8)
+* The transient starts from zero input too, because an operating point that fails to converge
+* falls back on a transient one at the time-zero values (seen at ss_cold on the extracted core).
+* The first 40 us take the input to the ramp's start and are not written.
+vdiff diff 0 dc 0 pwl(0 0 20u 0 40u -0.8 1.04m 0.8)
 vsource_cm source_cm 0 {vcm_src}
 esig_p sigp source_cm diff 0 0.5
 esig_n sign source_cm diff 0 -0.5
@@ -34,7 +37,7 @@ let outn = v(outn)
 let vocm = v(vocm)
 wrdata op.dat outp outn vocm
 
-tran 1u 1m
+tran 1u 1.04m 40u
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata swing.dat vin vout

@@ -14,10 +14,8 @@ LEVELS = "0.8,0.4,0.2"
 
 
 @pytest.fixture(scope="module")
-def cases(tmp_path_factory):
-    root = tmp_path_factory.mktemp("recovery")
-    CASES["write_cases"](root)
-    return root
+def cases():
+    return ROOT / "tests" / "cases"
 
 
 def run(monkeypatch, capsys, folder, *argv):

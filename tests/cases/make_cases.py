@@ -4,6 +4,7 @@ Run `python3 tests/cases/make_cases.py` after changing a waveform here; the
 tests check that the committed files match what this script writes.
 """
 
+import runpy
 import sys
 from pathlib import Path
 
@@ -406,6 +407,9 @@ def write_cases(root=HERE):
     write_slew(root / "slew")
     write_swing(root / "swing")
     write_rejection(root / "rejection")
+
+    # recovery records of the sample bench, from their own generator
+    runpy.run_path(str(HERE / "make_recovery_cases.py"))["write_cases"](root)
 
 
 if __name__ == "__main__":

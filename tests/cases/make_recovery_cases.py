@@ -1,8 +1,5 @@
-"""Writes sample.dat records for the recovery tests from closed-form waveforms.
-
-The tests write them into a temporary folder on each run: test_post holds every .dat file under
-tests/cases equal to the output of make_cases.py.
-"""
+"""Writes sample.dat records for the recovery tests from closed-form waveforms. make_cases.py
+calls it, so the records are written and committed with the other cases."""
 
 import runpy
 import sys
@@ -120,6 +117,4 @@ def write_cases(root):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: make_recovery_cases.py FOLDER")
-    write_cases(sys.argv[1])
+    write_cases(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE)
