@@ -2,13 +2,15 @@ SIGNOFF ?= signoff
 BASE_PYTHON ?= /usr/bin/python3
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model
+BENCHES = settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model \
+          well swing sample hold_diff hold_cm
 CONFIGS = $(wildcard signoff/*.toml)
 
 # The benches' post steps call python3, so the project's environment goes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread datasheet screen-step
+.PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread datasheet screen-step \
+        vocm-range
 
 # PYTHON ENVIRONMENT
 # Built once from requirements.txt, and again only when that file changes.
@@ -83,3 +85,8 @@ screen-step: $(VENV)/installed layout
 # doc/datasheet.rst
 datasheet: $(VENV)/installed layout
 	$(PYTHON) scripts/datasheet.py
+
+# the closed-loop, stability and full-scale rows over the vocm level at the four corners, outside
+# CI, into runs/vocm_range.md
+vocm-range: $(VENV)/installed layout
+	$(PYTHON) scripts/vocm_range.py

@@ -31,3 +31,9 @@ ctst_p tstp 0 {cpin}
 rtst_p tstp 0 1meg
 ctst_n tstn 0 {cpin}
 rtst_n tstn 0 1meg
+
+* DC START
+* The operating point starts its search with both outputs at 0.9 V. Without this the solver
+* failed on the extracted core in the open-loop deck at ff_cold and fell back on a transient
+* operating point, in which the gates' 1 TH bias path had not settled.
+.nodeset v(outp)=0.9 v(outn)=0.9

@@ -32,15 +32,12 @@ HEADROOM_GROUPS = [
     ("first-stage load", ["load_p", "load_n"]),
     ("output drive", ["drive_p", "drive_n"]),
     ("output sink", ["sink_p", "sink_n"]),
-    ("CMFB sense", ["sense_p", "sense_n"]),
-    ("CMFB reference", ["ref_p", "ref_n"]),
-    ("CMFB tail", ["cmfb_tail_p1", "cmfb_tail_p2", "cmfb_tail_n1", "cmfb_tail_n2"]),
+    ("CMFB sense", ["cmfb_sense_p", "cmfb_sense_n"]),
+    ("CMFB reference", ["cmfb_ref_p", "cmfb_ref_n"]),
+    ("CMFB tail", ["cmfb_tail_p", "cmfb_tail_n"]),
+    ("CMFB diode and its copy", ["cmfb_diode", "cmfb_diode_ref"]),
+    ("CMFB lift sinks", ["cmfb_sink", "cmfb_sink_ref"]),
 ]
-HEADROOM_REST = {
-    "input pair": "pair_margin_mv", "input tail": "tail_margin_mv", "first-stage load": "load_margin_mv",
-    "output drive": "drive_margin_mv", "output sink": "sink_margin_mv", "CMFB sense": "sense_margin_mv",
-    "CMFB reference": "ref_margin_mv", "CMFB tail": "cmfb_tail_margin_mv",
-}
 
 
 class Run:
@@ -183,6 +180,12 @@ def row_cell(run, spec_name):
     return "no figure"
 
 
+def headroom_rest(run, names):
+    values = [run.figures.get(f"{name}_rest_mv") for name in names]
+    values = [value for value in values if value is not None]
+    return min(values) if values else None
+
+
 def headroom_cell(run, names, suffixes):
     values = [run.figures.get(f"{name}_{suffix}_mv") for name in names for suffix in suffixes]
     values = [value for value in values if value is not None]
@@ -256,8 +259,8 @@ def write_record(runs, corners):
         "",
         "## Saturation margins",
         "",
-        "From `headroom`, |Vds| - Vdsat in mV. Each cell gives the margin at rest, then the least over "
-        "both devices of the group at the two peaks of the 1 V peak-to-peak distortion run (0.125 V per "
+        "From `headroom`, |Vds| - Vdsat in mV. Each cell gives the least margin of the group at rest, then "
+        "the least over the group at the two peaks of the 1.6 V peak-to-peak full scale (0.2 V per "
         "side at the input, held at DC). A negative margin is in triode and is in bold. The last line "
         "gives the output common mode above vocm in mV, at rest and the larger of the two peaks.",
         "",
@@ -268,7 +271,7 @@ def write_record(runs, corners):
         cells = []
         for name in names:
             run = by_key[("headroom", name)]
-            rest = run.figures.get(HEADROOM_REST.get(group, ""))
+            rest = headroom_rest(run, members)
             peak = headroom_cell(run, members, ["pos", "neg"])
             cells.append(f"{short(rest) or '-'} / {peak or '-'}" if run.figures else "no run")
         lines.append(f"| {group} | " + " | ".join(cells) + " |")
@@ -276,7 +279,7 @@ def write_record(runs, corners):
     for name in names:
         figures = by_key[("headroom", name)].figures
         peaks = [figures[key] for key in ("cm_error_pos_mv", "cm_error_neg_mv") if key in figures]
-        cells.append(f"{short(figures.get('cm_error_mv')) or '-'} / {short(max(peaks)) if peaks else '-'}")
+        cells.append(f"{short(figures.get('cm_error_rest_mv')) or '-'} / {short(max(peaks)) if peaks else '-'}")
     lines.append("| output common mode above vocm | " + " | ".join(cells) + " |")
 
     lines += [

@@ -22,7 +22,8 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 SAMPLES = 8
 CORES = 4
 CORNER_BENCHES = ["settle", "loop_diff", "loop_test", "loop_cm", "openloop", "noise", "function",
-                  "startup", "screen", "noise_pins", "model", "slew", "swing", "rejection"]
+                  "startup", "screen", "noise_pins", "model", "slew", "swing", "rejection", "well", "sample",
+                  "hold_diff", "hold_cm", "source", "bias_off"]
 SAMPLE_BENCHES = ["settle", "rejection"]
 
 # The noise gain of the inverting stage, 1 + Rf/Ri, is 3 by the unit count of the network.
@@ -59,10 +60,39 @@ SECTIONS = [
             "1.98 to 2.02", digits=4, corners=["tt"], statistic="max"),
         Row("Slew rate, rising", "1.6 V differential step", "slew.slew_rise_v_per_us", "V/us"),
         Row("Slew rate, falling", "1.6 V differential step", "slew.slew_fall_v_per_us", "V/us"),
-        Row("Output swing at 0.1% gain error", "differential, peak to peak, DC", "swing.swing_vpp", "V"),
+        Row("Output swing at 0.1% gain error", "differential, peak to peak, 1 ms ramp", "swing.swing_vpp",
+            "V", "at least 1.6", at="vcm_src_1.0"),
+        Row("Output swing at 0.1% gain error", "the same, 1.1 V source", "swing.swing_vpp", "V",
+            "at least 1.6", at="vcm_src_1.1"),
         Row("Total harmonic distortion", "1 MHz, 1 V p-p differential output", "function.thd_db", "dB",
             "at most -60", corners=["tt"]),
         Row("Output noise", "1 kHz to 1 GHz, differential", "noise.vn_uv", "uV rms", "at most 450"),
+    ]),
+    ("Full scale, 1.6 V p-p differential", [
+        *[row for source in ("1.0", "1.1") for row in (
+            Row("Total harmonic distortion", f"1 MHz, {source} V source", "function.thd_db", "dB",
+                "at most -66", at=f"vcm_src_{source}_vout_pp_1.6"),
+            Row("Output common mode at the peaks against vocm", f"1 MHz, {source} V source",
+                "function.cm_peak_mv", "mV", "within 50", at=f"vcm_src_{source}_vout_pp_1.6"),
+        )],
+    ]),
+    ("The converter's sampling", [
+        Row("Recovery to 0.1% after the switch closes", "2 pF reset to vocm, 0.8 V held",
+            "sample.recovery_ns_800mv", "ns"),
+        Row("Recovery to 0.1% after the switch closes", "0.4 V held", "sample.recovery_ns_400mv", "ns"),
+        Row("Recovery to 0.1% after the switch closes", "0.2 V held", "sample.recovery_ns_200mv", "ns"),
+        Row("Recovery to 0.1%, worst", "", "sample.recovery_ns", "ns", "at most 80"),
+        Row("Phase margin, gain of two, hold phase", "switches open, no 2 pF", "hold_diff.pm_deg", "deg",
+            "at least 55"),
+        Row("Common-mode loop phase margin, hold phase", "worse of both modes", "hold_cm.pm_deg", "deg",
+            "at least 45"),
+    ]),
+    ("Inputs and source", [
+        Row("Gain from the source", "0 Ohm per side", "source.gain_rs0", "V/V", digits=4),
+        Row("Gain from the source", "50 Ohm per side", "source.gain_rs50", "V/V", digits=4),
+        Row("Gain from the source", "500 Ohm per side", "source.gain_rs500", "V/V", digits=4),
+        Row("Input resistance per side", "differential drive", "source.rin_kohm", "kOhm"),
+        Row("Input resistance per side", "common-mode drive", "source.rin_cm_kohm", "kOhm"),
     ]),
     ("Loop stability", [
         Row("Phase margin, gain of two", "Tian's method", "loop_diff.pm_deg", "deg", "at least 55"),
@@ -138,6 +168,18 @@ SECTIONS = [
     ("Supply", [
         Row("Supply current", "idle", "settle.idd_ma", "mA", "at most 2 at tt"),
         Row("Start-up", "from a 1 us supply ramp", "startup.settle_us", "us", "at most 10"),
+        Row("Supply current, test mode less normal mode", "1.0 V source", "well.idd_test_ua", "uA",
+            "within 30", at="vcm_src_1.0"),
+        Row("Supply current, test mode less normal mode", "1.1 V source", "well.idd_test_ua", "uA",
+            "within 30", at="vcm_src_1.1"),
+        Row("Gain-switch well against its output", "test mode, worse side", "well.well_test_mv", "mV",
+            "within 20", at="vcm_src_1.0", digits=2),
+        Row("Supply current, ibias at zero", "after a 1 us supply ramp", "bias_off.idd_ua_ramp", "uA"),
+        Row("Outputs, ibias at zero", "after a 1 us supply ramp, outp", "bias_off.outp_v_ramp", "V"),
+        Row("Outputs, ibias at zero", "outn", "bias_off.outn_v_ramp", "V"),
+        Row("Supply current, ibias cut", "20 us after the cut", "bias_off.idd_ua_cut", "uA"),
+        Row("Outputs, ibias cut", "outp", "bias_off.outp_v_cut", "V"),
+        Row("Outputs, ibias cut", "outn", "bias_off.outn_v_cut", "V"),
     ]),
 ]
 
