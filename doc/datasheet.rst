@@ -132,6 +132,73 @@ capacitors follow the process: high with ss and low with ff.
      - 1.0
      - least headroom
 
+Full scale and the converter
+----------------------------
+
+The converter's full scale is 1.6 V peak to peak differential, 0.5 V to 1.3 V on each output
+about a 0.9 V common mode. At every corner and with the source common mode at 1.0 V and at
+1.1 V, a 1 MHz sine at full scale keeps the distortion at -66 dB or less, the output common mode
+at its peaks within 50 mV of ``vocm``, and the swing at 0.1% gain error at 1.6 V or more (the
+full-scale rows of the table below). The CMFB senses each output through a divider of four, so
+its sense devices stay in saturation over the whole range, and each gain-switch well sits at
+``vss`` in normal mode, so that no junction of the off switch conducts at the positive peaks.
+
+The converter resets its 2 pF sampling capacitor per side to ``vocm`` and closes its switch onto
+the held outputs at the start of each track phase. Between the track phases only the open
+switches and the test pins load the outputs. The ``sample`` bench holds 0.8, 0.4 and 0.2 V
+differential, closes a bootstrapped NMOS switch per side onto 2 pF reset to 0.9 V, and times the
+differential voltage on the two capacitors into 0.1% of the held level. The hold-phase benches
+give both loops' margins with the switches open and no 2 pF on the outputs.
+
+Integration
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Voltage range
+     - Notes
+   * - ``vdd``
+     - 1.62 V to 1.98 V
+     - ``vss`` at 0 V
+   * - ``ibias``
+     - 0.62 V to 0.71 V
+     - the reference diode at 20 uA into the pin (``swing`` runs of ``make datasheet``)
+   * - ``inp``, ``inn``
+     - 0.8 V to 1.3 V
+     - source common mode 1.0 V to 1.1 V, 0.2 V per side at full scale
+   * - ``outp``, ``outn``
+     - 0.5 V to 1.3 V
+     - the converter's full scale about ``vocm``
+   * - ``vocm``
+     - VOCMRANGE
+     - driven through 1 kOhm in every bench; the range over which every row of the table holds
+   * - ``test``
+     - ``vss`` or ``vdd``
+     - a static level
+   * - ``tstp``, ``tstn``
+     - 0 V to ``vdd``
+     - open in normal mode, where the probe may hold them at 0 V; they follow the outputs through
+       the pin path in test mode
+
+Each input sees its 5 kOhm input resistor into the summing node, which the loop holds still for
+a differential signal, so the input resistance per side is the input unit's (4.2 to 6.0 kOhm
+over the corners' resistor spread) and the gain from a source of Rs per side is about
+2 x 5 kOhm / (5 kOhm + Rs). A common-mode input sees the input and feedback units in series,
+about 15 kOhm per side. The table below gives both, and the gain from 0, 50 and 500 Ohm, at
+every corner (``source`` bench). The gain rows of this datasheet are taken at the inputs, so
+they leave the source out.
+
+The driver has no power-down pin. With ``ibias`` at zero the input pair, the tails and the sinks
+carry no current, but the output stages are not held off. Cut while the driver runs, the
+supply current falls below a microamp and the outputs settle at the source common mode through
+the feedback network. Powered up with ``ibias`` already at zero, the first-stage outputs are left
+to leakage, each output PMOS stays partly on, and 20 us after the ramp the outputs sit 0.14 to
+0.28 V above ``vocm`` with 6 to 32 uA of supply current, a state set by leakage and history
+(``bias_off`` bench, rows under Supply). A converter that needs the outputs at a known level while the driver is off must
+provide it.
+
 Electrical characteristics
 --------------------------
 
@@ -155,7 +222,7 @@ the size or sign of the step, and it carries no slewing.
 
 Written by ``make datasheet`` from one run of these commands:
 
-- ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model slew swing rejection -j 4 --samples 0 --out build/datasheet/corners``
+- ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model slew swing rejection well sample hold_diff hold_cm source bias_off -j 4 --samples 0 --out build/datasheet/corners``
 - ``signoff sim signoff/driver.toml settle rejection -j 4 --samples 8 --out build/datasheet/samples --corner tt``
 
 signoff's note of the cells simulated from SPICE, for every bench: Schematic of bias, feedback, test_mux.
@@ -174,19 +241,19 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Settling, 0.5 V differential step to 0.1%
      - 
-     - 25.4
-     - 34.1
-     - 22.9
-     - 26.4
+     - 28.4
+     - 37
+     - 22.3
+     - 30
      - ns
      - at most 80
      - extracted core
    * - Settling, 0.5 V step, model
      - 
-     - 20
-     - 33.4
-     - 18.8
-     - 25.9
+     - 25.6
+     - 33.7
+     - 19.6
+     - 26.5
      - ns
      - 
      - model
@@ -201,7 +268,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Closed-loop gain magnitude, least
      - 8 mismatch samples
-     - 1.99
+     - 1.993
      - 
      - 
      - 
@@ -210,7 +277,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Closed-loop gain magnitude, greatest
      - 8 mismatch samples
-     - 2.001
+     - 2.003
      - 
      - 
      - 
@@ -220,33 +287,42 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - Slew rate, rising
      - 1.6 V differential step
      - 68.1
-     - 58.4
-     - 78.9
-     - 58.4
+     - 60.2
+     - 77
+     - 61.6
      - V/us
      - 
      - extracted core
    * - Slew rate, falling
      - 1.6 V differential step
-     - 68.1
-     - 58.2
-     - 79.6
-     - 58.2
+     - 68
+     - 60.1
+     - 76.9
+     - 61.4
      - V/us
      - 
      - extracted core
    * - Output swing at 0.1% gain error
-     - differential, peak to peak, DC
-     - 2.4
-     - 1.22
-     - 2.26
-     - 1.43
+     - differential, peak to peak, 1 ms ramp
+     - 2.86
+     - 2.61
+     - 2.64
+     - 2.83
      - V
-     - 
+     - at least 1.6
+     - extracted core
+   * - Output swing at 0.1% gain error
+     - the same, 1.1 V source
+     - 3.05
+     - 2.48
+     - 2.81
+     - 2.3
+     - V
+     - at least 1.6
      - extracted core
    * - Total harmonic distortion
      - 1 MHz, 1 V p-p differential output
-     - -88.8
+     - -99.5
      - 
      - 
      - 
@@ -255,12 +331,186 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Output noise
      - 1 kHz to 1 GHz, differential
-     - 345
-     - 380
-     - 317
-     - 304
+     - 360
+     - 397
+     - 330
+     - 319
      - uV rms
      - at most 450
+     - extracted core
+
+.. list-table:: Full scale, 1.6 V p-p differential
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - Unit
+     - Limit
+     - From
+   * - Total harmonic distortion
+     - 1 MHz, 1.0 V source
+     - -86.8
+     - -84.3
+     - -85.7
+     - -92.9
+     - dB
+     - at most -66
+     - extracted core
+   * - Output common mode at the peaks against vocm
+     - 1 MHz, 1.0 V source
+     - -11.5
+     - -2.53
+     - -19.9
+     - 3.55
+     - mV
+     - within 50
+     - extracted core
+   * - Total harmonic distortion
+     - 1 MHz, 1.1 V source
+     - -91.1
+     - -85.7
+     - -90.4
+     - -86.1
+     - dB
+     - at most -66
+     - extracted core
+   * - Output common mode at the peaks against vocm
+     - 1 MHz, 1.1 V source
+     - -0.0754
+     - 6.89
+     - -5.1
+     - 19.5
+     - mV
+     - within 50
+     - extracted core
+
+.. list-table:: The converter's sampling
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - Unit
+     - Limit
+     - From
+   * - Recovery to 0.1% after the switch closes
+     - 2 pF reset to vocm, 0.8 V held
+     - 28.7
+     - 25.6
+     - 24.2
+     - 27.3
+     - ns
+     - 
+     - extracted core
+   * - Recovery to 0.1% after the switch closes
+     - 0.4 V held
+     - 26.4
+     - 24.3
+     - 21.8
+     - 23.9
+     - ns
+     - 
+     - extracted core
+   * - Recovery to 0.1% after the switch closes
+     - 0.2 V held
+     - 25.8
+     - 24
+     - 21.2
+     - 18
+     - ns
+     - 
+     - extracted core
+   * - Recovery to 0.1%, worst
+     - 
+     - 28.7
+     - 25.6
+     - 24.2
+     - 27.3
+     - ns
+     - at most 80
+     - extracted core
+   * - Phase margin, gain of two, hold phase
+     - switches open, no 2 pF
+     - 75.5
+     - 77.1
+     - 74.1
+     - 76.6
+     - deg
+     - at least 55
+     - extracted core
+   * - Common-mode loop phase margin, hold phase
+     - worse of both modes
+     - 71.1
+     - 74.9
+     - 67.5
+     - 74.1
+     - deg
+     - at least 45
+     - extracted core
+
+.. list-table:: Inputs and source
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - Unit
+     - Limit
+     - From
+   * - Gain from the source
+     - 0 Ohm per side
+     - 1.997
+     - 1.996
+     - 1.997
+     - 1.996
+     - V/V
+     - 
+     - extracted core
+   * - Gain from the source
+     - 50 Ohm per side
+     - 1.977
+     - 1.979
+     - 1.973
+     - 1.978
+     - V/V
+     - 
+     - extracted core
+   * - Gain from the source
+     - 500 Ohm per side
+     - 1.815
+     - 1.843
+     - 1.783
+     - 1.83
+     - V/V
+     - 
+     - extracted core
+   * - Input resistance per side
+     - differential drive
+     - 5.01
+     - 6.02
+     - 4.17
+     - 5.51
+     - kOhm
+     - 
+     - extracted core
+   * - Input resistance per side
+     - common-mode drive
+     - 15.7
+     - 18.8
+     - 13.1
+     - 17.5
+     - kOhm
+     - 
      - extracted core
 
 .. list-table:: Loop stability
@@ -277,37 +527,37 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Phase margin, gain of two
      - Tian's method
-     - 72.7
-     - 75.5
-     - 70
-     - 76.3
+     - 67.9
+     - 70.4
+     - 65.8
+     - 70.2
      - deg
      - at least 55
      - extracted core
    * - Crossover, gain of two
      - 
-     - 29.8
-     - 22.5
-     - 38
-     - 30.1
+     - 29.1
+     - 22
+     - 37.3
+     - 29.1
      - MHz
      - 
      - extracted core
    * - Gain margin, gain of two
      - 
-     - 21.9
-     - 22.9
-     - 21
-     - 21.4
+     - 22.2
+     - 23.9
+     - 20.8
+     - 23.2
      - dB
      - 
      - extracted core
    * - Phase margin, test mode
      - test pins loaded
-     - 58.1
-     - 61.9
-     - 54.8
-     - 63
+     - 57.7
+     - 61.6
+     - 54.5
+     - 62.7
      - deg
      - at least 45
      - extracted core
@@ -315,53 +565,53 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 
      - 17.5
      - 19.3
-     - 16.2
-     - 18.8
+     - 16.1
+     - 18.6
      - dB
      - 
      - extracted core
    * - Common-mode loop phase margin
      - worse of both modes
-     - 77.9
-     - 80.2
-     - 75.3
-     - 83
+     - 68.3
+     - 72.5
+     - 64.5
+     - 71.7
      - deg
      - at least 45
      - extracted core
    * - Common-mode loop gain margin
      - worse of both modes
-     - 29.6
-     - 30.4
-     - 28.4
-     - 29.3
+     - 23.7
+     - 25.7
+     - 22
+     - 26.4
      - dB
      - 
      - extracted core
    * - Phase margin, gain of two, model
      - 
-     - 73.5
-     - 76.2
-     - 70.8
-     - 77
+     - 68.5
+     - 70.9
+     - 66.4
+     - 71
      - deg
      - 
      - model
    * - Phase margin, test mode, model
      - 
-     - 58.8
-     - 62.6
-     - 55.5
-     - 63.9
+     - 58.4
+     - 62.3
+     - 55.2
+     - 63.6
      - deg
      - at least 45
      - model
    * - Model against Tian's method
      - larger of both modes
-     - 0.77
      - 0.72
-     - 0.85
-     - 0.91
+     - 0.72
+     - 0.7
+     - 0.9
      - deg
      - at most 4
      - model
@@ -380,19 +630,19 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - DC open-loop gain
      - differential
-     - 67.1
-     - 64.7
-     - 68.4
-     - 66.1
+     - 66.8
+     - 64.4
+     - 68.1
+     - 65.9
      - dB
      - at least 60
      - extracted core
    * - Unity-gain bandwidth
      - into 2 pF per side
-     - 88.1
-     - 67.2
+     - 88.5
+     - 67.4
      - 112
-     - 99.3
+     - 99.7
      - MHz
      - at least 60 at ss (stretch)
      - extracted core
@@ -411,7 +661,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - CMRR, 1 kHz
      - worst of 8 mismatch samples
-     - 52
+     - 53.5
      - 
      - 
      - 
@@ -420,7 +670,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - CMRR, 10 MHz
      - worst of 8 mismatch samples
-     - 52
+     - 53.6
      - 
      - 
      - 
@@ -429,7 +679,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - PSRR, 1 kHz
      - worst of 8 mismatch samples
-     - 90.8
+     - 90.2
      - 
      - 
      - 
@@ -438,7 +688,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - PSRR, 10 MHz
      - worst of 8 mismatch samples
-     - 53.2
+     - 51.2
      - 
      - 
      - 
@@ -447,34 +697,34 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Input common mode to output common mode, 1 kHz
      - 
-     - 31.5
-     - 31.5
-     - 31.1
-     - 28.2
+     - 27.5
+     - 27.3
+     - 27
+     - 25.3
      - dB
      - 
      - extracted core
    * - Supply to output common mode, 1 kHz
      - 
-     - 46.4
-     - 39.8
-     - 51.4
-     - 32.2
+     - 44.8
+     - 42.5
+     - 46
+     - 40.5
      - dB
      - 
      - extracted core
    * - Supply to output common mode, 10 MHz
      - 
-     - 7.31
-     - 5.31
-     - 9.43
-     - 6.51
+     - 4.2
+     - 2.7
+     - 5.99
+     - 4.32
      - dB
      - 
      - extracted core
    * - Output offset, sigma
      - 8 mismatch samples
-     - 3.53
+     - 3.96
      - 
      - 
      - 
@@ -483,7 +733,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Input-referred offset, sigma
      - 8 samples, output over the noise gain of 3
-     - 1.18
+     - 1.32
      - 
      - 
      - 
@@ -492,10 +742,10 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Output common mode against vocm
      - idle
-     - 17.4
-     - 20.7
-     - 15.9
-     - 26.3
+     - 1.32
+     - 7.3
+     - -2.53
+     - 5.11
      - mV
      - within 50
      - extracted core
@@ -514,73 +764,73 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Phase margin, test mode
      - 10 pF on each test pin
-     - 50.3
-     - 54.4
-     - 47.8
-     - 61.2
+     - 50
+     - 54
+     - 47.6
+     - 59.9
      - deg
      - at least 45
      - extracted core
    * - Screening step overshoot
      - 150 mV step, read at the test pins, 1 pF
-     - 9.4
-     - 6.07
-     - 12.3
-     - 4.78
+     - 9.61
+     - 6.28
+     - 12.5
+     - 4.99
      - %
      - at most the screening limit
      - extracted core
    * - Margin mapped from the overshoot
      - second-order relation, 1 pF
-     - 59.3
-     - 63.3
-     - 56
-     - 64.9
+     - 59
+     - 63
+     - 55.8
+     - 64.6
      - deg
      - 
      - extracted core
    * - Mapped margin against Tian's method
      - 1 pF
-     - 1.2
      - 1.3
-     - 1.2
+     - 1.4
+     - 1.3
      - 1.9
      - deg
      - at most 3 (stretch)
      - extracted core
    * - Screening step overshoot
      - 10 pF, beyond the screen's pin load
-     - 16.1
-     - 12.4
-     - 18.4
-     - 4.04
+     - 16.2
+     - 12.6
+     - 18.3
+     - 5.52
      - %
      - 
      - extracted core
    * - Mapped margin against Tian's method
      - 10 pF
-     - 1.7
-     - 1.5
      - 1.9
-     - 4.7
+     - 1.7
+     - 2.3
+     - 4
      - deg
      - at most 3
      - extracted core
    * - Step at the pins against its expected size
      - 1 pF
      - -0.14
-     - -0.25
+     - -0.26
      - -0.14
-     - 0.13
+     - -0.14
      - %
      - within 5
      - extracted core
    * - Pin path, switch and Riso
      - 
-     - 228
-     - 324
-     - 182
-     - 411
+     - 227
+     - 317
+     - 181
+     - 373
      - Ohm
      - 
      - model
@@ -589,7 +839,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 271
      - 298
      - 248
-     - 233
+     - 234
      - uV rms
      - 
      - extracted core
@@ -626,37 +876,37 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - A0, normal mode
      - 
-     - 67.13
-     - 64.68
-     - 68.38
-     - 66.1
+     - 66.84
+     - 64.42
+     - 68.06
+     - 65.95
      - dB
      - 
      - model
    * - fp1, normal mode
      - 
-     - 40.2
-     - 40.1
-     - 44.9
-     - 45.4
+     - 41.5
+     - 41.3
+     - 46.5
+     - 46
      - kHz
      - 
      - model
    * - fp2, normal mode
      - 
-     - 172
-     - 157
-     - 189
-     - 10000
+     - 160
+     - 119
+     - 200
+     - 5453
      - MHz
      - 
      - model
    * - fz, normal mode
      - negative in the right half plane
-     - 542
-     - 484
-     - 639
-     - -992
+     - 393
+     - 227
+     - 665
+     - -1881
      - MHz
      - 
      - model
@@ -680,46 +930,46 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - model
    * - Csum, normal mode
      - 
-     - 278
-     - 260
-     - 298
-     - 281
+     - 450
+     - 456
+     - 445
+     - 478
      - fF
      - 
      - model
    * - A0, test mode
      - 
-     - 65.24
-     - 63
-     - 66.39
-     - 64.68
+     - 65
+     - 62.8
+     - 66.12
+     - 64.61
      - dB
      - 
      - model
    * - fp1, test mode
      - 
-     - 49.2
-     - 47.8
-     - 55.6
-     - 52.9
+     - 50.4
+     - 48.8
+     - 57.1
+     - 53.2
      - kHz
      - 
      - model
    * - fp2, test mode
      - 
-     - 110
-     - 94.8
-     - 126
-     - 186
+     - 106
+     - 91.6
+     - 123
+     - 181
      - MHz
      - 
      - model
    * - fz, test mode
      - negative in the right half plane
-     - 994
-     - 608
-     - 1653
-     - 789
+     - 962
+     - 582
+     - 1613
+     - 829
      - MHz
      - 
      - model
@@ -728,7 +978,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 0.5024
      - 0.5028
      - 0.5029
-     - 0.5062
+     - 0.506
      - 
      - 
      - model
@@ -737,16 +987,16 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 2513
      - 3013
      - 2093
-     - 2746
+     - 2747
      - Ohm
      - 
      - model
    * - Csum, test mode
      - 
-     - 356
      - 357
-     - 358
-     - 394
+     - 357
+     - 359
+     - 391
      - fF
      - 
      - model
@@ -765,21 +1015,102 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Supply current
      - idle
-     - 0.667
-     - 0.664
-     - 0.673
-     - 0.668
+     - 0.665
+     - 0.663
+     - 0.67
+     - 0.665
      - mA
      - at most 2 at tt
      - extracted core
    * - Start-up
      - from a 1 us supply ramp
      - 1.01
+     - 1.02
      - 1.01
-     - 1.01
-     - 1.04
+     - 1.56
      - us
      - at most 10
+     - extracted core
+   * - Supply current, test mode less normal mode
+     - 1.0 V source
+     - -5.51
+     - -4.17
+     - -7.01
+     - -4.51
+     - uA
+     - within 30
+     - extracted core
+   * - Supply current, test mode less normal mode
+     - 1.1 V source
+     - -12.2
+     - -9.69
+     - -15
+     - -10.4
+     - uA
+     - within 30
+     - extracted core
+   * - Gain-switch well against its output
+     - test mode, worse side
+     - -1.7e-06
+     - -7.3e-05
+     - -5.7e-07
+     - -1.2e-05
+     - mV
+     - within 20
+     - extracted core
+   * - Supply current, ibias at zero
+     - after a 1 us supply ramp
+     - 16.8
+     - 5.54
+     - 32.2
+     - 5.75
+     - uA
+     - 
+     - extracted core
+   * - Outputs, ibias at zero
+     - after a 1 us supply ramp, outp
+     - 1.16
+     - 1.13
+     - 1.18
+     - 1.04
+     - V
+     - 
+     - extracted core
+   * - Outputs, ibias at zero
+     - outn
+     - 1.16
+     - 1.13
+     - 1.18
+     - 1.04
+     - V
+     - 
+     - extracted core
+   * - Supply current, ibias cut
+     - 20 us after the cut
+     - 0.335
+     - 0.249
+     - 0.529
+     - 0.226
+     - uA
+     - 
+     - extracted core
+   * - Outputs, ibias cut
+     - outp
+     - 1.04
+     - 1.08
+     - 0.993
+     - 0.992
+     - V
+     - 
+     - extracted core
+   * - Outputs, ibias cut
+     - outn
+     - 1.04
+     - 1.08
+     - 0.993
+     - 0.992
+     - V
+     - 
      - extracted core
 
 .. table written by make datasheet ends here
@@ -840,30 +1171,30 @@ The tester screens each die as follows:
 6. Take the overshoot as the largest excursion beyond the final level in the first 150 ns, as a
    fraction of the step, and accept the die if it is at most the screening limit.
 
-**Screening limit: 19.6% overshoot at the pins, with 1 to 2 pF on each pin.** A second-order
-loop with 48.5 deg of margin overshoots by 19.6%. The limit refers to the test-mode margin with
-1 pF pins, the condition of the ``pm_test`` row, and is 45 deg plus a guard band of 3.5 deg:
+**Screening limit: 19.7% overshoot at the pins, with 1 to 2 pF on each pin.** A second-order
+loop with 48.4 deg of margin overshoots by 19.74%. The limit refers to the test-mode margin with
+1 pF pins, the condition of the ``pm_test`` row, and is 45 deg plus a guard band of 3.4 deg:
 
-- 2.00 deg, the most by which the mapped margin overstates the 1 pF margin over every modelled
+- 1.96 deg, the most by which the mapped margin overstates the 1 pF margin over every modelled
   die read at 1 or 2 pF (the model carries the pin switch, Riso and the pin load),
-- 1.16 deg, the largest difference between the model and the transistors (both modes at 1 pF,
+- 1.13 deg, the largest difference between the model and the transistors (both modes at 1 pF,
   and test mode at 10 pF),
 - 0.3 deg, three sigma of the mapped margin after the averaging of step 3.
 
 Over the 200 seeded dies of the process spread and the corners, every die passes at 1 pF and
-202 of 204 at 2 pF, and none of the 264 modelled dies under 45 deg passes at either load. These
+202 of 204 at 2 pF, and none of the 270 modelled dies under 45 deg passes at either load. These
 figures are model figures from ``make spread``, recorded in ``runs/spread.md``, which also gives
-the limits at heavier loads. At 5 pF the guard-banded limit of 18.5% fails 52 of the 204 dies
-of the spread, and at 10 pF the pin pole at ss_cold hides the overshoot, so that a die under
-45 deg reads 51.5 deg while the worst die of the spread reads 49.4 deg. The screen is therefore
-stated for 1 to 2 pF only. The loop itself stays stable with 10 pF on each pin (47.8 deg at
-ff_cold, ``pm_test_pins``).
+the limits at heavier loads. At 5 pF the guard-banded limit fails 44 of the 204 dies of the
+spread, and at 10 pF the pin pole at ss_cold hides the overshoot, so that a die under 45 deg
+reads 49.5 deg while the worst die of the spread reads 48.5 deg. The screen is therefore stated
+for 1 to 2 pF only. The loop itself stays stable with 10 pF on each pin (47.6 deg at ff_cold,
+``pm_test_pins``).
 
 The step was chosen from a sweep of 20, 50, 100 and 150 mV at the four corners with 1, 5 and
-10 pF pins (``make screen-step``, ``runs/screen_step.md``). At 150 mV a die at the limit
-overshoots about 29 mV at the pins, the mapped margin lies within 1.94 deg of Tian's method at
-every corner with 1 pF, and the outputs' steepest slope is 33 V/us against a slew rate of 58 V/us
-at ss_hot.
+10 pF pins (``make screen-step``, ``runs/screen_step.md``, run before the CMFB was rebuilt for
+the full scale). At 150 mV a die at the limit overshoots about 30 mV at the pins, and the mapped
+margin lies within 1.91 deg of Tian's method at every corner with 1 pF (``make record``). In
+the sweep the outputs' steepest slope was 33 V/us against a slew rate of 58 V/us at ss_hot.
 
 A reading means that the die's test-mode loop, the hardest loop of the product, has at least
 45 deg of margin with 1 pF on its pins. It says nothing of the normal-mode settling, which the

@@ -42,18 +42,17 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        was doubled to 224 um for the tester's pin load (row 25), which brings the pin path to
        364 Ohm at ss_cold (``switch`` bench in ``runs/crossings.md``).
      - ``loop_test`` prints no margin unless its own feedback factor is within 10% of 1/2
-       (0.502 to 0.506 at the locked corners, 0.519 in ``pm_test_high_cm``). ``loop_diff``
+       (0.502 to 0.506 at the locked corners, 0.515 in ``pm_test_high_cm``, ``make crossings``). ``loop_diff``
        holds its own at 1/3 the same way. ``switch`` bench.
    * - 3
      - Headroom assumed a 0.65 V PMOS threshold.
      - serious
      - Sized on the measured thresholds. At ss_cold o1 sits at 0.46 V and the pair keeps
        0.25 V against a Vdsat of 0.08 V. At ss_hot o1 sits at 0.76 V.
-     - ``dc_gain``, 64.7 dB at the worst corner (ss_hot). The ``headroom`` bench at rest and
-       at the peaks of the 1 V swing, at every crossing of the ranges (``make crossings``,
-       ``runs/crossings.md``). At ss_cold with a 1.1 V source the input pair keeps 114 mV at
-       rest and 75 mV at the peaks. The CMFB sense devices enter triode at the peaks there,
-       which sets the distortion at -66.2 dB (row ``thd_high_cm``).
+     - ``dc_gain``, 64.4 dB at the worst corner (ss_hot). The ``headroom`` bench at rest and
+       at the peaks of the 1.6 V full scale, at every crossing of the ranges (``make crossings``,
+       ``runs/crossings.md``). At ss_cold with a 1.1 V source the input pair keeps 118 mV at
+       rest and 97 mV at the peaks, and every CMFB device 78 mV or more (rows 27 and 29).
    * - 4
      - A cut between drain pins and sense pins leaves the differential loop closed through Rf.
      - serious
@@ -116,13 +115,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - The p2 budget left out the test pins.
      - minor
      - The loop benches load the test pins with 1 pF and 1 MOhm in both modes.
-     - ``loop_test`` (54.8 deg at ff_cold), and ``pm_test_pins`` with 10 pF pins (47.8 deg at
+     - ``loop_test`` (54.5 deg at ff_cold), and ``pm_test_pins`` with 10 pF pins (47.6 deg at
        ff_cold).
    * - 14
      - DC gain had no budget.
      - moderate
      - Pair and load at L of 1 and 0.5 um, output PMOS at L = 0.35 um.
-     - ``dc_gain``, 64.7 to 68.4 dB.
+     - ``dc_gain``, 64.4 to 68.1 dB.
    * - 15
      - Settling and the three margins are specified on the extracted core, but a configuration
        of kind models judges the schematic, so a drawn core could leave the pending list while
@@ -140,9 +139,9 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - A second parameter set fitted in test mode with the pins loaded, which sets the screening
        map, and ``model_pm`` printing the larger error of the two modes.
      - The ``model`` bench fits both sets and prints ``pm_error_deg`` as the larger error
-       (0.72 to 0.91 deg, ``make record``). ``make spread`` takes the screening map from the four
+       (0.70 to 0.90 deg, ``make record``). ``make spread`` takes the screening map from the four
        test-mode sets (``runs/spread.md``), and the row ``model_pm_test`` holds the model's
-       test-mode margin at 45 deg or more (55.5 deg at ff_cold).
+       test-mode margin at 45 deg or more (55.2 deg at ff_cold).
    * - 17
      - The common-mode margin is checked only in normal mode, while the test pins load the outputs
        most in test mode.
@@ -150,7 +149,8 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - ``loop_cm`` runs both modes with the pins loaded and prints the smaller margin and the
        larger count of conditional crossings.
      - ``pm_cm`` and ``stable_cm`` on the worst of both modes, and the project's own row
-       ``pm_cm_test`` (76.2 to 83.6 deg, the worst at ff_cold).
+       ``pm_cm_test`` (64.5 to 72.5 deg, the worst at ff_cold, since the CMFB senses the outputs
+       through its dividers of four).
    * - 18
      - The Cc fault stops being caught once the core is extracted, because it patched only the
        schematic and the driver benches simulate the GDS built before the patch.
@@ -158,8 +158,8 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - The fault patches ``circuits/output_stage.spice`` and ``layout/core.py`` together and
        redraws the core in its copy (``build = "make layout"``). It now returns Rz to vdd,
        because a strap to vss would cross the via stack of the zero node.
-     - The faults check of ``signoff/driver.toml``. In the copy ``pm_diff`` reads -15.8 deg at
-       tt with the core extracted.
+     - The faults check of ``signoff/driver.toml``. In the copy ``pm_diff`` read -11.3 deg at
+       tt with the core extracted, after the CMFB was redrawn for the full scale.
    * - 19
      - The core listed without its children has no subcircuits.
      - moderate
@@ -173,7 +173,7 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        the drawn poly.res length, and a body drawn 0.16 um short extracted short and failed
        the match (``doc/failures.rst``). Every body is drawn at its schematic length.
      - ``signoff extract signoff/core.toml core``, whose match compares resistor length. The
-       extracted netlist gives l = 4.9 um for Rz and 41 um for the degeneration units.
+       extracted netlist gives l = 4.9 um for Rz and 50 um for the CMFB divider units.
    * - 21
      - Nothing shows that the driver rows ran on the extracted core, and the tolerance run
        dropped the cell entries.
@@ -231,18 +231,35 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 27
      - The CMFB sense devices leave saturation at the peaks of the full scale.
      - serious
-     - For later work (the CMFB attenuators of the plan).
-     - Not yet covered.
+     - Each sense gate sees its output through a MIM-bypassed divider of four to vocm, and each
+       reference gate an identical divider from vocm. The undegenerated sense pairs run near weak
+       inversion, and the diode's drain is lifted by one resistor unit with a copy for the
+       reference drains, so the sense devices keep 78 mV or more above saturation at the 1.6 V
+       peak-to-peak peaks at ss_cold (``headroom`` bench, ``runs/crossings.md``).
+     - ``cm_peak`` at every corner with a 1.0 and a 1.1 V source: the output common mode at the
+       full-scale peaks lies within 19.9 mV of vocm (ff_cold, 1.0 V). ``thd_full_scale``
+       (-84.3 dB at worst, ss_hot) and ``swing_full_scale`` (2.30 V at worst, ss_cold).
    * - 28
      - The gain-switch well is forward-biased at full scale at 125 C.
      - serious
-     - For later work (the well switched with the mode).
-     - Not yet covered.
+     - Each gain-switch well is held at vss in normal mode and tied to its output in test mode
+       (row 36). With the well on the output the full-scale distortion at ss_hot was -41.8 dB
+       with a 1.0 V source, and with it switched -73.9 dB on the previous CMFB (``function`` at
+       ``vout_pp=1.6``, ``doc/failures.rst``).
+     - ``thd_full_scale`` at every corner with a 1.0 and a 1.1 V source, -84.3 dB at worst
+       (ss_hot, 1.0 V), and ``swing_full_scale``. The ``switch`` bench gives the off switch's
+       leakage over 0.5 to 1.3 V.
    * - 29
      - NMOS sense gates cannot follow 0.5 to 1.3 V at ss_cold.
      - serious
-     - For later work (the CMFB attenuators of the plan).
-     - Not yet covered.
+     - The divider of four keeps each sense gate within 0.80 to 1.00 V over the full scale
+       (``headroom``). The attenuation also multiplies the loop's current errors at the output:
+       over 24 mismatch samples at tt the idle common mode spreads with a sigma of 15.2 mV,
+       mostly from the CMFB diode against the first-stage loads (``doc/failures.rst``).
+     - ``cm_peak``, ``pm_cm`` (64.5 deg at worst, ff_cold in test mode), ``cm_error`` and
+       ``cm_error_mismatch`` (28.4 mV at worst over 8 samples), and ``startup`` (1.56 us at
+       worst, ss_cold). ``make vocm-range`` (``runs/vocm_range.md``) gives the vocm range over
+       which every row holds.
    * - 30
      - The trim code would follow the tester's pin load.
      - serious
@@ -265,8 +282,12 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 33
      - A transmission gate as the converter's switch measures itself.
      - minor
-     - For later work (the ``sample`` bench with a bootstrapped switch).
-     - Not yet covered.
+     - The ``sample`` bench closes a bootstrapped NMOS of kit devices (``benches/sampler.spice``)
+       onto 2 pF reset to vocm. The same switches fed from ideal sources recover in 0.97 to
+       2.54 ns over the corners, so the bench measures the driver.
+     - ``sample_recovery`` at every corner, 28.7 ns at worst (tt) against 80 ns, at full, half
+       and quarter scale, and ``pm_hold`` (74.1 deg at worst) and ``pm_cm_hold`` (67.5 deg) with
+       the switches open.
    * - 34
      - A slow pin path passes the screen at the tester's usual condition: with one test-pin NMOS
        off the pin step is 2.2% off and flat at tt, the pin pole removes the overshoot, and the
@@ -286,8 +307,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        vss-side diffusion is forward-biased by the well's 0.9 V, clamps the well near 0.6 V and
        forms a vertical NPN with the deep n-well.
      - serious
-     - WELL36FIX
-     - WELL36COVER
+     - The vss-side tie of each gain-switch well is an NMOS in the substrate with its drain on the
+       well tap, so the test-mode well only reverse-biases it. The output-side tie is a small
+       NMOS inside the well.
+     - ``well_test`` (each well within 0.07 uV of its output in test mode) and ``idd_test`` (the
+       test-mode supply current within 15.0 uA of the normal-mode one, ff_cold with a 1.1 V
+       source) at every corner with a 1.0 and a 1.1 V source. The ties are schematic until the
+       mux is drawn, so the substrate placement is a layout rule for that drawing.
    * - 37
      - A pin-speed check taken from the step lets equally slow pin paths pass.
      - serious
@@ -319,6 +345,7 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        reads under it).
      - Not yet covered.
 
-The test-mode margin is 54.8 to 63.0 deg at the locked corners with 1 pF pins, so the 150 mV
-screening step overshoots by 4.8% to 12.3% at the pins, and the margin read from it lies within
-1.94 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row).
+The test-mode margin is 54.5 to 62.7 deg at the locked corners with 1 pF pins, so the 150 mV
+screening step overshoots by 5.0% to 12.5% at the pins, and the margin read from it lies within
+1.91 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row,
+``make record``).

@@ -295,8 +295,8 @@ the peaks of the sine stands 245 and 248 mV from vocm at ss_cold and 86 and 97 m
 at 0.1% gain error at ss_cold is 1.43 and 1.04 V (against 1.6 V), each with a 1.0 and a 1.1 V
 source (``signoff sim signoff/driver.toml function --at vout_pp=1.6 --at vcm_src=1.0,1.1`` and
 ``swing`` at the four corners). The CMFB sense devices leave saturation at these peaks (rows 27 and
-29 of the design review). The fix is the CMFB attenuator of the plan, which is not built yet, so
-``cm_peak``, ``thd_full_scale`` and ``swing_full_scale`` stand missed until then.
+29 of the design review). The fix is the CMFB over the full scale in the next note. With it the
+three rows are met at every corner with both sources (``make record``, ``runs/driver_table.md``).
 
 CMFB over the converter's full scale
 ------------------------------------
@@ -389,3 +389,18 @@ hold from 0.8 to 1.1 V (tt, ff_cold) or 0.75 to 1.1 V (ss_hot). The cause is the
 sense gates at ss_cold, which the CMFB attenuator of the full-scale work is meant to widen. The
 same window shows in the ``sample`` bench, where the output common mode sits 250 mV above vocm at
 ss_cold with 0.8 V differential held. No fix is made in this change.
+
+Operating point lost on the extracted core
+------------------------------------------
+
+The first whole run with the full-scale CMFB drawn (``make record``) gave no model figures at
+ff_cold. In the model bench's open-loop deck in test mode the operating point failed through
+gmin and source stepping, and ngspice's transient fallback left both outputs at 0.64 V, because
+the amplifier gates take their bias through 1 TH and had not settled. The same deck converged
+with the schematic core, and with the extracted core once the kit's model check was left on, so
+the extracted core sits close to the edge of what Newton's method finds from its default start.
+The swing deck failed the same way at ss_cold with a 1.0 V source, where the fallback also took
+the ramp source at its time-zero value of -0.8 V. The shared fixture now starts the operating
+point search with both outputs at 0.9 V (``.nodeset``), which converged the open-loop deck at
+ff_cold without any stepping, and the swing ramp starts from zero input. The next ``make record``
+ran every row with no fallback noted.

@@ -15,7 +15,8 @@ RECORD = ROOT / "runs" / "crossings.md"
 FINDINGS = "## Findings"
 
 REFERENCE = "tt"
-ROW_BENCHES = ["settle", "loop_diff", "loop_test", "loop_cm", "openloop", "noise", "function", "startup", "screen"]
+ROW_BENCHES = ["settle", "loop_diff", "loop_test", "loop_cm", "openloop", "noise", "function", "startup", "screen",
+               "swing", "well", "sample", "hold_diff", "hold_cm"]
 DESIGN_BENCHES = ["headroom", "switch", "detector"]
 
 # headroom and detector probe devices and nets inside the core, whose extraction renumbers them

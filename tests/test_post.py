@@ -325,12 +325,7 @@ def test_thd_without_common_mode_prints_nothing(tmp_path, monkeypatch, capsys):
 
 def test_thd_with_garbled_common_mode_prints_nothing(tmp_path, monkeypatch, capsys):
     MAKE_CASES["write_thd"](tmp_path)
-    path = tmp_path / "function.dat"
-    lines = path.read_text().splitlines()
-    fields = lines[200].split()
-    fields[2] = "1.2e-0x"
-    lines[200] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    MAKE_CASES["garble"](tmp_path / "function.dat", 200, 2, "1.2e-0x")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(THD) == 1
     captured = capsys.readouterr()
@@ -830,12 +825,7 @@ def test_swing_without_its_records_prints_nothing(tmp_path, monkeypatch, capsys,
 
 def test_swing_with_a_garbled_record_prints_nothing(tmp_path, monkeypatch, capsys):
     MAKE_CASES["write_swing"](tmp_path)
-    path = tmp_path / "swing.dat"
-    lines = path.read_text().splitlines()
-    fields = lines[300].split()
-    fields[2] = "1.3e+0x"
-    lines[300] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    MAKE_CASES["garble"](tmp_path / "swing.dat", 300, 2, "1.3e+0x")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["swing"]) == 1
     captured = capsys.readouterr()

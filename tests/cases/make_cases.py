@@ -352,14 +352,18 @@ def write_rejection(folder, conversion=1.0):
 
 # BROKEN CASES
 
+def garble(path, index, field, text):
+    """Replaces one number of a record with text that no parser reads as a number."""
+    lines = path.read_text().splitlines()
+    fields = lines[index].split()
+    fields[field] = text
+    lines[index] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_garbled(folder):
     write_loop(folder, "", 2e4)
-    path = folder / "tian_v.dat"
-    lines = path.read_text().splitlines()
-    fields = lines[40].split()
-    fields[2] = "9.9e-0x"
-    lines[40] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    garble(folder / "tian_v.dat", 40, 2, "9.9e-0x")
 
 
 def write_missing(folder):
@@ -369,12 +373,7 @@ def write_missing(folder):
 
 def write_screen_garbled(folder):
     write_screen(folder)
-    path = folder / "screen.dat"
-    lines = path.read_text().splitlines()
-    fields = lines[300].split()
-    fields[1] = "4.9e-0x"
-    lines[300] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    garble(folder / "screen.dat", 300, 1, "4.9e-0x")
 
 
 def write_cases(root=HERE):

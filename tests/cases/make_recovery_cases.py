@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-WRITE_WRDATA = runpy.run_path(str(HERE / "make_cases.py"))["write_wrdata"]
+MAKE_CASES = runpy.run_path(str(HERE / "make_cases.py"))
+WRITE_WRDATA = MAKE_CASES["write_wrdata"]
+garble = MAKE_CASES["garble"]
 
 VDD = 1.8
 LEVELS = (0.8, 0.4, 0.2)
@@ -95,12 +97,7 @@ def write_sample(folder, levels=LEVELS, recoveries=RECOVERIES, stop=STOP,
 
 def write_garbled(folder):
     write_sample(folder)
-    path = Path(folder) / "sample.dat"
-    lines = path.read_text().splitlines()
-    fields = lines[600].split()
-    fields[2] = "7.9e-0x"
-    lines[600] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    garble(Path(folder) / "sample.dat", 600, 2, "7.9e-0x")
 
 
 def write_cases(root):

@@ -8,8 +8,8 @@ test pin, so that the production tester can read the step overshoot of the harde
 
 The amplifier is a two-stage design. An NMOS input pair with PMOS loads drives two class-A PMOS
 common-source output stages, each Miller-compensated through a nulling resistor. A common-mode
-feedback amplifier of two degenerated sensing pairs sets the output common mode to the `vocm` pin
-by steering the first-stage load gates. The circuit is hand-written SPICE with nfet_01v8,
+feedback amplifier of two sensing pairs, each sense gate seeing its output through a divider of
+four, sets the output common mode to the `vocm` pin by steering the first-stage load gates. The circuit is hand-written SPICE with nfet_01v8,
 pfet_01v8, res_high_po and cap_mim_m3_1 only, and nothing is trimmed.
 
 ```
@@ -40,46 +40,56 @@ typical column from the tt runs of the same command (`build/signoff/driver/spec/
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| Settling, 0.5 V step to 0.1% | at most 80 ns | 25.4 ns | 34.1 ns | ss_hot | extracted core |
+| Settling, 0.5 V step to 0.1% | at most 80 ns | 28.4 ns | 37.0 ns | ss_hot | extracted core |
 | Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_hot | extracted core |
-| Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.990 to 2.001 | tt | extracted core |
-| THD, 1 MHz, 1 V p-p differential | at most -60 dB | -88.8 dB | | tt only | extracted core |
-| Supply current | at most 2 mA at tt | 0.667 mA | 0.673 mA | ff_cold (`make datasheet`) | extracted core |
-| Phase margin, gain of two | at least 55 deg | 72.7 deg | 70.0 deg | ff_cold | extracted core |
-| Phase margin, test mode | at least 45 deg | 58.1 deg | 54.8 deg | ff_cold | extracted core |
-| Common-mode margin, worse of both modes | at least 45 deg | 77.9 deg | 75.3 deg | ff_cold | extracted core |
+| Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.993 to 2.003 | tt | extracted core |
+| THD, 1 MHz, 1 V p-p differential | at most -60 dB | -99.5 dB | | tt only | extracted core |
+| Supply current | at most 2 mA at tt | 0.665 mA | 0.670 mA | ff_cold (`make datasheet`) | extracted core |
+| Phase margin, gain of two | at least 55 deg | 67.9 deg | 65.8 deg | ff_cold | extracted core |
+| Phase margin, test mode | at least 45 deg | 57.7 deg | 54.5 deg | ff_cold | extracted core |
+| Common-mode margin, worse of both modes | at least 45 deg | 68.3 deg | 64.5 deg | ff_cold | extracted core |
 | Conditionally stable crossings, all three loops | none | 0 | 0 | | extracted core |
-| Start-up | at most 10 us | 1.01 us | 1.04 us | ss_cold | extracted core |
-| DC open-loop gain | at least 60 dB | 67.1 dB | 64.7 dB | ss_hot | extracted core |
-| Output noise, 1 kHz to 1 GHz | at most 450 uV | 345 uV | 380 uV | ss_hot | extracted core |
-| Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.2 MHz | ss_hot | extracted core |
-| Margin from overshoot (stretch) | within 3 deg | 1.21 deg | 1.94 deg | ss_cold | extracted core |
-| Model against transistors, larger of both modes | within 4 deg | 0.77 deg | 0.91 deg | ss_cold | model of the extracted core |
+| Start-up | at most 10 us | 1.01 us | 1.56 us | ss_cold | extracted core |
+| DC open-loop gain | at least 60 dB | 66.8 dB | 64.4 dB | ss_hot | extracted core |
+| Output noise, 1 kHz to 1 GHz | at most 450 uV | 360 uV | 397 uV | ss_hot | extracted core |
+| Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.4 MHz | ss_hot | extracted core |
+| Margin from overshoot (stretch) | within 3 deg | 1.32 deg | 1.91 deg | ss_cold | extracted core |
+| Model against transistors, larger of both modes | within 4 deg | 0.72 deg | 0.90 deg | ss_cold | model of the extracted core |
 
 The specification bounds the supply current at tt, so the row judges that corner alone, and the
-worst column gives the other corners from the datasheet. The project adds rows of its own, held by the same run:
+worst column gives the other corners from the datasheet. The project adds rows of its own, held by
+the same run. The full-scale rows run at every corner with the source common mode at 1.0 and at
+1.1 V.
 
 | Row | Bound | Worst | Where |
 |---|---|---|---|
-| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 75.3 deg | ff_cold |
-| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 61.5 deg | ss_cold |
-| THD at ss_cold, 1.1 V source (`thd_high_cm`) | at most -60 dB | -66.2 dB | ss_cold |
-| Idle output common mode against vocm (`cm_error`) | within 50 mV | 26.3 mV | ss_cold |
-| The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 19.6 mV | tt |
-| Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | -6.3 mV | tt |
-| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 55.5 deg | ff_cold |
-| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 1.16 deg | ss_cold |
-| Test-mode margin with 10 pF on each test pin (`pm_test_pins`) | at least 45 deg | 47.8 deg | ff_cold |
-| Margin from overshoot with 10 pF pins (`screen_pins`) | within 3 deg | **4.67 deg, missed** | ss_cold |
-| Screening step at the pins against its expected size (`screen_step`) | within 5% | -0.25% | ss_hot |
+| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 64.5 deg | ff_cold |
+| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 61.4 deg | ss_cold |
+| THD at ss_cold, 1.1 V source (`thd_high_cm`) | at most -60 dB | -95.8 dB | ss_cold |
+| Idle output common mode against vocm (`cm_error`) | within 50 mV | 7.3 mV | ss_hot |
+| The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 28.4 mV | tt |
+| Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | 6.8 mV | tt |
+| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 55.2 deg | ff_cold |
+| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 1.13 deg | ss_cold |
+| Test-mode margin with 10 pF on each test pin (`pm_test_pins`) | at least 45 deg | 47.6 deg | ff_cold |
+| Margin from overshoot with 10 pF pins (`screen_pins`) | within 3 deg | **4.04 deg, missed** | ss_cold |
+| Screening step at the pins against its expected size (`screen_step`) | within 5% | -0.26% | ss_hot |
 | End-slope bound in sigmas of the averaged reading (`screen_slope_sigmas`) | at least 5 | 5.06 | ss_hot |
+| Gain-switch well against its output in test mode (`well_test`) | within 20 mV | 0.07 uV | ss_hot |
+| Supply current in test mode less normal mode (`idd_test`) | within 30 uA | -15.0 uA | ff_cold, 1.1 V |
+| Output common mode at the full-scale peaks against vocm (`cm_peak`) | within 50 mV | -19.9 mV | ff_cold, 1.0 V |
+| THD, 1 MHz, 1.6 V p-p differential (`thd_full_scale`) | at most -66 dB | -84.3 dB | ss_hot, 1.0 V |
+| Swing at 0.1% gain error (`swing_full_scale`) | at least 1.6 V | 2.30 V | ss_cold, 1.1 V |
+| Recovery of the converter's sampling capacitors to 0.1% (`sample_recovery`) | at most 80 ns | 28.7 ns | tt |
+| Margin at gain of two in the converter's hold phase (`pm_hold`) | at least 55 deg | 74.1 deg | ff_cold |
+| Common-mode margin in the hold phase, worse of both modes (`pm_cm_hold`) | at least 45 deg | 67.5 deg | ff_cold |
 
 `screen_pins` is missed at ss_cold, where the pin switch is in weak inversion and its pole with
 10 pF hides the overshoot. It stands in `signoff/pending` with the attempts in
 `doc/failures.rst`, so the run ends in SIGNOFF OPEN.
 
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
-extraction, and holds its open-loop gain with its bias and the driver's loads at 64.7 dB or more
+extraction, and holds its open-loop gain with its bias and the driver's loads at 64.4 dB or more
 at the four corners (`signoff run signoff/core.toml`, SIGNOFF PASS). The extracted capacitance of
 each pair of mirrored nets agrees within 2% (`make caps`: o1p 51.7 against o1n 52.7 fF, sp 16.3
 against sn 16.6 fF, outp and outn 159.3 fF, senp and senn 4.8 fF).
@@ -91,9 +101,9 @@ The differential loop gain in both modes and the settling step at three corners 
 
 ![Settling](doc/settling.png)
 
-In test mode the 150 mV screening step overshoots by 9.4% at tt (4.8% to 12.3% over the corners)
+In test mode the 150 mV screening step overshoots by 9.6% at tt (5.0% to 12.5% over the corners)
 at the test pins with 1 pF, and the margin read from it by the second-order relation lies within
-1.94 deg of the loop-gain margin. The step was chosen from a sweep of 20 to 150 mV at the four
+1.91 deg of the loop-gain margin (`make record`). The step was chosen from a sweep of 20 to 150 mV at the four
 corners with 1, 5 and 10 pF pins (`make screen-step`, `runs/screen_step.md`). The screen post
 refuses a reading whose pin step is more than 5% off minus the input step or whose end still
 moves, and the `noise_pins` bench gives the number of steps the tester averages. Every bench was
@@ -107,16 +117,15 @@ the feedback network b0 / (1 + s Req Csum), and in test mode it reads the step a
 through the pin path g0 / (1 + s Rpin (C + C0)) (`firmloop/model.py`). The model bench fits one
 set in normal mode and one in test mode with the test pins loaded, and the pin path from a second
 test-mode run with 10 pF pins, at every corner, from its own runs of the extracted driver. Its
-margins agree with Tian's method within 0.91 deg at 1 pF and 1.16 deg at 10 pF (`make record`).
+margins agree with Tian's method within 0.90 deg at 1 pF and 1.13 deg at 10 pF (`make record`).
 From the corner fits, `make spread` sweeps 200 seeded dies across the process spread and 384 past
 it toward a defective die, at pin loads of 1, 2, 5 and 10 pF, and maps the overshoot at the pins
-to margin (`runs/spread.md`). **The screening limit is 19.6% overshoot at the pins, with 1 to
-2 pF on each pin** (45 deg plus a guard band of 3.5 deg): every die of the spread passes at
+to margin (`runs/spread.md`). **The screening limit is 19.7% overshoot at the pins, with 1 to
+2 pF on each pin** (45 deg plus a guard band of 3.4 deg): every die of the spread passes at
 1 pF and 202 of 204 at 2 pF, and no modelled die under 45 deg passes. Above 2 pF the pin pole
-hides the overshoot at ss_cold. At 5 pF the guard-banded limit fails a quarter of the spread, and
-at 10 pF no limit keeps the spread while it rejects every die under 45 deg, so the heavier tester
-loads stand in `signoff/pending`. The
-[datasheet](doc/datasheet.rst) gives the pins, the operating conditions, the characteristics at
+hides the overshoot at ss_cold. At 5 pF the guard-banded limit fails 44 of the 204 dies of the
+spread, and at 10 pF no limit keeps the spread while it rejects every die under 45 deg, so the
+heavier tester loads stand in `signoff/pending`. The [datasheet](doc/datasheet.rst) gives the pins, the operating conditions, the characteristics at
 each corner from one `make datasheet` run, the screening procedure and the curves.
 
 ## Layout
@@ -126,9 +135,11 @@ The core measures 160.36 um by 104.0 um (the bounding box of `build/layout/core.
 a vertical centre line with the p half on the left. The output PMOS devices sit at the outer
 edges of the top n-well band, with the first-stage loads and the CMFB diode in the middle. The
 input pair is a two-row common centroid (ABBA over BAAB in finger pairs, dummies at the row
-ends) above its tail, and each CMFB sense device is split about its vocm reference. The output
-sinks sit at the outer edges of the lower band, the degeneration resistors in a row with a dummy
-at each end at the bottom, and each Miller capacitor (MIM, bottom plate on the output) with its
+ends) above its tail, and each CMFB sense pair is drawn A BB A in finger pairs against its
+vocm reference. The output sinks sit at the outer edges of the lower band with the CMFB tails,
+sense pairs and lift sinks toward the centre. The bottom band holds the divider units of each
+half in one stack of horizontal units with a dummy at each end (from the bottom the sense
+divider, the reference divider and the lift unit), under a row of MIM units on the vocm, output and lift plates, and each Miller capacitor (MIM, bottom plate on the output) stands with its
 Rz beside its output stage. The picture is drawn by `layout/plot.py` from the GDS that
 `make layout` builds.
 
@@ -145,10 +156,10 @@ joins each drain pin to the one node that carries the load, Rf, the mux and the 
 | bias | vss ibias nbias | NMOS reference diode at 1 uA per square, gate-line filter resistor |
 | input_stage | vdd vss sp sn o1p o1n nbias cmfb | NMOS pair, tail, PMOS loads on the `cmfb` node |
 | output_stage | vdd vss in out nbias | PMOS common source, NMOS sink, Cc and Rz from out to in |
-| cmfb | vdd vss senp senn vocm nbias cmfb o1p o1n | two degenerated sensing pairs against vocm, PMOS diode, start-up pull-down on o1p and o1n |
+| cmfb | vdd vss senp senn vocm nbias cmfb o1p o1n | two sensing pairs against vocm, each gate behind a MIM-bypassed divider of four with an identical divider on the reference gate, PMOS diode with its drain lifted by one resistor unit and a copy for the reference drains, start-up pull-down on o1p and o1n |
 | core | vdd vss sp sn outp outn senp senn vocm nbias | input_stage, two output_stage, cmfb |
 | feedback | vss inp inn sp sn p n tfp tfn | Ri, Rf and Rt from identical 5 kOhm res_high_po units |
-| test_mux | vdd vss test p n tfp tfn tstp tstn | gain and test-pin transmission gates, gate-drive inverters |
+| test_mux | vdd vss test p n tfp tfn tstp tstn | gain and test-pin transmission gates, gain-switch wells tied to vss in normal mode (substrate NMOS) and to the output in test mode (NMOS in the well), gate-drive inverters |
 | driver | vdd vss ibias inp inn outp outn vocm test tstp tstn | the blocks above |
 
 The bias block has fewer ports than first planned (vdd vss ibias nbias pbias). No block needs a
@@ -196,6 +207,9 @@ Other targets are these:
 - `make crossings` runs every bench once at the crossings of the specified ranges and writes
   `runs/crossings.md`, and `make mismatch` writes the spread over 8 mismatch samples at tt into
   `runs/mismatch.md`. CI runs neither.
+- `make vocm-range` runs the closed-loop, stability and full-scale benches at the four corners
+  with `vocm` from 0.7 to 1.1 V and writes `runs/vocm_range.md`, from which the datasheet takes
+  the vocm range. CI does not run it.
 - `make blocks` runs the design benches of the blocks at every corner on the schematic: the
   switch resistances and feedback factors (`switch`), the start-up detector threshold
   (`detector`) and the saturation margin of each device at rest and at the peaks of the swing

@@ -20,14 +20,14 @@ Both modes with 1 pF on each test pin.
 
 | Corner | Mode | A0 (dB) | fp1 (kHz) | fp2 (MHz) | fz (MHz) | b0 | Req (Ohm) | Csum (fF) | Model margin (deg) | Tian margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | normal | 67.13 | 40.2 | 172.3 | 542 | 0.3355 | 3355 | 278 | 73.50 | 72.72 |
-| tt | test | 65.24 | 49.2 | 109.7 | 994 | 0.5024 | 2513 | 356 | 58.79 | 58.07 |
-| ss_hot | normal | 64.68 | 40.1 | 157.5 | 484 | 0.3352 | 4028 | 260 | 76.16 | 75.52 |
-| ss_hot | test | 63.00 | 47.8 | 94.8 | 608 | 0.5028 | 3013 | 357 | 62.63 | 61.90 |
-| ff_cold | normal | 68.38 | 44.9 | 189.5 | 639 | 0.3360 | 2796 | 298 | 70.83 | 69.98 |
-| ff_cold | test | 66.39 | 55.6 | 126.5 | 1653 | 0.5029 | 2093 | 358 | 55.53 | 54.82 |
-| ss_cold | normal | 66.10 | 45.4 | 10000.0 | -992 | 0.3353 | 3696 | 281 | 77.04 | 76.25 |
-| ss_cold | test | 64.68 | 52.9 | 186.1 | 789 | 0.5062 | 2746 | 394 | 63.88 | 62.97 |
+| tt | normal | 66.84 | 41.5 | 159.6 | 393 | 0.3355 | 3355 | 450 | 68.54 | 67.93 |
+| tt | test | 65.00 | 50.4 | 106.3 | 962 | 0.5024 | 2513 | 357 | 58.44 | 57.72 |
+| ss_hot | normal | 64.42 | 41.3 | 119.1 | 227 | 0.3352 | 4028 | 456 | 70.91 | 70.36 |
+| ss_hot | test | 62.80 | 48.8 | 91.6 | 582 | 0.5028 | 3013 | 357 | 62.31 | 61.59 |
+| ff_cold | normal | 68.06 | 46.5 | 199.7 | 665 | 0.3360 | 2796 | 445 | 66.43 | 65.82 |
+| ff_cold | test | 66.12 | 57.1 | 122.8 | 1613 | 0.5029 | 2093 | 359 | 55.18 | 54.48 |
+| ss_cold | normal | 65.95 | 46.0 | 5453.0 | -1881 | 0.3353 | 3696 | 478 | 70.98 | 70.19 |
+| ss_cold | test | 64.61 | 53.2 | 181.3 | 829 | 0.5060 | 2747 | 391 | 63.62 | 62.73 |
 
 A negative fz is a right-half-plane zero. Where the zero cancels p2 the fit holds p2 at the top of the sweep, 10 GHz, and lumps the higher poles into a right-half-plane zero.
 
@@ -37,19 +37,19 @@ Each output reaches its test pin through the pin switch and Riso, and the tester
 
 | Corner | Rpin (Ohm) | C0 (fF) | tau at 1 pF (ns) | tau at 10 pF (ns) | Margin at 10 pF, model (deg) | Tian (deg) |
 |---|---|---|---|---|---|---|
-| tt | 228 | 56 | 0.241 | 2.294 | 51.07 | 50.32 |
-| ss_hot | 324 | 123 | 0.364 | 3.276 | 55.15 | 54.43 |
-| ff_cold | 182 | 31 | 0.187 | 1.824 | 48.55 | 47.81 |
-| ss_cold | 411 | 210 | 0.498 | 4.201 | 62.41 | 61.25 |
+| tt | 227 | 53 | 0.239 | 2.278 | 50.77 | 50.04 |
+| ss_hot | 317 | 116 | 0.353 | 3.202 | 54.72 | 54.00 |
+| ff_cold | 181 | 29 | 0.187 | 1.819 | 48.28 | 47.56 |
+| ss_cold | 373 | 185 | 0.442 | 3.801 | 61.04 | 59.91 |
 
 Test-mode margin and the overshoot at the pins against the load, model:
 
 | Corner | 1 pF | 2 pF | 5 pF | 10 pF |
 |---|---|---|---|---|
-| tt | 58.8 deg, 9.18% | 56.1 deg, 11.80% | 52.0 deg, 15.19% | 51.1 deg, 15.31% |
-| ss_hot | 62.6 deg, 5.75% | 60.0 deg, 8.21% | 56.1 deg, 11.52% | 55.1 deg, 11.76% |
-| ff_cold | 55.5 deg, 12.35% | 52.9 deg, 14.93% | 49.1 deg, 17.92% | 48.6 deg, 17.43% |
-| ss_cold | 63.9 deg, 4.55% | 62.1 deg, 6.17% | 60.3 deg, 6.93% | 62.4 deg, 4.63% |
+| tt | 58.4 deg, 9.53% | 55.7 deg, 12.12% | 51.8 deg, 15.48% | 50.8 deg, 15.60% |
+| ss_hot | 62.3 deg, 6.05% | 59.7 deg, 8.49% | 55.7 deg, 11.85% | 54.7 deg, 12.17% |
+| ff_cold | 55.2 deg, 12.71% | 52.5 deg, 15.27% | 48.9 deg, 18.20% | 48.3 deg, 17.70% |
+| ss_cold | 63.6 deg, 4.78% | 61.7 deg, 6.58% | 59.4 deg, 7.84% | 61.0 deg, 5.89% |
 
 ## Process spread
 
@@ -57,49 +57,49 @@ Test-mode margin and the overshoot at the pins against the load, model:
 
 | Parameter | Least | Greatest |
 |---|---|---|
-| A0 (dB) | 63.00 | 66.39 |
-| fp1 (kHz) | 47.8 | 55.6 |
-| fp2 (MHz) | 94.8 | 186.1 |
-| 1/fz (1/GHz) | 0.605 | 1.645 |
-| b0 | 0.5024 | 0.5062 |
-| Req Csum (ps) | 750 | 1083 |
-| tau of the pin (ps) | 187 | 498 |
+| A0 (dB) | 62.80 | 66.12 |
+| fp1 (kHz) | 48.8 | 57.1 |
+| fp2 (MHz) | 91.6 | 181.3 |
+| 1/fz (1/GHz) | 0.620 | 1.717 |
+| b0 | 0.5024 | 0.5060 |
+| Req Csum (ps) | 751 | 1074 |
+| tau of the pin (ps) | 187 | 442 |
 
-At 1 pF the test-mode margin over the spread runs from 49.49 to 71.24 deg and the overshoot at the pins from 0.29% to 18.54%.
+At 1 pF the test-mode margin over the spread runs from 49.27 to 71.16 deg and the overshoot at the pins from 0.33% to 18.79%.
 
 ## Past the spread
 
-From each corner's test-mode fit at 1 pF, p2 is lowered in 12 steps to a fifth, and at each step the zero is moved in 8 steps from its fitted place, through infinity, to a right-half-plane zero at twice the lowered p2, as a die with a weak output stage or a shorted Rz would show. At a heavier load each takes its own corner's move. That gives 384 dies, with margins at 1 pF from -15.5 to 63.9 deg; 264 of them are under 45 deg.
+From each corner's test-mode fit at 1 pF, p2 is lowered in 12 steps to a fifth, and at each step the zero is moved in 8 steps from its fitted place, through infinity, to a right-half-plane zero at twice the lowered p2, as a die with a weak output stage or a shorted Rz would show. At a heavier load each takes its own corner's move. That gives 384 dies, with margins at 1 pF from -16.4 to 63.6 deg; 270 of them are under 45 deg.
 
 ## Screening limits
 
-The limits refer to the test-mode margin with 1 pF on each pin, the condition of the locked `pm_test` row: a die is good when that margin is at least 45 deg, whatever load the tester puts on its pins. The tester reads the overshoot of the test-mode step at the pins and maps it to a margin by the exact second-order relation. A reading at load C is then in error by the mapping error at C (the mapped margin against the model's margin at C) plus what C moves the margin (the margin at C against the margin at 1 pF). The guard band at C is the worst of that sum over every modelled die that reads 40 deg or more (one that reads less fails every limit here), plus the model's difference from the transistors (1.16 deg at most, model bench, both modes at 1 pF and test mode at 10 pF) plus the reading noise (0.3 deg, three sigma of the mapped margin after the averaging that the noise bench sets), rounded up to 0.1 deg. A load that makes the reading pessimistic lowers the guard band, and the limit in mapped margin can then fall below 45 deg.
+The limits refer to the test-mode margin with 1 pF on each pin, the condition of the locked `pm_test` row: a die is good when that margin is at least 45 deg, whatever load the tester puts on its pins. The tester reads the overshoot of the test-mode step at the pins and maps it to a margin by the exact second-order relation. A reading at load C is then in error by the mapping error at C (the mapped margin against the model's margin at C) plus what C moves the margin (the margin at C against the margin at 1 pF). The guard band at C is the worst of that sum over every modelled die that reads 40 deg or more (one that reads less fails every limit here), plus the model's difference from the transistors (1.13 deg at most, model bench, both modes at 1 pF and test mode at 10 pF) plus the reading noise (0.3 deg, three sigma of the mapped margin after the averaging that the noise bench sets), rounded up to 0.1 deg. A load that makes the reading pessimistic lowers the guard band, and the limit in mapped margin can then fall below 45 deg.
 
 | Load (pF) | Dies counted | Mapping error (deg) | Margin moved from 1 pF (deg) | Reading error, worst (deg) | Guard band (deg) | Limit (deg) | Limit (overshoot at the pins) | Best reading under 45 deg at 1 pF (deg) | Worst reading of the spread (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 360 | 2.00 | 0.00 to 0.00 | 2.00 | 3.5 | 48.5 | 19.64% | 44.64 | 49.58 |
-| 2 | 340 | 1.47 | -5.29 to 3.66 | 0.43 | 1.9 | 46.9 | 21.30% | 42.85 | 47.75 |
-| 5 | 328 | 4.78 | -9.20 to 10.87 | 3.08 | 4.6 | 49.6 | 18.52% | 45.78 | 47.36 |
-| 10 | 349 | 9.54 | -10.75 to 17.64 | 8.42 | 9.9 | 54.9 | 13.36% | 51.53 | 49.44 |
+| 1 | 353 | 1.96 | 0.00 to 0.00 | 1.96 | 3.4 | 48.4 | 19.74% | 44.74 | 49.33 |
+| 2 | 333 | 1.32 | -5.16 to 3.70 | -0.04 | 1.4 | 46.4 | 21.83% | 42.31 | 47.41 |
+| 5 | 323 | 3.86 | -9.38 to 11.00 | 1.90 | 3.4 | 48.4 | 19.74% | 44.31 | 46.90 |
+| 10 | 343 | 7.91 | -11.07 to 17.91 | 6.75 | 8.2 | 53.2 | 14.97% | 49.52 | 48.48 |
 
 The worst reading error is the largest of the mapped margin less the 1 pF margin, so it already holds the mapping error and the move together, die by die. Where the best reading of a die under 45 deg reaches the worst reading of the spread, no limit at that load keeps the one and rejects the other.
 
-**One limit for every load of 1 to 10 pF: test-mode overshoot at the pins at most 13.4%** (13.361% exactly, the second-order overshoot at 54.9 deg, set by the reading at 10 pF).
+**One limit for every load of 1 to 10 pF: test-mode overshoot at the pins at most 15.0%** (14.973% exactly, the second-order overshoot at 53.2 deg, set by the reading at 10 pF).
 
 By the tester's pin load, each band taking its worst load:
 
 | Tester's pin load | Guard band (deg) | Limit (deg) | Limit (overshoot at the pins) |
 |---|---|---|---|
-| 1 to 2 pF | 3.5 | 48.5 | 19.6% (19.638%) |
-| 2 to 5 pF | 4.6 | 49.6 | 18.5% (18.518%) |
-| 5 to 10 pF | 9.9 | 54.9 | 13.4% (13.361%) |
+| 1 to 2 pF | 3.4 | 48.4 | 19.7% (19.740%) |
+| 2 to 5 pF | 3.4 | 48.4 | 19.7% (19.740%) |
+| 5 to 10 pF | 8.2 | 53.2 | 15.0% (14.973%) |
 
 Counted at each of the 4 loads, so each die counts once a load:
 
 | Limit | Spread dies and loads | Failing | Under 45 deg at 1 pF | Passing |
 |---|---|---|---|---|
-| one limit | 816 | 124 | 1056 | 0 |
-| by pin load | 816 | 93 | 1056 | 0 |
+| one limit | 816 | 98 | 1080 | 0 |
+| by pin load | 816 | 80 | 1080 | 0 |
 
 Neither the one limit nor the limits by load keep every die of the spread and reject every die under 45 deg. The limits by load are stated as the nearer, and the counts above say what each loses.
 
@@ -107,25 +107,25 @@ By load, with the limit of the band that holds it:
 
 | Load (pF) | Spread dies | Failing | Under 45 deg at 1 pF | Passing |
 |---|---|---|---|---|
-| 1 | 204 | 0 | 264 | 0 |
-| 2 | 204 | 2 | 264 | 0 |
-| 5 | 204 | 52 | 264 | 0 |
-| 10 | 204 | 39 | 264 | 0 |
+| 1 | 204 | 0 | 270 | 0 |
+| 2 | 204 | 2 | 270 | 0 |
+| 5 | 204 | 44 | 270 | 0 |
+| 10 | 204 | 34 | 270 | 0 |
 
-The datasheet states the screen for 1 to 2 pF on each pin, with the limit of 19.6% at the pins. There it passes 0 of the 528 dies and loads under 45 deg and fails 2 of the 408 dies and loads of the spread.
+The datasheet states the screen for 1 to 2 pF on each pin, with the limit of 19.7% at the pins. There it passes 0 of the 540 dies and loads under 45 deg and fails 2 of the 408 dies and loads of the spread.
 
 The transistors' own screening step (screen bench at the step of its deck, read at the test pins, extracted core) at the corners, against the model's step at the pins:
 
 | Corner | Pin load | Overshoot (%) | Model (%) | Mapped margin (deg) | Tian margin (deg) | Passes one limit | Passes by load |
 |---|---|---|---|---|---|---|---|
-| tt | 1pF | 9.40 | 9.18 | 59.27 | 58.07 | yes | yes |
-| tt | 10pF | 16.13 | 15.31 | 52.00 | 50.32 | no | no |
-| ss_hot | 1pF | 6.07 | 5.75 | 63.25 | 61.90 | yes | yes |
-| ss_hot | 10pF | 12.36 | 11.76 | 55.97 | 54.43 | yes | yes |
-| ff_cold | 1pF | 12.34 | 12.35 | 56.00 | 54.82 | yes | yes |
-| ff_cold | 10pF | 18.36 | 17.43 | 49.76 | 47.81 | no | no |
-| ss_cold | 1pF | 4.78 | 4.55 | 64.91 | 62.97 | yes | yes |
-| ss_cold | 10pF | 4.04 | 4.63 | 65.92 | 61.25 | yes | yes |
+| tt | 1pF | 9.61 | 9.53 | 59.04 | 57.72 | yes | yes |
+| tt | 10pF | 16.16 | 15.60 | 51.97 | 50.04 | no | no |
+| ss_hot | 1pF | 6.28 | 6.05 | 63.00 | 61.59 | yes | yes |
+| ss_hot | 10pF | 12.61 | 12.17 | 55.71 | 54.00 | yes | yes |
+| ff_cold | 1pF | 12.51 | 12.71 | 55.82 | 54.48 | yes | yes |
+| ff_cold | 10pF | 18.26 | 17.70 | 49.85 | 47.56 | no | no |
+| ss_cold | 1pF | 4.99 | 4.78 | 64.64 | 62.73 | yes | yes |
+| ss_cold | 10pF | 5.52 | 5.89 | 63.95 | 59.91 | yes | yes |
 
 ## Settling records
 
@@ -133,11 +133,11 @@ Steps of several sizes and both signs at the outputs, through the model at every
 
 | Corner | Mode | Settling (ns), least, model | Greatest, model | Overshoot (%), model | Settling (ns), transistors |
 |---|---|---|---|---|---|
-| tt | normal | 20.02 | 20.02 | 0.00 | 25.43 |
-| tt | test | 25.61 | 25.61 | 9.23 |  |
-| ss_hot | normal | 33.44 | 33.44 | 0.00 | 34.15 |
-| ss_hot | test | 32.17 | 32.17 | 5.80 |  |
-| ff_cold | normal | 18.83 | 18.83 | 0.42 | 22.88 |
-| ff_cold | test | 26.15 | 26.15 | 12.41 |  |
-| ss_cold | normal | 25.95 | 25.95 | 0.00 | 26.43 |
-| ss_cold | test | 22.84 | 22.84 | 4.71 |  |
+| tt | normal | 25.61 | 25.61 | 1.60 | 28.44 |
+| tt | test | 25.88 | 25.88 | 9.58 |  |
+| ss_hot | normal | 33.70 | 33.70 | 0.60 | 36.97 |
+| ss_hot | test | 32.61 | 32.61 | 6.10 |  |
+| ff_cold | normal | 19.60 | 19.60 | 2.83 | 22.35 |
+| ff_cold | test | 26.54 | 26.54 | 12.77 |  |
+| ss_cold | normal | 26.52 | 26.52 | 0.79 | 30.00 |
+| ss_cold | test | 23.02 | 23.02 | 4.90 |  |
