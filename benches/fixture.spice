@@ -33,7 +33,8 @@ ctst_n tstn 0 {cpin}
 rtst_n tstn 0 1meg
 
 * DC START
-* The operating point starts its search with both outputs at 0.9 V. Without this the solver
-* failed on the extracted core in the open-loop deck at ff_cold and fell back on a transient
-* operating point, in which the gates' 1 TH bias path had not settled.
-.nodeset v(outp)=0.9 v(outn)=0.9
+* The operating point starts its search with both outputs and both test pins at 0.9 V. Without
+* this the solver failed on the extracted core (the open-loop deck at ff_cold, the screen deck
+* with some mismatch samples) and fell back on a transient operating point, which takes every
+* source at its time-zero value and can leave slow nodes unsettled.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(tstp)=0.9 v(tstn)=0.9

@@ -13,8 +13,11 @@ screening step in test mode read at the test pins, against its own loop gain
 xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut
 
 * differential step of vstep at the test pins, gain of one, so vstep/4 on each source
-vsig_p sigp 0 dc {vcm_src} pwl(0 {vcm_src+vstep/4} 100n {vcm_src+vstep/4} 101n {vcm_src-vstep/4})
-vsig_n sign 0 dc {vcm_src} pwl(0 {vcm_src-vstep/4} 100n {vcm_src-vstep/4} 101n {vcm_src+vstep/4})
+* The sources start at the balanced point and take the first level at 5 ns, because an
+* operating point that fails to converge falls back on a transient one at the time-zero values,
+* which left the loop run's operating point 75 mV off balance with some mismatch samples.
+vsig_p sigp 0 dc {vcm_src} pwl(0 {vcm_src} 5n {vcm_src} 6n {vcm_src+vstep/4} 100n {vcm_src+vstep/4} 101n {vcm_src-vstep/4})
+vsig_n sign 0 dc {vcm_src} pwl(0 {vcm_src} 5n {vcm_src} 6n {vcm_src-vstep/4} 100n {vcm_src-vstep/4} 101n {vcm_src+vstep/4})
 
 .control
 set wr_singlescale

@@ -75,9 +75,9 @@ Operating conditions
      - 1.1
      - V
    * - ``vocm``
-     -
+     - 0.8
      - 0.9
-     -
+     - 0.95
      - V
    * - Load, each output to ground
      -
@@ -172,8 +172,9 @@ Integration
      - 0.5 V to 1.3 V
      - the converter's full scale about ``vocm``
    * - ``vocm``
-     - VOCMRANGE
-     - driven through 1 kOhm in every bench; the range over which every row of the table holds
+     - 0.8 V to 0.95 V
+     - driven through 1 kOhm in every bench; the range over which every closed-loop, stability
+       and full-scale row holds at the four corners (``make vocm-range``, ``runs/vocm_range.md``)
    * - ``test``
      - ``vss`` or ``vdd``
      - a static level
@@ -198,6 +199,15 @@ to leakage, each output PMOS stays partly on, and 20 us after the ramp the outpu
 0.28 V above ``vocm`` with 6 to 32 uA of supply current, a state set by leakage and history
 (``bias_off`` bench, rows under Supply). A converter that needs the outputs at a known level while the driver is off must
 provide it.
+
+The rows hold for ``vocm`` from 0.8 V to 0.95 V at every corner. At ss_cold, below 0.8 V the
+output common mode at the full-scale peaks leaves its 50 mV window and the idle common mode
+follows below 0.75 V, because the CMFB sense gates sit at the vocm level and their window is
+narrowest there. Above 1.0 V the full scale reaches 1.45 V and more on a 1.62 V supply, where
+the full-scale distortion and swing miss their rows, and at 1.05 V the test-mode feedback factor
+moves more than 10% from one half. At tt above 0.95 V the swing runs past the
+end of the swing bench's ramp, so that bench gives no figure there, which the range does not
+count as met.
 
 Electrical characteristics
 --------------------------

@@ -382,13 +382,17 @@ Output common mode off vocm at ss_cold away from 0.9 V
 ------------------------------------------------------
 
 Sweeping ``vocm_dc`` from 0.7 to 1.1 V in 50 mV steps (``signoff sim`` of ``settle``,
-``loop_diff``, ``loop_test``, ``loop_cm`` and ``swing`` with ``--at vocm_dc=...``), the idle output
-common mode stays within 50 mV of vocm at ss_cold only from 0.85 to 0.95 V: it is 52.4 mV off at
-0.8 V and 71.6 mV at 1.0 V, and at 1.1 V the outputs stop following the input. The other corners
-hold from 0.8 to 1.1 V (tt, ff_cold) or 0.75 to 1.1 V (ss_hot). The cause is the window of the NMOS
-sense gates at ss_cold, which the CMFB attenuator of the full-scale work is meant to widen. The
-same window shows in the ``sample`` bench, where the output common mode sits 250 mV above vocm at
-ss_cold with 0.8 V differential held. No fix is made in this change.
+``loop_diff``, ``loop_test``, ``loop_cm`` and ``swing`` with ``--at vocm_dc=...``) on the CMFB
+with direct sense gates, the idle output common mode stayed within 50 mV of vocm at ss_cold only
+from 0.85 to 0.95 V: it was 52.4 mV off at 0.8 V and 71.6 mV at 1.0 V, and at 1.1 V the outputs
+stopped following the input. The other corners held from 0.8 to 1.1 V (tt, ff_cold) or 0.75 to
+1.1 V (ss_hot). The same window showed in the ``sample`` bench, where the output common mode sat
+250 mV above vocm at ss_cold with 0.8 V differential held. The cause was the window of the NMOS
+sense gates at ss_cold. With the CMFB over the full scale the same sweep, with the full-scale
+distortion run added (``make vocm-range``, ``runs/vocm_range.md``), holds every row at the four
+corners from 0.8 to 0.95 V, and at ss_cold from 0.8 to 1.0 V, and in the ``sample`` bench the
+output common mode with 0.8 V held lies within 21 mV of vocm at the four corners (``make
+datasheet``).
 
 Operating point lost on the extracted core
 ------------------------------------------

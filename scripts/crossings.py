@@ -61,7 +61,7 @@ class Run:
 def simulate(run):
     result = subprocess.run(run.command, cwd=ROOT, capture_output=True, text=True)
     summary = [line for line in result.stdout.splitlines() if line.startswith(f"{run.bench} {run.corner}: ")]
-    run.figures = read_figures(run.folder / "spec" / run.bench / run.corner)
+    run.figures = corner_figures(run.folder / "spec" / run.bench, run.corner)
     run.rows = judged_rows(run.folder / "spec")
     notes = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
     if notes:
@@ -77,6 +77,20 @@ def simulate(run):
         message = summary[0].split(": ", 1)[1] if summary else ""
         run.problem = f"no figure for {missing}: {message}"
     return run
+
+
+def corner_figures(folder, corner):
+    """Figures of the corner's own run, or of its runs at a row's own setting (CORNER_key_value)
+    where no row asks for the plain corner; a name that two settings print is kept as
+    NAME@SETTING."""
+    plain = folder / corner
+    if plain.exists():
+        return read_figures(plain)
+    figures = {}
+    for run in sorted(folder.glob(f"{corner}_*")):
+        setting = run.name.removeprefix(f"{corner}_")
+        figures.update({f"{name}@{setting}": value for name, value in read_figures(run).items()})
+    return figures
 
 
 def read_figures(folder):
@@ -299,7 +313,7 @@ def write_record(runs, corners):
         seen = []
         for name in names:
             for figure in by_key[(bench, name)].figures:
-                if f"{bench}.{figure}" not in row_figures and figure not in seen:
+                if f"{bench}.{figure.split('@')[0]}" not in row_figures and figure not in seen:
                     seen.append(figure)
         for figure in seen:
             cells = [short(by_key[(bench, name)].figures.get(figure)) for name in names]

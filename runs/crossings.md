@@ -14,7 +14,7 @@ signoff sim crossings/driver.toml BENCH --corner CORNER --samples 0 -j 1 --out b
 
 with `--schematic` added for detector and headroom, whose probes name devices and nets inside the core. signoff notes for each run which cells it simulated from SPICE:
 
-- Schematic of bias, feedback, test_mux: function, loop_cm, loop_diff, loop_test, noise, openloop, screen, settle, startup
+- Schematic of bias, feedback, test_mux: function, hold_cm, hold_diff, loop_cm, loop_diff, loop_test, noise, openloop, sample, screen, settle, startup, swing, well
 - Schematic of bias, core, feedback, test_mux: headroom
 - Schematic of feedback, test_mux: switch
 - Schematic of bias, cmfb: detector
@@ -61,8 +61,14 @@ Each figure is signoff's own reading against the row's limit. The rows that the 
 | pm_test_pins | at least 45 deg, at cpin = 10p | 50.038 | 59.909 | 59.511 | 47.859 | 47.227 | 48.048 | 54.809 |
 | screen_pins | at most 3 deg, at cpin = 10p | 1.9327 | **4.04 missed** | **4.7294 missed** | 2.0882 | 2.1287 | 2.3584 | 1.6565 |
 | screen_step | -5 to 5 % | -0.14451 | -0.13907 | -2.079 | -0.14785 | -0.26964 | -0.29741 | -0.12765 |
+| well_test | -20 to 20 mV, at vcm_src = [1.0, 1.1] | -1.944e-06 | -1.4636e-05 | -1.4636e-05 | -0.00030337 | -0.00030337 | -6.5135e-05 | -7.8497e-07 |
+| idd_test | -30 to 30 uA, at vcm_src = [1.0, 1.1] | -12.181 | -10.418 | -10.418 | -13.692 | -13.692 | -13.187 | -11.077 |
 | cm_peak | -50 to 50 mV, at vout_pp = 1.6, vcm_src = [1.0, 1.1] | -11.467 | 19.496 | 19.496 | -9.6305 | -9.6305 | 9.2794 | -22.42 |
 | thd_full_scale | at most -66 dB, at vout_pp = 1.6, vcm_src = [1.0, 1.1] | -86.786 | -86.08 | -86.08 | -82.492 | -82.492 | -83.168 | -84.114 |
+| swing_full_scale | at least 1.6 V, at vcm_src = [1.0, 1.1] | 2.8564 | 2.2998 | 2.2998 | 2.5338 | 2.5338 | 2.442 | 2.6285 |
+| sample_recovery | at most 80 ns | 28.75 | 27.314 | 27.7 | 31.085 | 31.297 | 32.114 | 25.994 |
+| pm_hold | at least 55 deg | 75.508 | 76.614 | 76.176 | 75.024 | 74.759 | 74.438 | 77.121 |
+| pm_cm_hold | at least 45 deg | 71.112 | 74.063 | 74.073 | 69.386 | 69.259 | 68.965 | 74.922 |
 
 ## Saturation margins
 
@@ -116,10 +122,38 @@ Figures that no row reads, from the same runs.
 | startup.settle_us_held_test | 0.04891 | 0.07511 | 0.07326 | 0.04948 | 0.05252 | 0.05635 | 0.05623 |
 | startup.settle_us_held | 0.046 | 0.07114 | 0.06988 | 0.0502 | 0.05227 | 0.0568 | 0.05509 |
 | screen.end_slope_mv_per_us | 4.379e-07 | -1.825e-05 | -1.08e-05 | 9.414e-06 | 1.298e-05 | 2.244e-05 | -6.523e-06 |
-| screen.end_slope_bound_mv_per_us | 17.91 | 17.92 | 17.92 | 17.89 | 17.89 | 17.89 | 17.92 |
+| screen.end_slope_bound_mv_per_us | 17.93 | 17.95 | 17.95 | 17.91 | 17.91 | 17.91 | 17.95 |
 | screen.pm_overshoot_deg | 59.04 | 64.64 | 63.3 | 56.08 | 55.08 | 55.25 | 64.37 |
 | screen.pm_loop_deg | 57.72 | 62.73 | 61.42 | 55.01 | 54.1 | 54.24 | 62.57 |
 | screen.overshoot_pct | 9.61 | 4.991 | 6.036 | 12.27 | 13.19 | 13.04 | 5.198 |
+| sample.cm_error_mv_800mv | -5.152 | 4.083 | 21.58 | -9.344 | -0.6498 | 9.763 | -24.21 |
+| sample.cm_error_mv_400mv | 0.6674 | 5.29 | 11.81 | -3.01 | 2.233 | 8.742 | -5.374 |
+| sample.cm_error_mv_200mv | 1.449 | 5.061 | 10.04 | -1.86 | 2.722 | 8.47 | -3.124 |
+| sample.recovery_ns_800mv | 28.75 | 27.31 | 27.7 | 31.09 | 31.3 | 32.11 | 25.99 |
+| sample.held_v_800mv | 0.7907 | 0.7913 | 0.7907 | 0.7892 | 0.789 | 0.7891 | 0.7919 |
+| sample.recovery_ns_400mv | 26.41 | 23.85 | 25.16 | 29.09 | 29.31 | 30.16 | 17.45 |
+| sample.held_v_400mv | 0.3954 | 0.3957 | 0.3954 | 0.3946 | 0.3945 | 0.3946 | 0.3959 |
+| sample.recovery_ns_200mv | 25.81 | 18.03 | 24.27 | 28.61 | 28.82 | 29.68 | 17.06 |
+| sample.held_v_200mv | 0.1977 | 0.1978 | 0.1977 | 0.1973 | 0.1973 | 0.1973 | 0.198 |
+| sample.switch_recovery_ns | 1.564 | 1.845 | 1.843 | 2.566 | 2.565 | 2.71 | 0.9365 |
+| sample.switch_recovery_ns_800mv | 1.564 | 1.845 | 1.843 | 2.566 | 2.565 | 2.71 | 0.9365 |
+| sample.switch_recovery_ns_400mv | 1.512 | 1.778 | 1.778 | 2.531 | 2.531 | 2.666 | 0.8917 |
+| sample.switch_recovery_ns_200mv | 1.523 | 1.753 | 1.753 | 2.533 | 2.534 | 2.643 | 0.8594 |
+| hold_diff.beta | 0.3355 | 0.3353 | 0.3353 | 0.3358 | 0.3358 | 0.3358 | 0.3353 |
+| hold_diff.conditional | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold_diff.crossover_mhz | 29.53 | 29.43 | 29.51 | 28.15 | 28.31 | 27.69 | 30.47 |
+| hold_diff.gm_db | 26.69 | 25.78 | 25.72 | 26.34 | 26.08 | 26.05 | 25.67 |
+| hold_cm.conditional | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold_cm.crossover_mhz | 11.04 | 11.02 | 11.11 | 9.943 | 9.964 | 9.896 | 11.57 |
+| hold_cm.gm_db | 26.63 | 29.54 | 30.69 | 24.13 | 24.29 | 23.35 | 28.86 |
+| hold_cm.pm_deg_normal | 74.22 | 76.67 | 76.75 | 72.44 | 72.41 | 72.11 | 77.72 |
+| hold_cm.conditional_normal | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold_cm.crossover_mhz_normal | 11.38 | 11.36 | 11.42 | 10.29 | 10.32 | 10.26 | 11.88 |
+| hold_cm.gm_db_normal | 31.39 | 32.29 | 33.66 | 28.28 | 28.44 | 27.59 | 31.32 |
+| hold_cm.pm_deg_test | 71.11 | 74.06 | 74.07 | 69.39 | 69.26 | 68.96 | 74.92 |
+| hold_cm.conditional_test | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| hold_cm.crossover_mhz_test | 11.04 | 11.02 | 11.11 | 9.943 | 9.964 | 9.896 | 11.57 |
+| hold_cm.gm_db_test | 26.63 | 29.54 | 30.69 | 24.13 | 24.29 | 23.35 | 28.86 |
 | switch.unit_kohm | 5 | 5.511 | 5.511 | 4.538 | 4.538 | 4.503 | 5.554 |
 | switch.roff_gain_mohm | 4.094e+05 | 2.129e+05 | 2.984e+05 | 138.8 | 277.6 | 277.6 | 1.403e+06 |
 | switch.beta_normal | 0.3333 | 0.3333 | 0.3333 | 0.3333 | 0.3333 | 0.3333 | 0.3333 |
@@ -136,7 +170,22 @@ Figures that no row reads, from the same runs.
 
 ## Runs without a figure
 
-Every run gave its figures.
+These runs could not be made or gave no figure for a row:
+
+- swing at tt: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/tt/swing/spec
+- well at tt: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/tt/well/spec
+- swing at slow_cold_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_low_cm/swing/spec
+- well at slow_cold_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_low_cm/well/spec
+- swing at slow_cold_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_high_cm/swing/spec
+- well at slow_cold_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_high_cm/well/spec
+- swing at fast_hot_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_low_cm/swing/spec
+- well at fast_hot_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_low_cm/well/spec
+- swing at fast_hot_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_high_cm/swing/spec
+- well at fast_hot_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_high_cm/well/spec
+- swing at slow_low_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_low_passives/swing/spec
+- well at slow_low_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_low_passives/well/spec
+- swing at fast_high_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_high_passives/swing/spec
+- well at fast_high_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_high_passives/well/spec
 
 ## Findings
 

@@ -30,7 +30,7 @@ Copied by make record from build/signoff/driver/spec/table.md after signoff run 
 | Differential phase margin in test mode, 10 pF on each test pin | at least 45 | 47.564 | deg | ff_cold cpin=10p | 47.564 | 59.909 | met on the schematic |
 | Margin inferred from test-mode overshoot against the loop-gain margin, 10 pF on each test pin | at most 3 | 4.04 | deg | ss_cold cpin=10p | 1.7029 | 4.04 | missed on the schematic |
 | Screening step at the test pins against its expected size | at least -5, at most 5 | -0.26119 | % | ss_hot | -0.26119 | -0.13907 | met on the schematic |
-| End-slope bound of the screen in sigmas of the averaged reading's scatter | at least 5 | 5.0551 | sigma | ss_hot | 5.0551 | 6.5852 | met on the schematic |
+| End-slope bound of the screen in sigmas of the averaged reading's scatter | at least 5 | 5.0621 | sigma | ss_hot | 5.0621 | 6.5944 | met on the schematic |
 | Gain-switch well against its output in test mode, worse side | at least -20, at most 20 | -7.2967e-05 | mV | ss_hot vcm_src=1.0 | -7.2967e-05 | -5.6843e-07 | met on the schematic |
 | Supply current in test mode less the normal-mode one | at least -30, at most 30 | -15.025 | uA | ff_cold vcm_src=1.1 | -15.025 | -4.1711 | met on the schematic |
 | Output common mode against vocm at the peaks of a 1 MHz, 1.6 V peak-to-peak differential output | at least -50, at most 50 | -19.883 | mV | ff_cold vcm_src=1.0 vout_pp=1.6 | -19.883 | 19.496 | met on the schematic |

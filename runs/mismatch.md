@@ -20,54 +20,56 @@ The nominal column is the run without mismatch. Sigma is the sample standard dev
 
 | Figure | Nominal | Least | Greatest | Mean | Sigma | Limit |
 |---|---|---|---|---|---|---|
-| settle.cm_error_mv | 17.41 | 7.569 | 19.59 | 12.17 | 3.517 | -50 to 50 mV |
-| settle.vout_low_v | -0.2471 | -0.254 | -0.2424 | -0.2476 | 0.003767 |  |
-| settle.vout_high_v | 0.2471 | 0.2414 | 0.2518 | 0.2465 | 0.003272 |  |
-| settle.vin_low_v | 0.1238 | 0.1237 | 0.1238 | 0.1238 | 1.198e-05 |  |
-| settle.vin_high_v | -0.1238 | -0.1238 | -0.1237 | -0.1238 | 1.257e-05 |  |
-| settle.offset_mv | 0 | -6.311 | 4.69 | -0.6 | 3.526 | -20 to 20 mV |
-| settle.settle_ns | 25.43 | 20.87 | 26.47 | 25.31 | 1.869 | at most 80 ns |
-| settle.gain | 1.997 | 1.99 | 2.001 | 1.996 | 0.003522 | 1.98 to 2.02 V/V |
-| settle.idd_ma | 0.667 | 0.6501 | 0.6788 | 0.6618 | 0.01142 | at most 2 mA |
-| settle.overshoot_pct | 0.1101 | 0.09778 | 0.1321 | 0.1188 | 0.01301 |  |
-| loop_diff.beta | 0.3355 | 0.335 | 0.3363 | 0.3356 | 0.0003941 |  |
-| loop_diff.pm_deg | 72.72 | 72.55 | 72.8 | 72.67 | 0.1025 | at least 55 deg |
+| settle.cm_error_mv | 1.317 | -20.21 | 28.37 | 8.66 | 15.28 | -50 to 50 mV |
+| settle.vout_low_v | -0.2471 | -0.2508 | -0.2407 | -0.246 | 0.003958 |  |
+| settle.vout_high_v | 0.2471 | 0.2433 | 0.2541 | 0.2482 | 0.003939 |  |
+| settle.vin_low_v | 0.1238 | 0.1238 | 0.1238 | 0.1238 | 1.377e-05 |  |
+| settle.vin_high_v | -0.1238 | -0.1238 | -0.1237 | -0.1238 | 1.272e-05 |  |
+| settle.offset_mv | 0 | -3.778 | 6.771 | 1.072 | 3.955 | -20 to 20 mV |
+| settle.settle_ns | 28.44 | 28.1 | 29.21 | 28.7 | 0.3568 | at most 80 ns |
+| settle.gain | 1.997 | 1.993 | 2.003 | 1.996 | 0.00321 | 1.98 to 2.02 V/V |
+| settle.idd_ma | 0.6647 | 0.6474 | 0.6775 | 0.6615 | 0.01097 | at most 2 mA |
+| settle.overshoot_pct | 1.72 | 1.6 | 1.877 | 1.723 | 0.09833 |  |
+| loop_diff.beta | 0.3355 | 0.3348 | 0.336 | 0.3356 | 0.0003593 |  |
+| loop_diff.pm_deg | 67.93 | 67.78 | 68.12 | 67.97 | 0.1163 | at least 55 deg |
 | loop_diff.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 crossings |
-| loop_diff.crossover_mhz | 29.76 | 29.13 | 30.23 | 29.64 | 0.4015 |  |
-| loop_diff.gm_db | 21.91 | 21.85 | 21.98 | 21.91 | 0.04671 |  |
-| loop_test.beta | 0.5024 | 0.5022 | 0.5031 | 0.5025 | 0.000309 |  |
-| loop_test.pm_deg | 58.07 | 57.83 | 58.18 | 58 | 0.1503 | at least 45 deg |
+| loop_diff.crossover_mhz | 29.09 | 28.4 | 29.56 | 28.92 | 0.3654 |  |
+| loop_diff.gm_db | 22.24 | 22.18 | 22.31 | 22.24 | 0.04043 |  |
+| loop_test.beta | 0.5024 | 0.5018 | 0.5027 | 0.5024 | 0.0002656 |  |
+| loop_test.pm_deg | 57.72 | 57.54 | 57.95 | 57.77 | 0.1278 | at least 45 deg |
 | loop_test.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 crossings |
-| loop_test.crossover_mhz | 41.11 | 40.23 | 41.76 | 40.91 | 0.5649 |  |
-| loop_test.gm_db | 17.55 | 17.47 | 17.6 | 17.53 | 0.04577 |  |
-| loop_cm.pm_deg | 77.88 | 77.31 | 78.17 | 77.71 | 0.2771 | at least 45 deg |
+| loop_test.crossover_mhz | 40.85 | 39.85 | 41.56 | 40.62 | 0.5535 |  |
+| loop_test.gm_db | 17.54 | 17.47 | 17.6 | 17.55 | 0.04039 |  |
+| loop_cm.pm_deg | 68.35 | 67.65 | 69.59 | 68.73 | 0.5316 | at least 45 deg |
 | loop_cm.conditional | 0 | 0 | 0 | 0 | 0 | at most 0 crossings |
-| loop_cm.crossover_mhz | 18.61 | 18.52 | 18.85 | 18.68 | 0.09689 |  |
-| loop_cm.gm_db | 29.56 | 29.25 | 29.57 | 29.44 | 0.1004 |  |
-| loop_cm.pm_deg_normal | 81.8 | 81.34 | 82.06 | 81.67 | 0.2388 |  |
+| loop_cm.crossover_mhz | 10.99 | 10.66 | 11.12 | 10.83 | 0.1708 |  |
+| loop_cm.gm_db | 23.73 | 23.13 | 24.56 | 23.9 | 0.4169 |  |
+| loop_cm.pm_deg_normal | 71.3 | 70.66 | 72.43 | 71.63 | 0.4849 |  |
 | loop_cm.conditional_normal | 0 | 0 | 0 | 0 | 0 |  |
-| loop_cm.crossover_mhz_normal | 19.38 | 19.3 | 19.64 | 19.47 | 0.1006 |  |
-| loop_cm.gm_db_normal | 29.56 | 29.25 | 29.57 | 29.44 | 0.1004 |  |
-| loop_cm.pm_deg_test | 77.88 | 77.31 | 78.17 | 77.71 | 0.2771 | at least 45 deg |
+| loop_cm.crossover_mhz_normal | 11.34 | 10.99 | 11.5 | 11.18 | 0.1832 |  |
+| loop_cm.gm_db_normal | 25.69 | 25.07 | 26.53 | 25.87 | 0.4303 |  |
+| loop_cm.pm_deg_test | 68.35 | 67.65 | 69.59 | 68.73 | 0.5316 | at least 45 deg |
 | loop_cm.conditional_test | 0 | 0 | 0 | 0 | 0 |  |
-| loop_cm.crossover_mhz_test | 18.61 | 18.52 | 18.85 | 18.68 | 0.09689 |  |
-| loop_cm.gm_db_test | 33.59 | 33.1 | 33.67 | 33.41 | 0.18 |  |
-| screen.step_error_pct | -0.1355 | -0.4071 | -0.05186 | -0.1715 | 0.1233 | -5 to 5 % |
-| screen.end_slope_mv_per_us | 8.089e-06 | -3.305e-06 | 4.048e-05 | 2.004e-05 | 1.605e-05 |  |
-| screen.end_slope_bound_mv_per_us | 17.91 | 17.91 | 17.91 | 17.91 | 0.0002446 |  |
-| screen.pm_overshoot_deg | 59.27 | 58.94 | 59.43 | 59.21 | 0.1737 |  |
-| screen.pm_loop_deg | 58.07 | 57.83 | 58.18 | 58 | 0.1503 |  |
-| screen.overshoot_pct | 9.403 | 9.267 | 9.69 | 9.461 | 0.1517 |  |
-| screen.pm_error_deg | 1.207 | 1.115 | 1.259 | 1.21 | 0.04921 | at most 3 deg (stretch) |
-| startup.settle_us | 1.007 | 1.007 | 1.008 | 1.007 | 0.0001553 | at most 10 us |
-| startup.settle_us_normal | 1.007 | 1.007 | 1.007 | 1.007 | 7.269e-05 |  |
-| startup.settle_us_test | 1.007 | 1.007 | 1.008 | 1.007 | 0.0001553 |  |
-| startup.settle_us_held_test | 0.06456 | 0.06138 | 0.06514 | 0.06268 | 0.001259 |  |
-| startup.settle_us_held | 0.06526 | 0.06219 | 0.06593 | 0.06348 | 0.001261 |  |
+| loop_cm.crossover_mhz_test | 10.99 | 10.66 | 11.12 | 10.83 | 0.1708 |  |
+| loop_cm.gm_db_test | 23.73 | 23.13 | 24.56 | 23.9 | 0.4169 |  |
+| screen.step_error_pct | -0.1445 | 6 of 8 samples | | | | -5 to 5 % |
+| screen.end_slope_mv_per_us | 4.379e-07 | 6 of 8 samples | | | |  |
+| screen.end_slope_bound_mv_per_us | 17.93 | 6 of 8 samples | | | |  |
+| screen.pm_overshoot_deg | 59.04 | 6 of 8 samples | | | |  |
+| screen.pm_loop_deg | 57.72 | 6 of 8 samples | | | |  |
+| screen.overshoot_pct | 9.61 | 6 of 8 samples | | | |  |
+| screen.pm_error_deg | 1.32 | 6 of 8 samples | | | | at most 3 deg (stretch) |
+| startup.settle_us | 1.012 | 1.011 | 1.013 | 1.012 | 0.0005242 | at most 10 us |
+| startup.settle_us_normal | 1.012 | 1.011 | 1.013 | 1.012 | 0.0005433 |  |
+| startup.settle_us_test | 1.012 | 1.011 | 1.013 | 1.012 | 0.0005242 |  |
+| startup.settle_us_held_test | 0.04891 | 0.03961 | 0.0678 | 0.04854 | 0.008588 |  |
+| startup.settle_us_held | 0.046 | 0.03823 | 0.06585 | 0.04629 | 0.008549 |  |
 
 ## Runs without a figure
 
-Every run and every sample gave its figures.
+- screen: sample 5 gave no figure
+- screen: sample 8 gave no figure
+- screen: signoff sim exited with 1: screen tt: step_error_pct=-0.14451, end_slope_mv_per_us=4.3792e-07, end_slope_bound_mv_per_us=17.931, pm_overshoot_deg=59.036, pm_loop_deg=57.716, overshoot_pct=9.61, pm_error_deg=1.3203 / screen tt cpin=10p: step_error_pct=-0.14452, end_slope_mv_per_us=0.0014075, end_slope_bound_mv_per_us=17.931, pm_overshoot_deg=51.97, pm_loop_deg=50.038, overshoot_pct=16.163, pm_error_deg=1.9327 / screen tt mismatch: 2 of 8 runs failed: the post of bench screen exited with 1: firmloop.post screen: outn = 0.9632 V is +63 mV from vocm = 0.9002 V, limit 50 mV; see build/mismatch/screen/spec/screen/tt_sample_5/post.log
 
 ## Findings
 
