@@ -509,7 +509,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 5.01
      - 6.02
      - 4.17
-     - 5.51
+     - 5.52
      - kOhm
      - 
      - extracted core
@@ -1063,7 +1063,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - test mode, worse side
      - -1.7e-06
      - -7.3e-05
-     - -5.7e-07
+     - -5.4e-06
      - -1.2e-05
      - mV
      - within 20

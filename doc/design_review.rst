@@ -194,7 +194,7 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - minor
      - Each pair device has eight fingers (four finger pairs) at the same W and L.
      - ``tests/test_netlists.py``, LVS of the drawn pair, and ``make caps``, which gives
-       16.25 fF on sp against 16.58 fF on sn (2.0%).
+       16.83 fF on sp against 16.77 fF on sn (0.4%).
 
    * - 24
      - The screening reading is a few millivolts: the 20 mV step overshoots 3.9 mV at the pins at
@@ -255,7 +255,10 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - The divider of four keeps each sense gate within 0.80 to 1.00 V over the full scale
        (``headroom``). The attenuation also multiplies the loop's current errors at the output:
        over 24 mismatch samples at tt the idle common mode spreads with a sigma of 15.2 mV,
-       mostly from the CMFB diode against the first-stage loads (``doc/failures.rst``).
+       mostly from the CMFB diode against the first-stage loads (``doc/failures.rst``), against
+       8.4 mV before. The 8 samples of the row hold, but the mean plus three sigma reaches
+       55 mV (``runs/mismatch.md``). A larger sample run, and the diode and loads at a longer
+       channel together, are open.
      - ``cm_peak``, ``pm_cm`` (64.5 deg at worst, ff_cold in test mode), ``cm_error`` and
        ``cm_error_mismatch`` (28.4 mV at worst over 8 samples), and ``startup`` (1.56 us at
        worst, ss_cold). ``make vocm-range`` (``runs/vocm_range.md``) gives the vocm range over

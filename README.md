@@ -91,8 +91,9 @@ the same run. The full-scale rows run at every corner with the source common mod
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
 extraction, and holds its open-loop gain with its bias and the driver's loads at 64.4 dB or more
 at the four corners (`signoff run signoff/core.toml`, SIGNOFF PASS). The extracted capacitance of
-each pair of mirrored nets agrees within 2% (`make caps`: o1p 51.7 against o1n 52.7 fF, sp 16.3
-against sn 16.6 fF, outp and outn 159.3 fF, senp and senn 4.8 fF).
+each pair of mirrored nets agrees within 2% (`make caps`: o1p 51.9 against o1n 53.0 fF, sp 16.8
+against sn 16.8 fF, outp and outn 159.6 fF, senp and senn 29.1 fF, which now carry the CMFB
+dividers' MIM units).
 
 The differential loop gain in both modes and the settling step at three corners are drawn by
 `make plots` from the folders of the same run.

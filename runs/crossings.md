@@ -53,14 +53,14 @@ Each figure is signoff's own reading against the row's limit. The rows that the 
 | dc_gain | at least 60 dB | 66.838 | 65.949 | 63.365 | 63.157 | 62.599 | 63.059 | 69.294 |
 | noise | at most 450 uV | 360.26 | 319.31 | 318.28 | 410.73 | 411.51 | 408.49 | 325.66 |
 | ugb | at least 60 MHz (stretch) | 88.502 | 99.742 | 99.487 | 78.217 | 78.188 | 76.143 | 105.43 |
-| pm_screen | at most 3 deg (stretch) | 1.3203 | 1.9105 | 1.8757 | 1.0635 | 0.98229 | 1.0082 | 1.7932 |
+| pm_screen | at most 3 deg (stretch) | 1.3209 | 1.9107 | 1.8767 | 1.0644 | 0.98193 | 1.0079 | 1.7929 |
 | pm_cm_test | at least 45 deg | 68.348 | 71.731 | 71.663 | 66.49 | 66.273 | 65.941 | 72.548 |
 | pm_test_high_cm | at least 45 deg, at vcm_src = 1.1 | 57.283 | 61.421 | 61.421 | 54.099 | 54.099 | 54.24 | 61.79 |
 | thd_high_cm | at most -60 dB, at vcm_src = 1.1 | -101.68 | -95.768 | -95.768 | -93.367 | -93.367 | -94.179 | -103.23 |
 | cm_error | -50 to 50 mV | 1.3173 | 5.1124 | 10.357 | -2.0642 | 2.636 | 8.5211 | -3.497 |
 | pm_test_pins | at least 45 deg, at cpin = 10p | 50.038 | 59.909 | 59.511 | 47.859 | 47.227 | 48.048 | 54.809 |
-| screen_pins | at most 3 deg, at cpin = 10p | 1.9327 | **4.04 missed** | **4.7294 missed** | 2.0882 | 2.1287 | 2.3584 | 1.6565 |
-| screen_step | -5 to 5 % | -0.14451 | -0.13907 | -2.079 | -0.14785 | -0.26964 | -0.29741 | -0.12765 |
+| screen_pins | at most 3 deg, at cpin = 10p | 1.93 | **4.0388 missed** | **4.728 missed** | 2.0787 | 2.1174 | 2.3479 | 1.656 |
+| screen_step | -5 to 5 % | -0.14452 | -0.139 | -2.079 | -0.14784 | -0.26964 | -0.2974 | -0.12765 |
 | well_test | -20 to 20 mV, at vcm_src = [1.0, 1.1] | -1.944e-06 | -1.4636e-05 | -1.4636e-05 | -0.00030337 | -0.00030337 | -6.5135e-05 | -7.8497e-07 |
 | idd_test | -30 to 30 uA, at vcm_src = [1.0, 1.1] | -12.181 | -10.418 | -10.418 | -13.692 | -13.692 | -13.187 | -11.077 |
 | cm_peak | -50 to 50 mV, at vout_pp = 1.6, vcm_src = [1.0, 1.1] | -11.467 | 19.496 | 19.496 | -9.6305 | -9.6305 | 9.2794 | -22.42 |
@@ -121,11 +121,35 @@ Figures that no row reads, from the same runs.
 | startup.settle_us_test | 1.012 | 1.558 | 1.54 | 1.013 | 1.013 | 1.013 | 1.012 |
 | startup.settle_us_held_test | 0.04891 | 0.07511 | 0.07326 | 0.04948 | 0.05252 | 0.05635 | 0.05623 |
 | startup.settle_us_held | 0.046 | 0.07114 | 0.06988 | 0.0502 | 0.05227 | 0.0568 | 0.05509 |
-| screen.end_slope_mv_per_us | 4.379e-07 | -1.825e-05 | -1.08e-05 | 9.414e-06 | 1.298e-05 | 2.244e-05 | -6.523e-06 |
+| screen.end_slope_mv_per_us | 7.169e-07 | -1.831e-05 | -9.401e-06 | 9.775e-06 | 1.352e-05 | 2.313e-05 | -6.59e-06 |
 | screen.end_slope_bound_mv_per_us | 17.93 | 17.95 | 17.95 | 17.91 | 17.91 | 17.91 | 17.95 |
 | screen.pm_overshoot_deg | 59.04 | 64.64 | 63.3 | 56.08 | 55.08 | 55.25 | 64.37 |
 | screen.pm_loop_deg | 57.72 | 62.73 | 61.42 | 55.01 | 54.1 | 54.24 | 62.57 |
-| screen.overshoot_pct | 9.61 | 4.991 | 6.036 | 12.27 | 13.19 | 13.04 | 5.198 |
+| screen.overshoot_pct | 9.609 | 4.991 | 6.035 | 12.27 | 13.19 | 13.04 | 5.199 |
+| swing.swing_high_v@vcm_src_1.0 | 1.428 | 1.413 | 1.413 | 1.327 | 1.327 | 1.28 | 1.314 |
+| swing.swing_low_v@vcm_src_1.0 | 1.428 | 1.414 | 1.414 | 1.326 | 1.326 | 1.279 | 1.314 |
+| swing.gain@vcm_src_1.0 | 1.997 | 1.996 | 1.996 | 1.995 | 1.995 | 1.995 | 1.998 |
+| swing.swing_high_v@vcm_src_1.1 | 1.527 | 1.15 | 1.15 | 1.268 | 1.268 | 1.222 | 1.392 |
+| swing.swing_low_v@vcm_src_1.1 | 1.527 | 1.15 | 1.15 | 1.267 | 1.267 | 1.221 | 1.392 |
+| swing.gain@vcm_src_1.1 | 1.997 | 1.995 | 1.995 | 1.994 | 1.994 | 1.995 | 1.997 |
+| well.idd_normal_ua@vcm_src_1.0 | 670.5 | 664.6 | 664.6 | 675.9 | 675.9 | 668.7 | 673.9 |
+| well.idd_test_mode_ua@vcm_src_1.0 | 665 | 660.1 | 660.1 | 669.5 | 669.5 | 662.8 | 668.9 |
+| well.well_normal_p_mv@vcm_src_1.0 | 2.607e-06 | 2.322e-06 | 2.322e-06 | 0.001277 | 0.001277 | 0.001642 | 1.471e-06 |
+| well.well_normal_n_mv@vcm_src_1.0 | 2.607e-06 | 2.322e-06 | 2.322e-06 | 0.001277 | 0.001277 | 0.001642 | 1.471e-06 |
+| well.well_test_p_mv@vcm_src_1.0 | -1.721e-06 | -1.219e-05 | -1.219e-05 | -0.0003034 | -0.0003034 | -6.513e-05 | -6.842e-07 |
+| well.well_test_n_mv@vcm_src_1.0 | -1.722e-06 | -1.219e-05 | -1.219e-05 | -0.0003034 | -0.0003034 | -6.513e-05 | -6.844e-07 |
+| well.entry_p_s@vcm_src_1.0 | 2.044e-07 | 2.082e-07 | 2.082e-07 | 2.053e-07 | 2.053e-07 | 2.071e-07 | 2.031e-07 |
+| well.entry_n_s@vcm_src_1.0 | 2.044e-07 | 2.082e-07 | 2.082e-07 | 2.053e-07 | 2.053e-07 | 2.071e-07 | 2.031e-07 |
+| well.well_entry_ns@vcm_src_1.0 | 4.389 | 8.193 | 8.193 | 5.328 | 5.328 | 7.08 | 3.131 |
+| well.idd_normal_ua@vcm_src_1.1 | 659.2 | 654.7 | 654.7 | 663.1 | 663.1 | 656 | 663.9 |
+| well.idd_test_mode_ua@vcm_src_1.1 | 647 | 644.3 | 644.3 | 649.4 | 649.4 | 642.8 | 652.8 |
+| well.well_normal_p_mv@vcm_src_1.1 | 2.67e-06 | 2.373e-06 | 2.373e-06 | 0.001277 | 0.001277 | 0.001642 | 1.512e-06 |
+| well.well_normal_n_mv@vcm_src_1.1 | 2.67e-06 | 2.373e-06 | 2.373e-06 | 0.001277 | 0.001277 | 0.001642 | 1.512e-06 |
+| well.well_test_p_mv@vcm_src_1.1 | -1.944e-06 | -1.463e-05 | -1.463e-05 | -0.0003023 | -0.0003023 | -4.487e-05 | -7.847e-07 |
+| well.well_test_n_mv@vcm_src_1.1 | -1.944e-06 | -1.464e-05 | -1.464e-05 | -0.0003023 | -0.0003023 | -4.487e-05 | -7.85e-07 |
+| well.entry_p_s@vcm_src_1.1 | 2.044e-07 | 2.084e-07 | 2.084e-07 | 2.054e-07 | 2.054e-07 | 2.072e-07 | 2.031e-07 |
+| well.entry_n_s@vcm_src_1.1 | 2.044e-07 | 2.084e-07 | 2.084e-07 | 2.054e-07 | 2.054e-07 | 2.072e-07 | 2.031e-07 |
+| well.well_entry_ns@vcm_src_1.1 | 4.412 | 8.383 | 8.383 | 5.38 | 5.38 | 7.168 | 3.144 |
 | sample.cm_error_mv_800mv | -5.152 | 4.083 | 21.58 | -9.344 | -0.6498 | 9.763 | -24.21 |
 | sample.cm_error_mv_400mv | 0.6674 | 5.29 | 11.81 | -3.01 | 2.233 | 8.742 | -5.374 |
 | sample.cm_error_mv_200mv | 1.449 | 5.061 | 10.04 | -1.86 | 2.722 | 8.47 | -3.124 |
@@ -170,22 +194,7 @@ Figures that no row reads, from the same runs.
 
 ## Runs without a figure
 
-These runs could not be made or gave no figure for a row:
-
-- swing at tt: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/tt/swing/spec
-- well at tt: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/tt/well/spec
-- swing at slow_cold_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_low_cm/swing/spec
-- well at slow_cold_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_low_cm/well/spec
-- swing at slow_cold_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_high_cm/swing/spec
-- well at slow_cold_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_cold_high_cm/well/spec
-- swing at fast_hot_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_low_cm/swing/spec
-- well at fast_hot_low_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_low_cm/well/spec
-- swing at fast_hot_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_high_cm/swing/spec
-- well at fast_hot_high_cm: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_hot_high_cm/well/spec
-- swing at slow_low_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_low_passives/swing/spec
-- well at slow_low_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/slow_low_passives/well/spec
-- swing at fast_high_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_high_passives/swing/spec
-- well at fast_high_passives: no figure: Not a sign-off. Schematic of bias, feedback, test_mux; runs in build/crossings/fast_high_passives/well/spec
+Every run gave its figures.
 
 ## Findings
 
@@ -197,7 +206,7 @@ The slow and cold crossing with vcm_src = 1.0 V is the locked ss_cold corner its
 
 ### This run
 
-This run has the CMFB over the converter's full scale (each sense gate behind a divider of four, `circuits/cmfb.spice`) and the gain-switch wells switched with the mode (`circuits/test_mux.spice`). Every row holds at every crossing but `screen_pins`, which misses at both slow and cold crossings (4.04 deg at slow_cold_low_cm and 4.73 deg at slow_cold_high_cm against 3), as it does at the locked ss_cold corner, because the pin switch is in weak inversion there and the pin pole with 10 pF hides the overshoot (`signoff/pending`, `doc/failures.rst`). The thinnest figures of the rows that hold are the test-mode margin at fast_hot_high_cm (54.1 deg against 45, and 47.2 deg with 10 pF pins), the DC gain at fast_hot_high_cm (62.6 dB against 60), the noise at fast_hot_high_cm (412 uV against 450), the common mode at the full-scale peaks at fast_high_passives (-22.4 mV against 50) and the full-scale distortion at fast_hot_low_cm (-82.5 dB against -66).
+This run has the CMFB over the converter's full scale (each sense gate behind a divider of four, `circuits/cmfb.spice`) and the gain-switch wells switched with the mode (`circuits/test_mux.spice`). Every row holds at every crossing but `screen_pins`, which misses at both slow and cold crossings (4.04 deg at slow_cold_low_cm and 4.73 deg at slow_cold_high_cm against 3), as it does at the locked ss_cold corner, because the pin switch is in weak inversion there and the pin pole with 10 pF hides the overshoot (`signoff/pending`, `doc/failures.rst`). The thinnest figures of the rows that hold are the test-mode margin at fast_hot_high_cm (54.1 deg against 45, and 47.2 deg with 10 pF pins), the DC gain at fast_hot_high_cm (62.6 dB against 60), the noise at fast_hot_high_cm (412 uV against 450), the common mode at the full-scale peaks at fast_high_passives (-22.4 mV against 50) and the full-scale distortion at fast_hot_low_cm (-82.5 dB against -66). The converter's rows hold everywhere with room: the sampling recovery is 32.1 ns at worst (slow_low_passives, against 80), the hold-phase margins 74.4 and 69.0 deg at worst, and the well and test-mode supply rows stay far inside their bounds.
 
 At the full-scale peaks (0.2 V per side at the input, `headroom`) every device keeps 78 mV or more above saturation, the CMFB sense device at slow_cold_high_cm being the least, and the output common mode stays within 23.3 mV of vocm. Before the CMFB was rebuilt the sense device went 155 mV into triode at the 1 V peak-to-peak peaks at slow_cold_high_cm and the common mode rose 113 mV there, which set the distortion at -66.2 dB (previous version of this record). Now the distortion at that crossing is -95.8 dB at 1 V and -86.1 dB at full scale.
 

@@ -52,13 +52,13 @@ The nominal column is the run without mismatch. Sigma is the sample standard dev
 | loop_cm.conditional_test | 0 | 0 | 0 | 0 | 0 |  |
 | loop_cm.crossover_mhz_test | 10.99 | 10.66 | 11.12 | 10.83 | 0.1708 |  |
 | loop_cm.gm_db_test | 23.73 | 23.13 | 24.56 | 23.9 | 0.4169 |  |
-| screen.step_error_pct | -0.1445 | 6 of 8 samples | | | | -5 to 5 % |
-| screen.end_slope_mv_per_us | 4.379e-07 | 6 of 8 samples | | | |  |
-| screen.end_slope_bound_mv_per_us | 17.93 | 6 of 8 samples | | | |  |
-| screen.pm_overshoot_deg | 59.04 | 6 of 8 samples | | | |  |
-| screen.pm_loop_deg | 57.72 | 6 of 8 samples | | | |  |
-| screen.overshoot_pct | 9.61 | 6 of 8 samples | | | |  |
-| screen.pm_error_deg | 1.32 | 6 of 8 samples | | | | at most 3 deg (stretch) |
+| screen.step_error_pct | -0.1445 | -0.2373 | 0.09973 | -0.1402 | 0.1048 | -5 to 5 % |
+| screen.end_slope_mv_per_us | 7.169e-07 | -0.0001913 | 0.0001879 | 4.438e-06 | 0.0001064 |  |
+| screen.end_slope_bound_mv_per_us | 17.93 | 17.93 | 17.93 | 17.93 | 0.0001923 |  |
+| screen.pm_overshoot_deg | 59.04 | 58.73 | 59.36 | 59.07 | 0.1868 |  |
+| screen.pm_loop_deg | 57.72 | 57.54 | 57.96 | 57.76 | 0.1307 |  |
+| screen.overshoot_pct | 9.609 | 9.326 | 9.88 | 9.579 | 0.1637 |  |
+| screen.pm_error_deg | 1.321 | 1.194 | 1.44 | 1.314 | 0.09532 | at most 3 deg (stretch) |
 | startup.settle_us | 1.012 | 1.011 | 1.013 | 1.012 | 0.0005242 | at most 10 us |
 | startup.settle_us_normal | 1.012 | 1.011 | 1.013 | 1.012 | 0.0005433 |  |
 | startup.settle_us_test | 1.012 | 1.011 | 1.013 | 1.012 | 0.0005242 |  |
@@ -67,18 +67,14 @@ The nominal column is the run without mismatch. Sigma is the sample standard dev
 
 ## Runs without a figure
 
-- screen: sample 5 gave no figure
-- screen: sample 8 gave no figure
-- screen: signoff sim exited with 1: screen tt: step_error_pct=-0.14451, end_slope_mv_per_us=4.3792e-07, end_slope_bound_mv_per_us=17.931, pm_overshoot_deg=59.036, pm_loop_deg=57.716, overshoot_pct=9.61, pm_error_deg=1.3203 / screen tt cpin=10p: step_error_pct=-0.14452, end_slope_mv_per_us=0.0014075, end_slope_bound_mv_per_us=17.931, pm_overshoot_deg=51.97, pm_loop_deg=50.038, overshoot_pct=16.163, pm_error_deg=1.9327 / screen tt mismatch: 2 of 8 runs failed: the post of bench screen exited with 1: firmloop.post screen: outn = 0.9632 V is +63 mV from vocm = 0.9002 V, limit 50 mV; see build/mismatch/screen/spec/screen/tt_sample_5/post.log
+Every run and every sample gave its figures.
 
 ## Findings
 
-Mismatch moves none of the loop, screening or start-up figures by more than a fraction of their margin. Over the eight samples the margins stay within 0.4 deg of nominal, the gain stays within 1.990 to 2.001, and start-up does not move. The settling time spreads from 20.9 to 26.5 ns because the step overshoots by 0.10% to 0.13%, which straddles the 0.1% band, so the last entry into the band jumps by one ring in some samples. That is far from the 80 ns limit.
+Mismatch moves none of the loop, screening or start-up figures by more than a fraction of their margin. Over the eight samples the margins stay within 1.3 deg of nominal (the common-mode margin spreads most, 67.7 to 69.6 deg), the gain stays within 1.993 to 2.003, and start-up does not move. The settling time spreads from 28.1 to 29.2 ns.
 
-The screen is not blurred by mismatch. The overshoot of the 150 mV step spreads from 9.27% to 9.69%, but the margin read from it follows each sample's own loop margin, and their difference (pm_error_deg) has a sigma of 0.05 deg. The step at the pins stays within -0.41% to -0.05% of its expected size. A die's overshoot therefore reads its own margin, and the screen needs no row over samples.
+The screen is not blurred by mismatch. The overshoot of the 150 mV step spreads from 9.33% to 9.88%, but the margin read from it follows each sample's own loop margin, and their difference (pm_error_deg) has a sigma of 0.10 deg. The step at the pins stays within -0.24% to +0.10% of its expected size. A die's overshoot therefore reads its own margin, and the screen needs no row over samples. In the first run of this record two samples of the screen gave no figure, because the loop run's operating point failed to converge and ngspice's transient fallback took the step's first level for it (`doc/failures.rst`). The screen deck's sources now start at the balanced point, and every sample gave its figures.
 
-Two figures do matter to the converter, and the settling deck now prints both from its idle outputs:
-- The output common mode sits above vocm by 17.4 mV at tt with no mismatch, and the samples spread it from 7.6 to 19.6 mV (sigma 3.5 mV). We take the nominal part to come from the sense pairs of the CMFB, whose sense device has its drain on the cmfb node while its reference device has its drain at vdd, but no run has isolated it. The crossings raise it to 30.4 mV at slow_cold_high_cm, and three sigma of mismatch on top of that reaches about 41 mV, inside the 50 mV window in which every AC bench accepts its operating point.
-- The differential output offset spreads from -6.3 to +4.7 mV (sigma 3.5 mV) and is exactly zero without mismatch. Nothing is trimmed, so the converter sees it whole.
-
-The sample mean of the common-mode error (12.2 mV) sits 5 mV below the nominal run, further than its sigma over eight samples allows, so the mismatch draws are not centred on the nominal models for this figure. The rows over samples should be read against every sample, as they are, and not against the nominal run.
+Two figures matter to the converter, and the settling deck prints both from its idle outputs:
+- The output common mode sits 1.3 mV above vocm at tt with no mismatch, and the samples spread it from -20.2 to +28.4 mV (sigma 15.3 mV, mean 8.7 mV). The CMFB senses each output through a divider of four, so every current error of its loop reaches the outputs four times larger. Runs with one group's mismatch switched off put most of it on the CMFB diode against the first-stage loads (`doc/failures.rst`). The 8 samples stay inside the 50 mV of `cm_error_mismatch`, but the sample mean plus three sigma reaches 55 mV, beyond the 50 mV within which every AC bench accepts its operating point. Eight samples are an early indication only. A larger sample run and the remedy that the runs point to (the diode and the loads at a longer channel together) are open.
+- The differential output offset spreads from -3.8 to +6.8 mV (sigma 4.0 mV) and is exactly zero without mismatch. Nothing is trimmed, so the converter sees it whole.
