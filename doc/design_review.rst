@@ -104,8 +104,8 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - moderate
      - reltol 1e-5 and a 0.1 ns maximum step in the settle, screen and function decks.
      - ``make tight`` at tt on the extracted core, recorded in ``runs/tolerance.csv``. Ten
-       times tighter, settling moved by 0.027 ns, the screening error by 0.020 deg (150 mV step)
-       and the distortion by 0.002 dB.
+       times tighter, settling moved by 0.003 ns, the screening error by 0.019 deg (150 mV step)
+       and the distortion by 0.001 dB.
    * - 12
      - Known-answer tolerance too tight for the quoted digits.
      - minor
