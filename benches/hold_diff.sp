@@ -21,14 +21,7 @@ vtrack track_drive 0 0
 rtrack track_drive track 100
 vreset reset_drive 0 {vdd}
 rreset reset_drive reset 100
-vreference reference_drive 0 {vocm_dc}
-rreference reference_drive reference 50
-xsample_p vdd 0 track outp sample_p sampler
-xsample_n vdd 0 track outn sample_n sampler
-xreset_p vdd 0 reset reference sample_p sampler
-xreset_n vdd 0 reset reference sample_n sampler
-csample_p sample_p 0 {csample}
-csample_n sample_n 0 {csample}
+.include $ROOT/benches/converter_input.spice
 
 .include $ROOT/benches/tian_differential.spice
 .end

@@ -30,17 +30,7 @@ rtrack track_drive track 100
 vreset reset_drive 0 pulse({vdd} 0 190n 0.2n 0.2n 145n 340n)
 rreset reset_drive reset 100
 
-* CONVERTER INPUT
-* Each 2 pF capacitor is reset to vocm through a switch of its own from a 50 Ohm reference, and
-* then closes on its output.
-vreference reference_drive 0 {vocm_dc}
-rreference reference_drive reference 50
-xsample_p vdd 0 track outp sample_p sampler
-xsample_n vdd 0 track outn sample_n sampler
-xreset_p vdd 0 reset reference sample_p sampler
-xreset_n vdd 0 reset reference sample_n sampler
-csample_p sample_p 0 {csample}
-csample_n sample_n 0 {csample}
+.include $ROOT/benches/converter_input.spice
 
 * SWITCH ALONE
 * The same switches and capacitors on ideal sources at the held levels, which give the recovery

@@ -225,7 +225,7 @@ switch gates, so there is no clocked circuit, logic bench or digital flow.
 |---|---|
 | `circuits/` | the blocks, hand-written SPICE |
 | `layout/` | the klayout.db script that draws the core, its picture and the mirrored-net check |
-| `benches/` | ngspice decks, the shared fixture and the two bench-only top levels with the loop cut and the open-loop break |
+| `benches/` | ngspice decks, the shared fixture, the Tian probes, the converter's bootstrapped switch and input, and the two bench-only top levels with the loop cut and the open-loop break |
 | `firmloop/` | measurement code that the benches' post steps run (Tian's loop gain, gain margin, settling, slew, swing, rejection, distortion, start-up, the screen with its reading checks and averaging count), the loop model with the test-pin path and the model bench |
 | `signoff/` | the driver and core configurations, the locked limits and the pending list |
 | `crossings/` | the configuration with the crossings of the ranges, which only `make crossings` reads |
