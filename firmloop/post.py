@@ -12,6 +12,7 @@ from firmloop.errors import MeasurementError
 from firmloop.loopgain import LoopError, feedback_factor, gain_margin, loop_gain, margin, worst_loop
 from firmloop.operating import check_outputs
 from firmloop.reading import (
+    READABLE_OVERSHOOT,
     averages_needed,
     read_pins,
     reading_sigma,
@@ -27,7 +28,6 @@ from firmloop.startup import startup_time
 from firmloop.step import idle_current, settle, step_gain
 
 BETA_TOLERANCE = 0.10
-READABLE_OVERSHOOT = 1e-3
 SLEW_FROM = 0.2
 SLEW_TO = 0.8
 SLEW_WINDOW = 20e-9

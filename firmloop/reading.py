@@ -11,6 +11,7 @@ from firmloop.step import BEFORE_WINDOW, FINAL_WINDOW, SETTLE_WINDOW, levels
 TESTER_BANDWIDTH = 500e6
 MARGIN_SIGMA = 0.1  # deg, three sigma of 0.3 deg after averaging
 STEP_TOLERANCE = 0.05
+READABLE_OVERSHOOT = 1e-3  # of the step; below it the overshoot is simulator residue
 FIT_POINTS = 1001
 
 # The end slope is refused beyond twelve sigmas of the white-noise figure. The driver's noise at

@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from firmloop.model import ModelError  # noqa: E402
 from firmloop.modelbench import loop_from  # noqa: E402
+from firmloop.reading import READABLE_OVERSHOOT as READABLE  # noqa: E402
 from firmloop.screen import margin_from_overshoot, overshoot_from_margin  # noqa: E402
 from crossings import read_figures  # noqa: E402
 
@@ -34,7 +35,6 @@ CORES = 2
 SEED = 1
 SPREAD_POINTS = 200
 MIN_MARGIN = 45.0
-READABLE = 1e-3                       # smallest overshoot a tester reads, as in the screen post step
 
 # Three sigma of the mapped margin after the tester's averaging, which the noise bench holds.
 READING_NOISE_DEG = 0.3
