@@ -408,3 +408,17 @@ the ramp source at its time-zero value of -0.8 V. The shared fixture now starts 
 point search with both outputs at 0.9 V (``.nodeset``), which converged the open-loop deck at
 ff_cold without any stepping, and the swing ramp starts from zero input. The next ``make record``
 ran every row with no fallback noted.
+
+Common mode overshoots vocm after test-mode entry
+-------------------------------------------------
+
+Row 39 of the design review expected the outputs back within 50 mV of vocm 11.4 ns at worst after
+the mode pin rises with 20 pF pins held at 0 V. The ``entry`` bench times the return until both
+outputs stay in that band (``signoff sim signoff/driver.toml entry`` at each corner with ``--at
+cpin=1p,10p,20p``, and with ``--at vdd=1.8 --at temp=-40,27,125 --at cpin=20p``). Read from the
+same records, the outputs first come back within 11.0 to 16.1 ns, but the common-mode loop then
+overshoots vocm by 56 to 74 mV some 25 to 39 ns after the edge, so the return reads 34.5 to
+54.4 ns with 20 pF pins. The dip reaches 0.540 to 0.610 V, deeper than the 0.58 V of the review
+at tt and ff_cold. We made no design change, because no locked row covers the entry and the
+outputs stay between 0.54 and 0.98 V. The wait before the first screening step is taken from the
+bench's settling figure instead, 177 ns at worst.

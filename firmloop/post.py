@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from firmloop.datafile import read_wrdata
+from firmloop.entry import entry_figures
 from firmloop.errors import MeasurementError
 from firmloop.loopgain import LoopError, feedback_factor, gain_margin, loop_gain, margin, worst_loop
 from firmloop.operating import check_outputs
@@ -562,6 +563,10 @@ def build_parser():
         "--levels", type=list_of(finite), required=True, help="held differential levels in V"
     )
     recovery.set_defaults(handler=recovery_figures)
+
+    entry = modes.add_parser("entry", help="return and settling on entering test mode")
+    entry.add_argument("--step", type=positive, required=True, help="screening step in V")
+    entry.set_defaults(handler=entry_figures)
     return parser
 
 
