@@ -1,7 +1,7 @@
 * BENCH FIXTURE
 * Everything around the driver that every bench shares. A deck defines the signal sources on
 * sigp and sign and the parameters mode (0 normal, 1 test) and ramp (1 for a 1 us supply ramp).
-* cpin is the tester's capacitance on each test pin, 1 to 10 pF in production. The source
+* cpin is the tester's capacitance on each test pin, 1 to 20 pF in production. The source
 * resistance, the vocm level, the bias current and the load are parameters for the datasheet's
 * sweeps and the converter benches; their defaults are the operating conditions.
 .param cpin=1p rsrc=50 vocm_dc=0.9 ibias_dc=20u cload=2p
