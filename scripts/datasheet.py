@@ -23,11 +23,13 @@ SAMPLES = 8
 CORES = 4
 CORNER_BENCHES = ["settle", "loop_diff", "loop_test", "loop_cm", "openloop", "noise", "function",
                   "startup", "screen", "noise_pins", "model", "slew", "swing", "rejection", "well", "sample",
-                  "hold_diff", "hold_cm", "source", "bias_off"]
+                  "hold_diff", "hold_cm", "source", "bias_off", "pin_path", "entry"]
 SAMPLE_BENCHES = ["settle", "rejection"]
 
 # The noise gain of the inverting stage, 1 + Rf/Ri, is 3 by the unit count of the network.
 NOISE_GAIN = 3.0
+
+TESTER_TEMPS = ["-40.0", "27.0", "125.0"]
 
 MODEL = "model"
 EXTRACTED = "extracted core"
@@ -35,7 +37,7 @@ EXTRACTED = "extracted core"
 
 class Row:
     def __init__(self, parameter, conditions, figure, unit, limit="", source=EXTRACTED, digits=3,
-                 corners=None, scale=1.0, statistic=None, at=None):
+                 corners=None, scale=1.0, statistic=None, at=None, worst=None):
         self.parameter = parameter
         self.conditions = conditions
         self.bench, self.name = figure.split(".")
@@ -47,6 +49,7 @@ class Row:
         self.scale = scale
         self.statistic = statistic
         self.at = at
+        self.worst = worst  # "min" or "max" over a list of conditions in at
 
 
 SECTIONS = [
@@ -153,6 +156,24 @@ SECTIONS = [
             "deg", digits=2),
         Row("Steps averaged for 0.3 deg at three sigma", "", "noise_pins.averages", ""),
     ]),
+    ("The tester's condition, 1.8 V at -40, 27 and 125 C", [
+        Row("Pin path at DC, switch and Riso", "20 uA into each pin, worse pin, worst temperature",
+            "pin_path.rpin_ohm", "Ohm", "the pin-path limit",
+            at=[f"temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="max"),
+        Row("Phase margin, test mode", "20 pF on each test pin, least", "loop_test.pm_deg", "deg",
+            "at least 45", at=[f"cpin_20p_temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="min"),
+        *[Row("Mapped margin against Tian's method", f"{load} on each test pin, worst", "screen.pm_error_deg",
+              "deg", "at most 3", digits=2,
+              at=[f"cpin_{load}_temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="max")
+          for load in ("10p", "20p")],
+        Row("Wait after test-mode entry", "outputs and pins within 1 mV, 20 pF pins at 0 V, longest",
+            "entry.wait_ns", "ns", "at most 250",
+            at=[f"cpin_20p_temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="max"),
+        Row("Return after test-mode entry", "outputs within 50 mV of vocm, 20 pF pins, own supply",
+            "entry.entry_ns", "ns", "at most 80", at="cpin_20p"),
+        Row("Common-mode dip on test-mode entry", "20 pF pins, own supply", "entry.dip_v", "V",
+            at="cpin_20p"),
+    ]),
     ("Loop model, fitted at each corner", [
         *[row for mode in ("normal", "test") for row in (
             Row(f"A0, {mode} mode", "", f"model.a0_{mode}_db", "dB", source=MODEL, digits=4),
@@ -204,6 +225,16 @@ def signoff_sim(benches, samples, corner=None, out="corners"):
 def value(row, corner, corner_runs, sample_runs, problems):
     if corner not in row.corners:
         return ""
+    if row.worst is not None:
+        values = []
+        for at in row.at:
+            figures = read_figures(corner_runs / row.bench / f"{corner}_{at}")
+            if row.name not in figures:
+                problems.append(f"{row.bench}.{row.name} at {corner}_{at}")
+                return "missing"
+            values.append(figures[row.name] * row.scale)
+        return format_value({"min": min, "max": max}[row.worst](values), row.digits)
+
     if row.statistic is None:
         run = f"{corner}_{row.at}" if row.at else corner
         figures = read_figures(corner_runs / row.bench / run)
