@@ -71,8 +71,10 @@ crossings: $(VENV)/installed layout
 mismatch: $(VENV)/installed layout
 	$(PYTHON) scripts/mismatch.py
 
-# the loop model at every corner, its sweep across the process spread and past it, the screening
-# limit and the settling records, outside CI, into runs/spread.md and runs/spread.csv
+# the loop model, screen, noise and pin-path benches at the tester's condition and the model at the
+# operating conditions, the sweep across the process spread and past it, the screening limits by pin
+# load and the settling records, outside CI, into runs/spread.md, runs/spread.csv and
+# runs/screen_limits.toml (about 11 minutes on two cores)
 spread: $(VENV)/installed layout
 	$(PYTHON) scripts/spread.py
 

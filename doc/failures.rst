@@ -408,3 +408,64 @@ the ramp source at its time-zero value of -0.8 V. The shared fixture now starts 
 point search with both outputs at 0.9 V (``.nodeset``), which converged the open-loop deck at
 ff_cold without any stepping, and the swing ramp starts from zero input. The next ``make record``
 ran every row with no fallback noted.
+
+Test-mode refit refused at 15 and 20 pF pins
+--------------------------------------------
+
+With its heavy run moved from 10 to 20 pF, the model bench refitted the two-pole loop at each
+load from the two runs as before, and at tt and ff_cold the amplifier fit was refused at 15 or
+20 pF (0.30 dB and 2.21 deg near 24.6 MHz at tt, against 0.5 dB and 2 deg), so the bench gave no
+heavy-load figure there (``signoff sim signoff/driver.toml model --samples 0 -j 2``). With 20 pF
+the pin pole falls under the crossover, and the pin branch puts a pole and a zero into the
+amplifier's response that two poles and a zero cannot follow. The bench now fits the output
+impedance that drives the pin branch, r0 / (1 + s/w0), from the ratio of its two open-loop
+responses, and moves the 1 pF loop to any load through F = 1 + Zout Y of the pin branch. At the
+tester's condition the model then agrees with Tian's method within 0.80 deg at 1 pF, 0.31 deg at
+10 pF and 0.46 deg at 20 pF (``make spread``, ``runs/spread.md``), and within 0.44 and 0.16 deg
+at 10 and 20 pF at the corners' own conditions. On a copy with the half-Cc fault the same bench
+at tt, 1.8 V and 27 C gave 31.8 deg in test mode (so ``model_pm_test`` still fails) and agreed
+with Tian's method within 0.56 deg at 20 pF.
+
+The screen does not hold with pins above 3 pF
+---------------------------------------------
+
+``make spread`` at the tester's condition (1.8 V, -40 to 125 C) sets the limit of each band of
+pin loads so that no modelled die with less than 45 deg at its worst operating condition passes.
+From 1 to 3 pF every corner's process passes on the transistors at every temperature. In the
+bands of 3 to 5, 5 to 10 and 10 to 20 pF the limits are 52.7, 62.5 and 84.0 deg, and the
+screen bench fails tt at 27 and 125 C and the ff process at every temperature with 5 pF
+(mapped 48.98 to 52.36 deg), and every corner with 10 and 20 pF (``runs/spread.md``). The pin
+branch puts a pole and a zero under the crossover that add margin, and its pole filters the
+step, so a weak die reads well. The worst modelled dies read 56.9 deg at 20 pF with 19.7 deg at
+their worst operating condition. The transistors show the same. On a copy with the half-Cc
+fault, at tt, 1.8 V and 27 C (``signoff sim signoff/driver.toml screen --corner tt --at
+vdd=1.8 --at temp=27 --at cpin=1p,2p,5p,10p,20p``), the die has 31.4 deg of test-mode margin
+with 1 pF pins, 45.7 deg with 20 pF, and reads 53.97 deg at 20 pF (14.2% overshoot), while the
+good ff process reads 50.95 to 54.66 deg there.
+
+Attempts, each with ``make spread`` or the spread script's own functions on the same runs and seed:
+
+- The guard band over every modelled die that reads 40 deg or more, with the pin-path limit at
+  350 Ohm (20% above the worst good path of 283.4 Ohm): the figures above.
+- The pin path's top at 290 and 280 Ohm of fitted Rpin (DC limits of about 297 and 287 Ohm, 5%
+  and 1% above the worst good path): the 3 to 5 pF limit falls to 49.2 and 48.9 deg. The ff
+  process at 125 C reads 48.98 deg at 5 pF, so the first still fails it and the second passes it
+  by 0.08 deg with a pin-path margin that no tester reading can hold. The bands above 5 pF stay
+  out of reach.
+- The guard band taken only over the dies that read within the model's and the noise's terms
+  of the limit, since only those can pass: 49.5 deg for 3 to 5 pF, which still fails the ff
+  process at 5 pF, and 57.9 and 69.8 deg for 5 to 10 and 10 to 20 pF.
+
+We keep the first. The limit table covers 1 to 20 pF as the screen's post reads it, and the
+tester must hold each pin at 3 pF or less, where every corner passes.
+
+End-slope bound under five sigmas with heavy pins
+-------------------------------------------------
+
+The ``noise_pins`` runs of ``make spread`` at 1.8 V with 1 to 20 pF pins miss
+``screen_slope_sigmas`` in 25 of 72 runs, down to 3.66 sigma at ff_cold's process, 125 C and
+20 pF, while it holds at the corners with 1 pF. The heavier pin lowers the total noise at the
+pins, so the averaging count that the bench sets from it for the 19.7% limit falls (from 5 steps
+at 1 pF to 2 at 20 pF there), while the scatter of one step's end slope stays about the same, and
+the averaged scatter grows against a bound that the limit fixes. Nothing was changed for it here,
+since the bound and the averaging count belong to the screen's reading.

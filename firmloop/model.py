@@ -24,6 +24,11 @@ FEEDBACK_WINDOW_RATIO = 2.0   # residual window [center/2, 2 center]
 PIN_MAX_DB = 0.2
 PIN_MAX_DEG = 2.0
 
+# The output impedance carries the loop from the light pin load to the heavy one, so it may use
+# as much of the 4 deg as the amplifier fit.
+OUTPUT_MAX_DB = 0.5
+OUTPUT_MAX_DEG = 2.0
+
 MIN_FIT_POINTS = 20
 MIN_WINDOW_POINTS = 5
 WINDOW_RATIO = 3.0            # residual window [center/3, 3 center]
@@ -44,6 +49,7 @@ STEP_SPAN = 50.0              # slowest closed-loop time constants
 STEP_START = 1e-2             # fastest closed-loop time constants
 STEP_POINTS_PER_DECADE = 2000
 OVERSHOOT_FLOOR = 1e-9        # smaller excursions are round-off or far-pole ringing
+MAX_MODE_CONDITION = 1e6      # eigenvector condition beyond which the step takes expm
 
 
 class ModelError(MeasurementError):
@@ -159,24 +165,81 @@ class PinPath:
     def tau_s(self, load_f):
         return self.ohm * (load_f + self.parasitic_f)
 
+    def admittance(self, freq_hz, load_f):
+        """Y = s C' / (1 + s Rpin C'), C' = C + C0, the pin branch as its output sees it.
+
+        The tester's 1 MOhm draws under a microamp and is left out.
+        """
+        s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+        total = load_f + self.parasitic_f
+        return s * total / (1 + s * self.ohm * total)
+
     def filter(self, load_f):
         if not (math.isfinite(load_f) and load_f >= 0):
             raise ModelError(f"pin load {load_f} F is not finite and not negative")
         return PinFilter(self.gain, self.tau_s(load_f))
 
 
-def pin_load_weight(freq_hz, tau_low_s, tau_high_s, tau_s):
-    """Share w of the run at tau_high in a figure that is linear in the pin branch's admittance.
+# OUTPUT LOAD
 
-    Each output sees its pin branch as one admittance Y = s C / (1 + s Rpin C) to ground, so 1/A
-    and the Tian run's vfb/vx are linear in Y, and between runs at tau_low and tau_high
-    w = (tau - tau_low) / (tau_high - tau_low) (1 + s tau_high) / (1 + s tau).
-    The tester's 1 MOhm draws under a microamp and is left out of Y.
+@dataclass(frozen=True)
+class OutputImpedance:
+    """Zout(s) = r0 / (1 + s / w0), each output as its pin branch sees it near the crossover."""
+    ohm: float
+    pole_hz: float
+
+    def __post_init__(self):
+        if not (_positive(self.ohm) and _positive(self.pole_hz)):
+            raise ModelError("output impedance and its pole must be finite and positive")
+
+    @property
+    def tau_s(self):
+        return 1 / (2 * np.pi * self.pole_hz)
+
+    def response(self, freq_hz):
+        s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
+        return self.ohm / (1 + s * self.tau_s)
+
+
+@dataclass(frozen=True)
+class PinLoad:
+    """The amplifier moved from the tester load of its fit to another one.
+
+    Each output drives its pin branch Y(C) through Zout, so A(C) = A(C_fit) F(C_fit) / F(C) with
+    F = 1 + Zout Y. The factor has three real poles and three real zeros, and is one at DC.
     """
-    if not all(_positive(tau) for tau in (tau_low_s, tau_high_s, tau_s)) or tau_high_s <= tau_low_s:
-        raise ModelError("pin time constants must be finite, positive and the second above the first")
-    s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
-    return (tau_s - tau_low_s) / (tau_high_s - tau_low_s) * (1 + s * tau_high_s) / (1 + s * tau_s)
+    output: OutputImpedance
+    path: PinPath
+    fit_load_f: float
+    load_f: float
+
+    def __post_init__(self):
+        for value in (self.fit_load_f, self.load_f):
+            if not (math.isfinite(value) and value >= 0):
+                raise ModelError(f"pin load {value} F is not finite and not negative")
+            if value + self.path.parasitic_f <= 0:
+                raise ModelError("the pin branch drives no capacitance")
+
+    def response(self, freq_hz):
+        def factor(load_f):
+            return 1 + self.output.response(freq_hz) * self.path.admittance(freq_hz, load_f)
+        return factor(self.fit_load_f) / factor(self.load_f)
+
+    def sections(self):
+        """(zero, pole) time constants of first-order sections whose product is the factor."""
+        zeros = [*self._roots(self.fit_load_f), self.path.tau_s(self.load_f)]
+        poles = [*self._roots(self.load_f), self.path.tau_s(self.fit_load_f)]
+        return list(zip(sorted(zeros), sorted(poles)))
+
+    def _roots(self, load_f):
+        # F(C) (1 + s tau0)(1 + s Rpin C') = 1 + s (tau0 + Rpin C' + r0 C') + s^2 tau0 Rpin C', whose
+        # roots are always real.
+        total = load_f + self.path.parasitic_f
+        tau0, pin = self.output.tau_s, self.path.ohm * total
+        first, second = tau0 + pin + self.output.ohm * total, tau0 * pin
+        root = math.sqrt(max(first**2 - 4 * second, 0.0))
+        large = (first + root) / 2
+        return [large, second / large]
 
 
 # LOOP
@@ -186,9 +249,11 @@ class Loop:
     amplifier: Amplifier
     feedback: Feedback
     pin: PinFilter | None = None
+    load: PinLoad | None = None
 
     def gain(self, freq_hz):
-        return self.amplifier.response(freq_hz) * self.feedback.response(freq_hz)
+        gain = self.amplifier.response(freq_hz) * self.feedback.response(freq_hz)
+        return gain if self.load is None else gain * self.load.response(freq_hz)
 
     @property
     def dc_gain(self):
@@ -215,9 +280,19 @@ class Loop:
         if not np.all(np.isfinite(time_s)) or np.any(time_s < 0):
             raise ModelError("step times must be finite and not negative")
         state, input_, output = self._state_space(at_pins)
-        order = input_.size
+        values, vectors = np.linalg.eig(state)
 
-        # Augmented exponential, exact at any time
+        # Sum of the modes, y(t) = sum r (exp(p t) - 1) / p, which costs a few operations a
+        # sample where a matrix exponential costs hundreds. Nearly repeated poles make the modes
+        # ill-conditioned, and a pole at the origin has no such form, so those take the
+        # augmented exponential, which is exact at any time.
+        if np.all(values != 0) and np.linalg.cond(vectors) <= MAX_MODE_CONDITION:
+            residues = (output @ vectors) * np.linalg.solve(vectors, input_.astype(complex))
+            flat = time_s.reshape(-1, 1)
+            response = (np.expm1(values * flat) / values) @ residues
+            return size * response.real.reshape(time_s.shape)
+
+        order = input_.size
         augmented = np.zeros((order + 1, order + 1))
         augmented[:order, :order] = state
         augmented[:order, order] = input_
@@ -270,6 +345,8 @@ class Loop:
             raise ModelError(f"|T(0)| = {self.dc_gain:.3g}, need more than {MIN_LOW_GAIN:g}")
         amplifier = self.amplifier
         corners = [amplifier.fp1_hz, amplifier.fp2_hz, abs(amplifier.fz_hz), self.feedback.pole_hz]
+        if self.load is not None:
+            corners += [1 / (2 * np.pi * tau) for section in self.load.sections() for tau in section]
         corners = [corner for corner in corners if math.isfinite(corner)]
         low = min(corners) / GRID_BELOW
         high = max(corners) * GRID_BELOW
@@ -310,22 +387,49 @@ class Loop:
         wb = 2 * np.pi * feedback.pole_hz
         k = amplifier.fp2_hz / amplifier.fz_hz
         b0 = feedback.b0
-        state = np.array([
-            [-wb, wb * b0 * k, wb * b0 * (1 - k)],
-            [-wp1 * amplifier.a0, -wp1, 0.0],
-            [0.0, wp2, -wp2],
-        ])
-        input_ = np.array([wb * (1 - b0), 0.0, 0.0])
-        output = np.array([0.0, k, 1 - k])
+        sections = [] if self.load is None else self.load.sections()
+        order = 3 + len(sections) + (1 if at_pins else 0)
+        state = np.zeros((order, order))
+        state[1, :3] = [-wp1 * amplifier.a0, -wp1, 0.0]
+        state[2, :3] = [0.0, wp2, -wp2]
+        output = np.zeros(order)
+        output[1:3] = [k, 1 - k]
+
+        # Load sections, each (1 + s z) / (1 + s p) as the input less a lag of it
+        for index, (zero, pole) in enumerate(sections, start=3):
+            state[index] = output / pole
+            state[index, index] -= 1 / pole
+            output = zero / pole * output
+            output[index] += 1 - zero / pole
+
+        state[0] = wb * b0 * output
+        state[0, 0] -= wb
+        input_ = np.zeros(order)
+        input_[0] = wb * (1 - b0)
         if not at_pins:
             return state, input_, output
 
         # Pin node
         pin = self._pin(at_pins)
         wt = 1 / pin.tau_s
-        state = np.block([[state, np.zeros((3, 1))],
-                          [wt * pin.gain * output.reshape(1, 3), np.array([[-wt]])]])
-        return state, np.append(input_, 0.0), np.array([0.0, 0.0, 0.0, 1.0])
+        state[-1] = wt * pin.gain * output
+        state[-1, -1] -= wt
+        pins = np.zeros(order)
+        pins[-1] = 1.0
+        return state, input_, pins
+
+
+# TESTER'S RECORD
+
+def pin_record(loop, step_v, edge_s, stop_s, sample_s):
+    """Time, test-pin and input records of an input step of step_v at edge_s, from rest, sampled
+    as a transient run is, so that a tester's reading can be taken from them."""
+    if not (_positive(sample_s) and 0 < edge_s < stop_s and math.isfinite(stop_s)):
+        raise ModelError("the record needs a positive sample, and its edge inside it")
+    time = np.arange(0.0, stop_s + sample_s / 2, sample_s)
+    vin = np.where(time > edge_s, step_v, 0.0)
+    vtst = loop.step(np.clip(time - edge_s, 0.0, None), size=step_v, at_pins=True)
+    return time, vtst, vin
 
 
 # FITS
@@ -446,6 +550,41 @@ def fit_pin(freq_hz, ratio, center_hz):
     max_db, max_deg = _window_error(log_model, log_data, window, center_hz, "pin",
                                     PIN_MAX_DB, PIN_MAX_DEG)
     return PinFit(pin, max_db, max_deg)
+
+
+@dataclass(frozen=True)
+class OutputFit:
+    output: OutputImpedance
+    max_db: float
+    max_deg: float
+
+
+def fit_output(freq_hz, ratio, path, light_f, heavy_f, center_hz):
+    """Zout fitted near the crossover to A(C_heavy) / A(C_light), from two open-loop runs."""
+    freq, log_data, weight, window = _fit_data(freq_hz, ratio, center_hz, "output")
+
+    # Initial guess from the ratio at the center, r = F(light) / F(heavy)
+    k = int(np.argmin(np.abs(np.log(freq / center_hz))))
+    inverse = np.exp(-log_data[k])
+    light = path.admittance(freq[k], light_f)
+    heavy = path.admittance(freq[k], heavy_f)
+    guess = abs((inverse - 1) / (heavy - inverse * light))
+    if not _positive(guess):
+        raise ModelError(f"the heavy pin load does not change the amplifier near {center_hz:.4g} Hz")
+    scale = 3 * center_hz
+
+    def model(x):
+        output = OutputImpedance(guess * math.exp(x[0]), scale * math.exp(x[1]))
+        return output, np.log(PinLoad(output, path, light_f, heavy_f).response(freq))
+
+    def residual(x):
+        return _weighted_error(model(x)[1], log_data, weight)
+
+    result = _solve(residual, [0.0, 0.0], "output")
+    output, log_model = model(result.x)
+    max_db, max_deg = _window_error(log_model, log_data, window, center_hz, "output",
+                                    OUTPUT_MAX_DB, OUTPUT_MAX_DEG)
+    return OutputFit(output, max_db, max_deg)
 
 
 # HELPERS

@@ -17,12 +17,15 @@ from firmloop.model import (
     Feedback,
     Loop,
     ModelError,
+    OutputFit,
+    OutputImpedance,
     PinFilter,
+    PinLoad,
     PinPath,
     fit_amplifier,
     fit_feedback,
+    fit_output,
     fit_pin,
-    pin_load_weight,
 )
 from firmloop.post import check_operating_point, format_figure, read_ac
 
@@ -31,11 +34,14 @@ MODES = {"normal": 0, "test": 1}
 
 # TESTER PIN LOAD
 # The decks run at the run's own pin load, and test mode once more at the heaviest load of the
-# tester's range. The spread reads the fits at every load of the grid, the figures name a few.
+# tester's range, where the pin path and the output impedance are fitted. A Tian run alone at a
+# load between checks the model where it interpolates. pin_loads.json keeps the sets of a few
+# loads, and the figures name fewer.
 PIN_LOAD_ENV = "SIGNOFF_CPIN"
-HEAVY_PIN = "10p"
-PIN_LOADS_PF = (1, 2, 5, 10)
-PRINTED_LOADS_PF = (2, 5, 10)
+HEAVY_PIN = "20p"
+CHECK_PIN = "10p"
+PIN_LOADS_PF = (1, 2, 5, 10, 15, 20)
+PRINTED_LOADS_PF = (2, 5, 10, 20)
 SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
                 "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
@@ -88,8 +94,8 @@ def pin_load():
             raise BenchError("benches/fixture.spice sets no cpin")
         text = match.group(1)
     value = spice_number(text)
-    if not 0 < value < spice_number(HEAVY_PIN):
-        raise BenchError(f"pin load {text} must be positive and below the heavy load {HEAVY_PIN}")
+    if not 0 < value < spice_number(CHECK_PIN):
+        raise BenchError(f"pin load {text} must be positive and below the checked load {CHECK_PIN}")
     return text, value
 
 
@@ -178,6 +184,10 @@ def simulate(folder, name, text):
 
 def input_resistance(folder):
     simulate(folder, "divider", divider_deck())
+    return input_resistance_read(folder)
+
+
+def input_resistance_read(folder):
     data = read_wrdata(folder / "divider.dat", ["ri"])
     ri = float(np.real(data["ri"][0]))
     if not math.isfinite(ri) or ri <= 0:
@@ -208,18 +218,35 @@ class Fit:
 def run(folder, mode, cpin):
     simulate(folder, "open", open_deck(mode, cpin))
     check_operating_point(folder / "op.dat")
-    opened = read_ac(folder / "open.dat", ["frequency", "gain"])
-
     simulate(folder, "tian", tian_deck(mode, cpin))
     check_operating_point(folder / "op.dat")
+    return read_runs(folder, mode)
+
+
+def read_runs(folder, mode):
+    """The runs that run() left in folder, read again."""
+    opened = read_ac(folder / "open.dat", ["frequency", "gain"])
+    tian = read_tian(folder)
+    if opened["frequency"].shape != tian.freq.shape or not np.allclose(
+            opened["frequency"], tian.freq, rtol=1e-9, atol=0):
+        raise BenchError(f"{mode}: the runs sweep different frequencies")
+    return Runs(tian.freq, opened["gain"], tian.ratio, tian.pin_ratio, tian.transistors)
+
+
+def run_tian(folder, mode, cpin):
+    simulate(folder, "tian", tian_deck(mode, cpin))
+    check_operating_point(folder / "op.dat")
+    return read_tian(folder)
+
+
+def read_tian(folder):
+    """A Tian run alone, with no open-loop response."""
     run_v = read_ac(folder / "tian_v.dat", ["frequency", "vx", "ix", "vfb", "vpin"])
     run_i = read_ac(folder / "tian_i.dat", ["frequency", "vx", "ix"])
-
     freq = run_v["frequency"]
-    for other in (run_i["frequency"], opened["frequency"]):
-        if other.shape != freq.shape or not np.allclose(other, freq, rtol=1e-9, atol=0):
-            raise BenchError(f"{mode}: the runs sweep different frequencies")
-    return Runs(freq, opened["gain"], run_v["vfb"] / run_v["vx"], run_v["vpin"] / run_v["vx"],
+    if run_i["frequency"].shape != freq.shape or not np.allclose(run_i["frequency"], freq, rtol=1e-9, atol=0):
+        raise BenchError(f"{folder}: the Tian runs sweep different frequencies")
+    return Runs(freq, None, run_v["vfb"] / run_v["vx"], run_v["vpin"] / run_v["vx"],
                 tian_margin(freq, run_v["vx"], run_i["ix"]))
 
 
@@ -296,48 +323,101 @@ def measure(folder, mode, rin, cpin):
 
 # PIN LOADS
 
-def pin_loads(folder, rin, light, light_fit, cpin):
-    """Test-mode fits over the tester's pin-load range, from the light run and one heavy run."""
-    heavy = run(folder, "test", HEAVY_PIN)
-    heavy_fit = fit(heavy.freq, heavy.opened, heavy.ratio, rin, heavy.pin_ratio)
-    low, high = light_fit.pin.pin, heavy_fit.pin.pin
-    path = PinPath.from_filters(low, high, cpin, spice_number(HEAVY_PIN))
+@dataclass(frozen=True)
+class PinLoads:
+    """Test mode fitted at the run's pin load, with the pin path and the output impedance that the
+    heavy run gives, so that the loop holds at any tester load up to the heavy one."""
+    light: Fit
+    path: PinPath
+    output: OutputFit
+    light_f: float
 
-    fits = {}
-    for load_pf in PIN_LOADS_PF:
-        pin = path.filter(load_pf * 1e-12)
-        weight = pin_load_weight(light.freq, low.tau_s, high.tau_s, pin.tau_s)
-        opened = 1 / ((1 - weight) / light.opened + weight / heavy.opened)
-        ratio = (1 - weight) * light.ratio + weight * heavy.ratio
-        fits[load_pf] = fit(light.freq, opened, ratio, rin, pin=pin)
+    @classmethod
+    def from_runs(cls, light, heavy, light_f, heavy_f, rin):
+        light_fit = fit(light.freq, light.opened, light.ratio, rin, light.pin_ratio)
+        heavy_center = margin(heavy.freq, heavy.opened * heavy.ratio).crossover_hz
+        heavy_pin = fit_pin(heavy.freq, heavy.pin_ratio, heavy_center)
+        path = PinPath.from_filters(light_fit.pin.pin, heavy_pin.pin, light_f, heavy_f)
+
+        # Both crossovers lie inside the output fit's window.
+        center = math.sqrt(light_fit.margin.crossover_hz * heavy_center)
+        output = fit_output(light.freq, heavy.opened / light.opened, path, light_f, heavy_f, center)
+        return cls(light_fit, path, output, light_f)
+
+    @classmethod
+    def read(cls, folder, light_f):
+        """From the runs that the bench left in its run folder."""
+        return cls.from_runs(read_runs(folder / "test", "test"), read_runs(folder / "test_heavy", "test"),
+                             light_f, spice_number(HEAVY_PIN), input_resistance_read(folder / "divider"))
+
+    def parameters(self, load_f=None):
+        """The parameter set at a tester load, the run's own by default."""
+        parameters = parameters_of(self.light)
+        parameters.update(
+            pin_gain=self.path.gain, pin_ohm=self.path.ohm, pin_parasitic_f=self.path.parasitic_f,
+            zout_ohm=self.output.output.ohm, zout_hz=self.output.output.pole_hz, fit_load_f=self.light_f,
+        )
+        return at_load(parameters, self.light_f if load_f is None else load_f)
+
+
+def at_load(parameters, load_f, ohm=None):
+    """A loaded parameter set moved to another tester load, and another pin-path resistance."""
+    moved = dict(parameters, load_f=load_f)
+    if ohm is not None:
+        moved["pin_ohm"] = ohm
+    moved["tau_pin_s"] = moved["pin_ohm"] * (load_f + moved["pin_parasitic_f"])
+    return moved
+
+
+def pin_loads(folder, rin, light, cpin):
+    """Test-mode loops over the tester's pin-load range, from the light run and one heavy run."""
+    heavy_f, check_f = spice_number(HEAVY_PIN), spice_number(CHECK_PIN)
+    heavy = run(folder, "test", HEAVY_PIN)
+    loads = PinLoads.from_runs(light, heavy, cpin, heavy_f, rin)
+    check = run_tian(folder / "check", "test", CHECK_PIN)
+
+    sets = {load_pf: loads.parameters(load_pf * 1e-12) for load_pf in PIN_LOADS_PF}
     record = {
-        "pin_ohm": path.ohm,
-        "pin_parasitic_f": path.parasitic_f,
-        "pin_gain": path.gain,
-        "loads_pf": {str(load): parameters_of(fitted) for load, fitted in fits.items()},
+        "pin_ohm": loads.path.ohm,
+        "pin_parasitic_f": loads.path.parasitic_f,
+        "pin_gain": loads.path.gain,
+        "zout_ohm": loads.output.output.ohm,
+        "zout_hz": loads.output.output.pole_hz,
+        "loads_pf": {str(load): parameters for load, parameters in sets.items()},
     }
     (folder / "pin_loads.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    top = fits[PIN_LOADS_PF[-1]]
-    transistors = heavy.transistors
+    # The checked load lies between the runs. Its own pin fit shows how straight the path is.
+    check_pin = fit_pin(check.freq, check.pin_ratio, check.transistors.crossover_hz)
     figures = [
-        ("pin_ohm", path.ohm),
-        ("pin_parasitic_ff", path.parasitic_f * 1e15),
-        ("pm_tian_test_10pf_deg", transistors.pm_deg),
-        ("pm_error_test_10pf_deg", abs(top.margin.pm_deg - transistors.pm_deg)),
-        ("crossover_model_test_10pf_mhz", top.margin.crossover_hz * 1e-6),
-        ("crossover_tian_test_10pf_mhz", transistors.crossover_hz * 1e-6),
-        ("fit_test_10pf_db", top.amplifier.max_db),
-        ("fit_test_10pf_deg", top.amplifier.max_deg),
-        ("tau_pin_test_10pf_ns", high.tau_s * 1e9),
-        ("pin_fit_test_10pf_db", heavy_fit.pin.max_db),
-        ("pin_fit_test_10pf_deg", heavy_fit.pin.max_deg),
+        ("pin_ohm", loads.path.ohm),
+        ("pin_parasitic_ff", loads.path.parasitic_f * 1e15),
+        ("zout_ohm", loads.output.output.ohm),
+        ("zout_pole_mhz", loads.output.output.pole_hz * 1e-6),
+        ("output_fit_db", loads.output.max_db),
+        ("output_fit_deg", loads.output.max_deg),
+    ]
+    for load_f, transistors in ((check_f, check.transistors), (heavy_f, heavy.transistors)):
+        name = f"{load_f * 1e12:g}pf"
+        model = loop_from(loads.parameters(load_f)).margin()
+        figures += [
+            (f"pm_tian_test_{name}_deg", transistors.pm_deg),
+            (f"pm_error_test_{name}_deg", abs(model.pm_deg - transistors.pm_deg)),
+            (f"crossover_model_test_{name}_mhz", model.crossover_hz * 1e-6),
+            (f"crossover_tian_test_{name}_mhz", transistors.crossover_hz * 1e-6),
+        ]
+    figures += [
+        ("tau_pin_test_10pf_ns", check_pin.pin.tau_s * 1e9),
+        ("tau_pin_model_test_10pf_ns", loads.path.tau_s(check_f) * 1e9),
+        ("pin_fit_test_10pf_db", check_pin.max_db),
+        ("pin_fit_test_10pf_deg", check_pin.max_deg),
+        ("tau_pin_test_20pf_ns", loads.path.tau_s(heavy_f) * 1e9),
     ]
     for load_pf in PRINTED_LOADS_PF:
-        fitted = fits[load_pf]
+        loop = loop_from(sets[load_pf])
         figures += [
-            (f"pm_model_test_{load_pf}pf_deg", fitted.margin.pm_deg),
-            (f"overshoot_pin_test_{load_pf}pf_pct", fitted.loop.overshoot(at_pins=True) * 100),
+            (f"pm_model_test_{load_pf}pf_deg", loop.margin().pm_deg),
+            (f"overshoot_pin_test_{load_pf}pf_pct", loop.overshoot(at_pins=True) * 100),
         ]
     return figures
 
@@ -346,14 +426,81 @@ def loop_from(parameters):
     """The model loop of one parameter set, as the bench writes it in parameters.json."""
     amplifier = Amplifier(parameters["a0"], parameters["fp1_hz"], parameters["fp2_hz"], parameters["fz_hz"])
     feedback = Feedback(parameters["b0"], parameters["req_ohm"], parameters["csum_f"])
-    pin = None
+    pin = load = None
     if "tau_pin_s" in parameters:
         pin = PinFilter(parameters["pin_gain"], parameters["tau_pin_s"])
-    return Loop(amplifier, feedback, pin)
+    if "zout_ohm" in parameters:
+        path = PinPath(parameters["pin_gain"], parameters["pin_ohm"], parameters["pin_parasitic_f"])
+        load = PinLoad(OutputImpedance(parameters["zout_ohm"], parameters["zout_hz"]), path,
+                       parameters["fit_load_f"], parameters["load_f"])
+    return Loop(amplifier, feedback, pin, load)
 
 
 def read_loop(path):
     return loop_from(json.loads(Path(path).read_text()))
+
+
+# SPREAD COORDINATES
+# A die of the spread is drawn and moved in these: logarithms of the gains, poles and time
+# constants, b0 and g0 as they are, and 1/fz, which passes through zero from a left-half-plane
+# zero to a right-half-plane one.
+
+COORDINATES = ["a0", "fp1_hz", "fp2_hz", "zero", "b0", "tau", "req_ohm", "pin_gain"]
+
+
+def coordinates(parameters):
+    return {
+        "a0": math.log(parameters["a0"]),
+        "fp1_hz": math.log(parameters["fp1_hz"]),
+        "fp2_hz": math.log(parameters["fp2_hz"]),
+        "zero": 1 / parameters["fz_hz"],
+        "b0": parameters["b0"],
+        "tau": math.log(parameters["req_ohm"] * parameters["csum_f"]),
+        "req_ohm": math.log(parameters["req_ohm"]),
+        "pin_gain": parameters["pin_gain"],
+    }
+
+
+def parameters_at(place):
+    req = math.exp(place["req_ohm"])
+    return {
+        "a0": math.exp(place["a0"]),
+        "fp1_hz": math.exp(place["fp1_hz"]),
+        "fp2_hz": math.exp(place["fp2_hz"]),
+        "fz_hz": math.inf if place["zero"] == 0 else 1 / place["zero"],
+        "b0": place["b0"],
+        "req_ohm": req,
+        "csum_f": math.exp(place["tau"]) / req,
+        "pin_gain": place["pin_gain"],
+    }
+
+
+def moves(sets, reference):
+    """What each condition moves the coordinates of one process from its reference set."""
+    here = coordinates(reference)
+    return {condition: {key: value - here[key] for key, value in coordinates(moved).items()}
+            for condition, moved in sets.items()}
+
+
+def referred_margin(place, weights, moves_by_anchor):
+    """Least margin over the conditions of a die that takes the weighted mean of its anchors' moves.
+
+    moves_by_anchor maps each anchor to its moves by condition. One set of weights carries every
+    coordinate, so a die never takes one parameter's move from one anchor and the next one's from
+    another. Returns the least margin and its condition.
+    """
+    total = sum(weights.values())
+    if not weights or not math.isclose(total, 1.0, rel_tol=1e-9) or min(weights.values()) < 0:
+        raise ModelError(f"anchor weights must be non-negative and sum to one, not {total}")
+    conditions = next(iter(moves_by_anchor.values()))
+    margins = {}
+    for condition in conditions:
+        moved = {key: value + sum(weight * moves_by_anchor[anchor][condition][key]
+                                  for anchor, weight in weights.items())
+                 for key, value in place.items()}
+        margins[condition] = loop_from(parameters_at(moved)).margin().pm_deg
+    worst = min(margins, key=margins.get)
+    return margins[worst], worst
 
 
 # COMMAND
@@ -367,13 +514,13 @@ def figures(folder):
     for mode, (result, _, _) in results.items():
         lines += [(name.format(mode), value) for name, value in result.items()]
     lines.append(("rin_ohm", rin))
-    _, light, light_fit = results["test"]
+    _, light, _ = results["test"]
 
     # A die far from the design, as a planted fault makes, can leave the heavy pin load beyond
     # the model's reach while its own loads still fit. The heavy-load figures are then left out
     # with the reason, so their rows fail and the rows at the run's load keep their figures.
     try:
-        lines += pin_loads(folder / "test_heavy", rin, light, light_fit, cpin_f)
+        lines += pin_loads(folder / "test_heavy", rin, light, cpin_f)
     except ModelError as error:
         return lines, [f"no fit over the pin loads: {error}"]
     return lines, []

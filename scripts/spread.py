@@ -1,16 +1,14 @@
-"""Fits the loop model at every corner, sweeps its test-mode parameters across the process spread
-and past it toward a defective die over the tester's pin loads, sets the screening limits, and runs
-the settling records through the model. Writes runs/spread.md and runs/spread.csv."""
-
+import argparse
 import csv
 import json
 import math
+import multiprocessing
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-# One BLAS thread: the model's matrices are 4 by 4, and threads only contend for the cores.
+# One BLAS thread: the model's matrices are 7 by 7, and threads only contend for the cores.
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
@@ -19,9 +17,32 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from firmloop.model import ModelError  # noqa: E402
-from firmloop.modelbench import loop_from  # noqa: E402
-from firmloop.reading import READABLE_OVERSHOOT as READABLE  # noqa: E402
+from firmloop.datafile import read_wrdata  # noqa: E402
+from firmloop.errors import MeasurementError  # noqa: E402
+from firmloop.loopgain import tian_margin  # noqa: E402
+from firmloop.model import pin_record  # noqa: E402
+from firmloop.modelbench import (  # noqa: E402
+    COORDINATES,
+    PinLoads,
+    at_load,
+    coordinates,
+    loop_from,
+    moves,
+    parameters_at,
+    referred_margin,
+)
+from firmloop.post import read_ac, read_tran  # noqa: E402
+from firmloop.reading import (  # noqa: E402
+    MARGIN_SIGMA,
+    READABLE_OVERSHOOT,
+    PinReading,
+    averages_needed,
+    read_pins,
+    reading_sigma,
+    refusal,
+    slope_bound,
+)
+from firmloop.step import BEFORE_WINDOW, SETTLE_WINDOW  # noqa: E402
 from firmloop.screen import margin_from_overshoot, overshoot_from_margin  # noqa: E402
 from crossings import read_figures  # noqa: E402
 
@@ -29,6 +50,7 @@ CONFIG = "signoff/driver.toml"
 OUT = ROOT / "build" / "spread"
 RECORD = ROOT / "runs" / "spread.md"
 POINTS = ROOT / "runs" / "spread.csv"
+LIMITS = ROOT / "runs" / "screen_limits.toml"
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CORES = 2
@@ -36,28 +58,40 @@ SEED = 1
 SPREAD_POINTS = 200
 MIN_MARGIN = 45.0
 
-# Three sigma of the mapped margin after the tester's averaging, which the noise bench holds.
-READING_NOISE_DEG = 0.3
+# OPERATING AND TESTER CONDITIONS
+# A die is good when its least test-mode margin with 1 pF pins over the four operating conditions
+# is 45 deg or more. The tester sets 1.8 V at any temperature of the range.
+OPERATING = {"tt": (1.8, 27), "ss_hot": (1.62, 125), "ss_cold": (1.62, -40), "ff_cold": (1.98, -40)}
+TESTER_VDD = 1.8
+TESTER_TEMPS = (-40, 27, 125)
+
+# PIN LOADS
+# The model is evaluated at every load of the grid, and each band takes its worst load. The
+# transistors' screen and noise run at the band edges, and loop_test gives Tian's margin at the
+# loads between the model bench's own runs at 1, 10 and 20 pF.
+REFERENCE_PF = 1
+LOADS_PF = (1, 1.5, 2, 2.5, 3, 4, 5, 7, 10, 14, 20)
+DENSE_STEP_PF = 0.25
+BANDS_PF = [(1, 2), (2, 3), (3, 5), (5, 10), (10, 20)]
+SCREEN_PINS_PF = (1, 2, 3, 5, 10, 20)
+TIAN_PINS_PF = (2, 3, 5)
+
+# The screen deck's step and edge, as its post reads them, and the model's sample
+SCREEN_STEP_V = 0.15
+SCREEN_EDGE_S = 100e-9
+SCREEN_SAMPLE_S = 0.05e-9
 
 # A die that reads under this fails every limit here, so its reading error does not bear on one.
 DECISION_FLOOR_DEG = 40.0
 
-# Loads on each test pin, pF, as the model bench fits them. The limits refer to the test-mode
-# margin at the first, the condition of the locked pm_test row.
-LOADS_PF = (1, 2, 5, 10)
-REFERENCE_PF = 1
-BANDS_PF = [(1, 2), (2, 5), (5, 10)]
-
-# The tester's pin loads that the datasheet states for the screen. There the limit must reject
-# every die under 45 deg, and the dies of the spread that it fails are yield, which the record
-# counts.
-STATED_PF = (1, 2)
-SCREEN_PINS = ["1p", "10p"]
+# The pin-path limit sits this far above the worst good path read at DC, rounded up.
+PIN_PATH_MARGIN = 0.2
+PIN_PATH_ROUND_OHM = 10.0
 
 # Past the spread: p2 lowered to a fifth, and the zero moved from its fitted place out through
 # infinity to a right-half-plane zero at twice p2, as a shorted Rz would leave it.
-P2_SCALES = np.geomspace(1.0, 0.2, 12)
-ZERO_STEPS = np.linspace(0.0, 1.0, 8)
+P2_SCALES = np.geomspace(1.0, 0.2, 6)
+ZERO_STEPS = np.linspace(0.0, 1.0, 6)
 
 STEP_SIZES = [0.05, 0.1, 0.25, 0.5, 1.0]   # differential output step, V
 SETTLE_BAND = 1e-3
@@ -65,236 +99,434 @@ SETTLE_BAND = 1e-3
 
 # RUNS
 
-def signoff_sim(bench, *at):
-    folder = OUT / bench
+def folder_name(corner, settings):
+    """The run folder that signoff sim names for a corner and its --at settings."""
+    words = [corner]
+    for key in sorted(settings):
+        value = settings[key]
+        words += [key, value if isinstance(value, str) else repr(float(value))]
+    return "_".join(words)
+
+
+def signoff_sim(name, bench, settings, reuse):
+    """One signoff sim command at every corner; the runs and the command's note."""
+    folder = OUT / name
     command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--samples", "0",
-               *[word for setting in at for word in ("--at", setting)],
+               *[word for key, values in settings.items()
+                 for word in ("--at", f"{key}=" + ",".join(str(value) for value in values))],
                "--out", str(folder.relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    lines = result.stdout.splitlines()
+    log = OUT / f"{name}.log"
+    if not (reuse and log.exists()):
+        OUT.mkdir(parents=True, exist_ok=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+
+        # A missed row or a refused screen reading still leaves what the record needs; a run that
+        # ended in error does not.
+        broken = [line for line in result.stdout.splitlines() if "exited with" in line]
+        if broken:
+            raise SystemExit(f"{' '.join(command)}:\n" + "\n".join(broken))
+    lines = log.read_text().splitlines()
     note = next((line for line in lines if line.startswith("Not a sign-off.")), "")
-
-    # A row that a figure misses still leaves every figure, which is all the record needs; it
-    # names the row. A run that gave no figure stops the record.
-    missed = [line.split(":")[0] for line in lines if line.startswith("row ") and ", missed " in line]
-    broken = [line for line in lines if "not measured" in line or "exited with" in line]
-    if result.returncode != 0 and (broken or not missed):
-        raise SystemExit(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
-    if missed:
-        note += " Missed at these conditions: " + "; ".join(missed) + "."
-    return folder / "spec" / bench, " ".join(command), note
+    runs = folder / "spec" / bench
+    return runs, " ".join(command), note
 
 
-def corner_sets(runs):
+def run_folder(runs, corner, **settings):
+    folder = runs / folder_name(corner, settings)
+    if not folder.is_dir():
+        raise SystemExit(f"{folder}: no such run")
+    return folder
+
+
+def figures_of(folder, *names):
+    figures = read_figures(folder)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SystemExit(f"{folder}: no figure {', '.join(missing)}")
+    return figures
+
+
+def tester_settings(**more):
+    return {"vdd": [TESTER_VDD], "temp": list(TESTER_TEMPS), **more}
+
+
+def pf_text(load_pf):
+    return f"{load_pf:g}p"
+
+
+# FITS
+
+def read_anchors(model_runs, path_runs, tian_runs):
+    """Each corner's process at the tester's supply and each temperature: the fitted loop with its
+    pin path and output impedance, its Tian margins by load and its pin path at DC."""
+    anchors = {}
+    for corner in CORNERS:
+        for temp in TESTER_TEMPS:
+            folder = run_folder(model_runs, corner, temp=temp, vdd=TESTER_VDD)
+            figures = figures_of(folder, "pm_tian_test_deg", "pm_tian_test_10pf_deg", "pm_tian_test_20pf_deg")
+            try:
+                loads = PinLoads.read(folder, REFERENCE_PF * 1e-12)
+            except MeasurementError as error:
+                raise SystemExit(f"{folder}: {error}")
+            tian = {1: figures["pm_tian_test_deg"], 10: figures["pm_tian_test_10pf_deg"],
+                    20: figures["pm_tian_test_20pf_deg"]}
+            for load in TIAN_PINS_PF:
+                check = run_folder(tian_runs, corner, cpin=pf_text(load), temp=temp, vdd=TESTER_VDD)
+                tian[load] = figures_of(check, "pm_deg")["pm_deg"]
+            dc = figures_of(run_folder(path_runs, corner, temp=temp, vdd=TESTER_VDD),
+                            "rpin_ohm", "zout_p_ohm", "zout_n_ohm")
+            anchors[corner, temp] = {"parameters": loads.parameters(REFERENCE_PF * 1e-12), "figures": figures,
+                                     "tian": tian, "dc": dc, "output_fit_deg": loads.output.max_deg}
+    return anchors
+
+
+def read_operating(model_runs):
+    """Each corner's process at each operating condition, 1 pF pins, both modes."""
     sets = {}
     for corner in CORNERS:
-        for mode in ("normal", "test"):
-            sets[corner, mode] = json.loads((runs / corner / mode / "parameters.json").read_text())
+        for condition, (vdd, temp) in OPERATING.items():
+            folder = run_folder(model_runs[condition], corner, temp=temp, vdd=vdd)
+            figures = figures_of(folder, "pm_tian_test_deg", "pm_model_test_deg")
+            sets[corner, condition] = {
+                mode: json.loads((folder / mode / "parameters.json").read_text()) for mode in ("normal", "test")}
+            sets[corner, condition]["figures"] = figures
     return sets
 
 
-def load_sets(runs):
-    """Test-mode fits at every pin load, and the pin path, of each corner."""
-    sets, paths = {}, {}
-    for corner in CORNERS:
-        record = json.loads((runs / corner / "test_heavy" / "pin_loads.json").read_text())
-        fitted = {float(load): parameters for load, parameters in record["loads_pf"].items()}
-        missing = [load for load in LOADS_PF if load not in fitted]
-        if missing:
-            raise SystemExit(f"{corner}: the model bench fitted no load of {missing} pF")
-        for load in LOADS_PF:
-            sets[corner, load] = fitted[load]
-        paths[corner] = record
-    return sets, paths
+# DIES
+# A die is its coordinates at the tester's condition with 1 pF pins, its own pin path and output
+# impedance, which it keeps at every load, and one weight for each anchor, which carries it to the
+# operating conditions.
+
+OWN_LOG = ["pin_ohm", "zout_ohm", "zout_hz"]
+OWN_LINEAR = ["pin_parasitic_f"]
+MOVES = {}
 
 
-# POINTS
-# A point is one die: its parameter sets at every pin load, keyed by load in pF.
-
-PARAMETERS = ["a0", "fp1_hz", "fp2_hz", "fz_hz", "b0", "req_ohm", "csum_f", "tau_pin_s"]
+def own_of(parameters):
+    return {key: parameters[key] for key in OWN_LOG + OWN_LINEAR}
 
 
-def evaluate(kind, corner, index, by_load):
-    reference = loop_from(by_load[REFERENCE_PF]).margin().pm_deg
+def operating_moves(anchors, operating):
+    """Each anchor's moves from the tester's condition to the operating conditions."""
+    return {(corner, temp): moves({condition: operating[corner, condition]["test"] for condition in OPERATING},
+                                  anchor["parameters"])
+            for (corner, temp), anchor in anchors.items()}
+
+
+def screen_reading(loop):
+    """The reading that a tester takes of the model's screening step, as the post takes it."""
+    edge = BEFORE_WINDOW + SCREEN_SAMPLE_S * 10
+    time, vtst, vin = pin_record(loop, -SCREEN_STEP_V, edge, edge + SETTLE_WINDOW, SCREEN_SAMPLE_S)
+    return read_pins(time, vtst, vin, edge)
+
+
+def evaluate(die):
+    reference, worst = referred_margin(die["place"], die["weights"], MOVES)
+    loaded = dict(parameters_at(die["place"]), **die["own"], fit_load_f=REFERENCE_PF * 1e-12)
     rows = []
-    for load, parameters in by_load.items():
-        row = {"kind": kind, "corner": corner, "point": index, "load_pf": load,
-               **{key: parameters[key] for key in PARAMETERS}}
+    for load in die.get("loads", LOADS_PF):
+        parameters = at_load(loaded, load * 1e-12)
         loop = loop_from(parameters)
-        row["pm_deg"] = loop.margin().pm_deg
-        row["pm_reference_deg"] = reference
+        row = {"kind": die["kind"], "corner": die["corner"], "temp_c": die["temp"], "point": die["point"],
+               "load_pf": load, **(parameters if load == REFERENCE_PF else {}),
+               "tau_pin_s": parameters["tau_pin_s"], "pin_ohm": parameters["pin_ohm"],
+               "pm_deg": loop.margin().pm_deg, "pm_reference_deg": reference, "worst_condition": worst}
         try:
-            overshoot = loop.overshoot(at_pins=True)
-        except ModelError:
-            overshoot = math.inf           # unstable, fails any screen
-        row["overshoot"] = overshoot
-        readable = READABLE <= overshoot < 1
-        row["inferred_pm_deg"] = margin_from_overshoot(overshoot) if readable else math.nan
+            reading = screen_reading(loop)
+            row.update(overshoot=reading.overshoot, step_error=reading.step_error, slope=reading.slope)
+        except MeasurementError:
+            row.update(overshoot=math.inf, step_error=math.inf, slope=math.inf)   # unstable, refused
+        readable = READABLE_OVERSHOOT <= row["overshoot"] < 1
+        row["inferred_pm_deg"] = margin_from_overshoot(row["overshoot"]) if readable else math.nan
         rows.append(row)
+    tester = next((row["pm_deg"] for row in rows if row["load_pf"] == REFERENCE_PF), math.nan)
+    for row in rows:
+        row["pm_tester_deg"] = tester
     return rows
 
 
-def corner_points(sets):
-    return [row for corner in CORNERS
-            for row in evaluate("corner", corner, 0, {load: sets[corner, load] for load in LOADS_PF})]
+def evaluate_all(dies, moves):
+    MOVES.update(moves)
+    context = multiprocessing.get_context("fork")
+    with context.Pool(CORES) as pool:
+        results = pool.map(evaluate, dies, chunksize=8)
+    return [row for rows in results for row in rows]
 
 
-# Coordinates in which dies are drawn and loads are applied
-def coordinates(parameters):
-    return {
-        "a0": math.log(parameters["a0"]),
-        "fp1_hz": math.log(parameters["fp1_hz"]),
-        "fp2_hz": math.log(parameters["fp2_hz"]),
-        "zero": 1 / parameters["fz_hz"],
-        "b0": parameters["b0"],
-        "tau": math.log(parameters["req_ohm"] * parameters["csum_f"]),
-        "req_ohm": math.log(parameters["req_ohm"]),
-        "tau_pin_s": math.log(parameters["tau_pin_s"]),
-        "pin_gain": parameters["pin_gain"],
-    }
+def corner_dies(anchors):
+    return [{"kind": "corner", "corner": corner, "temp": temp, "point": 0,
+             "place": coordinates(anchor["parameters"]), "own": own_of(anchor["parameters"]),
+             "weights": {(corner, temp): 1.0}}
+            for (corner, temp), anchor in anchors.items()]
 
 
-def parameters_at(place):
-    req = math.exp(place["req_ohm"])
-    return {
-        "a0": math.exp(place["a0"]),
-        "fp1_hz": math.exp(place["fp1_hz"]),
-        "fp2_hz": math.exp(place["fp2_hz"]),
-        "fz_hz": math.inf if place["zero"] == 0 else 1 / place["zero"],
-        "b0": place["b0"],
-        "req_ohm": req,
-        "csum_f": math.exp(place["tau"]) / req,
-        "tau_pin_s": math.exp(place["tau_pin_s"]),
-        "pin_gain": place["pin_gain"],
-    }
+def spread_box(anchors, pin_top_ohm):
+    """Least and greatest coordinates of the anchors, with the pin path up to the screen's limit."""
+    places = [coordinates(anchor["parameters"]) for anchor in anchors.values()]
+    owns = [own_of(anchor["parameters"]) for anchor in anchors.values()]
+    box = {key: (min(p[key] for p in places), max(p[key] for p in places)) for key in COORDINATES}
+    for key in OWN_LOG:
+        box[key] = (math.log(min(o[key] for o in owns)), math.log(max(o[key] for o in owns)))
+    for key in OWN_LINEAR:
+        box[key] = (min(o[key] for o in owns), max(o[key] for o in owns))
+    box["pin_ohm"] = (box["pin_ohm"][0], math.log(pin_top_ohm))
+    return box
 
 
-def load_shifts(sets):
-    """What each load moves each corner's coordinates from the reference load."""
-    shifts = {}
-    for corner in CORNERS:
-        reference = coordinates(sets[corner, REFERENCE_PF])
-        for load in LOADS_PF:
-            at_load = coordinates(sets[corner, load])
-            shifts[corner, load] = {key: at_load[key] - reference[key] for key in reference}
-    return shifts
-
-
-def at_loads(reference, weights, shifts):
-    # The pin branch puts a pole and a zero near the crossover at heavy loads, which the fit
-    # takes as p2 and the zero together, so a die takes the load as a weighted mean of the
-    # corners' moves, never one coordinate from one corner and the next from another.
-    place = coordinates(reference)
-    by_load = {}
-    for load in LOADS_PF:
-        moved = {key: value + sum(weight * shifts[corner, load][key] for corner, weight in weights.items())
-                 for key, value in place.items()}
-        by_load[load] = parameters_at(moved)
-    return by_load
-
-
-def spread_points(sets, rng):
-    # Each die at the reference load lies uniformly inside the box that the four test-mode corner
-    # fits span there: log-uniform in the gains, poles and time constants, uniform in b0, g0 and
-    # in 1/fz, which passes through zero. At a heavier load it moves by a mean of the corners'
-    # moves, with weights drawn once a die.
-    def span(values):
-        return min(values), max(values)
-
-    tests = [coordinates(sets[corner, REFERENCE_PF]) for corner in CORNERS]
-    box = {key: span([test[key] for test in tests]) for key in tests[0]}
-    shifts = load_shifts(sets)
-    rows = []
+def spread_dies(anchors, box, rng):
+    # Each die lies uniformly inside the box: log-uniform in the gains, poles, time constants and
+    # resistances, uniform in b0, g0, C0 and in 1/fz, which passes through zero.
+    names = list(anchors)
+    dies = []
     for index in range(SPREAD_POINTS):
-        place = {key: rng.uniform(*bounds) for key, bounds in box.items()}
-        weights = dict(zip(CORNERS, rng.dirichlet(np.ones(len(CORNERS)))))
-        rows += evaluate("spread", "", index, at_loads(parameters_at(place), weights, shifts))
-    return box, rows
+        place = {key: rng.uniform(*box[key]) for key in COORDINATES}
+        own = {key: math.exp(rng.uniform(*box[key])) for key in OWN_LOG}
+        own.update({key: rng.uniform(*box[key]) for key in OWN_LINEAR})
+        weights = dict(zip(names, rng.dirichlet(np.ones(len(names)))))
+        dies.append({"kind": "spread", "corner": "", "temp": "", "point": index, "place": place, "own": own,
+                     "weights": weights})
+    return dies
 
 
-def defect_points(sets):
-    shifts = load_shifts(sets)
-    rows = []
-    for corner in CORNERS:
-        base = sets[corner, REFERENCE_PF]
+def defect_dies(anchors, pin_top_ohm):
+    dies = []
+    for (corner, temp), anchor in anchors.items():
+        base = anchor["parameters"]
         index = 0
-        for scale in P2_SCALES:
-            fp2 = base["fp2_hz"] * scale
-            for step in ZERO_STEPS:
-                zero = (1 - step) / base["fz_hz"] + step * (-1 / (2 * fp2))
-                reference = dict(base, fp2_hz=fp2, fz_hz=math.inf if zero == 0 else 1 / zero)
-                rows += evaluate("defect", corner, index, at_loads(reference, {corner: 1.0}, shifts))
-                index += 1
-    return rows
+        for pin_ohm in (base["pin_ohm"], pin_top_ohm):
+            for scale in P2_SCALES:
+                fp2 = base["fp2_hz"] * scale
+                for step in ZERO_STEPS:
+                    zero = (1 - step) / base["fz_hz"] + step * (-1 / (2 * fp2))
+                    defect = dict(base, fp2_hz=fp2, fz_hz=math.inf if zero == 0 else 1 / zero)
+                    dies.append({"kind": "defect", "corner": corner, "temp": temp, "point": index,
+                                 "place": coordinates(defect), "own": dict(own_of(base), pin_ohm=pin_ohm),
+                                 "weights": {(corner, temp): 1.0}})
+                    index += 1
+    return dies
+
+
+# PIN PATH
+
+def pin_path_limit(anchors):
+    """The DC limit above every good path, and the fitted Rpin that a path at the limit has."""
+    worst = max(anchor["dc"]["rpin_ohm"] for anchor in anchors.values())
+    limit = math.ceil(worst * (1 + PIN_PATH_MARGIN) / PIN_PATH_ROUND_OHM) * PIN_PATH_ROUND_OHM
+
+    # The fitted Rpin is the path alone near the crossover, while the DC reading adds the output's
+    # own move. The largest ratio of the two at the anchors carries the limit over to Rpin.
+    ratio = max(anchor["parameters"]["pin_ohm"] / anchor["dc"]["rpin_ohm"] for anchor in anchors.values())
+    return {"worst_ohm": worst, "limit_ohm": limit, "ratio": ratio, "top_ohm": limit * ratio}
 
 
 # SCREENING LIMITS
 
-def reading_errors(rows):
-    """Worst mapping error, load move and reading error at each pin load."""
-    errors = {}
-    for load in LOADS_PF:
-        chosen = [row for row in rows if row["load_pf"] == load]
-        readable = [row for row in chosen
-                    if not math.isnan(row["inferred_pm_deg"]) and row["inferred_pm_deg"] >= DECISION_FLOOR_DEG]
-        errors[load] = {
-            "mapping": max(row["inferred_pm_deg"] - row["pm_deg"] for row in readable),
-            "move_high": max(row["pm_deg"] - row["pm_reference_deg"] for row in chosen),
-            "move_low": min(row["pm_deg"] - row["pm_reference_deg"] for row in chosen),
-            "reading": max(row["inferred_pm_deg"] - row["pm_reference_deg"] for row in readable),
-            "reading_low": min(row["inferred_pm_deg"] - row["pm_reference_deg"] for row in readable),
-            "counted": len(readable),
-        }
-    return errors
+def in_band(load, band):
+    return band[0] <= load <= band[1]
 
 
-def limit_for(reading_error, model_error):
-    # Rounded up to 0.1 deg. A reading that the load makes pessimistic lowers the guard band,
-    # since the limit refers to the margin at the reference load, not at the tester's.
-    guard = math.ceil((reading_error + model_error + READING_NOISE_DEG) * 10) / 10
-    limit_pm = MIN_MARGIN + guard
-    if limit_pm <= DECISION_FLOOR_DEG:
-        raise SystemExit(f"limit {limit_pm:.1f} deg is under the {DECISION_FLOOR_DEG:g} deg that the errors cover")
-    return {"guard": guard, "limit_pm": limit_pm, "limit": overshoot_from_margin(limit_pm)}
+def band_of(load):
+    """The band that decides a reading at this load; a shared edge belongs to the lower band."""
+    return next((band for band in BANDS_PF if in_band(load, band)), None)
 
 
-def screening(rows, model_error):
-    errors = reading_errors(rows)
-    bands = []
-    for low, high in BANDS_PF:
-        inside = [load for load in LOADS_PF if low <= load <= high]
-        worst = max(inside, key=lambda load: errors[load]["reading"])
-        bands.append({"low": low, "high": high, "worst_load": worst,
-                      **limit_for(errors[worst]["reading"], model_error)})
-    worst = max(LOADS_PF, key=lambda load: errors[load]["reading"])
-    single = {"worst_load": worst, **limit_for(errors[worst]["reading"], model_error)}
-    for row in rows:
-        row["passes_single"] = row["overshoot"] <= single["limit"]
-        row["passes"] = all(row["overshoot"] <= band["limit"] for band in bands
-                            if band["low"] <= row["load_pf"] <= band["high"])
-    return {"errors": errors, "bands": bands, "single": single, "model_error": model_error}
+def model_errors(anchors, operating, transistors):
+    """Tian less model at every checked load of the tester's condition, and at the operating
+    conditions with 1 pF pins; the transistors' mapped margin less the model's at the screen's loads."""
+    tester = {}
+    for (corner, temp), anchor in anchors.items():
+        for load, tian in anchor["tian"].items():
+            model = loop_from(at_load(anchor["parameters"], load * 1e-12)).margin().pm_deg
+            tester[corner, temp, load] = tian - model
+    reading = {}
+    for key, values in transistors.items():
+        if values.get("inferred") is not None and not math.isnan(values["model_inferred"]):
+            reading[key] = values["inferred"] - values["model_inferred"]
+    at_operating = {key: sets["figures"]["pm_tian_test_deg"] - sets["figures"]["pm_model_test_deg"]
+                    for key, sets in operating.items()}
+    return tester, reading, at_operating
 
 
-def counts(rows, key, loads=LOADS_PF):
-    """Spread points failing and points under 45 deg passing, each die counted once a load."""
-    rows = [row for row in rows if row["load_pf"] in loads]
-    spread = [row for row in rows if row["kind"] in ("corner", "spread")]
-    weak = [row for row in rows if row["pm_reference_deg"] < MIN_MARGIN]
+def model_term(band, errors):
+    # A reading at the tester is in error by the model's error there, and the referred margin by
+    # the model's error at the operating condition, so the bound is the difference of the two.
+    tester, reading, at_operating = errors
+    checked = [value for (corner, temp, load), value in tester.items() if in_band(load, band)]
+    checked += [value for (corner, temp, load), value in reading.items() if in_band(load, band)]
+    return max(0.0, max(checked) - min(at_operating.values()))
+
+
+def end_bound(limit):
+    # A limit beyond the mapping's reach passes no readable die, and its bound is the floor's.
+    return slope_bound(SCREEN_STEP_V, max(limit, READABLE_OVERSHOOT))
+
+
+def refused(row, limit):
+    """The refusal of a modelled reading at the end-slope bound of this overshoot limit, or None."""
+    expected = SCREEN_STEP_V
+    if not math.isfinite(row["step_error"]):
+        return "the model's step does not settle"
+    reading = PinReading(expected, 0.0, expected * (1 + row["step_error"]), row["slope"], row["overshoot"])
+    return refusal(reading, end_bound(limit))
+
+
+def noise_term(band, noise, limit):
+    """Three sigma of the averaged reading at the band's worst load and condition, and the count."""
+    if limit < READABLE_OVERSHOOT:
+        return 3 * MARGIN_SIGMA, None, None      # no readable reading passes, so none is averaged
+    sigmas = [reading_sigma(value, SCREEN_STEP_V, limit) for (corner, temp, load), value in noise.items()
+              if in_band(load, band)]
+    count = averages_needed(max(sigmas))
+    return 3 * max(sigmas) / math.sqrt(count), count, max(sigmas)
+
+
+def reading_errors(rows, band):
+    # A reading refused at the most lenient bound that any limit here has is refused at every one.
+    lenient = overshoot_from_margin(DECISION_FLOOR_DEG)
+    chosen = [row for row in rows if in_band(row["load_pf"], band)]
+    readable = [row for row in chosen
+                if not math.isnan(row["inferred_pm_deg"]) and row["inferred_pm_deg"] >= DECISION_FLOOR_DEG
+                and refused(row, lenient) is None]
+    worst = max(readable, key=lambda row: row["inferred_pm_deg"] - row["pm_reference_deg"])
     return {
-        "spread": len(spread),
-        "spread_fail": sum(1 for row in spread if not row[key]),
-        "weak": len(weak),
-        "weak_pass": sum(1 for row in weak if row[key]),
+        "reading": worst["inferred_pm_deg"] - worst["pm_reference_deg"],
+        "worst_load": worst["load_pf"],
+        "worst_kind": worst["kind"],
+        "worst_reads": worst["inferred_pm_deg"],
+        "worst_referred": worst["pm_reference_deg"],
+        "mapping": max(row["inferred_pm_deg"] - row["pm_deg"] for row in readable),
+        "load_low": min(row["pm_deg"] - row["pm_tester_deg"] for row in chosen),
+        "load_high": max(row["pm_deg"] - row["pm_tester_deg"] for row in chosen),
+        "condition_low": min(row["pm_reference_deg"] - row["pm_tester_deg"] for row in chosen),
+        "condition_high": max(row["pm_reference_deg"] - row["pm_tester_deg"] for row in chosen),
+        "counted": len({(row["kind"], row["corner"], row["temp_c"], row["point"]) for row in readable}),
     }
+
+
+def screening(rows, errors, noise):
+    bands = []
+    for band in BANDS_PF:
+        error = reading_errors(rows, band)
+        model = model_term(band, errors)
+
+        # The noise term is taken at the limit that a full 0.3 deg would give. Less noise lowers
+        # the limit in margin, where the mapping is flatter and the reading's sigma smaller.
+        first = MIN_MARGIN + math.ceil((error["reading"] + model + 3 * MARGIN_SIGMA) * 10) / 10
+        reading_noise, count, sigma = noise_term(band, noise, overshoot_from_margin(first))
+        guard = math.ceil((error["reading"] + model + reading_noise) * 10) / 10
+        limit = MIN_MARGIN + guard
+        if limit <= DECISION_FLOOR_DEG:
+            raise SystemExit(f"limit {limit:.1f} deg is under the {DECISION_FLOOR_DEG:g} deg that the errors cover")
+        bands.append({"low": band[0], "high": band[1], **error, "model": model, "noise": reading_noise,
+                      "averages": count, "sigma": sigma, "guard": guard, "limit_pm": limit,
+                      "limit": overshoot_from_margin(limit)})
+
+    for band in bands:
+        band["good_under_floor"] = len({
+            (row["kind"], row["corner"], row["temp_c"], row["point"]) for row in rows
+            if row["kind"] != "defect" and row["pm_reference_deg"] >= MIN_MARGIN
+            and in_band(row["load_pf"], (band["low"], band["high"])) and row["overshoot"] < READABLE_OVERSHOOT})
+    return bands
+
+
+def decide(overshoot, band, pin_ohm, pin_limit_ohm, is_refused=False):
+    """The screen's decision on one reading at a load of this band."""
+    if is_refused or band is None or (pin_ohm is not None and pin_ohm > pin_limit_ohm):
+        return False
+    if overshoot < READABLE_OVERSHOOT:
+        return band["good_under_floor"] > 0
+    if not overshoot < 1:
+        return False
+    return margin_from_overshoot(overshoot) >= band["limit_pm"]
+
+
+def band_record(bands, load):
+    edges = band_of(load)
+    return next(band for band in bands if (band["low"], band["high"]) == edges)
+
+
+def mark(rows, bands, pin):
+    # A modelled die carries its fitted Rpin, so the DC limit is applied to it as Rpin.
+    for row in rows:
+        band = band_record(bands, row["load_pf"])
+        row["passes"] = decide(row["overshoot"], band, row["pin_ohm"], pin["top_ohm"] * (1 + 1e-9),
+                               is_refused=refused(row, band["limit"]) is not None)
+
+
+def counts(rows, band):
+    chosen = [row for row in rows if in_band(row["load_pf"], band)]
+    spread = [row for row in chosen if row["kind"] != "defect"]
+    good = [row for row in spread if row["pm_reference_deg"] >= MIN_MARGIN]
+    weak = [row for row in chosen if row["pm_reference_deg"] < MIN_MARGIN]
+
+    def dies(selection):
+        return len({(row["kind"], row["corner"], row["temp_c"], row["point"]) for row in selection})
+
+    return {
+        "spread": dies(spread), "spread_rows": len(spread),
+        "good": dies(good),
+        "good_fail": dies([row for row in good if not row["passes"]]),
+        "good_fail_rows": sum(1 for row in good if not row["passes"]),
+        "weak": dies(weak), "weak_rows": len(weak),
+        "weak_pass": dies([row for row in weak if row["passes"]]),
+        "weak_pass_rows": sum(1 for row in weak if row["passes"]),
+    }
+
+
+# TRANSISTORS AT THE TESTER'S CONDITION
+
+def read_transistors(screen_runs, anchors, bands, pin):
+    results = {}
+    for (corner, temp), anchor in anchors.items():
+        for load in SCREEN_PINS_PF:
+            folder = run_folder(screen_runs, corner, cpin=pf_text(load), temp=temp, vdd=TESTER_VDD)
+            try:
+                data = read_tran(folder / "screen.dat", ["time", "vtst", "vin"])
+                reading = read_pins(data["time"], data["vtst"], data["vin"], SCREEN_EDGE_S)
+                run_v = read_ac(folder / "tian_v.dat", ["frequency", "vx", "ix"])
+                run_i = read_ac(folder / "tian_i.dat", ["frequency", "vx", "ix"])
+                tian = tian_margin(run_v["frequency"], run_v["vx"], run_i["ix"]).pm_deg
+            except MeasurementError as error:
+                raise SystemExit(f"{folder}: {error}")
+            band = band_record(bands, load)
+            reason = refusal(reading, end_bound(band["limit"]))
+            readable = READABLE_OVERSHOOT <= reading.overshoot < 1
+            model_overshoot = screen_reading(loop_from(at_load(anchor["parameters"], load * 1e-12))).overshoot
+            results[corner, temp, load] = {
+                "overshoot": reading.overshoot, "step_error": reading.step_error, "refused": reason,
+                "inferred": margin_from_overshoot(reading.overshoot) if readable and reason is None else None,
+                "tian": tian, "model_overshoot": model_overshoot,
+                "model_inferred": (margin_from_overshoot(model_overshoot)
+                                   if READABLE_OVERSHOOT <= model_overshoot < 1 else math.nan),
+                "passes": decide(reading.overshoot, band, anchor["dc"]["rpin_ohm"], pin["limit_ohm"],
+                                 is_refused=reason is not None),
+            }
+    return results
+
+
+def read_noise(noise_runs):
+    noise = {}
+    for corner in CORNERS:
+        for temp in TESTER_TEMPS:
+            for load in SCREEN_PINS_PF:
+                folder = run_folder(noise_runs, corner, cpin=pf_text(load), temp=temp, vdd=TESTER_VDD)
+                total = read_wrdata(folder / "noise_pins.dat", ["onoise_total"], scale="onoise_total")
+                value = total["onoise_total"]
+                if value.size != 1 or np.iscomplexobj(value) or not value[0] > 0:
+                    raise SystemExit(f"{folder}: total noise {value} is not one positive real value")
+                noise[corner, temp, load] = float(value[0])
+    return noise
 
 
 # SETTLING RECORDS
 
-def settling_records(sets):
+def settling_records(operating):
     rows = []
     for corner in CORNERS:
         for mode in ("normal", "test"):
-            loop = loop_from(sets[corner, mode])
+            loop = loop_from(operating[corner, corner][mode])
             gain = loop.final_value()
             time = np.concatenate(([0.0], np.geomspace(1e-12, 2e-6, 200001)))
             unit = loop.step(time)
@@ -311,9 +543,9 @@ def settling_records(sets):
     return rows
 
 
-# RECORD
+# OUTPUT FILES
 
-def short(value, digits=4):
+def short(value, digits=5):
     if isinstance(value, str):
         return value
     if value is None or (isinstance(value, float) and math.isnan(value)):
@@ -321,340 +553,532 @@ def short(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def write_points(rows, limits):
-    names = ["kind", "corner", "point", "load_pf", *PARAMETERS, "pm_deg", "pm_reference_deg", "overshoot",
-             "inferred_pm_deg", "passes", "passes_single"]
-    single = limits["single"]
-    bands = "; ".join(f"{band['low']} to {band['high']} pF {band['limit']:.6f} at {band['limit_pm']:.1f} deg"
-                      for band in limits["bands"])
+def write_limits(bands, pin):
+    def entry(text, comment=None):
+        return text if comment is None else f"{text:<33} # {comment}"
+
+    lines = [
+        "# Written by scripts/spread.py (make spread) from the runs that runs/spread.md names; not hand-written.",
+        entry(f"pin_path_max_ohm = {pin['limit_ohm']:.1f}", "a die with either pin path over this fails the screen"),
+    ]
+    for index, band in enumerate(bands):
+        notes = [None] * 6 if index else [
+            "bands are contiguous and cover 1 to 20 pF; a load on a shared edge belongs to the lower band",
+            None,
+            None,
+            "mapped test-mode margin at or above which the reading passes",
+            "the same limit as overshoot at the pins, second-order relation",
+            "dies of the spread at the tester's condition that read under the readable floor at some load "
+            "of this band",
+        ]
+        values = [f"load_min_pf = {float(band['low']):.1f}", f"load_max_pf = {float(band['high']):.1f}",
+                  f"guard_deg = {band['guard']:.1f}", f"limit_deg = {band['limit_pm']:.1f}",
+                  f"limit_overshoot_pct = {100 * band['limit']:.3f}", f"good_under_floor = {band['good_under_floor']}"]
+        lines += ["", "[[band]]", *[entry(value, note) for value, note in zip(values, notes)]]
+    LIMITS.write_text("\n".join(lines) + "\n")
+
+
+POINT_COLUMNS = ["kind", "corner", "temp_c", "point", "load_pf", "a0", "fp1_hz", "fp2_hz", "fz_hz", "b0",
+                 "req_ohm", "csum_f", "pin_parasitic_f", "zout_ohm", "zout_hz", "pin_ohm", "tau_pin_s", "pm_deg",
+                 "pm_tester_deg", "pm_reference_deg", "worst_condition", "overshoot", "inferred_pm_deg", "passes"]
+
+
+def write_points(rows, bands):
+    limits = "; ".join(f"{band['low']} to {band['high']} pF {band['limit']:.6f} at {band['limit_pm']:.1f} deg"
+                       for band in bands)
     with POINTS.open("w", newline="") as handle:
-        handle.write("# Written by scripts/spread.py (make spread), every point of runs/spread.md at every pin "
-                     f"load; overshoot limit {single['limit']:.6f} at {single['limit_pm']:.1f} deg for any pin "
-                     f"load of 1 to 10 pF; by pin load {bands}\n")
-        writer = csv.DictWriter(handle, fieldnames=names)
+        handle.write("# Written by scripts/spread.py (make spread), every die of runs/spread.md at every pin load "
+                     "of the tester's condition, the parameters at 1 pF only; overshoot limits by pin load "
+                     f"{limits}\n")
+        writer = csv.DictWriter(handle, fieldnames=POINT_COLUMNS, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
-            writer.writerow({name: row[name] for name in names})
+            writer.writerow({name: short(row.get(name)) if not isinstance(row.get(name), bool) else row[name]
+                             for name in POINT_COLUMNS})
 
 
-def write_record(commands, notes, sets, loads, paths, box, limits, rows, transistor_settles, records,
-                 transistor_screens):
+# RECORD
+
+def table(header, rows):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header),
+            *["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]]
+
+
+def write_record(context):
+    anchors, operating, pin, box = context["anchors"], context["operating"], context["pin"], context["box"]
+    rows, bands, transistors = context["rows"], context["bands"], context["transistors"]
+    tester_errors, reading_errors_, operating_errors = context["errors"]
     corners = [row for row in rows if row["kind"] == "corner"]
-    spread = [row for row in rows if row["kind"] in ("corner", "spread")]
-    defects = [row for row in rows if row["kind"] == "defect"]
-    at_reference = [row for row in rows if row["load_pf"] == REFERENCE_PF]
-    reference_spread = [row for row in spread if row["load_pf"] == REFERENCE_PF]
-    reference_defects = [row for row in defects if row["load_pf"] == REFERENCE_PF]
-    single, bands, errors = limits["single"], limits["bands"], limits["errors"]
+    spread = [row for row in rows if row["kind"] in ("corner", "spread") and row["load_pf"] == REFERENCE_PF]
+    defects = [row for row in rows if row["kind"] == "defect" and row["load_pf"] == REFERENCE_PF]
+
     lines = [
-        "# Loop model across the process spread and the tester's pin loads, screening limits and settling records",
+        "# Loop model at the tester's condition, screening limits by pin load and settling records",
         "",
         "Written by `scripts/spread.py` (`make spread`), which ran",
         "",
         "```",
-        *commands,
+        *context["commands"],
         "```",
         "",
         "and then the model alone. Every margin, overshoot and settling time below is a model figure "
-        "unless its column says transistors. The model was fitted at each corner by the model bench "
-        "to the extracted core in its driver. signoff notes which cells it simulated from SPICE:",
+        "unless its column says transistors or Tian. The model was fitted at each condition by the model "
+        "bench to the extracted core in its driver. signoff notes which cells it simulated from SPICE:",
         "",
-        *[f"- {note.removeprefix('Not a sign-off. ')}" for note in notes],
+        *[f"- {note.removeprefix('Not a sign-off. ')}" for note in context["notes"]],
         "",
         "## Fits at the corners",
         "",
-        "Both modes with 1 pF on each test pin.",
+        "Both modes with 1 pF on each test pin, at each corner's own supply and temperature.",
         "",
-        "| Corner | Mode | A0 (dB) | fp1 (kHz) | fp2 (MHz) | fz (MHz) | b0 | Req (Ohm) | Csum (fF) "
-        "| Model margin (deg) | Tian margin (deg) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for (corner, mode), p in sets.items():
-        loop = loop_from(p)
-        lines.append(
-            f"| {corner} | {mode} | {20 * math.log10(p['a0']):.2f} | {p['fp1_hz'] / 1e3:.1f} | "
-            f"{p['fp2_hz'] / 1e6:.1f} | {p['fz_hz'] / 1e6:.0f} | {p['b0']:.4f} | {p['req_ohm']:.0f} | "
-            f"{p['csum_f'] * 1e15:.0f} | {loop.margin().pm_deg:.2f} | {p['pm_tian_deg']:.2f} |")
-    lines += [
-        "",
-        "A negative fz is a right-half-plane zero. Where the zero cancels p2 the fit holds p2 at the "
-        "top of the sweep, 10 GHz, and lumps the higher poles into a right-half-plane zero.",
-        "",
-        "## The test pins",
-        "",
-        "Each output reaches its test pin through the pin switch and Riso, and the tester loads the "
-        "pin with C and 1 MOhm. The model bench fits the pin over the output of its own test-mode "
-        "Tian run with g0 / (1 + s tau) near the crossover, at the run's load (1 pF) and once more at "
-        "10 pF. The two time constants give tau(C) = Rpin (C + C0), the series resistance of the path "
-        "and the capacitance it already drives. Each output sees the pin branch as one admittance "
-        "s C' / (1 + s Rpin C'), with C' = C + C0, so the reciprocal open-loop gain and the Tian "
-        "run's feedback ratio are linear in it, and the two runs give both at any load between. The "
-        "bench refits the loop at every load from those, and the step at the pins is the closed "
-        "loop's step through the pin filter.",
-        "",
-        "| Corner | Rpin (Ohm) | C0 (fF) | tau at 1 pF (ns) | tau at 10 pF (ns) | Margin at 10 pF, model (deg) "
-        "| Tian (deg) |",
-        "|---|---|---|---|---|---|---|",
-    ]
+    cells = []
     for corner in CORNERS:
-        path = paths[corner]
-        heavy = loads[corner][10]
-        lines.append(
-            f"| {corner} | {path['pin_ohm']:.0f} | {path['pin_parasitic_f'] * 1e15:.0f} | "
-            f"{sets_tau(loads, corner, REFERENCE_PF):.3f} | {sets_tau(loads, corner, 10):.3f} | "
-            f"{loop_from(sets_at(loads, corner, 10)).margin().pm_deg:.2f} | {heavy['pm_tian_deg']:.2f} |")
+        for mode in ("normal", "test"):
+            p = operating[corner, corner][mode]
+            cells.append([corner, mode, f"{20 * math.log10(p['a0']):.2f}", f"{p['fp1_hz'] / 1e3:.1f}",
+                          f"{p['fp2_hz'] / 1e6:.1f}", f"{p['fz_hz'] / 1e6:.0f}", f"{p['b0']:.4f}",
+                          f"{p['req_ohm']:.0f}", f"{p['csum_f'] * 1e15:.0f}", f"{loop_from(p).margin().pm_deg:.2f}",
+                          f"{p['pm_tian_deg']:.2f}"])
+    lines += table(["Corner", "Mode", "A0 (dB)", "fp1 (kHz)", "fp2 (MHz)", "fz (MHz)", "b0", "Req (Ohm)",
+                    "Csum (fF)", "Model margin (deg)", "Tian margin (deg)"], cells)
     lines += [
         "",
-        "Test-mode margin and the overshoot at the pins against the load, model:",
+        "A negative fz is a right-half-plane zero. Where the zero cancels p2 the fit holds p2 at the top "
+        "of the sweep, 10 GHz, and lumps the higher poles into a right-half-plane zero.",
         "",
-        "| Corner | " + " | ".join(f"{load:g} pF" for load in LOADS_PF) + " |",
-        "|---|" + "---|" * len(LOADS_PF),
+        "## The model with heavy pins",
+        "",
+        "Each output reaches its test pin through the pin switch and Riso, and the tester loads the pin "
+        "with C and 1 MOhm. The output therefore drives one branch of admittance Y(C) = s C' / (1 + s Rpin C'), "
+        "with C' = C + C0, through the amplifier's own output impedance Zout, and the open-loop gain at a load "
+        "C is the fitted gain at the run's load times F(C_run) / F(C), with F = 1 + Zout Y. The model bench "
+        "fits Rpin and C0 from the pin over the output of its Tian runs at 1 and 20 pF, and Zout = "
+        "r0 / (1 + s / w0) near the crossover from the ratio of its two open-loop responses, so the loop at any "
+        "load, and at any pin path, follows from the 1 pF fit and these four numbers. A Tian run at 10 pF "
+        "checks the model where it interpolates. The step at the pins is the closed loop's step through "
+        "g0 / (1 + s Rpin C').",
+        "",
+        "At the tester's condition, each corner's process at 1.8 V (Tian less model, so a negative "
+        "error is a model that reads high):",
+        "",
     ]
-    for corner in CORNERS:
-        cells = []
-        for load in LOADS_PF:
-            row = next(r for r in corners if r["corner"] == corner and r["load_pf"] == load)
-            cells.append(f"{row['pm_deg']:.1f} deg, {100 * row['overshoot']:.2f}%")
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    cells = []
+    for (corner, temp), anchor in anchors.items():
+        p = anchor["parameters"]
+        errors = [tester_errors[corner, temp, load] for load in sorted(anchor["tian"])]
+        cells.append([corner, temp, f"{p['pin_ohm']:.1f}", f"{p['pin_parasitic_f'] * 1e15:.0f}",
+                      f"{p['zout_ohm']:.0f}", f"{p['zout_hz'] / 1e6:.0f}", f"{anchor['output_fit_deg']:.2f}",
+                      *[f"{error:+.2f}" for error in errors]])
+    loads = sorted(next(iter(anchors.values()))["tian"])
+    lines += table(["Corner", "Temp (C)", "Rpin (Ohm)", "C0 (fF)", "Zout (Ohm)", "Zout pole (MHz)",
+                    "Zout fit, worst (deg)", *[f"Error at {load:g} pF (deg)" for load in loads]], cells)
     lines += [
         "",
-        "## Process spread",
+        f"Tian's margins at {', '.join(f'{load:g}' for load in TIAN_PINS_PF)} pF come from the `loop_test` "
+        "runs, the others from the model bench's own runs. At each corner's own supply and temperature, the "
+        "model bench's figures:",
         "",
-        f"{SPREAD_POINTS} dies drawn with numpy's default generator, seed {SEED}, uniformly inside "
-        "the box that the four test-mode fits span: log-uniform in A0, fp1, fp2, Req, Req Csum and "
-        "the pin time constant, uniform in b0, g0 and 1/fz. The box holds every combination of the "
-        "corner values, so it is wider than the corners alone. At a heavier load each die moves by "
-        "a mean of the four corners' moves from 1 pF, with weights drawn once a die (Dirichlet, all "
-        "ones), because the pin branch puts a pole and a zero near the crossover that the fit takes "
-        "as p2 and the zero together, and a die that took one from one corner and the other from "
-        "another would be no die at all. The four corner fits are dies of the spread too. The box "
-        "at 1 pF:",
+    ]
+    cells = []
+    for corner in CORNERS:
+        figures = operating[corner, corner]["figures"]
+        cells.append([corner, *[f"{figures[name]:.2f}" for name in (
+            "pm_error_test_deg", "pm_error_test_10pf_deg", "pm_error_test_20pf_deg", "pm_model_test_20pf_deg",
+            "pm_tian_test_20pf_deg")]])
+    lines += table(["Corner", "Error at 1 pF (deg)", "At 10 pF", "At 20 pF", "Model at 20 pF (deg)",
+                    "Tian at 20 pF (deg)"], cells)
+    lines += [
         "",
+        "Test-mode margin and the overshoot at the pins against the load at the tester's condition:",
+        "",
+    ]
+    cells = []
+    for (corner, temp) in anchors:
+        chosen = {row["load_pf"]: row for row in corners if row["corner"] == corner and row["temp_c"] == temp}
+        cells.append([corner, temp, *[f"{chosen[load]['pm_deg']:.1f} deg, {100 * chosen[load]['overshoot']:.2f}%"
+                                      for load in LOADS_PF]])
+    lines += table(["Corner", "Temp (C)", *[f"{load:g} pF" for load in LOADS_PF]], cells)
+
+    # OPERATING CONDITIONS
+    lines += [
+        "",
+        "## Referral to the operating conditions",
+        "",
+        "A die is good when its least test-mode margin with 1 pF pins over the four operating conditions "
+        "is 45 deg or more: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_cold "
+        "(1.98 V, -40 C), each at the die's own process. The model bench fitted every corner's process at "
+        "each of them. We call each corner's process at the tester's supply and one of its temperatures an "
+        "anchor, twelve in all. An anchor's move to an operating condition is what its coordinates change "
+        "from the tester's condition to that condition on the same process. A die of the spread takes, for "
+        "each operating condition, the mean of the twelve anchors' moves weighted by its own weights (drawn "
+        "once a die), so one die never mixes the move of one parameter from one process with that of "
+        "another from a different one, and its least margin over the four conditions is its referred "
+        "margin. The guard band then holds the move from the tester's condition to the die's worst "
+        "operating condition, die by die, together with the load's move.",
+        "",
+        "Each anchor's test-mode margin at 1 pF, at the tester's condition and at each operating condition "
+        "(model, Tian in parentheses):",
+        "",
+    ]
+    cells = []
+    for (corner, temp), anchor in anchors.items():
+        tester = loop_from(anchor["parameters"]).margin().pm_deg
+        at = [f"{loop_from(operating[corner, condition]['test']).margin().pm_deg:.2f} "
+              f"({operating[corner, condition]['figures']['pm_tian_test_deg']:.2f})" for condition in OPERATING]
+        cells.append([corner, temp, f"{tester:.2f} ({anchor['tian'][REFERENCE_PF]:.2f})", *at])
+    lines += table(["Process", "Tester temp (C)", "Tester (deg)", *[f"At {condition} (deg)" for condition in OPERATING]],
+                   cells)
+    lines += [
+        "",
+        "The model's error at the operating conditions with 1 pF pins, Tian less model, runs from "
+        f"{min(operating_errors.values()):+.2f} to {max(operating_errors.values()):+.2f} deg.",
+    ]
+
+    # PIN PATH
+    lines += [
+        "",
+        "## The pin path",
+        "",
+        "The `pin_path` bench forces 20 uA into each test pin in test mode and reads the pin's move, which "
+        "is the switch and Riso in series plus the output's own move (`zout_p_ohm`). The model's Rpin is the "
+        "same path seen near the crossover, from the slope of the pin pole against the load. The two agree "
+        "once the output's move is taken off the DC reading:",
+        "",
+    ]
+    cells = []
+    for (corner, temp), anchor in anchors.items():
+        dc = anchor["dc"]
+        fitted = anchor["parameters"]["pin_ohm"]
+        output = max(dc["zout_p_ohm"], dc["zout_n_ohm"])
+        cells.append([corner, temp, f"{dc['rpin_ohm']:.1f}", f"{output:.1f}", f"{dc['rpin_ohm'] - output:.1f}",
+                      f"{fitted:.1f}", f"{fitted / dc['rpin_ohm']:.3f}"])
+    lines += table(["Corner", "Temp (C)", "DC reading, worse pin (Ohm)", "Output's move (Ohm)",
+                    "DC less the output (Ohm)", "Rpin of the fit (Ohm)", "Rpin over DC"], cells)
+    lines += [
+        "",
+        f"Every good path reads {min(a['dc']['rpin_ohm'] for a in anchors.values()):.1f} to "
+        f"{pin['worst_ohm']:.1f} Ohm at DC. **The pin-path limit is {pin['limit_ohm']:.0f} Ohm**, the worst "
+        f"good path plus {PIN_PATH_MARGIN:.0%} rounded up to {PIN_PATH_ROUND_OHM:g} Ohm, "
+        f"{pin['limit_ohm'] - pin['worst_ohm']:.1f} Ohm ({pin['limit_ohm'] / pin['worst_ohm'] - 1:.1%}) above "
+        "it. The screen's guard bands must hold for every path that passes it, because a slow path hides "
+        "overshoot that the band's limit counts on (finding 37 of the design review), so the spread's "
+        "Rpin reaches the limit: a path at the DC limit has an Rpin of at most the limit times the largest "
+        f"ratio above ({pin['ratio']:.3f}), {pin['top_ohm']:.1f} Ohm, the top of the box.",
+    ]
+
+    # SPREAD
+    lines += [
+        "",
+        "## Process spread at the tester's condition",
+        "",
+        f"{SPREAD_POINTS} dies drawn with numpy's default generator, seed {SEED}, uniformly inside the box "
+        "that the twelve anchors span at 1 pF: log-uniform in A0, fp1, fp2, Req, Req Csum, Rpin, Zout and its "
+        "pole, uniform in b0, g0, C0 and 1/fz. Rpin runs up to the top above. The box holds every combination "
+        "of the anchors' values, so it is wider than the anchors alone. Each die keeps its own pin path and "
+        "output impedance at every load, and its weights (Dirichlet, all ones) move it to the operating "
+        "conditions. The twelve anchors are dies of the spread too. The box:",
+        "",
+    ]
+
+    def span(key, scale, digits, log=True, db=False):
+        low, high = box[key]
+        if db:
+            return f"{20 * low / math.log(10):.2f} | {20 * high / math.log(10):.2f}"
+        if log:
+            low, high = math.exp(low), math.exp(high)
+        return f"{low * scale:.{digits}f} | {high * scale:.{digits}f}"
+
+    lines += [
         "| Parameter | Least | Greatest |",
         "|---|---|---|",
-        f"| A0 (dB) | {20 * box['a0'][0] / math.log(10):.2f} | {20 * box['a0'][1] / math.log(10):.2f} |",
-        f"| fp1 (kHz) | {math.exp(box['fp1_hz'][0]) / 1e3:.1f} | {math.exp(box['fp1_hz'][1]) / 1e3:.1f} |",
-        f"| fp2 (MHz) | {math.exp(box['fp2_hz'][0]) / 1e6:.1f} | {math.exp(box['fp2_hz'][1]) / 1e6:.1f} |",
-        f"| 1/fz (1/GHz) | {box['zero'][0] * 1e9:.3f} | {box['zero'][1] * 1e9:.3f} |",
-        f"| b0 | {box['b0'][0]:.4f} | {box['b0'][1]:.4f} |",
-        f"| Req Csum (ps) | {math.exp(box['tau'][0]) * 1e12:.0f} | {math.exp(box['tau'][1]) * 1e12:.0f} |",
-        f"| tau of the pin (ps) | {math.exp(box['tau_pin_s'][0]) * 1e12:.0f} | "
-        f"{math.exp(box['tau_pin_s'][1]) * 1e12:.0f} |",
+        f"| A0 (dB) | {span('a0', 1, 2, db=True)} |",
+        f"| fp1 (kHz) | {span('fp1_hz', 1e-3, 1)} |",
+        f"| fp2 (MHz) | {span('fp2_hz', 1e-6, 1)} |",
+        f"| 1/fz (1/GHz) | {span('zero', 1e9, 3, log=False)} |",
+        f"| b0 | {span('b0', 1, 4, log=False)} |",
+        f"| Req Csum (ps) | {span('tau', 1e12, 0)} |",
+        f"| Rpin (Ohm) | {span('pin_ohm', 1, 1)} |",
+        f"| C0 (fF) | {span('pin_parasitic_f', 1e15, 0, log=False)} |",
+        f"| Zout (Ohm) | {span('zout_ohm', 1, 0)} |",
+        f"| Zout pole (MHz) | {span('zout_hz', 1e-6, 0)} |",
         "",
-        f"At 1 pF the test-mode margin over the spread runs from "
-        f"{min(p['pm_deg'] for p in reference_spread):.2f} to {max(p['pm_deg'] for p in reference_spread):.2f} "
-        f"deg and the overshoot at the pins from {100 * min(p['overshoot'] for p in reference_spread):.2f}% to "
-        f"{100 * max(p['overshoot'] for p in reference_spread):.2f}%.",
+        "At 1 pF and the tester's condition the test-mode margin over the spread runs from "
+        f"{min(r['pm_deg'] for r in spread):.2f} to {max(r['pm_deg'] for r in spread):.2f} deg, the overshoot "
+        f"at the pins from {100 * min(r['overshoot'] for r in spread):.2f}% to "
+        f"{100 * max(r['overshoot'] for r in spread):.2f}%, and the referred margin from "
+        f"{min(r['pm_reference_deg'] for r in spread):.2f} to {max(r['pm_reference_deg'] for r in spread):.2f} deg; "
+        f"{sum(1 for r in spread if r['pm_reference_deg'] < MIN_MARGIN)} of the {len(spread)} dies are under "
+        f"{MIN_MARGIN:g} deg.",
         "",
         "## Past the spread",
         "",
-        f"From each corner's test-mode fit at 1 pF, p2 is lowered in {len(P2_SCALES)} steps to a "
-        f"fifth, and at each step the zero is moved in {len(ZERO_STEPS)} steps from its fitted place, "
-        "through infinity, to a right-half-plane zero at twice the lowered p2, as a die with a weak "
-        "output stage or a shorted Rz would show. At a heavier load each takes its own corner's move. "
-        f"That gives {len(reference_defects)} dies, with "
-        f"margins at 1 pF from {min(p['pm_deg'] for p in reference_defects):.1f} to "
-        f"{max(p['pm_deg'] for p in reference_defects):.1f} deg; "
-        f"{sum(1 for p in reference_defects if p['pm_deg'] < MIN_MARGIN)} of them are under {MIN_MARGIN:g} deg.",
-        "",
-        "## Screening limits",
-        "",
-        "The limits refer to the test-mode margin with 1 pF on each pin, the condition of the locked "
-        "`pm_test` row: a die is good when that margin is at least 45 deg, whatever load the tester "
-        "puts on its pins. The tester reads the overshoot of the test-mode step at the pins and maps "
-        "it to a margin by the exact second-order relation. A reading at load C is then in error by "
-        "the mapping error at C (the mapped margin against the model's margin at C) plus what C moves "
-        "the margin (the margin at C against the margin at 1 pF). The guard band at C is the worst "
-        f"of that sum over every modelled die that reads {DECISION_FLOOR_DEG:g} deg or more (one "
-        "that reads less fails every limit here), plus the model's difference from the transistors "
-        f"({limits['model_error']:.2f} deg at most, model bench, both modes at 1 pF and test mode at 10 pF) "
-        f"plus the reading noise ({READING_NOISE_DEG:g} deg, three sigma of the mapped margin after "
-        "the averaging that the noise bench sets), rounded up to 0.1 deg. A load that makes the "
-        "reading pessimistic lowers the guard band, and the limit in mapped margin can then fall "
-        "below 45 deg.",
-        "",
-        "| Load (pF) | Dies counted | Mapping error (deg) | Margin moved from 1 pF (deg) "
-        "| Reading error, worst (deg) | Guard band (deg) | Limit (deg) | Limit (overshoot at the pins) "
-        "| Best reading under 45 deg at 1 pF (deg) | Worst reading of the spread (deg) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        f"From each anchor's fit at 1 pF, p2 is lowered in {len(P2_SCALES)} steps to a fifth, and at each step "
+        f"the zero is moved in {len(ZERO_STEPS)} steps from its fitted place, through infinity, to a "
+        "right-half-plane zero at twice the lowered p2, as a die with a weak output stage or a shorted Rz "
+        "would show. Each of these is taken once with the anchor's own pin path and once with Rpin at the top "
+        "of the box, and keeps the anchor's output impedance and its moves to the operating conditions. "
+        f"That gives {len(defects)} dies, with referred margins from "
+        f"{min(r['pm_reference_deg'] for r in defects):.1f} to {max(r['pm_reference_deg'] for r in defects):.1f} "
+        f"deg; {sum(1 for r in defects if r['pm_reference_deg'] < MIN_MARGIN)} of them are under "
+        f"{MIN_MARGIN:g} deg.",
     ]
-    for load in LOADS_PF:
-        error = errors[load]
-        limit = limit_for(error["reading"], limits["model_error"])
-        at_load = [row for row in rows if row["load_pf"] == load and not math.isnan(row["inferred_pm_deg"])]
-        weak_best = max((row["inferred_pm_deg"] for row in at_load if row["pm_reference_deg"] < MIN_MARGIN),
-                        default=math.nan)
-        spread_worst = min((row["inferred_pm_deg"] for row in at_load if row["kind"] != "defect"),
-                           default=math.nan)
-        lines.append(
-            f"| {load:g} | {error['counted']} | {error['mapping']:.2f} | {error['move_low']:.2f} to "
-            f"{error['move_high']:.2f} | {error['reading']:.2f} | {limit['guard']:.1f} | "
-            f"{limit['limit_pm']:.1f} | {100 * limit['limit']:.2f}% | {weak_best:.2f} | {spread_worst:.2f} |")
-    single_counts = counts(rows, "passes_single")
-    band_counts = counts(rows, "passes")
+
+    # LIMITS
     lines += [
         "",
-        "The worst reading error is the largest of the mapped margin less the 1 pF margin, so it "
-        "already holds the mapping error and the move together, die by die. Where the best reading "
-        "of a die under 45 deg reaches the worst reading of the spread, no limit at that load keeps "
-        "the one and rejects the other.",
+        "## Screening limits by pin load",
         "",
-        f"**One limit for every load of 1 to 10 pF: test-mode overshoot at the pins at most "
-        f"{100 * single['limit']:.1f}%** ({100 * single['limit']:.3f}% exactly, the second-order "
-        f"overshoot at {single['limit_pm']:.1f} deg, set by the reading at {single['worst_load']:g} pF).",
+        "The tester reads the overshoot of the test-mode step at the pins and maps it to a margin by the "
+        "exact second-order relation. A reading at load C is then in error against the die's referred margin "
+        "by the mapping error at C (the mapped margin against the model's margin at C), the move due to the "
+        "load (the margin at C against the margin at 1 pF) and the move to the worst operating condition (the "
+        "referred margin against the margin at 1 pF at the tester's condition). The reading error of a die "
+        "is the sum of the three, its mapped margin less its referred margin. Each band's guard band is the "
+        f"worst reading error over every modelled die that reads {DECISION_FLOOR_DEG:g} deg or more (one that "
+        "reads less fails every limit here) at every load of the grid inside the band, plus the model's "
+        "error and the reading noise, rounded up to 0.1 deg:",
         "",
-        "By the tester's pin load, each band taking its worst load:",
+        "- The model's term is the largest of Tian's margin less the model's and of the transistors' mapped "
+        "margin less the model's, at the tester's condition and the checked loads inside the band, less the "
+        "least of Tian's margin less the model's at the operating conditions, because the referred margin "
+        "carries that error too.",
+        "- The reading noise is three sigma of the mapped margin after the tester's averaging, from the "
+        "`noise_pins` bench at each screen load inside the band at every corner and temperature, with the "
+        "count of steps that brings it to 0.3 deg or under (`firmloop.reading`).",
         "",
-        "| Tester's pin load | Guard band (deg) | Limit (deg) | Limit (overshoot at the pins) |",
-        "|---|---|---|---|",
-        *[f"| {band['low']} to {band['high']} pF | {band['guard']:.1f} | {band['limit_pm']:.1f} | "
-          f"{100 * band['limit']:.1f}% ({100 * band['limit']:.3f}%) |" for band in bands],
+        f"The grid is {', '.join(f'{load:g}' for load in LOADS_PF)} pF. A load on a shared edge belongs to the "
+        "lower band, and the edge loads are counted in both bands, since the limit must also hold just above "
+        "the edge.",
         "",
-        f"Counted at each of the {len(LOADS_PF)} loads, so each die counts once a load:",
-        "",
-        "| Limit | Spread dies and loads | Failing | Under 45 deg at 1 pF | Passing |",
-        "|---|---|---|---|---|",
-        f"| one limit | {single_counts['spread']} | {single_counts['spread_fail']} | {single_counts['weak']} | "
-        f"{single_counts['weak_pass']} |",
-        f"| by pin load | {band_counts['spread']} | {band_counts['spread_fail']} | {band_counts['weak']} | "
-        f"{band_counts['weak_pass']} |",
-        "",
-        *choice_text(single_counts, band_counts),
-        "",
-        "By load, with the limit of the band that holds it:",
-        "",
-        "| Load (pF) | Spread dies | Failing | Under 45 deg at 1 pF | Passing |",
-        "|---|---|---|---|---|",
-        *[f"| {load} | {c['spread']} | {c['spread_fail']} | {c['weak']} | {c['weak_pass']} |"
-          for load, c in ((load, counts(rows, "passes", (load,))) for load in LOADS_PF)],
-        "",
-        *stated_text(rows, limits),
-        "",
-        "The transistors' own screening step (screen bench at the step of its deck, read at the test "
-        "pins, extracted core) at the corners, against the model's step at the pins:",
-        "",
-        "| Corner | Pin load | Overshoot (%) | Model (%) | Mapped margin (deg) | Tian margin (deg) "
-        "| Passes one limit | Passes by load |",
-        "|---|---|---|---|---|---|---|---|",
     ]
-    for (corner, pin), values in transistor_screens.items():
-        load = spice_pf(pin)
-        model = next(r for r in corners if r["corner"] == corner and r["load_pf"] == load)
-        if "overshoot_pct" not in values:
-            # The post refused the reading, so the die fails at this load.
-            lines.append(f"| {corner} | {pin}F | refused | {100 * model['overshoot']:.2f} | | | no | no |")
-            continue
-        overshoot = values["overshoot_pct"] / 100
-        band = [b for b in bands if b["low"] <= load <= b["high"]]
-        lines.append(
-            f"| {corner} | {pin}F | {values['overshoot_pct']:.2f} | {100 * model['overshoot']:.2f} | "
-            f"{values['pm_overshoot_deg']:.2f} | {values['pm_loop_deg']:.2f} | "
-            f"{'yes' if overshoot <= single['limit'] else 'no'} | "
-            f"{'yes' if all(overshoot <= b['limit'] for b in band) else 'no'} |")
+    cells = []
+    for band in bands:
+        cells.append([f"{band['low']} to {band['high']} pF", band["counted"], f"{band['mapping']:.2f}",
+                      f"{band['load_low']:.2f} to {band['load_high']:.2f}",
+                      f"{band['condition_low']:.2f} to {band['condition_high']:.2f}",
+                      f"{band['reading']:.2f} ({band['worst_kind']}, {band['worst_load']:g} pF)",
+                      f"{band['model']:.2f}", f"{band['noise']:.2f} ({band['averages'] or 'none passes'})", f"{band['guard']:.1f}",
+                      f"{band['limit_pm']:.1f}", f"{100 * band['limit']:.3f}%"])
+    lines += table(["Band", "Dies counted", "Mapping error, worst (deg)", "Load's move (deg)",
+                    "Move to the worst condition (deg)", "Reading error, worst (deg)", "Model (deg)",
+                    "Noise (deg, steps averaged)", "Guard band (deg)", "Limit (deg)", "Limit (overshoot)"], cells)
+    lines += [
+        "",
+        "A mapping error or a move that makes the reading pessimistic lowers the worst reading error, so a "
+        "guard band can be smaller than its parts' worst values.",
+        "",
+        "The decision on one reading, which the screen's post and the datasheet share: a refused reading "
+        "fails (the pin step more than 5% off, the end still moving, a load outside every band, or a pin path "
+        f"over {pin['limit_ohm']:.0f} Ohm); an overshoot under {READABLE_OVERSHOOT:g} of the step fails where the "
+        "band's count of good dies under that floor is zero and passes otherwise, the DC check carrying the pin "
+        "path; any other reading passes when its mapped margin is at or above the band's limit. A modelled die "
+        "carries its Rpin against the top of the box.",
+        "",
+        "Counts by band, each die counted once when it fails or passes at some load of the band:",
+        "",
+    ]
+    cells = []
+    for band in bands:
+        c = band["counts"]
+        cells.append([f"{band['low']} to {band['high']} pF", c["spread"], c["good"],
+                      f"{c['good_fail']} ({c['good_fail_rows']} die-loads)", c["weak"],
+                      f"{c['weak_pass']} ({c['weak_pass_rows']} die-loads)", band["good_under_floor"]])
+    lines += table(["Band", "Dies of the spread", "Good (referred 45 deg or more)", "Good dies failing",
+                    "Dies under 45 deg, spread and past it", "Passing", "Good dies under the readable floor"],
+                   cells)
+    dense = context["dense"]
+    lines += [
+        "",
+        f"The grid's own error: on a grid of {DENSE_STEP_PF:g} pF the worst reading error of the anchors inside "
+        "each band is "
+        + ", ".join(f"{value:.2f} deg for {band[0]} to {band[1]} pF" for band, value in dense["dense"].items())
+        + ", against "
+        + ", ".join(f"{value:.2f}" for value in dense["coarse"].values())
+        + " deg on the grid above.",
+        "",
+        *verdict_text(bands, transistors),
+    ]
+
+    # TRANSISTORS
+    lines += [
+        "",
+        "## Transistors at the tester's condition",
+        "",
+        "The screen bench (150 mV step at the test pins, extracted core) at every corner's process, 1.8 V and "
+        "each temperature, read by `firmloop.reading` as the screen's post reads it, against the model's step "
+        "at the pins and decided by the band that holds the load. Tian's margin is the screen run's own at "
+        "that load, and the referred margin is the least of Tian's margins with 1 pF pins at the four "
+        "operating conditions on that process.",
+        "",
+    ]
+    cells = []
+    for (corner, temp, load), values in transistors.items():
+        band = band_record(bands, load)
+        referred = min(operating[corner, condition]["figures"]["pm_tian_test_deg"] for condition in OPERATING)
+        mapped = "refused" if values["refused"] else (
+            "under the floor" if values["inferred"] is None else f"{values['inferred']:.2f}")
+        cells.append([corner, temp, f"{load:g}", f"{100 * values['step_error']:+.2f}",
+                      f"{100 * values['overshoot']:.2f}", f"{100 * values['model_overshoot']:.2f}", mapped,
+                      f"{values['tian']:.2f}", f"{referred:.2f}", f"{band['limit_pm']:.1f}",
+                      "yes" if values["passes"] else "**no**"])
+    lines += table(["Corner", "Temp (C)", "Pin load (pF)", "Step error (%)", "Overshoot (%), transistors",
+                    "Model (%)", "Mapped margin (deg)", "Tian at the load (deg)", "Referred, Tian (deg)",
+                    "Band's limit (deg)", "Passes"], cells)
+    failing = [key for key, values in transistors.items() if not values["passes"]]
+    lines += ["", transistor_text(failing)]
+
+    # SETTLING
     lines += [
         "",
         "## Settling records",
         "",
-        "Steps of several sizes and both signs at the outputs, through the model at every corner, "
-        f"settled to {SETTLE_BAND:.1%} of the step: "
-        + ", ".join(f"+-{size:g}" for size in STEP_SIZES) + " V, each timed on its own on a grid of "
-        "1.4 ps at 20 ns. The model is linear, so the times agree for every size and sign, and the "
-        "table gives the least and the greatest. Slewing is not modelled. The transistor figure is "
-        "from the settle bench (0.5 V step, extracted core) of the same run.",
+        "Steps of several sizes and both signs at the outputs, through the model at every corner, settled to "
+        f"{SETTLE_BAND:.1%} of the step: " + ", ".join(f"+-{size:g}" for size in STEP_SIZES) + " V, each timed "
+        "on its own on a grid of 1.4 ps at 20 ns. The model is linear, so the times agree for every size and "
+        "sign, and the table gives the least and the greatest. Slewing is not modelled. The transistor figure "
+        "is from the settle bench (0.5 V step, extracted core) of the same run.",
         "",
-        "| Corner | Mode | Settling (ns), least, model | Greatest, model | Overshoot (%), model "
-        "| Settling (ns), transistors |",
-        "|---|---|---|---|---|---|",
     ]
-    for corner, mode, least, greatest, overshoot in records:
-        transistor = settle_text(transistor_settles, corner) if mode == "normal" else ""
-        lines.append(f"| {corner} | {mode} | {least * 1e9:.2f} | {greatest * 1e9:.2f} | "
-                     f"{100 * overshoot:.2f} | {transistor} |")
+    cells = []
+    for corner, mode, least, greatest, overshoot in context["records"]:
+        transistor = context["settles"][corner].get("settle_ns") if mode == "normal" else None
+        cells.append([corner, mode, f"{least * 1e9:.2f}", f"{greatest * 1e9:.2f}", f"{100 * overshoot:.2f}",
+                      "" if transistor is None else f"{transistor:.2f}"])
+    lines += table(["Corner", "Mode", "Settling (ns), least, model", "Greatest, model", "Overshoot (%), model",
+                    "Settling (ns), transistors"], cells)
     RECORD.write_text("\n".join(lines) + "\n")
-    return single_counts, band_counts
 
 
-def choice_text(single_counts, band_counts):
-    if single_counts["spread_fail"] == 0 and single_counts["weak_pass"] == 0:
-        return ["The one limit fails no die of the spread at any load, so the tester needs no table "
-                "and one limit is stated. The table shows what a known load would gain."]
-    if band_counts["spread_fail"] == 0 and band_counts["weak_pass"] == 0:
-        return ["The one limit fails dies of the spread at some loads, and the limits by load fail "
-                "none, so the limits by load are stated, and the tester takes the band that holds "
-                "its own pin load."]
-    return ["Neither the one limit nor the limits by load keep every die of the spread and reject "
-            "every die under 45 deg. The limits by load are stated as the nearer, and the counts "
-            "above say what each loses."]
+def verdict_text(bands, transistors):
+    weak = sum(band["counts"]["weak_pass"] for band in bands)
+    lines = [f"No modelled die under {MIN_MARGIN:g} deg passes in any band." if weak == 0 else
+             f"**{weak} modelled dies under {MIN_MARGIN:g} deg pass in some band**, so these limits do not screen."]
+    lost = [band for band in bands if band["counts"]["good_fail"]]
+    if lost:
+        lines.append("The limits fail good dies of the spread in the bands "
+                     + ", ".join(f"{band['low']} to {band['high']} pF ({band['counts']['good_fail']} of "
+                                 f"{band['counts']['good']})" for band in lost)
+                     + ", which is the yield that the guard bands cost.")
+    else:
+        lines.append("No good die of the spread fails in any band.")
+    paragraphs = [" ".join(lines)]
+
+    # A band that fails a corner die does not screen, whatever its limit keeps out.
+    broken = [band for band in bands if any(
+        not values["passes"] for (corner, temp, load), values in transistors.items()
+        if band_of(load) == (band["low"], band["high"]))]
+    recovers = all(values["tian"] > transistors[corner, temp, 10]["tian"]
+                   for (corner, temp, load), values in transistors.items() if load == 20)
+    if broken:
+        paragraphs += ["", "**The screen works only up to "
+                       f"{broken[0]['low']} pF on each pin.** In the bands "
+                       + ", ".join(f"{band['low']} to {band['high']} pF" for band in broken)
+                       + " the limit that keeps out every modelled die under 45 deg also fails dies of the "
+                       "corners on the transistors (next section). Two things raise the reading of a weak die "
+                       "there. The pin branch puts a pole and a zero under the crossover that lower the crossover "
+                       "and add margin, "
+                       + ("so every corner's Tian margin is higher at 20 pF than at 10 pF, " if recovers else "")
+                       + "and a die far under 45 deg with 1 pF pins is much less so at 20 pF. The pin pole then "
+                       "filters the step, the more so the slower the path. The worst dies of these bands read "
+                       + ", ".join(f"{band['worst_reads']:.1f} deg at {band['worst_load']:g} pF with a referred "
+                                   f"margin of {band['worst_referred']:.1f} deg" for band in broken)
+                       + "."]
+    return paragraphs
 
 
-def stated_loads():
-    return [load for load in LOADS_PF if STATED_PF[0] <= load <= STATED_PF[1]]
+def transistor_text(failing):
+    if not failing:
+        return "Every corner die passes at every load."
+    return ("**Corner dies that fail:** " + ", ".join(f"{corner} at {temp} C with {load:g} pF"
+                                                      for corner, temp, load in failing) + ".")
 
 
-def stated_text(rows, limits):
-    band = next(band for band in limits["bands"] if (band["low"], band["high"]) == STATED_PF)
-    stated = counts(rows, "passes", stated_loads())
-    return [f"The datasheet states the screen for {STATED_PF[0]} to {STATED_PF[1]} pF on each pin, "
-            f"with the limit of {100 * band['limit']:.1f}% at the pins. There it passes "
-            f"{stated['weak_pass']} of the {stated['weak']} dies and loads under 45 deg and fails "
-            f"{stated['spread_fail']} of the {stated['spread']} dies and loads of the spread."]
+# MAIN
 
-
-def sets_at(loads, corner, load):
-    return loads[corner][load]
-
-
-def sets_tau(loads, corner, load):
-    return loads[corner][load]["tau_pin_s"] * 1e9
-
-
-def spice_pf(text):
-    return float(text.removesuffix("p"))
-
-
-def settle_text(settles, corner):
-    value = settles[corner].get("settle_ns")
-    return "" if value is None else f"{value:.2f}"
+def dense_check(anchors, bands):
+    """The anchors' worst reading error inside each band on a fine grid and on the coarse one."""
+    loads = tuple(np.round(np.arange(LOADS_PF[0], LOADS_PF[-1] + DENSE_STEP_PF / 2, DENSE_STEP_PF), 6))
+    dies = [dict(die, loads=loads) for die in corner_dies(anchors)]
+    rows = evaluate_all(dies, MOVES)
+    result = {"dense": {}, "coarse": {}}
+    for band in bands:
+        edges = (band["low"], band["high"])
+        chosen = [row for row in rows if in_band(row["load_pf"], edges) and not math.isnan(row["inferred_pm_deg"])]
+        result["dense"][edges] = max(row["inferred_pm_deg"] - row["pm_reference_deg"] for row in chosen)
+        coarse = [row for row in chosen if row["load_pf"] in LOADS_PF]
+        result["coarse"][edges] = max(row["inferred_pm_deg"] - row["pm_reference_deg"] for row in coarse)
+    return result
 
 
 def main():
-    runs, command, note = signoff_sim("model")
-    screen_runs, screen_command, screen_note = signoff_sim("screen", "cpin=" + ",".join(SCREEN_PINS))
-    settle_runs, settle_command, settle_note = signoff_sim("settle")
-    sets = corner_sets(runs)
-    fitted, paths = load_sets(runs)
-    model_figures = {corner: read_figures(runs / corner) for corner in CORNERS}
-    model_error = max(max(figures["pm_error_deg"], figures["pm_error_test_10pf_deg"])
-                      for figures in model_figures.values())
-    transistors = {(corner, pin): read_figures(screen_runs / f"{corner}_cpin_{pin}")
-                   for corner in CORNERS for pin in SCREEN_PINS}
-    settles = {corner: read_figures(settle_runs / corner) for corner in CORNERS}
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--reuse", action="store_true", help="read the runs already in build/spread")
+    reuse = parser.parse_args().reuse
 
-    loads = {corner: {load: dict(fitted[corner, load]) for load in LOADS_PF} for corner in CORNERS}
-    for corner in CORNERS:
-        loads[corner][10]["pm_tian_deg"] = model_figures[corner]["pm_tian_test_10pf_deg"]
-    rows = corner_points(fitted)
-    box, spread = spread_points(fitted, np.random.default_rng(SEED))
-    rows += spread + defect_points(fitted)
-    limits = screening(rows, model_error)
-    records = settling_records(sets)
+    runs, commands, notes = {}, [], set()
 
-    write_points(rows, limits)
-    notes = sorted({note, screen_note, settle_note})
-    single_counts, band_counts = write_record(
-        [command, screen_command, settle_command], notes, sets, loads, paths, box, limits, rows,
-        settles, records, transistors)
-    single = limits["single"]
-    print(f"screening limit {100 * single['limit']:.2f}% ({single['limit_pm']:.1f} deg) for 1 to 10 pF; by load "
-          + ", ".join(f"{band['low']}-{band['high']} pF {100 * band['limit']:.2f}%" for band in limits["bands"])
-          + f"; one limit: spread failing {single_counts['spread_fail']}, weak passing {single_counts['weak_pass']}; "
-          f"by load: spread failing {band_counts['spread_fail']}, weak passing {band_counts['weak_pass']}; "
-          f"wrote {RECORD.relative_to(ROOT)}")
-    # The record holds every load, and the verdict the loads that the datasheet states.
-    stated = counts(rows, "passes", stated_loads())
-    print(f"{STATED_PF[0]} to {STATED_PF[1]} pF: spread failing {stated['spread_fail']}, "
-          f"weak passing {stated['weak_pass']}")
-    return 0 if stated["weak_pass"] == 0 else 1
+    def sim(name, bench, settings):
+        folder, command, note = signoff_sim(name, bench, settings, reuse)
+        runs[name] = folder
+        commands.append(command)
+        notes.add(note)
+
+    sim("model_tester", "model", tester_settings())
+    for condition, (vdd, temp) in OPERATING.items():
+        if (vdd, temp) != (TESTER_VDD, 27):
+            sim(f"model_{condition}", "model", {"vdd": [vdd], "temp": [temp]})
+    sim("pin_path", "pin_path", tester_settings())
+    sim("loop_test", "loop_test", tester_settings(cpin=[pf_text(load) for load in TIAN_PINS_PF]))
+    sim("noise_pins", "noise_pins", tester_settings(cpin=[pf_text(load) for load in SCREEN_PINS_PF]))
+    sim("screen", "screen", tester_settings(cpin=[pf_text(load) for load in SCREEN_PINS_PF]))
+    sim("settle", "settle", {})
+
+    model_runs = {condition: runs["model_tester"] if (vdd, temp) == (TESTER_VDD, 27) else runs[f"model_{condition}"]
+                  for condition, (vdd, temp) in OPERATING.items()}
+    anchors = read_anchors(runs["model_tester"], runs["pin_path"], runs["loop_test"])
+    operating = read_operating(model_runs)
+    pin = pin_path_limit(anchors)
+    box = spread_box(anchors, pin["top_ohm"])
+    moves = operating_moves(anchors, operating)
+
+    dies = corner_dies(anchors) + spread_dies(anchors, box, np.random.default_rng(SEED)) \
+        + defect_dies(anchors, pin["top_ohm"])
+    rows = evaluate_all(dies, moves)
+    noise = read_noise(runs["noise_pins"])
+
+    # The model's reading error at the screen's loads needs the transistors' readings, whose
+    # refusal bound needs a limit, so the limits are set once from the model alone and once more.
+    provisional = screening(rows, model_errors(anchors, operating, {}), noise)
+    for band in provisional:
+        band["counts"] = None
+    transistors = read_transistors(runs["screen"], anchors, provisional, pin)
+    errors = model_errors(anchors, operating, transistors)
+    bands = screening(rows, errors, noise)
+    transistors = read_transistors(runs["screen"], anchors, bands, pin)
+    mark(rows, bands, pin)
+    for band in bands:
+        band["counts"] = counts(rows, (band["low"], band["high"]))
+    dense = dense_check(anchors, bands)
+
+    settles = {corner: read_figures(run_folder(runs["settle"], corner)) for corner in CORNERS}
+    write_limits(bands, pin)
+    write_points(rows, bands)
+    write_record({"commands": commands, "notes": sorted(note for note in notes if note), "anchors": anchors,
+                  "operating": operating, "pin": pin, "box": box, "rows": rows, "bands": bands,
+                  "transistors": transistors, "errors": errors, "dense": dense,
+                  "records": settling_records(operating), "settles": settles})
+
+    for band in bands:
+        c = band["counts"]
+        print(f"{band['low']} to {band['high']} pF: limit {band['limit_pm']:.1f} deg ({100 * band['limit']:.3f}%), "
+              f"good failing {c['good_fail']} of {c['good']}, under 45 deg passing {c['weak_pass']} of {c['weak']}, "
+              f"good under the floor {band['good_under_floor']}")
+    failing = [key for key, values in transistors.items() if not values["passes"]]
+    print(f"pin path limit {pin['limit_ohm']:.0f} Ohm; corner dies failing at the tester: {len(failing)}; "
+          f"wrote {RECORD.relative_to(ROOT)}, {POINTS.relative_to(ROOT)} and {LIMITS.relative_to(ROOT)}")
+    weak = sum(band["counts"]["weak_pass"] for band in bands)
+    return 0 if weak == 0 and not failing else 1
 
 
 if __name__ == "__main__":

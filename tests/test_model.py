@@ -13,12 +13,15 @@ from firmloop.model import (
     Feedback,
     Loop,
     ModelError,
+    OutputImpedance,
     PinFilter,
+    PinLoad,
     PinPath,
     fit_amplifier,
     fit_feedback,
+    fit_output,
     fit_pin,
-    pin_load_weight,
+    pin_record,
 )
 from firmloop.screen import overshoot_from_margin
 
@@ -466,25 +469,183 @@ def test_pin_path_with_loads_out_of_order_raises():
         PinPath.from_filters(PinFilter(1.0, 1e-9), PinFilter(1.0, 2e-9), 10e-12, 1e-12)
 
 
-def test_pin_load_weight_rebuilds_a_thevenin_output_at_any_load():
-    # A(C) = A_open / (1 + Y(C) Zout), Y(C) = s C' / (1 + s Rpin C'), with a known Zout.
-    ohm, parasitic = 300.0, 80e-15
+# STEP BY MODES
+
+@pytest.mark.parametrize("fz", [400e6, -400e6, math.inf])
+def test_step_by_modes_matches_the_matrix_exponential(monkeypatch, fz):
+    loop = Loop(typical_amplifier(fz), TYPICAL_FEEDBACK, PinFilter(0.999, 2e-9))
+    time = np.linspace(0, 100e-9, 501)
+    by_modes = loop.step(time, at_pins=True)
+    monkeypatch.setattr("firmloop.model.MAX_MODE_CONDITION", 0.0)
+    np.testing.assert_allclose(by_modes, loop.step(time, at_pins=True), rtol=0, atol=1e-12)
+
+
+def test_critically_damped_loop_steps_as_its_transfer_function():
+    # An integrator and one pole with the crossover at a quarter of the pole: the closed loop has
+    # two nearly equal real poles, where the modes are least independent.
+    fp2 = 4 * 0.5 * 2e4 * 1e3
+    loop = Loop(Amplifier(2e4, 1e3, fp2), feedback_with_pole(0.5, 1e13))
+    w = 2 * np.pi * fp2
+    denominator = np.polymul(np.polymul([w / (2 * np.pi * 1e3), 1.0], [1.0, 1.0]), [fp2 / 1e13, 1.0])
+    closed = signal.lti([loop.ideal_gain * 1e4], np.polyadd(denominator, [1e4]))
+    scaled_time = np.linspace(0, 40, 2001)
+    _, expected = signal.step(closed, T=scaled_time)
+    np.testing.assert_allclose(loop.step(scaled_time / w), expected, atol=1e-9)
+    assert loop.overshoot() < 1e-3
+
+
+# OUTPUT LOAD
+
+TYPICAL_PATH = PinPath(0.9997, 250.0, 60e-15)
+TYPICAL_OUTPUT = OutputImpedance(350.0, 130e6)
+
+
+def thevenin_amplifier(load_f, path=TYPICAL_PATH, output=TYPICAL_OUTPUT, fz_hz=400e6):
+    """An open-circuit amplifier behind Zout, loaded by the pin branch at load_f."""
+    unloaded = typical_amplifier(fz_hz).response(FREQ)
+    return unloaded / (1 + output.response(FREQ) * path.admittance(FREQ, load_f))
+
+
+def test_pin_load_moves_a_thevenin_amplifier_exactly():
+    load = PinLoad(TYPICAL_OUTPUT, TYPICAL_PATH, 1e-12, 15e-12)
+    np.testing.assert_allclose(thevenin_amplifier(1e-12) * load.response(FREQ), thevenin_amplifier(15e-12),
+                               rtol=1e-12)
+
+
+def test_pin_load_sections_multiply_to_its_response():
+    load = PinLoad(TYPICAL_OUTPUT, TYPICAL_PATH, 1e-12, 20e-12)
     s = 2j * np.pi * FREQ
-    unloaded = typical_amplifier().response(FREQ)
-    zout = 400 / (1 + s / (2 * np.pi * 200e6))
-
-    def loaded(load):
-        total = load + parasitic
-        return unloaded / (1 + s * total / (1 + s * ohm * total) * zout)
-
-    taus = {load: ohm * (load + parasitic) for load in (1e-12, 4e-12, 10e-12)}
-    weight = pin_load_weight(FREQ, taus[1e-12], taus[10e-12], taus[4e-12])
-    rebuilt = 1 / ((1 - weight) / loaded(1e-12) + weight / loaded(10e-12))
-    np.testing.assert_allclose(rebuilt, loaded(4e-12), rtol=1e-10)
-    assert pin_load_weight(FREQ, taus[1e-12], taus[10e-12], taus[1e-12]) == pytest.approx(0.0)
-    np.testing.assert_allclose(pin_load_weight(FREQ, taus[1e-12], taus[10e-12], taus[10e-12]), 1.0)
+    product = np.prod([(1 + s * zero) / (1 + s * pole) for zero, pole in load.sections()], axis=0)
+    np.testing.assert_allclose(product, load.response(FREQ), rtol=1e-10)
+    assert len(load.sections()) == 3
 
 
-def test_pin_load_weight_refuses_equal_runs():
-    with pytest.raises(ModelError, match="second above the first"):
-        pin_load_weight(FREQ, 1e-9, 1e-9, 2e-9)
+def test_pin_load_at_its_own_load_changes_nothing():
+    base = Loop(typical_amplifier(), TYPICAL_FEEDBACK, PinFilter(0.9997, 0.3e-9))
+    same = Loop(base.amplifier, base.feedback, base.pin, PinLoad(TYPICAL_OUTPUT, TYPICAL_PATH, 1e-12, 1e-12))
+    assert same.margin().pm_deg == pytest.approx(base.margin().pm_deg, abs=1e-3)
+    time = np.linspace(0, 60e-9, 301)
+    np.testing.assert_allclose(same.step(time, at_pins=True), base.step(time, at_pins=True), atol=1e-10)
+
+
+@pytest.mark.parametrize("load_f", [5e-12, 20e-12])
+def test_loaded_margin_is_the_margin_of_the_moved_gain(load_f):
+    load = PinLoad(TYPICAL_OUTPUT, TYPICAL_PATH, 1e-12, load_f)
+    loop = Loop(typical_amplifier(), TYPICAL_FEEDBACK, None, load)
+    reference = margin(DENSE, typical_amplifier().response(DENSE) * TYPICAL_FEEDBACK.response(DENSE)
+                       * load.response(DENSE))
+    result = loop.margin()
+    assert result.pm_deg == pytest.approx(reference.pm_deg, abs=0.01)
+    assert result.crossover_hz == pytest.approx(reference.crossover_hz, rel=1e-4)
+
+
+def test_heavier_pin_load_lowers_the_crossover_and_its_doublet_takes_margin_first():
+    def loaded(load_f):
+        return Loop(typical_amplifier(), TYPICAL_FEEDBACK, None,
+                    PinLoad(TYPICAL_OUTPUT, TYPICAL_PATH, 1e-12, load_f)).margin()
+    light, middle, heavy = loaded(1e-12), loaded(5e-12), loaded(20e-12)
+    assert light.crossover_hz > middle.crossover_hz > heavy.crossover_hz
+    assert middle.pm_deg < light.pm_deg - 1
+
+
+def test_loaded_step_matches_the_rational_transfer_function():
+    load = PinLoad(TYPICAL_OUTPUT, TYPICAL_PATH, 1e-12, 10e-12)
+    pin = TYPICAL_PATH.filter(10e-12)
+    amplifier, feedback = typical_amplifier(), feedback_with_pole(0.5, 300e6)
+    loop = Loop(amplifier, feedback, pin, load)
+
+    # Polynomials in s/w with w = 2 pi 100 MHz
+    w = 2 * np.pi * 100e6
+
+    def factor(tau):
+        return np.array([w * tau, 1.0])
+
+    def corner(hz):
+        return factor(1 / (2 * np.pi * hz))
+
+    zeros = [tau for tau, _ in load.sections()]
+    poles = [tau for _, tau in load.sections()]
+    forward = 2000 * np.polymul(corner(amplifier.fz_hz), np.polymul(np.polymul(*map(factor, zeros[:2])),
+                                                                       factor(zeros[2])))
+    lags = np.polymul(np.polymul(corner(amplifier.fp1_hz), corner(amplifier.fp2_hz)),
+                      np.polymul(np.polymul(*map(factor, poles[:2])), factor(poles[2])))
+    loop_denominator = np.polymul(lags, corner(feedback.pole_hz))
+    closed = np.polyadd(loop_denominator, 0.5 * forward)
+    numerator = -(1 - 0.5) * forward
+    at_pins = signal.lti(pin.gain * numerator, np.polymul(closed, factor(pin.tau_s)))
+    scaled_time = np.linspace(0, 40, 4001)
+    _, expected = signal.step(at_pins, T=scaled_time)
+    np.testing.assert_allclose(loop.step(scaled_time / w, at_pins=True), expected, atol=1e-8)
+
+
+def test_pin_load_without_capacitance_raises():
+    with pytest.raises(ModelError, match="no capacitance"):
+        PinLoad(TYPICAL_OUTPUT, PinPath(1.0, 250.0, 0.0), 0.0, 1e-12)
+
+
+@pytest.mark.parametrize("ohm, pole", [(0.0, 1e8), (300.0, -1e8), (math.nan, 1e8), (300.0, math.inf)])
+def test_output_impedance_must_be_finite_and_positive(ohm, pole):
+    with pytest.raises(ModelError, match="output impedance"):
+        OutputImpedance(ohm, pole)
+
+
+# OUTPUT FIT
+
+@pytest.mark.parametrize("ohm, pole", [(300.0, 150e6), (450.0, 90e6)])
+def test_output_fit_recovers_the_impedance_from_two_loads(ohm, pole):
+    output = OutputImpedance(ohm, pole)
+    ratio = (thevenin_amplifier(20e-12, output=output) / thevenin_amplifier(1e-12, output=output))
+    fit = fit_output(FREQ, ratio, TYPICAL_PATH, 1e-12, 20e-12, 30e6)
+    assert fit.output.ohm == pytest.approx(ohm, rel=1e-6)
+    assert fit.output.pole_hz == pytest.approx(pole, rel=1e-6)
+    assert fit.max_deg < 1e-6
+
+
+def test_output_with_a_second_pole_near_the_crossover_is_refused():
+    s = 2j * np.pi * FREQ
+    zout = TYPICAL_OUTPUT.response(FREQ) / (1 + s / (2 * np.pi * 30e6)) ** 2
+
+    def loaded(load_f):
+        return 1 / (1 + zout * TYPICAL_PATH.admittance(FREQ, load_f))
+
+    with pytest.raises(ModelError, match="output fit is off"):
+        fit_output(FREQ, loaded(20e-12) / loaded(1e-12), TYPICAL_PATH, 1e-12, 20e-12, 30e6)
+
+
+def test_output_fit_with_no_load_change_raises():
+    with pytest.raises(ModelError, match="does not change"):
+        fit_output(FREQ, np.ones_like(FREQ, dtype=complex), TYPICAL_PATH, 1e-12, 20e-12, 30e6)
+
+
+def test_output_fit_of_a_garbled_ratio_raises():
+    ratio = thevenin_amplifier(20e-12) / thevenin_amplifier(1e-12)
+    ratio[200] = np.nan
+    with pytest.raises(ModelError, match="non-finite"):
+        fit_output(FREQ, ratio, TYPICAL_PATH, 1e-12, 20e-12, 30e6)
+
+
+def test_pin_admittance_is_a_capacitor_below_its_pole_and_the_resistor_above():
+    low, high = np.array([1e4]), np.array([1e12])
+    total = 5e-12 + TYPICAL_PATH.parasitic_f
+    assert TYPICAL_PATH.admittance(low, 5e-12)[0] == pytest.approx(2j * np.pi * 1e4 * total, rel=1e-4)
+    assert TYPICAL_PATH.admittance(high, 5e-12)[0].real == pytest.approx(1 / TYPICAL_PATH.ohm, rel=1e-3)
+
+
+# TESTER'S RECORD
+
+def test_pin_record_read_as_a_tester_gives_the_overshoot_at_the_pins():
+    from firmloop.reading import read_pins
+
+    loop = Loop(Amplifier(2000, 30e3, 60e6, -400e6), TYPICAL_FEEDBACK, PinFilter(0.999, 2e-9))
+    time, vtst, vin = pin_record(loop, -0.15, 25e-9, 225e-9, 0.05e-9)
+    reading = read_pins(time, vtst, vin, 25e-9)
+    assert reading.overshoot == pytest.approx(loop.overshoot(at_pins=True), abs=1e-4)
+    assert reading.expected == pytest.approx(0.15)
+    assert reading.step_error == pytest.approx(loop.final_value(-0.15, at_pins=True) / 0.15 - 1, abs=1e-6)
+    assert vtst[time <= 25e-9] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("edge, stop, sample", [(0.0, 1e-7, 1e-11), (2e-7, 1e-7, 1e-11), (1e-8, 1e-7, 0.0)])
+def test_pin_record_needs_its_edge_inside_it(edge, stop, sample):
+    with pytest.raises(ModelError, match="edge"):
+        pin_record(second_order_loop(PinFilter(1.0, 1e-9)), 0.1, edge, stop, sample)

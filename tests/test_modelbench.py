@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import runpy
 import stat
@@ -8,6 +10,8 @@ import pytest
 
 from firmloop import modelbench
 from firmloop.errors import MeasurementError
+from firmloop.loopgain import margin
+from firmloop.model import Amplifier, Feedback, ModelError, OutputImpedance, PinPath
 from firmloop.modelbench import BenchError
 
 WRITE_WRDATA = runpy.run_path(
@@ -209,3 +213,165 @@ def test_heavy_load_simulation_failure_fails_the_bench(signoff_env, monkeypatch,
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "exited 1" in captured.err
+
+
+# PIN LOADS
+
+PATH = PinPath(0.9997, 230.0, 55e-15)
+OUTPUT = OutputImpedance(370.0, 125e6)
+FEEDBACK = Feedback(0.5, 2525.0, 3.6e-13)
+RIN = 5050.0
+
+
+def thevenin_runs(load_f, path=PATH, output=OUTPUT):
+    """Test-mode runs of an amplifier behind Zout, loaded by the pin branch at load_f, and its loop."""
+    freq = np.logspace(1, 10, 361)
+    amplifier = Amplifier(2000, 50e3, 110e6, 950e6)
+    opened = amplifier.response(freq) / (1 + output.response(freq) * path.admittance(freq, load_f))
+    ratio = FEEDBACK.response(freq)
+    return modelbench.Runs(freq, opened, ratio, path.filter(load_f).response(freq), margin(freq, opened * ratio))
+
+
+def bench_figures(signoff_env, monkeypatch, heavy_path=PATH):
+    monkeypatch.setattr(modelbench, "run", lambda folder, mode, cpin: thevenin_runs(20e-12, heavy_path))
+    monkeypatch.setattr(modelbench, "run_tian", lambda folder, mode, cpin: thevenin_runs(10e-12, heavy_path))
+    folder = signoff_env / "run" / "test_heavy"
+    folder.mkdir()
+    return dict(modelbench.pin_loads(folder, RIN, thevenin_runs(1e-12), 1e-12)), folder
+
+
+def test_pin_loads_recover_the_path_and_the_output_impedance(signoff_env, monkeypatch):
+    figures, _ = bench_figures(signoff_env, monkeypatch)
+    assert figures["pin_ohm"] == pytest.approx(230.0, rel=1e-3)
+    assert figures["pin_parasitic_ff"] == pytest.approx(55.0, rel=1e-2)
+    assert figures["zout_ohm"] == pytest.approx(370.0, rel=0.05)
+    assert figures["tau_pin_test_10pf_ns"] == pytest.approx(figures["tau_pin_model_test_10pf_ns"], rel=1e-3)
+
+
+def test_pin_loads_follow_the_loop_to_20_pf(signoff_env, monkeypatch):
+    figures, folder = bench_figures(signoff_env, monkeypatch)
+    assert figures["pm_error_test_10pf_deg"] < 0.2
+    assert figures["pm_error_test_20pf_deg"] < 0.2
+    assert figures["pm_tian_test_20pf_deg"] == pytest.approx(thevenin_runs(20e-12).transistors.pm_deg)
+
+    # The margin falls as the pin pole nears the crossover and comes back once it passes below it.
+    assert figures["pm_model_test_2pf_deg"] > figures["pm_model_test_10pf_deg"]
+    assert figures["pm_model_test_20pf_deg"] > figures["pm_model_test_10pf_deg"]
+    record = json.loads((folder / "pin_loads.json").read_text())
+    assert sorted(float(load) for load in record["loads_pf"]) == sorted(modelbench.PIN_LOADS_PF)
+    heavy = modelbench.loop_from(record["loads_pf"]["20"])
+    assert heavy.margin().pm_deg == pytest.approx(figures["pm_model_test_20pf_deg"], abs=1e-9)
+
+
+def test_heavy_run_with_no_slower_pin_is_refused(signoff_env, monkeypatch):
+    with pytest.raises(ModelError, match="not above"):
+        bench_figures(signoff_env, monkeypatch, heavy_path=PinPath(0.9997, 11.0, 55e-15))
+
+
+def write_runs(folder, runs):
+    # A unilateral loop T gives both of Middlebrook's ratios as 2 T + 1.
+    folder.mkdir(parents=True)
+    loop = runs.opened * runs.ratio
+    vx = 1 / (2 * loop + 2)
+    ix = (2 * loop + 1) / (2 * loop + 2)
+    WRITE_WRDATA(folder / "open.dat", ["frequency", "gain"], [runs.freq, runs.opened])
+    WRITE_WRDATA(folder / "tian_v.dat", ["frequency", "vx", "ix", "vfb", "vpin"],
+                 [runs.freq, vx, vx, runs.ratio * vx, runs.pin_ratio * vx])
+    WRITE_WRDATA(folder / "tian_i.dat", ["frequency", "vx", "ix"], [runs.freq, ix, ix])
+
+
+def test_pin_loads_read_again_from_the_run_folder(tmp_path):
+    write_runs(tmp_path / "test", thevenin_runs(1e-12))
+    write_runs(tmp_path / "test_heavy", thevenin_runs(20e-12))
+    (tmp_path / "divider").mkdir()
+    WRITE_WRDATA(tmp_path / "divider" / "divider.dat", ["ri"], [[RIN - modelbench.SOURCE_OHM]])
+    loads = modelbench.PinLoads.read(tmp_path, 1e-12)
+    direct = modelbench.PinLoads.from_runs(thevenin_runs(1e-12), thevenin_runs(20e-12), 1e-12, 20e-12, RIN)
+    assert loads.path.ohm == pytest.approx(direct.path.ohm, rel=1e-6)
+    assert loads.output.output.ohm == pytest.approx(direct.output.output.ohm, rel=1e-6)
+
+
+def test_pin_loads_from_a_folder_without_the_heavy_run_fail(tmp_path):
+    write_runs(tmp_path / "test", thevenin_runs(1e-12))
+    (tmp_path / "divider").mkdir()
+    WRITE_WRDATA(tmp_path / "divider" / "divider.dat", ["ri"], [[5000.0]])
+    with pytest.raises(MeasurementError, match="no such file"):
+        modelbench.PinLoads.read(tmp_path, 1e-12)
+
+
+def test_at_load_moves_the_pin_pole_and_nothing_else():
+    parameters = {"a0": 2000, "fp1_hz": 5e4, "fp2_hz": 1.1e8, "fz_hz": 9.5e8, "b0": 0.5, "req_ohm": 2525,
+                  "csum_f": 3.6e-13, "pin_gain": 0.9997, "pin_ohm": 230.0, "pin_parasitic_f": 55e-15,
+                  "zout_ohm": 370.0, "zout_hz": 1.25e8, "fit_load_f": 1e-12}
+    light = modelbench.at_load(parameters, 1e-12)
+    heavy = modelbench.at_load(light, 20e-12, ohm=350.0)
+    assert light["tau_pin_s"] == pytest.approx(230.0 * 1.055e-12)
+    assert heavy["tau_pin_s"] == pytest.approx(350.0 * 20.055e-12)
+    assert {key: heavy[key] for key in parameters if key != "pin_ohm"} == \
+        {key: parameters[key] for key in parameters if key != "pin_ohm"}
+    bare = modelbench.loop_from({key: parameters[key] for key in ("a0", "fp1_hz", "fp2_hz", "fz_hz", "b0",
+                                                                   "req_ohm", "csum_f")})
+    assert modelbench.loop_from(light).margin().pm_deg == pytest.approx(bare.margin().pm_deg, abs=1e-3)
+    assert modelbench.loop_from(heavy).load.load_f == 20e-12
+
+
+# SPREAD COORDINATES
+
+BASE_SET = {"a0": 1800.0, "fp1_hz": 5e4, "fp2_hz": 1.06e8, "fz_hz": 9.6e8, "b0": 0.5024, "req_ohm": 2513.0,
+            "csum_f": 3.57e-13, "pin_gain": 0.9997}
+
+
+def test_coordinates_and_parameters_are_inverse():
+    back = modelbench.parameters_at(modelbench.coordinates(BASE_SET))
+    assert back == pytest.approx(BASE_SET, rel=1e-12)
+    assert sorted(modelbench.coordinates(BASE_SET)) == sorted(modelbench.COORDINATES)
+
+
+def test_zero_passes_through_infinity_into_the_right_half_plane():
+    place = modelbench.coordinates(BASE_SET)
+    assert modelbench.parameters_at(dict(place, zero=0.0))["fz_hz"] == math.inf
+    assert modelbench.parameters_at(dict(place, zero=-1e-9))["fz_hz"] == pytest.approx(-1e9)
+
+
+def slower(scale):
+    return dict(BASE_SET, fp2_hz=BASE_SET["fp2_hz"] * scale, a0=BASE_SET["a0"] * scale)
+
+
+def test_moves_are_differences_of_coordinates():
+    moved = modelbench.moves({"hot": slower(0.8), "cold": slower(1.25)}, BASE_SET)
+    assert moved["hot"]["fp2_hz"] == pytest.approx(math.log(0.8))
+    assert moved["cold"]["a0"] == pytest.approx(math.log(1.25))
+    assert moved["hot"]["b0"] == 0.0
+
+
+def margin_of(parameters):
+    return modelbench.loop_from(parameters).margin().pm_deg
+
+
+def test_referred_margin_of_an_anchor_is_its_least_condition():
+    anchors = {"fast": modelbench.moves({"hot": slower(0.8), "cold": slower(1.3)}, BASE_SET)}
+    least, worst = modelbench.referred_margin(modelbench.coordinates(BASE_SET), {"fast": 1.0}, anchors)
+    assert worst == "cold"
+    assert least == pytest.approx(margin_of(slower(1.3)), abs=1e-9)
+    assert least < margin_of(BASE_SET) < margin_of(slower(0.8))
+
+
+@pytest.mark.parametrize("first, second", [(0.25, 0.75), (0.75, 0.25)])
+def test_referred_margin_weights_whole_moves_of_each_anchor(first, second):
+    # One anchor moves fp2 alone and the other a0 alone; a die takes both in its own proportion.
+    anchors = {
+        "poles": modelbench.moves({"cold": dict(BASE_SET, fp2_hz=BASE_SET["fp2_hz"] * 0.7)}, BASE_SET),
+        "gain": modelbench.moves({"cold": dict(BASE_SET, a0=BASE_SET["a0"] * 1.4)}, BASE_SET),
+    }
+    least, _ = modelbench.referred_margin(modelbench.coordinates(BASE_SET), {"poles": first, "gain": second},
+                                          anchors)
+    expected = dict(BASE_SET, fp2_hz=BASE_SET["fp2_hz"] * 0.7**first, a0=BASE_SET["a0"] * 1.4**second)
+    assert least == pytest.approx(margin_of(expected), abs=1e-9)
+
+
+@pytest.mark.parametrize("weights", [{"fast": 0.5}, {"fast": 1.5, "slow": -0.5}, {}])
+def test_referred_margin_refuses_weights_that_are_no_mean(weights):
+    anchors = {"fast": modelbench.moves({"cold": slower(1.3)}, BASE_SET),
+               "slow": modelbench.moves({"cold": slower(0.7)}, BASE_SET)}
+    with pytest.raises(ModelError, match="weights"):
+        modelbench.referred_margin(modelbench.coordinates(BASE_SET), weights, anchors)
