@@ -450,8 +450,8 @@ Attempts, each with ``make spread`` or the spread script's own functions on the 
 - The pin path's top at 290 and 280 Ohm of fitted Rpin (DC limits of about 297 and 287 Ohm, 5%
   and 1% above the worst good path): the 3 to 5 pF limit falls to 49.2 and 48.9 deg. The ff
   process at 125 C reads 48.98 deg at 5 pF, so the first still fails it and the second passes it
-  by 0.08 deg with a pin-path margin that no tester reading can hold. The bands above 5 pF stay
-  out of reach.
+  by 0.08 deg with a pin-path margin of 1%, too thin for a tester's DC reading. The bands above
+  5 pF stay out of reach.
 - The guard band taken only over the dies that read within the model's and the noise's terms
   of the limit, since only those can pass: 49.5 deg for 3 to 5 pF, which still fails the ff
   process at 5 pF, and 57.9 and 69.8 deg for 5 to 10 and 10 to 20 pF.
