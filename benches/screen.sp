@@ -19,15 +19,20 @@ xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut
 vsig_p sigp 0 dc {vcm_src} pwl(0 {vcm_src} 5n {vcm_src} 6n {vcm_src+vstep/4} 100n {vcm_src+vstep/4} 101n {vcm_src-vstep/4})
 vsig_n sign 0 dc {vcm_src} pwl(0 {vcm_src} 5n {vcm_src} 6n {vcm_src-vstep/4} 100n {vcm_src-vstep/4} 101n {vcm_src+vstep/4})
 
+* The pin load goes into the record as a level in pF, so that the post picks the screening band
+* from what was simulated.
+vload load_pf 0 dc {cpin*1e12}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save tstp tstn inp inn outp outn
+save tstp tstn inp inn outp outn load_pf
 tran 0.02n 400n 0 0.1n
 let vtst = v(tstp) - v(tstn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata screen.dat vtst vin vout
+let cpin_pf = v(load_pf)
+wrdata screen.dat vtst vin vout cpin_pf
 .endc
 
 .include $ROOT/benches/tian_differential.spice

@@ -9,20 +9,19 @@ import numpy as np
 
 from firmloop.datafile import read_wrdata
 from firmloop.errors import MeasurementError
+from firmloop.limits import read_limits
 from firmloop.loopgain import LoopError, feedback_factor, gain_margin, loop_gain, margin, worst_loop
 from firmloop.operating import check_outputs
 from firmloop.reading import (
-    READABLE_OVERSHOOT,
     averages_needed,
+    decide,
     read_pins,
     reading_sigma,
-    refusal,
     slope_bound,
     spectrum_slope_sigma,
 )
 from firmloop.record import flat_mean, sample_before
 from firmloop.recovery import recovery_figures
-from firmloop.screen import margin_from_overshoot
 from firmloop.spectrum import harmonic_amplitudes, thd_db, values_at_peaks
 from firmloop.startup import startup_time
 from firmloop.step import idle_current, settle, step_gain
@@ -204,49 +203,69 @@ def startup_figures(folder, args):
 # SCREEN
 
 def screen_figures(folder, args):
+    limits = read_limits(args.limits)
     _, loop = measure_loop(folder, "")
-    data = read_tran(folder / "screen.dat", ["time", "vtst", "vin"])
-    reading = read_pins(data["time"], data["vtst"], data["vin"], args.edge)
-    bound = slope_bound(reading.expected, args.limit_pct / 100)
+    reading, load = read_screen(folder, args.edge)
+    band = limits.band_at(load)
+    decision = decide(reading, limits, band)
     figures = [
         ("step_error_pct", reading.step_error * 100),
         ("end_slope_mv_per_us", reading.slope * 1e-3),
-        ("end_slope_bound_mv_per_us", bound * 1e-3),
+        ("end_slope_bound_mv_per_us", slope_bound(reading.expected, band.limit_overshoot) * 1e-3),
     ]
-    reason = refusal(reading, bound)
-    if reason is not None:
-        return figures + [Remark(f"reading refused: {reason}")]
 
-    # Below 0.1% of the step the overshoot is simulator residue, not a reading a tester could make.
-    if reading.overshoot < READABLE_OVERSHOOT:
-        return figures + [Remark(
-            f"reading refused: the overshoot of {reading.overshoot:.3g} of the step is below "
-            f"the readable {READABLE_OVERSHOOT:g}"
-        )]
-    pm_overshoot = margin_from_overshoot(reading.overshoot)
+    # Only a mapped overshoot gives margins. Under the readable floor, or with the reading
+    # refused, the rows that judge them fail for want of a figure.
+    if decision.pm_overshoot_deg is not None:
+        figures += [
+            ("pm_overshoot_deg", decision.pm_overshoot_deg),
+            ("pm_loop_deg", loop.pm_deg),
+            ("overshoot_pct", reading.overshoot * 100),
+            ("pm_error_deg", abs(decision.pm_overshoot_deg - loop.pm_deg)),
+        ]
     return figures + [
-        ("pm_overshoot_deg", pm_overshoot),
-        ("pm_loop_deg", loop.pm_deg),
-        ("overshoot_pct", reading.overshoot * 100),
-        ("pm_error_deg", abs(pm_overshoot - loop.pm_deg)),
+        ("cpin_pf", load),
+        ("limit_deg", band.limit_deg),
+        ("decision", decision.figure),
+        Remark(decision.reason),
     ]
+
+
+def read_screen(folder, edge):
+    """The pin reading of a screen record and the pin load that the record carries."""
+    data = read_tran(folder / "screen.dat", ["time", "vtst", "vin", "cpin_pf"])
+    load = record_load(data["cpin_pf"], "screen.dat")
+    return read_pins(data["time"], data["vtst"], data["vin"], edge), load
+
+
+def record_load(values, name):
+    values = np.asarray(values)
+    if np.iscomplexobj(values) or values.size == 0 or not np.all(values > 0):
+        raise PostError(f"{name}: the pin load cpin_pf must be positive and real")
+    if np.ptp(values) > 1e-9 * values[0]:
+        raise PostError(f"{name}: the pin load cpin_pf changes within the record")
+    return float(values[0])
 
 
 # READING NOISE
 
 def averaging_figures(folder, args):
-    total = read_wrdata(folder / "noise_pins.dat", ["onoise_total"], scale="onoise_total")
+    limits = read_limits(args.limits)
+    total = read_wrdata(folder / "noise_pins.dat", ["onoise_total", "cpin_pf"],
+                        scale="onoise_total")
     noise = total["onoise_total"]
     if noise.size != 1 or np.iscomplexobj(noise) or not noise[0] > 0:
         raise PostError(f"noise_pins.dat: total noise {noise} is not one positive real value")
     noise = float(noise[0])
+    load = record_load(total["cpin_pf"], "noise_pins.dat")
+    band = limits.band_at(load)
     spectrum = read_wrdata(folder / "noise_pins_spectrum.dat", ["frequency", "onoise_spectrum"],
                            scale="frequency")
     frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"]
     if np.iscomplexobj(density) or frequency.size < 2 or not np.all(np.diff(frequency) > 0):
         raise PostError("noise_pins_spectrum.dat: need a real density over a rising frequency")
 
-    limit = args.limit_pct / 100
+    limit = band.limit_overshoot
     sigma_pm = reading_sigma(noise, args.step, limit)
     count = averages_needed(sigma_pm)
     slope = spectrum_slope_sigma(frequency, density) / math.sqrt(count)
@@ -255,6 +274,8 @@ def averaging_figures(folder, args):
         ("averages", count),
         ("end_slope_sigma_mv_per_us", slope * 1e-3),
         ("end_slope_bound_sigmas", slope_bound(args.step, limit) / slope),
+        ("cpin_pf", load),
+        ("limit_deg", band.limit_deg),
     ]
 
 
@@ -463,13 +484,6 @@ def positive(text):
     return value
 
 
-def percent(text):
-    value = finite(text)
-    if not 0 < value < 100:
-        raise argparse.ArgumentTypeError(f"{text!r} is not between 0 and 100")
-    return value
-
-
 def whole(text):
     try:
         value = int(text)
@@ -530,18 +544,14 @@ def build_parser():
     )
     startup.set_defaults(handler=startup_figures)
 
-    screen = modes.add_parser("screen", help="overshoot margin against loop margin")
+    screen = modes.add_parser("screen", help="screening reading, its decision and its margin")
     screen.add_argument("--edge", type=finite, required=True, help="test step edge in s")
-    screen.add_argument(
-        "--limit-pct", type=percent, required=True, help="screening limit, overshoot in %%"
-    )
+    screen.add_argument("--limits", type=Path, required=True, help="screening limit table")
     screen.set_defaults(handler=screen_figures)
 
     averaging = modes.add_parser("averaging", help="screening steps to average for the noise")
     averaging.add_argument("--step", type=positive, required=True, help="pin step in V")
-    averaging.add_argument(
-        "--limit-pct", type=percent, required=True, help="screening limit, overshoot in %%"
-    )
+    averaging.add_argument("--limits", type=Path, required=True, help="screening limit table")
     averaging.set_defaults(handler=averaging_figures)
 
     slew = modes.add_parser("slew", help="slew rate of one rising and one falling output step")

@@ -5,13 +5,13 @@ import numpy as np
 
 from firmloop.errors import MeasurementError
 from firmloop.record import as_record, finite_time, sample_before, window
-from firmloop.screen import margin_slope
+from firmloop.screen import margin_from_overshoot, margin_slope
 from firmloop.step import BEFORE_WINDOW, FINAL_WINDOW, SETTLE_WINDOW, levels
 
 TESTER_BANDWIDTH = 500e6
 MARGIN_SIGMA = 0.1  # deg, three sigma of 0.3 deg after averaging
 STEP_TOLERANCE = 0.05
-READABLE_OVERSHOOT = 1e-3  # of the step; below it the overshoot is simulator residue
+READABLE_OVERSHOOT = 1e-3  # of the step; below it a tester reads only noise or simulator residue
 FIT_POINTS = 1001
 
 # The end slope is refused beyond twelve sigmas of the white-noise figure. The driver's noise at
@@ -43,6 +43,17 @@ class PinReading:
     def step_error(self):
         """Signed error of the pin step against its expected size, as a fraction."""
         return (self.size - self.expected) / abs(self.expected)
+
+
+@dataclass(frozen=True)
+class Decision:
+    passed: bool
+    reason: str
+    pm_overshoot_deg: float = None  # only where the overshoot was mapped
+
+    @property
+    def figure(self):
+        return 1 if self.passed else 0
 
 
 # NOISE OF A READING
@@ -160,3 +171,43 @@ def refusal(reading, bound):
             f"{FINAL_WINDOW * 1e9:.0f} ns, beyond {bound * 1e-3:.3g} mV/us"
         )
     return None
+
+
+# DECISION
+
+def decide(reading, limits, band, pin_path_ohm=None):
+    """Pass or fail of one reading against its band of pin loads.
+
+    A refused reading fails. An overshoot under the readable floor fails unless some good die of
+    the spread also reads under it in this band, and then passes, because the pin-path check at
+    DC carries the pin path. Any other reading passes at or above the band's limit in margin.
+    """
+    verdict = "The die fails."
+    reason = refusal(reading, slope_bound(reading.expected, band.limit_overshoot))
+    if reason is None and pin_path_ohm is not None and not pin_path_ohm <= limits.pin_path_max_ohm:
+        reason = (f"a pin path of {pin_path_ohm:.4g} Ohm is over the "
+                  f"{limits.pin_path_max_ohm:.4g} Ohm of the table")
+    if reason is not None:
+        return Decision(False, f"reading refused: {reason}. {verdict}")
+
+    if reading.overshoot < READABLE_OVERSHOOT:
+        under = (f"no overshoot to read: {reading.overshoot:.3g} of the step is under the "
+                 f"readable {READABLE_OVERSHOOT:g}")
+        if band.good_under_floor == 0:
+            return Decision(False, f"{under}, and no good die of the spread reads under it at "
+                                   f"{band.name}. {verdict}")
+        count = band.good_under_floor
+        dies = "good die of the spread does" if count == 1 else "good dies of the spread do"
+        return Decision(True, f"{under}, as {count} {dies} at {band.name}. The die passes on the "
+                              "overshoot, and the pin-path check carries the pin path.")
+
+    if reading.overshoot >= 1:
+        return Decision(False, f"the overshoot of {reading.overshoot:.3g} of the step is beyond "
+                               f"the second-order relation. {verdict}")
+    margin = margin_from_overshoot(reading.overshoot)
+    if margin >= band.limit_deg:
+        return Decision(True, f"the mapped margin of {margin:.2f} deg is at or above the "
+                              f"{band.limit_deg:g} deg limit at {band.name}. The die passes.",
+                        margin)
+    return Decision(False, f"the mapped margin of {margin:.2f} deg is under the {band.limit_deg:g} "
+                           f"deg limit at {band.name}. {verdict}", margin)

@@ -403,13 +403,32 @@ def test_startup_latched_prints_nothing(monkeypatch, capsys):
 
 # SCREEN
 
-LIMIT = ["--limit-pct", "19.9"]
+LIMITS_FILE = CASES / "screen_limits.toml"
+LIMITS = ["--limits", str(LIMITS_FILE)]
 ACCEPTANCE = ["step_error_pct", "end_slope_mv_per_us", "end_slope_bound_mv_per_us"]
 MARGINS = ["pm_overshoot_deg", "pm_loop_deg", "overshoot_pct", "pm_error_deg"]
+DECISION = ["cpin_pf", "limit_deg", "decision"]
+BAND_LIMITS = {1.0: 48.4, 2.0: 48.4, 2.5: 47.5, 15.0: 44.5}
 
 
 def screen(monkeypatch, capsys, case, *argv):
-    return run(monkeypatch, capsys, case, "screen", "--edge", "100e-9", *LIMIT, *argv)
+    return run(monkeypatch, capsys, case, "screen", "--edge", "100e-9", *LIMITS, *argv)
+
+
+def screen_in(folder, monkeypatch, capsys, limits=LIMITS_FILE):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = main(["screen", "--edge", "100e-9", "--limits", str(limits)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def decided(out):
+    """Figures and the one remark of a screen reading, which gives the reason for its decision."""
+    values, remarks = split_remarks(out)
+    (remark,) = remarks
+    assert re.match(r"\s*[A-Za-z_]\w*\s*=", remark) is None
+    assert list(values)[-3:] == DECISION
+    return values, remark
 
 
 def mapping_slope(overshoot):
@@ -420,9 +439,9 @@ def mapping_slope(overshoot):
     return pm / (overshoot_from_damping(zeta + step) - overshoot_from_damping(zeta - step))
 
 
-def expected_bound(input_step):
+def expected_bound(input_step, limit=0.1974):
     """Twelve sigmas of the least-squares slope of white noise, 50 samples over 50 ns."""
-    noise = 0.1 / abs(mapping_slope(0.199)) * abs(input_step)
+    noise = 0.1 / abs(mapping_slope(limit)) * abs(input_step)
     return 12 * noise * np.sqrt(12 / 50) / 50e-9
 
 
@@ -436,8 +455,8 @@ def exact_screen_overshoot(**shape):
 def test_screen_compares_overshoot_margin_with_loop_margin(monkeypatch, capsys):
     code, out, err = screen(monkeypatch, capsys, "screen")
     assert code == 0, err
-    values = figures(out)
-    assert list(values) == ACCEPTANCE + MARGINS
+    values, remark = decided(out)
+    assert list(values) == ACCEPTANCE + MARGINS + DECISION
     assert only(values, "pm_loop_deg") == pytest.approx(65.07, abs=0.1)
     assert only(values, "pm_overshoot_deg") == pytest.approx(
         margin_from_damping(MAKE_CASES["SCREEN_ZETA"]), abs=0.2
@@ -446,12 +465,14 @@ def test_screen_compares_overshoot_margin_with_loop_margin(monkeypatch, capsys):
     assert only(values, "pm_error_deg") == pytest.approx(error, abs=1e-4)
     exact = exact_screen_overshoot()
     assert only(values, "overshoot_pct") == pytest.approx(exact * 100, abs=0.02)
+    assert only(values, "decision") == 1
+    assert "at or above the 48.4 deg limit at 1 to 2 pF" in remark
 
 
 def test_screen_prints_step_error_and_end_slope(monkeypatch, capsys):
     code, out, err = screen(monkeypatch, capsys, "screen")
     assert code == 0, err
-    values = figures(out)
+    values, _ = decided(out)
     # 100 mV at the pins against minus the 101 mV input step
     assert only(values, "step_error_pct") == pytest.approx(-100 / 101, abs=1e-3)
     assert only(values, "end_slope_mv_per_us") == pytest.approx(0, abs=1e-6)
@@ -460,23 +481,104 @@ def test_screen_prints_step_error_and_end_slope(monkeypatch, capsys):
     assert 9 < bound < 13
 
 
-def test_screen_bound_scales_with_the_limit(monkeypatch, capsys):
+def test_screen_bound_follows_the_band_of_the_record(monkeypatch, capsys):
     _, out, _ = screen(monkeypatch, capsys, "screen")
-    at_limit = only(figures(out), "end_slope_bound_mv_per_us")
-    code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "100e-9",
-                         "--limit-pct", "8.687")
+    light, _ = decided(out)
+    code, out, err = screen(monkeypatch, capsys, "screen_floor_heavy")
     assert code == 0, err
-    ratio = mapping_slope(0.199) / mapping_slope(0.08687)
-    assert only(figures(out), "end_slope_bound_mv_per_us") == pytest.approx(at_limit * ratio,
-                                                                            rel=2e-5)
+    heavy, _ = decided(out)
+    assert only(heavy, "cpin_pf") == 15 and only(heavy, "limit_deg") == 44.5
+    ratio = mapping_slope(0.1974) / mapping_slope(0.23863)
+    assert only(heavy, "end_slope_bound_mv_per_us") == pytest.approx(
+        only(light, "end_slope_bound_mv_per_us") * ratio, rel=2e-5)
 
+
+# decisions
+
+def test_screen_passes_a_margin_at_the_edge_of_two_bands_only_in_the_lower(monkeypatch, capsys):
+    # 2 pF belongs to the 1 to 2 pF band, whose limit the mapped margin misses
+    code, out, err = screen(monkeypatch, capsys, "screen_edge")
+    assert code == 0, err
+    values, remark = decided(out)
+    assert list(values) == ACCEPTANCE + MARGINS + DECISION
+    assert only(values, "cpin_pf") == 2
+    assert only(values, "limit_deg") == 48.4
+    assert 47.5 < only(values, "pm_overshoot_deg") < 48.4
+    assert only(values, "decision") == 0
+    assert "under the 48.4 deg limit at 1 to 2 pF. The die fails." in remark
+
+
+@pytest.mark.parametrize("load, limit", sorted(BAND_LIMITS.items()))
+def test_screen_takes_the_band_from_the_record(tmp_path, monkeypatch, capsys, load, limit):
+    MAKE_CASES["write_screen"](tmp_path, MAKE_CASES["SCREEN_EDGE_ZETA"], load=load)
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    values, _ = decided(out)
+    assert only(values, "cpin_pf") == load
+    assert only(values, "limit_deg") == limit
+    assert only(values, "decision") == int(only(values, "pm_overshoot_deg") >= limit)
+
+
+@pytest.mark.parametrize("load", [0.5, 20.5])
+def test_screen_with_a_load_outside_every_band_prints_nothing(tmp_path, monkeypatch, capsys, load):
+    MAKE_CASES["write_screen"](tmp_path, load=load)
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert f"pin load of {load:g} pF lies outside every band" in err
+
+
+def test_screen_fails_a_steep_overshoot(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_steep")
+    assert code == 0, err
+    values, remark = decided(out)
+    assert only(values, "pm_overshoot_deg") == pytest.approx(
+        margin_from_damping(MAKE_CASES["SCREEN_STEEP_ZETA"]), abs=0.3)
+    assert only(values, "decision") == 0
+    assert "The die fails." in remark
+
+
+@pytest.mark.parametrize("case, passed", [("screen_faint", 0), ("screen_faint_heavy", 1),
+                                          ("screen_under", 0)])
+def test_screen_under_the_floor_decides_by_the_band_and_prints_no_margin(monkeypatch, capsys, case,
+                                                                        passed):
+    code, out, err = screen(monkeypatch, capsys, case)
+    assert code == 0, err
+    values, remark = decided(out)
+    assert list(values) == ACCEPTANCE + DECISION
+    assert only(values, "step_error_pct") == pytest.approx(-100 / 101, abs=1e-3)
+    assert only(values, "decision") == passed
+    assert remark.startswith("no overshoot to read: ")
+    assert "under the readable 0.001" in remark
+    if passed:
+        assert "as 17 good dies of the spread do at 10 to 20 pF" in remark
+        assert "The die passes on the overshoot" in remark
+    else:
+        assert "no good die of the spread reads under it at 1 to 2 pF. The die fails." in remark
+
+
+@pytest.mark.parametrize("case", ["screen_floor", "screen_floor_heavy"])
+def test_screen_just_above_the_floor_maps_the_overshoot(monkeypatch, capsys, case):
+    code, out, err = screen(monkeypatch, capsys, case)
+    assert code == 0, err
+    values, remark = decided(out)
+    assert list(values) == ACCEPTANCE + MARGINS + DECISION
+    exact = exact_screen_overshoot(zeta=MAKE_CASES["SCREEN_FLOOR_ZETA"])
+    assert 0.1 < exact * 100 < 0.13
+    assert only(values, "overshoot_pct") == pytest.approx(exact * 100, abs=0.002)
+    assert only(values, "pm_overshoot_deg") == pytest.approx(73.6, abs=0.2)
+    assert only(values, "decision") == 1
+    assert "at or above the" in remark
+
+
+# refused readings
 
 def refused(out):
-    values, remarks = split_remarks(out)
-    assert list(values) == ACCEPTANCE
-    (remark,) = remarks
+    values, remark = decided(out)
+    assert list(values) == ACCEPTANCE + DECISION
+    assert only(values, "decision") == 0
     assert remark.startswith("reading refused: ")
-    assert re.match(r"\s*[A-Za-z_]\w*\s*=", remark) is None
+    assert remark.endswith("The die fails.")
     return values, remark
 
 
@@ -496,6 +598,17 @@ def test_screen_refuses_a_step_of_the_wrong_sign(monkeypatch, capsys):
     assert "pin step of -100 mV" in remark
 
 
+def test_screen_refuses_a_short_step_even_where_a_faint_reading_would_pass(tmp_path, monkeypatch,
+                                                                           capsys):
+    MAKE_CASES["write_screen"](tmp_path, MAKE_CASES["SCREEN_FAINT_ZETA"], size=0.09,
+                               input_step=-0.1, load=15.0)
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    values, remark = refused(out)
+    assert only(values, "limit_deg") == 44.5
+    assert "-10.0% off" in remark
+
+
 def test_screen_accepts_a_noisy_end_that_a_peak_to_peak_bound_refuses(monkeypatch, capsys):
     data = read_wrdata(CASES / "screen_noisy" / "screen.dat", ["time", "vtst"])
     time, vtst = data["time"], data["vtst"]
@@ -506,10 +619,10 @@ def test_screen_accepts_a_noisy_end_that_a_peak_to_peak_bound_refuses(monkeypatc
 
     code, out, err = screen(monkeypatch, capsys, "screen_noisy")
     assert code == 0, err
-    values = figures(out)
-    assert list(values) == ACCEPTANCE + MARGINS
+    values, _ = decided(out)
+    assert list(values) == ACCEPTANCE + MARGINS + DECISION
     _, clean, _ = screen(monkeypatch, capsys, "screen")
-    clean = figures(clean)
+    clean, _ = decided(clean)
     assert only(values, "step_error_pct") == pytest.approx(only(clean, "step_error_pct"), abs=0.1)
     assert abs(only(values, "end_slope_mv_per_us")) < only(values, "end_slope_bound_mv_per_us") / 4
     assert only(values, "pm_overshoot_deg") == pytest.approx(only(clean, "pm_overshoot_deg"),
@@ -528,13 +641,7 @@ def test_screen_refuses_a_drifting_end(monkeypatch, capsys):
     assert "still moves 30 mV/us" in remark
 
 
-def test_screen_without_readable_overshoot_prints_no_margin(monkeypatch, capsys):
-    code, out, err = screen(monkeypatch, capsys, "screen_faint")
-    assert code == 0, err
-    values, remark = refused(out)
-    assert only(values, "step_error_pct") == pytest.approx(-100 / 101, abs=1e-3)
-    assert "readable" in remark
-
+# broken records and tables
 
 def test_screen_with_garbled_record_prints_nothing(monkeypatch, capsys):
     code, out, err = screen(monkeypatch, capsys, "screen_garbled")
@@ -547,34 +654,65 @@ def test_screen_with_garbled_record_prints_nothing(monkeypatch, capsys):
 def test_screen_with_missing_record_prints_nothing(tmp_path, monkeypatch, capsys, name):
     MAKE_CASES["write_screen"](tmp_path)
     (tmp_path / name).unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["screen", "--edge", "100e-9", *LIMIT]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "no such file" in captured.err
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "no such file" in err
 
 
-def test_screen_without_input_record_prints_nothing(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("vector", ["vin", "cpin_pf"])
+def test_screen_without_a_vector_prints_nothing(tmp_path, monkeypatch, capsys, vector):
     MAKE_CASES["write_screen"](tmp_path)
-    data = read_wrdata(tmp_path / "screen.dat", ["time", "vtst"])
-    MAKE_CASES["write_wrdata"](tmp_path / "screen.dat", ["time", "vtst"],
-                               [data["time"], data["vtst"]])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["screen", "--edge", "100e-9", *LIMIT]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "missing vector vin" in captured.err
+    data = read_wrdata(tmp_path / "screen.dat")
+    kept = [name for name in ["time", "vtst", "vin", "cpin_pf"] if name != vector]
+    MAKE_CASES["write_wrdata"](tmp_path / "screen.dat", kept, [data[name] for name in kept])
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert f"missing vector {vector}" in err
+
+
+@pytest.mark.parametrize("edit", ["zero", "moving"])
+def test_screen_with_a_load_that_is_not_one_value_prints_nothing(tmp_path, monkeypatch, capsys,
+                                                                 edit):
+    MAKE_CASES["write_screen"](tmp_path)
+    data = read_wrdata(tmp_path / "screen.dat")
+    load = np.zeros_like(data["time"]) if edit == "zero" else np.linspace(1, 2, data["time"].size)
+    MAKE_CASES["write_wrdata"](tmp_path / "screen.dat", ["time", "vtst", "vin", "cpin_pf"],
+                               [data["time"], data["vtst"], data["vin"], load])
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "pin load cpin_pf" in err
+
+
+def test_screen_without_its_limit_table_prints_nothing(monkeypatch, capsys, tmp_path):
+    code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "100e-9",
+                         "--limits", str(tmp_path / "screen_limits.toml"))
+    assert code == 1
+    assert out == ""
+    assert "screen_limits.toml: no such file" in err
+
+
+def test_screen_with_a_broken_limit_table_prints_nothing(monkeypatch, capsys, tmp_path):
+    broken = tmp_path / "screen_limits.toml"
+    broken.write_text(LIMITS_FILE.read_text().replace("load_min_pf = 5.0", "load_min_pf = 6.0"))
+    code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "100e-9",
+                         "--limits", str(broken))
+    assert code == 1
+    assert out == ""
+    assert "does not join" in err
 
 
 def test_screen_at_wrong_edge_prints_nothing(monkeypatch, capsys):
-    code, out, _ = run(monkeypatch, capsys, "screen", "screen", "--edge", "110e-9", *LIMIT)
+    code, out, _ = run(monkeypatch, capsys, "screen", "screen", "--edge", "110e-9", *LIMITS)
     assert code == 1
     assert out == ""
 
 
 # READING NOISE
 
-def expected_reading_sigma(noise, step=0.1, limit=0.199):
+def expected_reading_sigma(noise, step=0.1, limit=0.1974):
     spread = 1 + (1 + limit) ** 2 / 50 + limit**2 / 20
     return noise * np.sqrt(spread) / step * abs(mapping_slope(limit))
 
@@ -594,13 +732,21 @@ def white_slope_sigma(noise):
     return np.sqrt(power)
 
 
+AVERAGING = ["sigma_pm_deg", "averages", "end_slope_sigma_mv_per_us", "end_slope_bound_sigmas",
+             "cpin_pf", "limit_deg"]
+
+
+def averaging(monkeypatch, capsys, case, step="0.1"):
+    return run(monkeypatch, capsys, case, "averaging", "--step", step, *LIMITS)
+
+
 @pytest.mark.parametrize("case, count", [("noise_pins", 8), ("noise_pins_quiet", 1)])
 def test_averaging_prints_reading_sigma_and_count(monkeypatch, capsys, case, count):
-    code, out, err = run(monkeypatch, capsys, case, "averaging", "--step", "0.1", *LIMIT)
+    code, out, err = averaging(monkeypatch, capsys, case)
     assert code == 0, err
     values = figures(out)
-    assert list(values) == ["sigma_pm_deg", "averages", "end_slope_sigma_mv_per_us",
-                            "end_slope_bound_sigmas"]
+    assert list(values) == AVERAGING
+    assert only(values, "cpin_pf") == 1 and only(values, "limit_deg") == 48.4
     noise = MAKE_CASES["PINS_NOISE"][case]
     sigma = expected_reading_sigma(noise)
     assert only(values, "sigma_pm_deg") == pytest.approx(sigma, rel=1e-5)
@@ -613,8 +759,20 @@ def test_averaging_prints_reading_sigma_and_count(monkeypatch, capsys, case, cou
     assert only(values, "end_slope_bound_sigmas") == pytest.approx(sigmas, rel=2e-3)
 
 
+def test_averaging_takes_the_limit_of_the_band_of_the_record(monkeypatch, capsys):
+    code, out, err = averaging(monkeypatch, capsys, "noise_pins_heavy")
+    assert code == 0, err
+    values = figures(out)
+    assert only(values, "cpin_pf") == 15 and only(values, "limit_deg") == 44.5
+    sigma = expected_reading_sigma(MAKE_CASES["PINS_NOISE"]["noise_pins_heavy"], limit=0.23863)
+    assert only(values, "sigma_pm_deg") == pytest.approx(sigma, rel=1e-5)
+    _, light, _ = averaging(monkeypatch, capsys, "noise_pins")
+    assert only(values, "sigma_pm_deg") != pytest.approx(only(figures(light), "sigma_pm_deg"),
+                                                         rel=1e-2)
+
+
 def test_averaging_count_brings_three_sigma_to_the_target(monkeypatch, capsys):
-    _, out, _ = run(monkeypatch, capsys, "noise_pins", "averaging", "--step", "0.1", *LIMIT)
+    _, out, _ = averaging(monkeypatch, capsys, "noise_pins")
     values = figures(out)
     count = only(values, "averages")
     assert 3 * only(values, "sigma_pm_deg") / np.sqrt(count) <= 0.3
@@ -622,7 +780,7 @@ def test_averaging_count_brings_three_sigma_to_the_target(monkeypatch, capsys):
 
 
 def test_averaging_with_a_larger_step_needs_fewer_steps(monkeypatch, capsys):
-    code, out, err = run(monkeypatch, capsys, "noise_pins", "averaging", "--step", "0.2", *LIMIT)
+    code, out, err = averaging(monkeypatch, capsys, "noise_pins", step="0.2")
     assert code == 0, err
     values = figures(out)
     sigma = expected_reading_sigma(MAKE_CASES["PINS_NOISE"]["noise_pins"], step=0.2)
@@ -630,27 +788,53 @@ def test_averaging_with_a_larger_step_needs_fewer_steps(monkeypatch, capsys):
     assert only(values, "averages") == 2
 
 
+def averaging_in(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = main(["averaging", "--step", "0.1", *LIMITS])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
 @pytest.mark.parametrize("name", ["noise_pins.dat", "noise_pins_spectrum.dat"])
 def test_averaging_with_missing_file_prints_nothing(tmp_path, monkeypatch, capsys, name):
     MAKE_CASES["write_noise_pins"](tmp_path, 272e-6)
     (tmp_path / name).unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["averaging", "--step", "0.1", *LIMIT]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "no such file" in captured.err
+    code, out, err = averaging_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "no such file" in err
 
 
 @pytest.mark.parametrize("total", [[0.0], [-272e-6], [272e-6, 272e-6]])
 def test_averaging_without_one_positive_total_prints_nothing(tmp_path, monkeypatch, capsys, total):
     MAKE_CASES["write_noise_pins"](tmp_path, 272e-6)
+    MAKE_CASES["write_wrdata"](tmp_path / "noise_pins.dat",
+                               ["onoise_total", "onoise_total", "cpin_pf"],
+                               [total, total, [1.0] * len(total)])
+    code, out, err = averaging_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "not one positive" in err
+
+
+def test_averaging_without_the_pin_load_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_noise_pins"](tmp_path, 272e-6)
     MAKE_CASES["write_wrdata"](tmp_path / "noise_pins.dat", ["onoise_total", "onoise_total"],
-                               [total, total])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["averaging", "--step", "0.1", *LIMIT]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "not one positive" in captured.err
+                               [[272e-6], [272e-6]])
+    code, out, err = averaging_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "missing vector cpin_pf" in err
+
+
+@pytest.mark.parametrize("load", [0.5, 25.0])
+def test_averaging_with_a_load_outside_every_band_prints_nothing(tmp_path, monkeypatch, capsys,
+                                                                 load):
+    MAKE_CASES["write_noise_pins"](tmp_path, 272e-6, load)
+    code, out, err = averaging_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "outside every band" in err
 
 
 # SLEW
@@ -910,10 +1094,10 @@ def test_frequency_tags(hertz, tag):
         ["rejection", "--at", "-1e3"],
         ["swing", "--edges", "1e-7"],
         ["screen", "--edge", "100e-9"],
-        ["screen", "--edge", "100e-9", "--limit-pct", "120"],
+        ["screen", "--edge", "100e-9", "--limit-pct", "19.7"],
         ["averaging", "--step", "0.1"],
-        ["averaging", "--step", "-0.1", "--limit-pct", "19.9"],
-        ["averaging", "--step", "0.1", "--limit-pct", "0"],
+        ["averaging", "--step", "-0.1", "--limits", "tests/cases/screen_limits.toml"],
+        ["averaging", "--step", "0.1", "--limit-pct", "19.7"],
     ],
 )
 def test_bad_arguments_exit_with_usage_error(monkeypatch, capsys, argv):

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy import signal
@@ -5,7 +7,8 @@ from scipy.integrate import quad
 from scipy.optimize import brentq
 
 from firmloop.errors import MeasurementError
-from firmloop.reading import slope_response, spectrum_slope_sigma
+from firmloop.limits import read_limits
+from firmloop.reading import PinReading, decide, slope_response, spectrum_slope_sigma
 from firmloop.screen import (
     damping_from_margin,
     margin_from_damping,
@@ -127,3 +130,175 @@ def test_spectrum_slope_sigma_of_white_noise_matches_independent_samples():
 def test_spectrum_slope_sigma_refuses_a_density_that_is_not_positive(density):
     with pytest.raises(MeasurementError):
         spectrum_slope_sigma([1e3, 1e6, 1e9], density)
+
+
+# LIMIT TABLE
+
+LIMITS_FILE = Path(__file__).resolve().parent / "cases" / "screen_limits.toml"
+BAND = {"load_min_pf": 1.0, "load_max_pf": 20.0, "guard_deg": 3.4, "limit_deg": 48.4,
+        "limit_overshoot_pct": 19.74, "good_under_floor": 0}
+
+
+def table_text(bands, pin_path=350.0):
+    lines = [] if pin_path is None else [f"pin_path_max_ohm = {pin_path}"]
+    for band in bands:
+        lines.append("[[band]]")
+        lines += [f"{key} = {value}" for key, value in band.items()]
+    return "\n".join(lines) + "\n"
+
+
+def limits_from(tmp_path, text):
+    path = tmp_path / "screen_limits.toml"
+    path.write_text(text)
+    return read_limits(path)
+
+
+def split(edges, **changes):
+    """Bands between the given edges, otherwise those of BAND."""
+    return spans(list(zip(edges, edges[1:])), **changes)
+
+
+def spans(pairs, **changes):
+    return [dict(BAND, load_min_pf=low, load_max_pf=high, **changes) for low, high in pairs]
+
+
+def test_limit_table_of_the_test_cases():
+    limits = read_limits(LIMITS_FILE)
+    assert limits.pin_path_max_ohm == 350
+    assert [(band.load_min_pf, band.load_max_pf) for band in limits.bands] == [
+        (1, 2), (2, 5), (5, 10), (10, 20)]
+    assert [band.limit_deg for band in limits.bands] == [48.4, 47.5, 46.0, 44.5]
+    assert [band.good_under_floor for band in limits.bands] == [0, 0, 3, 17]
+    assert limits.bands[0].limit_overshoot == pytest.approx(0.1974, abs=1e-12)
+
+
+@pytest.mark.parametrize("load, first", [(1.0, 1), (1.5, 1), (2.0, 1), (2.0 + 1e-7, 1), (2.001, 2),
+                                         (5.0, 2), (10.0, 5), (10.5, 10), (20.0, 10)])
+def test_band_at_a_load_on_a_shared_edge_is_the_lower_one(load, first):
+    assert read_limits(LIMITS_FILE).band_at(load).load_min_pf == first
+
+
+@pytest.mark.parametrize("load", [0.999, 0.0, -1.0, 20.001, 100.0, float("nan")])
+def test_band_at_a_load_outside_every_band_raises(load):
+    with pytest.raises(MeasurementError, match="outside every band"):
+        read_limits(LIMITS_FILE).band_at(load)
+
+
+@pytest.mark.parametrize("key", list(BAND))
+def test_limit_table_without_a_band_key_raises(tmp_path, key):
+    bands = split([1, 2, 20])
+    del bands[1][key]
+    with pytest.raises(MeasurementError, match=f"band 2 has no {key}"):
+        limits_from(tmp_path, table_text(bands))
+
+
+def test_limit_table_without_the_pin_path_limit_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="no pin_path_max_ohm"):
+        limits_from(tmp_path, table_text(split([1, 20]), pin_path=None))
+
+
+def test_limit_table_without_bands_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="no \\[\\[band\\]\\]"):
+        limits_from(tmp_path, table_text([]))
+
+
+@pytest.mark.parametrize("pairs, message", [
+    ([(1, 2), (2, 5), (5, 20)], None),
+    ([(1, 2), (3, 20)], "band from 3 pF does not join the one that ends at 2 pF"),
+    ([(1, 10), (5, 20)], "band from 5 pF does not join the one that ends at 10 pF"),
+    ([(1, 2), (10, 20), (2, 10)], "band from 10 pF does not join"),
+    ([(1.5, 2), (2, 20)], "starts at 1.5 pF"),
+    ([(0.5, 2), (2, 20)], "starts at 0.5 pF"),
+    ([(1, 2), (2, 10)], "ends at 10 pF"),
+    ([(1, 2), (2, 25)], "ends at 25 pF"),
+    ([(1, 20), (20, 20)], "not under"),
+])
+def test_limit_table_bands_must_join_and_cover_1_to_20_pf(tmp_path, pairs, message):
+    text = table_text(spans(pairs))
+    if message is None:
+        assert len(limits_from(tmp_path, text).bands) == len(pairs)
+    else:
+        with pytest.raises(MeasurementError, match=message):
+            limits_from(tmp_path, text)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"limit_overshoot_pct": 21.0}, "maps to 47.185 deg, not the limit_deg of 48.4"),
+    ({"limit_deg": 95.0}, "outside"),
+    ({"limit_overshoot_pct": 0.0}, "outside"),
+    ({"good_under_floor": -1}, "not a count"),
+    ({"good_under_floor": 1.5}, "not a count"),
+    ({"good_under_floor": "true"}, "not a count"),
+    ({"guard_deg": "nan"}, "not a finite number"),
+    ({"limit_deg": '"48.4"'}, "not a finite number"),
+])
+def test_limit_table_with_a_bad_value_raises(tmp_path, change, message):
+    with pytest.raises(MeasurementError, match=message):
+        limits_from(tmp_path, table_text(split([1, 20], **change)))
+
+
+@pytest.mark.parametrize("text, message", [("pin_path_max_ohm = 350.0\n[[band]\n", "not TOML"),
+                                           ("pin_path_max_ohm = -1.0\n", "not positive")])
+def test_limit_table_that_cannot_be_read_raises(tmp_path, text, message):
+    with pytest.raises(MeasurementError, match=message):
+        limits_from(tmp_path, text)
+
+
+def test_missing_limit_table_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_limits(tmp_path / "screen_limits.toml")
+
+
+# DECISION ON ONE READING
+
+def pin_reading(overshoot, size=-0.15, slope=0.0):
+    return PinReading(expected=-0.15, initial=0.075, final=0.075 + size, slope=slope,
+                      overshoot=overshoot)
+
+
+@pytest.mark.parametrize("overshoot, load, passed", [
+    (0.10, 1.0, True),           # 57.6 deg against 48.4
+    (0.20, 1.0, False),          # 48.2 deg
+    (0.20, 2.5, True),           # the same reading against 47.5 deg
+    (0.0012, 1.0, True),         # just above the floor, mapped
+    (0.0009, 1.0, False),        # under the floor where no good die reads under it
+    (0.0009, 15.0, True),        # under the floor where some do
+    (0.0, 7.0, True),
+    (0.0, 2.0, False),
+    (1.2, 1.0, False),           # beyond the relation
+])
+def test_decision_on_an_accepted_reading(overshoot, load, passed):
+    limits = read_limits(LIMITS_FILE)
+    decision = decide(pin_reading(overshoot), limits, limits.band_at(load))
+    assert decision.passed is passed
+    assert decision.figure == int(passed)
+    mapped = 1e-3 <= overshoot < 1
+    assert (decision.pm_overshoot_deg is not None) is mapped
+    if mapped:
+        assert decision.pm_overshoot_deg == pytest.approx(margin_from_overshoot(overshoot))
+
+
+@pytest.mark.parametrize("reading, pin_path, message", [
+    (pin_reading(0.10, size=-0.141), None, "+6.0% off"),
+    (pin_reading(0.10, size=-0.159), 200.0, "-6.0% off"),
+    (pin_reading(0.10, slope=50e3), None, "still moves 50 mV/us"),
+    (pin_reading(0.10), 351.0, "pin path of 351 Ohm is over the 350 Ohm"),
+    (pin_reading(0.0), 886.0, "pin path of 886 Ohm"),
+    (pin_reading(0.0), float("nan"), "pin path of nan Ohm"),
+])
+def test_decision_on_a_refused_reading_fails_in_every_band(reading, pin_path, message):
+    limits = read_limits(LIMITS_FILE)
+    for band in limits.bands:
+        decision = decide(reading, limits, band, pin_path)
+        assert not decision.passed
+        assert decision.pm_overshoot_deg is None
+        assert decision.reason.startswith("reading refused: ")
+        assert message in decision.reason
+
+
+@pytest.mark.parametrize("pin_path", [None, 196.0, 350.0])
+def test_decision_with_a_pin_path_at_or_under_the_limit_is_the_reading_alone(pin_path):
+    limits = read_limits(LIMITS_FILE)
+    band = limits.band_at(15.0)
+    assert decide(pin_reading(0.0), limits, band, pin_path).passed
+    assert not decide(pin_reading(0.3), limits, band, pin_path).passed

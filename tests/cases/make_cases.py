@@ -32,7 +32,17 @@ SCREEN_NOISE = 0.1e-3
 SCREEN_NOISE_SPACING = 1e-9
 SCREEN_DRIFT = 30e3
 SCREEN_DRIFT_FROM = 200e-9
-PINS_NOISE = {"noise_pins": 272e-6, "noise_pins_quiet": 90e-6}
+SCREEN_LOAD_PF = 1.0
+SCREEN_HEAVY_PF = 15.0
+SCREEN_EDGE_PF = 2.0
+# overshoot of 0.125% and 0.092% of the step, either side of the readable floor, and a mapped margin
+# between the limits of the two bands that meet at 2 pF in tests/cases/screen_limits.toml
+SCREEN_FLOOR_ZETA = 0.905
+SCREEN_UNDER_ZETA = 0.912
+SCREEN_EDGE_ZETA = 0.456
+SCREEN_STEEP_ZETA = 0.3
+PINS_NOISE = {"noise_pins": 272e-6, "noise_pins_quiet": 90e-6, "noise_pins_heavy": 272e-6}
+PINS_LOAD_PF = {"noise_pins": 1.0, "noise_pins_quiet": 1.0, "noise_pins_heavy": 15.0}
 PINS_BAND = (1e3, 500e6)
 THD_F0 = 1e6
 THD_AMPLITUDE = 0.5
@@ -190,15 +200,15 @@ def pin_noise(t, rms, seed):
 
 
 def write_screen(folder, zeta=SCREEN_ZETA, size=SCREEN_STEP, input_step=SCREEN_INPUT_STEP,
-                 noise=0.0, drift=0.0):
+                 noise=0.0, drift=0.0, load=SCREEN_LOAD_PF):
     write_loop(folder, "", 2e4)
     time = step_grid(SCREEN_EDGE + 250e-9)
     vtst = screen_output(time, zeta, size)
     vtst = vtst + drift * np.clip(time - SCREEN_DRIFT_FROM, 0, None)
     if noise:
         vtst = vtst + pin_noise(time, noise, 5)
-    write_wrdata(folder / "screen.dat", ["time", "vtst", "vin"],
-                 [time, vtst, screen_input(time, input_step)])
+    write_wrdata(folder / "screen.dat", ["time", "vtst", "vin", "cpin_pf"],
+                 [time, vtst, screen_input(time, input_step), np.full_like(time, load)])
 
 
 # READING NOISE
@@ -209,10 +219,11 @@ def pins_spectrum(frequency, total):
     return np.full_like(frequency, total / np.sqrt(high - low))
 
 
-def write_noise_pins(folder, total):
+def write_noise_pins(folder, total, load=SCREEN_LOAD_PF):
     folder.mkdir(parents=True, exist_ok=True)
-    # A scalar's file names it as the scale and as the vector.
-    write_wrdata(folder / "noise_pins.dat", ["onoise_total", "onoise_total"], [[total], [total]])
+    # A file of scalars names the first as the scale and again as a vector.
+    write_wrdata(folder / "noise_pins.dat", ["onoise_total", "onoise_total", "cpin_pf"],
+                 [[total], [total], [load]])
     low, high = PINS_BAND
     frequency = np.logspace(np.log10(low), np.log10(high), 231)
     write_wrdata(folder / "noise_pins_spectrum.dat", ["frequency", "onoise_spectrum"],
@@ -392,13 +403,19 @@ def write_cases(root=HERE):
     write_step(root / "step_ringing_fall", (STEP_ZETA, STEP_RINGING_ZETA))
     write_screen(root / "screen")
     write_screen(root / "screen_faint", SCREEN_FAINT_ZETA)
+    write_screen(root / "screen_faint_heavy", SCREEN_FAINT_ZETA, load=SCREEN_HEAVY_PF)
+    write_screen(root / "screen_floor", SCREEN_FLOOR_ZETA)
+    write_screen(root / "screen_floor_heavy", SCREEN_FLOOR_ZETA, load=SCREEN_HEAVY_PF)
+    write_screen(root / "screen_under", SCREEN_UNDER_ZETA)
+    write_screen(root / "screen_edge", SCREEN_EDGE_ZETA, load=SCREEN_EDGE_PF)
+    write_screen(root / "screen_steep", SCREEN_STEEP_ZETA)
     write_screen(root / "screen_short", size=0.9 * SCREEN_STEP, input_step=-SCREEN_STEP)
     write_screen(root / "screen_inverted", size=-SCREEN_STEP)
     write_screen(root / "screen_noisy", noise=SCREEN_NOISE)
     write_screen(root / "screen_drifting", drift=SCREEN_DRIFT)
     write_screen_garbled(root / "screen_garbled")
     for name, total in PINS_NOISE.items():
-        write_noise_pins(root / name, total)
+        write_noise_pins(root / name, total, PINS_LOAD_PF[name])
     for name, common_mode in THD_COMMON_MODE.items():
         write_thd(root / name, common_mode)
     write_startup(root / "startup", STARTUP_RUNS)
