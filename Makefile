@@ -10,7 +10,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: typical test pytest layout signoff tight record plots blocks caps crossings mismatch spread datasheet screen-step \
-        vocm-range
+        vocm-range screen-faults
 
 # PYTHON ENVIRONMENT
 # Built once from requirements.txt, and again only when that file changes.
@@ -90,3 +90,8 @@ datasheet: $(VENV)/installed layout
 # CI, into runs/vocm_range.md
 vocm-range: $(VENV)/installed layout
 	$(PYTHON) scripts/vocm_range.py
+
+# the screen against the planted faults and the defects of tests/defects/ at the tester's condition,
+# each in its own copy of the tree, outside CI, into runs/screen_faults.md
+screen-faults: $(VENV)/installed layout
+	$(PYTHON) scripts/screen_faults.py

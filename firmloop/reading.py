@@ -6,7 +6,7 @@ import numpy as np
 from firmloop.errors import MeasurementError
 from firmloop.record import as_record, finite_time, sample_before, window
 from firmloop.screen import margin_from_overshoot, margin_slope
-from firmloop.step import BEFORE_WINDOW, FINAL_WINDOW, SETTLE_WINDOW, levels
+from firmloop.step import BEFORE_WINDOW, FINAL_WINDOW, FLAT_LIMIT, MIN_STEP, SETTLE_WINDOW
 
 TESTER_BANDWIDTH = 500e6
 MARGIN_SIGMA = 0.1  # deg, three sigma of 0.3 deg after averaging
@@ -34,6 +34,7 @@ class PinReading:
     final: float
     slope: float
     overshoot: float
+    input_moves: float = 0.0  # peak-to-peak of the input in its level windows
 
     @property
     def size(self):
@@ -48,6 +49,7 @@ class PinReading:
 @dataclass(frozen=True)
 class Decision:
     passed: bool
+    basis: str  # refused, under the floor or mapped
     reason: str
     pm_overshoot_deg: float = None  # only where the overshoot was mapped
 
@@ -127,28 +129,45 @@ def read_pins(time, vtst, vin, edge):
 
     The gain in test mode is one and inverting, so the expected pin step is minus the input step.
     The pin levels are window means without a flatness test, because the tester's reading carries
-    noise that a peak-to-peak bound would refuse.
+    noise that a peak-to-peak bound would refuse. The input's levels are window means as well, and
+    its movement in those windows is kept for the acceptance, because a loop that rings or
+    oscillates moves the input through the source resistance.
     """
     time, vtst, vin = as_record(time, vtst, vin)
     edge = finite_time(edge, "edge time")
-    in_initial, in_final = levels(time, vin, edge, "input")
-
-    initial = window_mean(time, vtst, edge - BEFORE_WINDOW, sample_before(time, edge))
+    before = (edge - BEFORE_WINDOW, sample_before(time, edge))
     end = edge + SETTLE_WINDOW
-    final = window_mean(time, vtst, end - FINAL_WINDOW, end)
-    slope = fitted_slope(time, vtst, end - FINAL_WINDOW, end)
+    after = (end - FINAL_WINDOW, end)
+
+    in_step = window_mean(time, vin, *after) - window_mean(time, vin, *before)
+    if abs(in_step) < MIN_STEP:
+        raise ReadingError(f"the input steps {abs(in_step) * 1e3:.3g} mV at {edge:.4g} s, "
+                           f"need {MIN_STEP * 1e3:g} mV")
+    moves = max(window_span(time, vin, *before), window_span(time, vin, *after))
+    if moves > abs(in_step) / 2:
+        raise ReadingError(f"the input moves {moves * 1e3:.3g} mV in a level window, half its "
+                           f"step or more, so {edge:.4g} s is not the edge of its step")
+
+    initial = window_mean(time, vtst, *before)
+    final = window_mean(time, vtst, *after)
+    slope = fitted_slope(time, vtst, *after)
 
     # The peak is sought before the final window, where a slow tail would read as overshoot.
     size = final - initial
     inside = (time >= edge) & (time <= end - FINAL_WINDOW)
     excursion = (vtst[inside] - final) * np.sign(size)
     overshoot = max(float(excursion.max()), 0.0) / abs(size) if size != 0 else 0.0
-    return PinReading(-(in_final - in_initial), initial, final, slope, overshoot)
+    return PinReading(-in_step, initial, final, slope, overshoot, moves)
 
 
 def window_mean(time, signal, start, stop):
     times, values = window(time, signal, start, stop)
     return float(np.trapezoid(values, times) / (stop - start))
+
+
+def window_span(time, signal, start, stop):
+    _, values = window(time, signal, start, stop)
+    return float(values.max() - values.min())
 
 
 def fitted_slope(time, signal, start, stop):
@@ -160,6 +179,11 @@ def fitted_slope(time, signal, start, stop):
 
 def refusal(reading, bound):
     """Why a reading is refused, or None when it is accepted."""
+    if reading.input_moves > FLAT_LIMIT:
+        return (
+            f"the driver's input does not hold its level (it moves "
+            f"{reading.input_moves * 1e3:.3g} mV in a level window, beyond {FLAT_LIMIT * 1e3:g} mV)"
+        )
     if abs(reading.step_error) > STEP_TOLERANCE:
         return (
             f"the pin step of {reading.size * 1e3:.4g} mV is {reading.step_error:+.1%} off "
@@ -182,32 +206,34 @@ def decide(reading, limits, band, pin_path_ohm=None):
     the spread also reads under it in this band, and then passes, because the pin-path check at
     DC carries the pin path. Any other reading passes at or above the band's limit in margin.
     """
-    verdict = "The die fails."
+    fails = "The die fails."
     reason = refusal(reading, slope_bound(reading.expected, band.limit_overshoot))
     if reason is None and pin_path_ohm is not None and not pin_path_ohm <= limits.pin_path_max_ohm:
         reason = (f"a pin path of {pin_path_ohm:.4g} Ohm is over the "
                   f"{limits.pin_path_max_ohm:.4g} Ohm of the table")
     if reason is not None:
-        return Decision(False, f"reading refused: {reason}. {verdict}")
+        return Decision(False, "refused", f"reading refused: {reason}. {fails}")
 
     if reading.overshoot < READABLE_OVERSHOOT:
         under = (f"no overshoot to read: {reading.overshoot:.3g} of the step is under the "
                  f"readable {READABLE_OVERSHOOT:g}")
-        if band.good_under_floor == 0:
-            return Decision(False, f"{under}, and no good die of the spread reads under it at "
-                                   f"{band.name}. {verdict}")
         count = band.good_under_floor
+        if count == 0:
+            return Decision(False, "under the floor", f"{under}, and no good die of the spread "
+                                                      f"reads under it at {band.name}. {fails}")
         dies = "good die of the spread does" if count == 1 else "good dies of the spread do"
-        return Decision(True, f"{under}, as {count} {dies} at {band.name}. The die passes on the "
-                              "overshoot, and the pin-path check carries the pin path.")
+        return Decision(True, "under the floor", f"{under}, as {count} {dies} at {band.name}. "
+                        "The die passes on the overshoot, and the pin-path check carries the pin "
+                        "path.")
 
     if reading.overshoot >= 1:
-        return Decision(False, f"the overshoot of {reading.overshoot:.3g} of the step is beyond "
-                               f"the second-order relation. {verdict}")
+        return Decision(False, "refused", f"reading refused: the overshoot of "
+                                          f"{reading.overshoot:.3g} of the step is beyond the "
+                                          f"second-order relation. {fails}")
     margin = margin_from_overshoot(reading.overshoot)
     if margin >= band.limit_deg:
-        return Decision(True, f"the mapped margin of {margin:.2f} deg is at or above the "
-                              f"{band.limit_deg:g} deg limit at {band.name}. The die passes.",
-                        margin)
-    return Decision(False, f"the mapped margin of {margin:.2f} deg is under the {band.limit_deg:g} "
-                           f"deg limit at {band.name}. {verdict}", margin)
+        return Decision(True, "mapped", f"the mapped margin of {margin:.2f} deg is at or above "
+                                        f"the {band.limit_deg:g} deg limit at {band.name}. The die "
+                                        "passes.", margin)
+    return Decision(False, "mapped", f"the mapped margin of {margin:.2f} deg is under the "
+                                     f"{band.limit_deg:g} deg limit at {band.name}. {fails}", margin)

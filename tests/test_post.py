@@ -598,6 +598,23 @@ def test_screen_refuses_a_step_of_the_wrong_sign(monkeypatch, capsys):
     assert "pin step of -100 mV" in remark
 
 
+def test_screen_refuses_a_reading_whose_input_does_not_hold_its_level(monkeypatch, capsys):
+    code, out, err = screen(monkeypatch, capsys, "screen_oscillating")
+    assert code == 0, err
+    values, remark = refused(out)
+    ripple = MAKE_CASES["SCREEN_RIPPLE"][0]
+    assert "the driver's input does not hold its level" in remark
+    assert f"moves {2 * ripple * 1e3:.3g} mV" in remark
+
+
+def test_screen_without_an_input_step_prints_nothing(tmp_path, monkeypatch, capsys):
+    MAKE_CASES["write_screen"](tmp_path, input_step=-5e-3)
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert out == ""
+    assert "the input steps 5 mV" in err
+
+
 def test_screen_refuses_a_short_step_even_where_a_faint_reading_would_pass(tmp_path, monkeypatch,
                                                                            capsys):
     MAKE_CASES["write_screen"](tmp_path, MAKE_CASES["SCREEN_FAINT_ZETA"], size=0.09,
@@ -705,9 +722,10 @@ def test_screen_with_a_broken_limit_table_prints_nothing(monkeypatch, capsys, tm
 
 
 def test_screen_at_wrong_edge_prints_nothing(monkeypatch, capsys):
-    code, out, _ = run(monkeypatch, capsys, "screen", "screen", "--edge", "110e-9", *LIMITS)
+    code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "110e-9", *LIMITS)
     assert code == 1
     assert out == ""
+    assert "1.1e-07 s is not the edge of its step" in err
 
 
 # READING NOISE

@@ -251,30 +251,30 @@ def test_missing_limit_table_raises(tmp_path):
 
 # DECISION ON ONE READING
 
-def pin_reading(overshoot, size=-0.15, slope=0.0):
+def pin_reading(overshoot, size=-0.15, slope=0.0, input_moves=0.0):
     return PinReading(expected=-0.15, initial=0.075, final=0.075 + size, slope=slope,
-                      overshoot=overshoot)
+                      overshoot=overshoot, input_moves=input_moves)
 
 
-@pytest.mark.parametrize("overshoot, load, passed", [
-    (0.10, 1.0, True),           # 57.6 deg against 48.4
-    (0.20, 1.0, False),          # 48.2 deg
-    (0.20, 2.5, True),           # the same reading against 47.5 deg
-    (0.0012, 1.0, True),         # just above the floor, mapped
-    (0.0009, 1.0, False),        # under the floor where no good die reads under it
-    (0.0009, 15.0, True),        # under the floor where some do
-    (0.0, 7.0, True),
-    (0.0, 2.0, False),
-    (1.2, 1.0, False),           # beyond the relation
+@pytest.mark.parametrize("overshoot, load, passed, basis", [
+    (0.10, 1.0, True, "mapped"),              # 57.6 deg against 48.4
+    (0.20, 1.0, False, "mapped"),             # 48.2 deg
+    (0.20, 2.5, True, "mapped"),              # the same reading against 47.5 deg
+    (0.0012, 1.0, True, "mapped"),            # just above the floor
+    (0.0009, 1.0, False, "under the floor"),  # where no good die reads under it
+    (0.0009, 15.0, True, "under the floor"),  # where some do
+    (0.0, 7.0, True, "under the floor"),
+    (0.0, 2.0, False, "under the floor"),
+    (1.2, 1.0, False, "refused"),             # beyond the relation
 ])
-def test_decision_on_an_accepted_reading(overshoot, load, passed):
+def test_decision_on_an_accepted_reading(overshoot, load, passed, basis):
     limits = read_limits(LIMITS_FILE)
     decision = decide(pin_reading(overshoot), limits, limits.band_at(load))
     assert decision.passed is passed
     assert decision.figure == int(passed)
-    mapped = 1e-3 <= overshoot < 1
-    assert (decision.pm_overshoot_deg is not None) is mapped
-    if mapped:
+    assert decision.basis == basis
+    assert (decision.pm_overshoot_deg is not None) is (basis == "mapped")
+    if basis == "mapped":
         assert decision.pm_overshoot_deg == pytest.approx(margin_from_overshoot(overshoot))
 
 
@@ -282,6 +282,8 @@ def test_decision_on_an_accepted_reading(overshoot, load, passed):
     (pin_reading(0.10, size=-0.141), None, "+6.0% off"),
     (pin_reading(0.10, size=-0.159), 200.0, "-6.0% off"),
     (pin_reading(0.10, slope=50e3), None, "still moves 50 mV/us"),
+    (pin_reading(0.10, input_moves=0.3e-3), None, "input does not hold its level (it moves 0.3 mV"),
+    (pin_reading(0.0, input_moves=5e-3), 200.0, "input does not hold its level"),
     (pin_reading(0.10), 351.0, "pin path of 351 Ohm is over the 350 Ohm"),
     (pin_reading(0.0), 886.0, "pin path of 886 Ohm"),
     (pin_reading(0.0), float("nan"), "pin path of nan Ohm"),
@@ -291,6 +293,7 @@ def test_decision_on_a_refused_reading_fails_in_every_band(reading, pin_path, me
     for band in limits.bands:
         decision = decide(reading, limits, band, pin_path)
         assert not decision.passed
+        assert decision.basis == "refused"
         assert decision.pm_overshoot_deg is None
         assert decision.reason.startswith("reading refused: ")
         assert message in decision.reason

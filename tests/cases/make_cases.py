@@ -41,6 +41,7 @@ SCREEN_FLOOR_ZETA = 0.905
 SCREEN_UNDER_ZETA = 0.912
 SCREEN_EDGE_ZETA = 0.456
 SCREEN_STEEP_ZETA = 0.3
+SCREEN_RIPPLE = (2e-3, 80e6)  # amplitude and frequency of an oscillation on the input and the pins
 PINS_NOISE = {"noise_pins": 272e-6, "noise_pins_quiet": 90e-6, "noise_pins_heavy": 272e-6}
 PINS_LOAD_PF = {"noise_pins": 1.0, "noise_pins_quiet": 1.0, "noise_pins_heavy": 15.0}
 PINS_BAND = (1e3, 500e6)
@@ -200,15 +201,19 @@ def pin_noise(t, rms, seed):
 
 
 def write_screen(folder, zeta=SCREEN_ZETA, size=SCREEN_STEP, input_step=SCREEN_INPUT_STEP,
-                 noise=0.0, drift=0.0, load=SCREEN_LOAD_PF):
+                 noise=0.0, drift=0.0, load=SCREEN_LOAD_PF, ripple=0.0):
     write_loop(folder, "", 2e4)
     time = step_grid(SCREEN_EDGE + 250e-9)
     vtst = screen_output(time, zeta, size)
     vtst = vtst + drift * np.clip(time - SCREEN_DRIFT_FROM, 0, None)
     if noise:
         vtst = vtst + pin_noise(time, noise, 5)
+    vin = screen_input(time, input_step)
+    if ripple:
+        oscillation = ripple * np.sin(2 * np.pi * SCREEN_RIPPLE[1] * time)
+        vin, vtst = vin + oscillation, vtst - oscillation
     write_wrdata(folder / "screen.dat", ["time", "vtst", "vin", "cpin_pf"],
-                 [time, vtst, screen_input(time, input_step), np.full_like(time, load)])
+                 [time, vtst, vin, np.full_like(time, load)])
 
 
 # READING NOISE
@@ -409,6 +414,7 @@ def write_cases(root=HERE):
     write_screen(root / "screen_under", SCREEN_UNDER_ZETA)
     write_screen(root / "screen_edge", SCREEN_EDGE_ZETA, load=SCREEN_EDGE_PF)
     write_screen(root / "screen_steep", SCREEN_STEEP_ZETA)
+    write_screen(root / "screen_oscillating", ripple=SCREEN_RIPPLE[0])
     write_screen(root / "screen_short", size=0.9 * SCREEN_STEP, input_step=-SCREEN_STEP)
     write_screen(root / "screen_inverted", size=-SCREEN_STEP)
     write_screen(root / "screen_noisy", noise=SCREEN_NOISE)
