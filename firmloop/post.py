@@ -11,7 +11,7 @@ from firmloop.datafile import read_wrdata
 from firmloop.errors import MeasurementError
 from firmloop.limits import read_limits
 from firmloop.loopgain import LoopError, feedback_factor, gain_margin, loop_gain, margin, worst_loop
-from firmloop.operating import check_outputs
+from firmloop.operating import OperatingPointError, check_outputs
 from firmloop.reading import (
     averages_needed,
     decide,
@@ -204,7 +204,6 @@ def startup_figures(folder, args):
 
 def screen_figures(folder, args):
     limits = read_limits(args.limits)
-    _, loop = measure_loop(folder, "")
     reading, load = read_screen(folder, args.edge)
     band = limits.band_at(load)
     decision = decide(reading, limits, band)
@@ -214,15 +213,24 @@ def screen_figures(folder, args):
         ("end_slope_bound_mv_per_us", slope_bound(reading.expected, band.limit_overshoot) * 1e-3),
     ]
 
+    # The tester decides without a loop gain, so a loop that the Tian runs cannot measure (no
+    # gain, or outputs off vocm) costs only the comparison. Missing or garbled files still fail.
+    try:
+        loop_margin = measure_loop(folder, "")[1].pm_deg
+    except (LoopError, OperatingPointError) as error:
+        loop_margin = None
+        figures.append(Remark(f"no loop margin to compare with: {str(error).replace(' = ', ' at ')}"))
+
     # Only a mapped overshoot gives margins. Under the readable floor, or with the reading
     # refused, the rows that judge them fail for want of a figure.
-    if decision.pm_overshoot_deg is not None:
-        figures += [
-            ("pm_overshoot_deg", decision.pm_overshoot_deg),
-            ("pm_loop_deg", loop.pm_deg),
-            ("overshoot_pct", reading.overshoot * 100),
-            ("pm_error_deg", abs(decision.pm_overshoot_deg - loop.pm_deg)),
-        ]
+    mapped = decision.pm_overshoot_deg
+    if mapped is not None:
+        figures.append(("pm_overshoot_deg", mapped))
+        if loop_margin is not None:
+            figures.append(("pm_loop_deg", loop_margin))
+        figures.append(("overshoot_pct", reading.overshoot * 100))
+        if loop_margin is not None:
+            figures.append(("pm_error_deg", abs(mapped - loop_margin)))
     return figures + [
         ("cpin_pf", load),
         ("limit_deg", band.limit_deg),

@@ -72,6 +72,8 @@ class Reading:
     load: int
     margin: float = None           # test-mode margin at the tester's condition
     own_margin: float = None       # test-mode margin with 1 pF at the corner's own condition
+    own_refusal: str = None        # why loop_test gave no margin there
+    refusal: str = None            # why loop_test gave no margin at the tester's condition
     pin_p: float = None
     pin_n: float = None
     decision: object = None
@@ -87,7 +89,9 @@ class Reading:
 
     @property
     def good(self):
-        return None if self.own_margin is None else self.own_margin >= GOOD_MARGIN
+        if self.own_margin is not None:
+            return self.own_margin >= GOOD_MARGIN
+        return False if self.own_refusal else None
 
     @property
     def verdict(self):
@@ -178,6 +182,16 @@ def read_figures(folder):
     return figures
 
 
+def loop_refusal(folder):
+    """The loop post's reason for giving no margin, where it ran and refused the loop."""
+    log = folder / "post.log"
+    if log.exists():
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith("firmloop.post loop: "):
+                return line.removeprefix("firmloop.post loop: ")
+    return None
+
+
 def why_missing(folder):
     for log in ("post.log", "run.log"):
         path = folder / log
@@ -197,14 +211,15 @@ def measure(tree, limits):
 
         own_folder = run_folder(tree, f"build/runs/{corner}_own", "loop_test", corner, {})
         own_margin = read_figures(own_folder).get("pm_deg")
+        own_refusal = None if own_margin is not None else loop_refusal(own_folder)
         pins_folder = run_folder(tree, f"build/runs/{corner}_pins", "pin_path", corner,
                                  {"vdd": TESTER_VDD})
         pins = read_figures(pins_folder)
         for load in LOADS_PF:
             settings = {"vdd": TESTER_VDD, "cpin": f"{load}p"}
-            reading = Reading(corner, load, own_margin=own_margin,
+            reading = Reading(corner, load, own_margin=own_margin, own_refusal=own_refusal,
                               pin_p=pins.get("rpin_p_ohm"), pin_n=pins.get("rpin_n_ohm"))
-            if own_margin is None:
+            if reading.good is None:
                 reading.problems.append(f"own margin: {why_missing(own_folder)}")
             if reading.pin_path is None:
                 reading.problems.append(f"pin path: {why_missing(pins_folder)}")
@@ -213,7 +228,9 @@ def measure(tree, limits):
                                      settings)
             reading.margin = read_figures(loop_folder).get("pm_deg")
             if reading.margin is None:
-                reading.problems.append(f"margin at 1.8 V: {why_missing(loop_folder)}")
+                reading.refusal = loop_refusal(loop_folder)
+                if reading.refusal is None:
+                    reading.problems.append(f"margin at 1.8 V: {why_missing(loop_folder)}")
 
             screen_folder = run_folder(tree, f"build/runs/{corner}_screen", "screen", corner,
                                        settings)
@@ -274,7 +291,9 @@ def write(path, limits_path, limits, cases, results):
         "corner's process and temperature, with 1, 10 and 20 pF and 1 MOhm on each test pin, and "
         "the pin path by `pin_path` at 1.8 V. A die counts as good at a corner when its "
         f"test-mode margin with 1 pF pins at the corner's own condition is at least "
-        f"{GOOD_MARGIN:g} deg (`loop_test`). The decision is `decide` of `firmloop/reading.py` on "
+        f"{GOOD_MARGIN:g} deg (`loop_test`), and not good where the loop post of `loop_test` "
+        "refuses its loop there (no loop gain, or a feedback factor more than 10% off one half). "
+        "The decision is `decide` of `firmloop/reading.py` on "
         "the screen record, with the worse pin's path against the table, and the screen post "
         "(without the pin path) is checked to agree with it. A wrong decision is listed as a "
         "miss.",
@@ -327,15 +346,24 @@ def write(path, limits_path, limits, cases, results):
             pins = (f"{number(reading.pin_p, 0)} / {number(reading.pin_n, 0)}"
                     if reading.pin_path is not None else "")
             limit = limits.band_at(reading.load).limit_deg
+            margin = "no loop" if reading.refusal else number(reading.margin)
+            own = "no loop" if reading.own_refusal else number(reading.own_margin)
             lines.append(
-                f"| {case.name} | {reading.corner} | {reading.load} | {number(reading.margin)} | "
-                f"{number(reading.own_margin)} | {good} | {pins} | "
+                f"| {case.name} | {reading.corner} | {reading.load} | {margin} | "
+                f"{own} | {good} | {pins} | "
                 f"{number(None if reading.step_error is None else 100 * reading.step_error, 2)} | "
                 f"{number(None if reading.overshoot is None else 100 * reading.overshoot, 3)} | "
                 f"{number(mapped)} | {limit:g} | "
                 f"{decision.basis if decision else ''} | "
                 f"{'' if decision is None else ('pass' if decision.passed else 'fail')} | "
                 f"{reading.verdict} |")
+
+    refused = sorted({(case.name, reading.corner, reason) for case in cases
+                      for reading in results[case.name]
+                      for reason in (reading.own_refusal, reading.refusal) if reason})
+    if refused:
+        lines += ["", "Where a cell reads no loop, the loop post of `loop_test` refused the loop:", ""]
+        lines += [f"- {name} at {corner}: {reason}" for name, corner, reason in refused]
 
     problems = [(case.name, reading, problem) for case in cases
                 for reading in results[case.name] for problem in reading.problems]

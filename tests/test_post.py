@@ -703,6 +703,38 @@ def test_screen_with_a_load_that_is_not_one_value_prints_nothing(tmp_path, monke
     assert "pin load cpin_pf" in err
 
 
+def write_flat_loop(folder):
+    """Tian records of a loop without gain, |T| of 1e-6 at every frequency."""
+    freq = np.logspace(0, 6, 121)
+    run_v, run_i = MAKE_CASES["probe_runs"](freq, np.full(freq.shape, 1e-6 + 0j))
+    MAKE_CASES["write_wrdata"](folder / "tian_v.dat", ["frequency", "vx", "ix", "vfb"],
+                               [freq, run_v["vx"], run_v["ix"], run_v["vfb"]])
+    MAKE_CASES["write_wrdata"](folder / "tian_i.dat", ["frequency", "vx", "ix"],
+                               [freq, run_i["vx"], run_i["ix"]])
+
+
+@pytest.mark.parametrize("loop, reason", [
+    ("flat", "need more than 10"),
+    ("latched", "outp at 0 V is -900 mV from vocm at 0.9 V"),
+])
+def test_screen_decides_where_the_tian_runs_give_no_margin(tmp_path, monkeypatch, capsys, loop,
+                                                           reason):
+    MAKE_CASES["write_screen"](tmp_path)
+    if loop == "flat":
+        write_flat_loop(tmp_path)
+    else:
+        MAKE_CASES["write_loop"](tmp_path, "", 2e4, outp=0.0, outn=1.8)
+    code, out, err = screen_in(tmp_path, monkeypatch, capsys)
+    assert code == 0, err
+    values, remarks = split_remarks(out)
+    assert list(values) == ACCEPTANCE + ["pm_overshoot_deg", "overshoot_pct"] + DECISION
+    first, last = remarks
+    assert first.startswith("no loop margin to compare with: ") and reason in first
+    assert " = " not in first
+    assert only(values, "decision") == 1
+    assert "The die passes." in last
+
+
 def test_screen_without_its_limit_table_prints_nothing(monkeypatch, capsys, tmp_path):
     code, out, err = run(monkeypatch, capsys, "screen", "screen", "--edge", "100e-9",
                          "--limits", str(tmp_path / "screen_limits.toml"))
