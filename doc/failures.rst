@@ -408,3 +408,38 @@ the ramp source at its time-zero value of -0.8 V. The shared fixture now starts 
 point search with both outputs at 0.9 V (``.nodeset``), which converged the open-loop deck at
 ff_cold without any stepping, and the swing ramp starts from zero input. The next ``make record``
 ran every row with no fallback noted.
+
+Screen post without a decision on an oscillating die
+----------------------------------------------------
+
+With the compensation returned to vdd (the planted Cc fault) the test-mode loop has -15.8 to
+-20.9 deg of margin at the corners' own condition and oscillates. At the tester's condition with 1
+and 10 pF pins the screen post stopped without a figure, because the driver's input moved 0.39 to
+5.5 mV in its level windows through the source resistance and the input's flatness check raised an
+error (``python3 scripts/screen_faults.py --limits tests/cases/screen_limits.toml``, case
+``cc_to_vdd``). A tester sees the pins of such a die move and must fail it. The input's levels are
+now window means, and an input that moves more than 0.25 mV in a level window refuses the reading,
+so the post prints a decision of 0. An input that moves by half its step or more still stops the
+post, because then the edge time given to it is wrong.
+
+Screen post without a decision where the Tian runs find no loop
+---------------------------------------------------------------
+
+The crossed input-pair gate straps leave the test-mode loop with a loop gain of about 5e-8 at
+10 Hz, and the screen post stopped in its Tian measurement before it read the pins (the same run,
+case ``pair_gates_crossed``). The tester decides without a loop gain, so the post now reads the
+pins first and prints its decision, with a remark in place of ``pm_loop_deg`` and
+``pm_error_deg`` where the Tian runs give no margin. Missing or garbled Tian files still stop it.
+
+Heavy tester pins hide a bad loop
+---------------------------------
+
+In the same run, with 20 pF on each pin at 1.8 V, the Cc-to-vdd die, whose test-mode margin there
+is 18.8 to 25.3 deg (``loop_test``), reads 62.7 to 66.4 deg by the second-order relation. The
+half-Cc die, at 27.8 to 36.3 deg with 1 pF pins at the corners' own condition, reads 53.7 to
+60.0 deg, while the good die reads 54.7 to 60.3 deg. The pin path of 196 to 283 Ohm with 20 pF
+puts a pole at 28 to 41 MHz. That is under the crossover of the Cc-to-vdd loop (61 to 87 MHz with
+20 pF), so its pins show little of the ringing, and at the crossover of the half-Cc loop (28 to
+43 MHz). No limit in the 10 to 20 pF band separates the half-Cc die from the good one by its
+overshoot, whatever the table holds. The post is not changed for it, and these readings stay as
+misses in the defect record. A remedy lies in a lighter pin load for the screen, not in the post.

@@ -219,7 +219,7 @@ def screen_figures(folder, args):
         loop_margin = measure_loop(folder, "")[1].pm_deg
     except (LoopError, OperatingPointError) as error:
         loop_margin = None
-        figures.append(Remark(f"no loop margin to compare with: {str(error).replace(' = ', ' at ')}"))
+        figures.append(Remark(f"no loop margin to compare with: {str(error).replace(' = ', ' of ')}"))
 
     # Only a mapped overshoot gives margins. Under the readable floor, or with the reading
     # refused, the rows that judge them fail for want of a figure.

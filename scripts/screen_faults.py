@@ -358,12 +358,17 @@ def write(path, limits_path, limits, cases, results):
                 f"{'' if decision is None else ('pass' if decision.passed else 'fail')} | "
                 f"{reading.verdict} |")
 
-    refused = sorted({(case.name, reading.corner, reason) for case in cases
-                      for reading in results[case.name]
-                      for reason in (reading.own_refusal, reading.refusal) if reason})
+    refused = []
+    for case in cases:
+        for reading in results[case.name]:
+            for where, reason in (("own condition", reading.own_refusal),
+                                  (f"1.8 V, {reading.load} pF", reading.refusal)):
+                line = f"- {case.name} at {reading.corner}, {where}: {reason}"
+                if reason and line not in refused:
+                    refused.append(line)
     if refused:
         lines += ["", "Where a cell reads no loop, the loop post of `loop_test` refused the loop:", ""]
-        lines += [f"- {name} at {corner}: {reason}" for name, corner, reason in refused]
+        lines += refused
 
     problems = [(case.name, reading, problem) for case in cases
                 for reading in results[case.name] for problem in reading.problems]

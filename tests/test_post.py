@@ -714,8 +714,8 @@ def write_flat_loop(folder):
 
 
 @pytest.mark.parametrize("loop, reason", [
-    ("flat", "need more than 10"),
-    ("latched", "outp at 0 V is -900 mV from vocm at 0.9 V"),
+    ("flat", "|T| of 1e-06 at 1 Hz, need more than 10"),
+    ("latched", "outp of 0 V is -900 mV from vocm of 0.9 V"),
 ])
 def test_screen_decides_where_the_tian_runs_give_no_margin(tmp_path, monkeypatch, capsys, loop,
                                                            reason):
