@@ -4,11 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from firmloop.errors import MeasurementError
-from firmloop.screen import ScreenError, margin_from_overshoot
+from firmloop.screen import ScreenError, margin_from_damping, margin_from_overshoot
 
 LOAD_RANGE_PF = (1.0, 20.0)
 EDGE_TOLERANCE_PF = 1e-6  # a record's load within this of a band edge sits on the edge
 LIMIT_AGREEMENT_DEG = 0.1  # limit_deg against limit_overshoot_pct, for the rounding of both
+NO_OVERSHOOT_DEG = margin_from_damping(1.0)  # 76.35 deg, critical damping
 BAND_KEYS = ("load_min_pf", "load_max_pf", "guard_deg", "limit_deg", "limit_overshoot_pct",
              "good_under_floor")
 
@@ -29,6 +30,11 @@ class Band:
     @property
     def limit_overshoot(self):
         return self.limit_overshoot_pct / 100
+
+    @property
+    def closed(self):
+        """No readable overshoot reaches the limit, so the screen does not hold at these loads."""
+        return self.limit_overshoot_pct == 0
 
     @property
     def name(self):
@@ -96,6 +102,14 @@ def read_band(entry, index, path):
                           f"load_max_pf {band.load_max_pf:g}")
     if not 0 < band.limit_deg < 90:
         raise LimitsError(f"{where}: limit_deg {band.limit_deg:g} is outside (0, 90)")
+    # A limit at or above the margin of a step with no overshoot passes no reading. The table
+    # writes it as an overshoot of zero, and the band stays in the table as one where the screen
+    # does not hold.
+    if band.limit_overshoot_pct == 0:
+        if band.limit_deg < NO_OVERSHOOT_DEG - LIMIT_AGREEMENT_DEG:
+            raise LimitsError(f"{where}: a limit_overshoot_pct of 0 needs a limit_deg of "
+                              f"{NO_OVERSHOOT_DEG:.2f} deg or more, not {band.limit_deg:g}")
+        return band
     try:
         mapped = margin_from_overshoot(band.limit_overshoot)
     except ScreenError as error:

@@ -211,8 +211,12 @@ def screen_figures(folder, args):
     figures = [
         ("step_error_pct", reading.step_error * 100),
         ("end_slope_mv_per_us", reading.slope * 1e-3),
-        ("end_slope_bound_mv_per_us", slope_bound(reading.expected, band.limit_overshoot) * 1e-3),
     ]
+    if band.closed:
+        figures.append(Remark(f"no end-slope bound: the screen does not hold at {band.name}"))
+    else:
+        figures.append(("end_slope_bound_mv_per_us",
+                        slope_bound(reading.expected, band.limit_overshoot) * 1e-3))
 
     # The tester decides without a loop gain, so a loop that the Tian runs cannot measure (no
     # gain, or outputs off vocm) costs only the comparison. Missing or garbled files still fail.
@@ -274,6 +278,9 @@ def averaging_figures(folder, args):
     if np.iscomplexobj(density) or frequency.size < 2 or not np.all(np.diff(frequency) > 0):
         raise PostError("noise_pins_spectrum.dat: need a real density over a rising frequency")
 
+    if band.closed:
+        raise PostError(f"{args.limits}: no screening limit to average for at {band.name}, where "
+                        "the screen does not hold")
     limit = band.limit_overshoot
     sigma_pm = reading_sigma(noise, args.step, limit)
     count = averages_needed(sigma_pm)

@@ -49,7 +49,7 @@ class PinReading:
 @dataclass(frozen=True)
 class Decision:
     passed: bool
-    basis: str  # refused, under the floor or mapped
+    basis: str  # refused, under the floor, mapped or closed
     reason: str
     pm_overshoot_deg: float = None  # only where the overshoot was mapped
 
@@ -207,6 +207,15 @@ def decide(reading, limits, band, pin_path_ohm=None):
     DC carries the pin path. Any other reading passes at or above the band's limit in margin.
     """
     fails = "The die fails."
+    if band.closed:
+        # The reading is still mapped where it can be, for the comparison with the loop gain.
+        margin = None
+        if READABLE_OVERSHOOT <= reading.overshoot < 1 and abs(reading.step_error) <= STEP_TOLERANCE:
+            margin = margin_from_overshoot(reading.overshoot)
+        return Decision(False, "closed", f"no readable overshoot reaches the {band.limit_deg:g} deg "
+                                         f"limit at {band.name}, so the screen does not hold at "
+                                         f"this pin load. {fails}", margin)
+
     reason = refusal(reading, slope_bound(reading.expected, band.limit_overshoot))
     if reason is None and pin_path_ohm is not None and not pin_path_ohm <= limits.pin_path_max_ohm:
         reason = (f"a pin path of {pin_path_ohm:.4g} Ohm is over the "

@@ -26,7 +26,7 @@ LOADS_PF = [1, 10, 20]
 TESTER_VDD = "1.8"
 EDGE = 100e-9
 GOOD_MARGIN = 45.0
-CORES = 2
+CORES = 4
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$")
 
 

@@ -225,7 +225,7 @@ def test_limit_table_bands_must_join_and_cover_1_to_20_pf(tmp_path, pairs, messa
 @pytest.mark.parametrize("change, message", [
     ({"limit_overshoot_pct": 21.0}, "maps to 47.185 deg, not the limit_deg of 48.4"),
     ({"limit_deg": 95.0}, "outside"),
-    ({"limit_overshoot_pct": 0.0}, "outside"),
+    ({"limit_overshoot_pct": 0.0}, "needs a limit_deg of 76.35 deg or more, not 48.4"),
     ({"good_under_floor": -1}, "not a count"),
     ({"good_under_floor": 1.5}, "not a count"),
     ({"good_under_floor": "true"}, "not a count"),
@@ -235,6 +235,13 @@ def test_limit_table_bands_must_join_and_cover_1_to_20_pf(tmp_path, pairs, messa
 def test_limit_table_with_a_bad_value_raises(tmp_path, change, message):
     with pytest.raises(MeasurementError, match=message):
         limits_from(tmp_path, table_text(split([1, 20], **change)))
+
+
+def test_limit_table_keeps_a_band_whose_limit_passes_no_overshoot(tmp_path):
+    bands = split([1, 10, 20])
+    bands[1].update(limit_deg=84.0, limit_overshoot_pct=0.0)
+    limits = limits_from(tmp_path, table_text(bands))
+    assert [band.closed for band in limits.bands] == [False, True]
 
 
 @pytest.mark.parametrize("text, message", [("pin_path_max_ohm = 350.0\n[[band]\n", "not TOML"),
@@ -305,3 +312,15 @@ def test_decision_with_a_pin_path_at_or_under_the_limit_is_the_reading_alone(pin
     band = limits.band_at(15.0)
     assert decide(pin_reading(0.0), limits, band, pin_path).passed
     assert not decide(pin_reading(0.3), limits, band, pin_path).passed
+
+
+@pytest.mark.parametrize("overshoot, mapped", [(0.10, True), (0.0, False), (0.0009, False)])
+def test_decision_in_a_band_where_the_screen_does_not_hold_fails(tmp_path, overshoot, mapped):
+    bands = split([1, 10, 20])
+    bands[1].update(limit_deg=84.0, limit_overshoot_pct=0.0)
+    limits = limits_from(tmp_path, table_text(bands))
+    decision = decide(pin_reading(overshoot), limits, limits.band_at(15.0))
+    assert not decision.passed
+    assert decision.basis == "closed"
+    assert "does not hold" in decision.reason
+    assert (decision.pm_overshoot_deg is not None) is mapped
