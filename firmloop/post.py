@@ -281,10 +281,12 @@ def averaging_figures(folder, args):
     if band.closed:
         raise PostError(f"{args.limits}: no screening limit to average for at {band.name}, where "
                         "the screen does not hold")
+    # The tester averages its own fixed count of steps, so the end-slope scatter is taken at that
+    # count, and the count that the noise needs here is printed for a row to hold under it.
     limit = band.limit_overshoot
     sigma_pm = reading_sigma(noise, args.step, limit)
     count = averages_needed(sigma_pm)
-    slope = spectrum_slope_sigma(frequency, density) / math.sqrt(count)
+    slope = spectrum_slope_sigma(frequency, density) / math.sqrt(args.averages)
     return [
         ("sigma_pm_deg", sigma_pm),
         ("averages", count),
@@ -568,6 +570,8 @@ def build_parser():
     averaging = modes.add_parser("averaging", help="screening steps to average for the noise")
     averaging.add_argument("--step", type=positive, required=True, help="pin step in V")
     averaging.add_argument("--limits", type=Path, required=True, help="screening limit table")
+    averaging.add_argument("--averages", type=whole, required=True,
+                           help="steps that the tester averages")
     averaging.set_defaults(handler=averaging_figures)
 
     slew = modes.add_parser("slew", help="slew rate of one rising and one falling output step")

@@ -786,8 +786,9 @@ AVERAGING = ["sigma_pm_deg", "averages", "end_slope_sigma_mv_per_us", "end_slope
              "cpin_pf", "limit_deg"]
 
 
-def averaging(monkeypatch, capsys, case, step="0.1"):
-    return run(monkeypatch, capsys, case, "averaging", "--step", step, *LIMITS)
+def averaging(monkeypatch, capsys, case, step="0.1", taken=8):
+    return run(monkeypatch, capsys, case, "averaging", "--step", step, *LIMITS,
+               "--averages", str(taken))
 
 
 @pytest.mark.parametrize("case, count", [("noise_pins", 8), ("noise_pins_quiet", 1)])
@@ -801,10 +802,11 @@ def test_averaging_prints_reading_sigma_and_count(monkeypatch, capsys, case, cou
     sigma = expected_reading_sigma(noise)
     assert only(values, "sigma_pm_deg") == pytest.approx(sigma, rel=1e-5)
     assert only(values, "averages") == count == np.ceil((sigma / 0.1) ** 2)
-    slope = white_slope_sigma(noise) / np.sqrt(count)
+    # the scatter is taken at the tester's count of 8, whatever the noise needs
+    slope = white_slope_sigma(noise) / np.sqrt(8)
     assert only(values, "end_slope_sigma_mv_per_us") == pytest.approx(slope * 1e-3, rel=2e-3)
     # white noise to 500 MHz is the bound's own assumption, 50 independent samples
-    assert slope == pytest.approx(noise / np.sqrt(count) * np.sqrt(12 / 50) / 50e-9, rel=0.02)
+    assert slope == pytest.approx(noise / np.sqrt(8) * np.sqrt(12 / 50) / 50e-9, rel=0.02)
     sigmas = expected_bound(0.1) / slope
     assert only(values, "end_slope_bound_sigmas") == pytest.approx(sigmas, rel=2e-3)
 
@@ -840,7 +842,7 @@ def test_averaging_with_a_larger_step_needs_fewer_steps(monkeypatch, capsys):
 
 def averaging_in(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = main(["averaging", "--step", "0.1", *LIMITS])
+    code = main(["averaging", "--step", "0.1", *LIMITS, "--averages", "8"])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -1179,3 +1181,19 @@ def test_module_exits_non_zero_on_garbled_file():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "unparsable" in result.stderr
+
+
+def test_averaging_scatter_falls_with_the_tester_count(monkeypatch, capsys):
+    _, few, _ = averaging(monkeypatch, capsys, "noise_pins", taken=2)
+    _, many, _ = averaging(monkeypatch, capsys, "noise_pins", taken=8)
+    few, many = figures(few), figures(many)
+    assert only(few, "averages") == only(many, "averages") == 8
+    assert only(many, "end_slope_bound_sigmas") == pytest.approx(
+        2 * only(few, "end_slope_bound_sigmas"), rel=1e-9)
+
+
+@pytest.mark.parametrize("taken", ["0", "2.5", "none"])
+def test_averaging_without_a_whole_tester_count_prints_nothing(monkeypatch, capsys, taken):
+    with pytest.raises(SystemExit):
+        run(monkeypatch, capsys, "noise_pins", "averaging", "--step", "0.1", *LIMITS,
+            "--averages", taken)
