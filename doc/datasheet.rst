@@ -45,8 +45,8 @@ Pins
      - low for normal operation, high (``vdd``) for test mode
    * - ``tstp``, ``tstn``
      - analog output
-     - test pins, each output through a switch and Riso (228 Ohm at tt, 182 to 411 Ohm over the
-       corners, model bench), open in normal mode
+     - test pins, each output through a switch and Riso (235 Ohm at tt, 187 to 383 Ohm at DC over
+       the corners, ``pin_path`` bench), open in normal mode
 
 Operating conditions
 --------------------
@@ -92,8 +92,13 @@ Operating conditions
    * - Tester load, each test pin to ground, for the screen
      - 1
      -
-     - 2
+     - 3
      - pF
+   * - Supply for the screen
+     -
+     - 1.8
+     -
+     - V
 
 The characteristics are given at four corners of process, supply and temperature. Resistors and
 capacitors follow the process: high with ss and low with ff.
@@ -1157,58 +1162,124 @@ Test mode and screening
 With ``test`` high the mux puts a second pair of feedback resistors in parallel with the first,
 which sets the gain to one and the feedback factor to one half, and connects each output through
 its switch and isolation resistor to its test pin. The loop is then at its least margin (the
-test-mode rows of the table above). The screen reads the overshoot of a step at the test pins,
-maps it to a phase margin by the exact second-order relation, and accepts a die whose reading is
-at most the screening limit.
+test-mode rows of the table above). The screen first checks each pin path at DC, then reads the
+overshoot of a step at the test pins, maps it to a phase margin by the exact second-order
+relation, and accepts a die whose mapped margin is at or above the limit for the tester's pin
+load.
 
-The tester screens each die as follows:
+A pass means that the die's test-mode loop, the hardest loop of the product, has at least 45 deg
+of margin with 1 pF on its pins at every one of the four operating corners. The limits carry the
+move from the tester's condition to the worst of those corners. The screen says nothing of the
+normal-mode settling, which the design holds with margin at every corner (the rows above).
 
-1. Load each test pin with 1 to 2 pF and 1 MOhm (an active probe) and a bandwidth of 500 MHz.
-2. Hold ``test`` at ``vdd``, ``vocm`` at 0.9 V and the inputs at the source common mode.
-3. Apply a 150 mV differential step at ``inp`` and ``inn`` (37.5 mV on each side) with an edge
-   of 1 ns or less, and record ``tstp`` minus ``tstn`` from 20 ns before the edge to 200 ns after
-   it. Repeat the step and average 4 records, the largest count over the corners (``averages``
-   in the table above, from the ``noise_pins`` bench).
-4. Take the initial level as the mean over the 20 ns before the edge and the final level as the
-   mean from 150 ns to 200 ns after it. Do not judge the end by its peak-to-peak, which the
-   reading noise sets.
-5. Check the reading. The step (final less initial level) must be within 5% of minus the
-   applied input step, because the test-mode gain is one and inverting. The slope fitted by
-   least squares from 150 ns to 200 ns must be within 17.9 mV/us at the 150 mV step (twelve
-   sigmas of the white-noise figure of the averaged record, and at least five sigmas of the
-   scatter that the pins' noise spectrum gives at every corner). A die that fails either check
-   fails the screen, because its pin path is broken or its loop has not settled.
-6. Take the overshoot as the largest excursion beyond the final level in the first 150 ns, as a
-   fraction of the step, and accept the die if it is at most the screening limit.
+Procedure
+~~~~~~~~~
 
-**Screening limit: 19.7% overshoot at the pins, with 1 to 2 pF on each pin.** A second-order
-loop with 48.4 deg of margin overshoots by 19.74%. The limit refers to the test-mode margin with
-1 pF pins, the condition of the ``pm_test`` row, and is 45 deg plus a guard band of 3.4 deg:
+1. **Supply and temperature.** Set ``vdd`` to 1.8 V, at any temperature from -40 to 125 C. Hold
+   ``vocm`` at 0.9 V and both inputs at the source common mode. Load each test pin with 1 to 3 pF
+   and 1 MOhm (an active probe) with a bandwidth of 500 MHz.
+2. **Test-mode entry.** Raise ``test`` to ``vdd`` and wait at least 250 ns before the next step.
+   The probe held the pins at 0 V, so closing the switches pulls the outputs down (the common mode
+   dips to 0.54 V with 20 pF pins, ``entry`` bench). Both outputs and both pins are within 1 mV of
+   their final values 177 ns after the edge at worst at 1.8 V with 20 pF pins (``test_entry_wait``
+   row), and the outputs are back within 50 mV of ``vocm`` within 80 ns at every corner
+   (``test_entry`` row).
+3. **Pin-path check.** Force 20 uA into each test pin in turn and read that pin's change of DC
+   level. The change over the current is the pin path (switch and Riso) plus a few ohms of the
+   output, whatever the pin load. Both pins must read **350 Ohm or less**. Good paths read 196 to
+   283 Ohm at 1.8 V over the four corners' processes at -40, 27 and 125 C (``pin_path`` row). A
+   test-pin NMOS switch that stays off reads 0.9 to 34 kOhm (``make screen-faults``,
+   ``runs/screen_faults.md``). The limit is 23.5% above the worst good path, and the limits below
+   hold for every path under it (``make spread``, ``runs/spread.md``).
+4. **Step and averaging.** Apply a 150 mV differential step at ``inp`` and ``inn`` (37.5 mV on
+   each side) with an edge of 1 ns or less, and record ``tstp`` minus ``tstn`` from 20 ns before
+   the edge to 200 ns after it. Repeat the step and average **5 records**, the most that the pins'
+   noise needs for 0.3 deg at three sigma at any corner or at the tester's condition with 1 to
+   3 pF pins (``screen_averages`` and ``screen_averages_tester`` rows).
+5. **Acceptance.** Take the initial level as the mean over the 20 ns before the edge and the final
+   level as the mean from 150 ns to 200 ns after it. Do not judge the end by its peak-to-peak,
+   which the reading noise sets. The step (final less initial level) must be within 5% of minus
+   the applied step, because the test-mode gain is one and inverting. The slope fitted by least
+   squares from 150 ns to 200 ns must be within 17.4 mV/us for 1 to 2 pF and 17.8 mV/us for 2 to
+   3 pF (twelve sigmas of the white-noise figure of the averaged record, and at least five sigmas
+   of the scatter that the pins' noise spectrum gives after 5 averages, ``screen_slope_sigmas``
+   and ``screen_slope_tester`` rows). A die that fails the pin-path check or either acceptance
+   check fails the screen, because its pin path is broken or its loop has not settled.
+6. **Reading.** Take the overshoot as the largest excursion beyond the final level in the first
+   150 ns, as a fraction of the step, map it to a margin by the second-order relation, and pass
+   the die when the mapped margin is at or above the limit of its pin load below.
 
-- 1.96 deg, the most by which the mapped margin overstates the 1 pF margin over every modelled
-  die read at 1 or 2 pF (the model carries the pin switch, Riso and the pin load),
-- 1.13 deg, the largest difference between the model and the transistors (both modes at 1 pF,
-  and test mode at 10 pF),
-- 0.3 deg, three sigma of the mapped margin after the averaging of step 3.
+Limits by pin load
+~~~~~~~~~~~~~~~~~~
 
-Over the 200 seeded dies of the process spread and the corners, every die passes at 1 pF and
-202 of 204 at 2 pF, and none of the 270 modelled dies under 45 deg passes at either load. These
-figures are model figures from ``make spread``, recorded in ``runs/spread.md``, which also gives
-the limits at heavier loads. At 5 pF the guard-banded limit fails 44 of the 204 dies of the
-spread, and at 10 pF the pin pole at ss_cold hides the overshoot, so that a die under 45 deg
-reads 49.5 deg while the worst die of the spread reads 48.5 deg. The screen is therefore stated
-for 1 to 2 pF only. The loop itself stays stable with 10 pF on each pin (47.6 deg at ff_cold,
-``pm_test_pins``).
+The limits come from ``make spread`` (``runs/spread.md``, written to ``runs/screen_limits.toml``,
+which the screen bench's post reads). The model was fitted to the extracted driver at each
+corner's process at 1.8 V and -40, 27 and 125 C, and at the four operating corners. 200 seeded
+dies of the process spread and 864 dies past it toward a defective die were drawn at the tester's
+condition, and each was referred to its least test-mode margin with 1 pF pins over the four
+operating corners. Each guard band is the worst reading error of a modelled die (mapping error,
+the move due to the load and the move to the worst operating corner, together and die by die)
+plus the model's error against the transistors and three sigma of the reading noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tester's pin load
+     - Guard band (deg)
+     - Limit, mapped margin (deg)
+     - Limit, overshoot at the pins
+     - Good dies of the spread failing
+     - Dies under 45 deg passing
+   * - 1 to 2 pF
+     - 6.1
+     - 51.1
+     - 17.0% (17.019%)
+     - 36 of 207
+     - 0 of 617
+   * - 2 to 3 pF
+     - 4.5
+     - 49.5
+     - 18.6% (18.619%)
+     - 37 of 207
+     - 0 of 617
+
+**The screen holds with 1 to 3 pF on each pin only.** At heavier loads the pin branch lowers the
+crossover and adds margin to a weak die's loop, and its pole filters the step, so a weak die
+reads as well as a good one. Above 3 pF the limit that passes no modelled die under 45 deg
+(52.7 deg for 3 to 5 pF, 62.5 deg for 5 to 10 pF, and none at all for 10 to 20 pF) also fails
+corner dies on the transistors at 5 pF and every corner at 10 and 20 pF (``runs/spread.md``). On
+a die with half its Miller capacitance, 31.4 deg with 1 pF pins, the screen reads 54.0 deg at
+20 pF, within the 51.0 to 54.7 deg of the good ff process there. The screen's post gives the
+table up to 20 pF and fails every die above 3 pF on those limits. The loop itself stays stable
+with heavy pins (``pm_test_pins`` at 10 pF and the corners' own supplies, ``pm_test_tester`` at
+20 pF and 1.8 V).
+
+The failing good dies are the yield that the guard bands cost over a spread that is wider than
+the corners. Every corner's process passes at every temperature with 1 to 3 pF on the
+transistors (``runs/spread.md``).
+
+What a reading means
+~~~~~~~~~~~~~~~~~~~~
+
+- A reading refused by a check of step 3 or 5 fails the die.
+- An overshoot under 0.1% of the step cannot be mapped, since it is below what the reading
+  resolves. With 1 to 2 pF, 4 good dies of the spread read under that floor (strongly damped
+  loops), so such a reading passes there and the DC check of step 3 carries the pin path. With 2
+  to 3 pF no good die reads under the floor, so such a reading fails. The screen's post decides
+  the same way.
+- Any other reading passes at or above the band's limit and fails below it.
 
 The step was chosen from a sweep of 20, 50, 100 and 150 mV at the four corners with 1, 5 and
 10 pF pins (``make screen-step``, ``runs/screen_step.md``, run before the CMFB was rebuilt for
-the full scale). At 150 mV a die at the limit overshoots about 30 mV at the pins, and the mapped
-margin lies within 1.91 deg of Tian's method at every corner with 1 pF (``make record``). In
-the sweep the outputs' steepest slope was 33 V/us against a slew rate of 58 V/us at ss_hot.
+the full scale). At 150 mV the mapped margin lies within 1.91 deg of Tian's method at every
+corner with 1 pF (``make record``), and within 2.87 deg with 10 and 20 pF pins at 1.8 V
+(``screen_tester`` row). In the sweep the outputs' steepest slope was 33 V/us against a slew
+rate of 58 V/us at ss_hot.
 
-A reading means that the die's test-mode loop, the hardest loop of the product, has at least
-45 deg of margin with 1 pF on its pins. It says nothing of the normal-mode settling, which the
-design holds with margin at every corner (the rows above).
+The record of defects (``make screen-faults``, ``runs/screen_faults.md``) applies the planted
+faults and seven defects of the loop and the pin path to copies of the design and runs the
+procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins. It lists each decision against
+the die's own margin, and its misses.
 
 Layout
 ------

@@ -296,15 +296,25 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        off the pin step is 2.2% off and flat at tt, the pin pole removes the overshoot, and the
        datasheet's procedure passes the die.
      - serious
-     - For later work (the pin path measured at DC, and one meaning for a reading under the
-       readable floor in the post and the datasheet).
-     - Not yet covered. ``pin_gate.patch`` is caught by ``screen_step`` at ss_cold and ff_cold
-       only.
+     - The tester measures each pin path at DC (row 37), and the screen's post and the datasheet
+       share one decision on a reading under the readable floor (row 41).
+     - ``pin_path`` at every corner's process at 1.8 V and -40, 27 and 125 C (196 to 283 Ohm
+       against 350 Ohm). ``pin_gate.patch`` is now aimed at that row, and reads 0.9 to 34 kOhm on
+       its broken pin there. ``runs/screen_faults.md`` (``make screen-faults``) runs it and the
+       other defects through the procedure at the four corners with 1, 10 and 20 pF pins.
    * - 35
      - The pin-load range was set at 1.62 V, a supply no tester needs.
      - serious
-     - For later work (the screen at 1.8 V with pins of 1 to 20 pF and a limit table by load).
-     - Not yet covered.
+     - The screen runs at 1.8 V at any temperature, with a limit table by pin load from the
+       spread at that condition, each limit referred to the die's least test-mode margin with
+       1 pF pins over the four operating corners.
+     - ``screen_tester`` (mapped error with 10 and 20 pF pins, 2.87 deg at worst) and
+       ``pm_test_tester`` (test-mode margin with 20 pF pins) at every corner's process at 1.8 V
+       and -40, 27 and 125 C, and the table by load in ``runs/spread.md`` (``make spread``). The
+       screen holds with 1 to 3 pF only: above 3 pF the limit that passes no modelled die under
+       45 deg fails corner dies, so the wider range stays in ``signoff/pending``
+       (``screen_pin_range``). ``screen_pins`` is kept at the corners' own supplies, out of reach
+       with its four attempts.
    * - 36
      - The gain-switch well cannot be tied to vss by a device inside it: in test mode the
        vss-side diffusion is forward-biased by the well's 0.9 V, clamps the well near 0.6 V and
@@ -320,8 +330,11 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 37
      - A pin-speed check taken from the step lets equally slow pin paths pass.
      - serious
-     - For later work (each pin path's resistance read at DC with a forced current).
-     - Not yet covered.
+     - Each pin path's resistance is read at DC with 20 uA forced into the pin in test mode, with
+       a limit of 350 Ohm from the spread at 1.8 V. The spread's pin paths reach that limit, so
+       the guard bands hold for any path that passes.
+     - ``pin_path`` at every corner (``pin_path.sp``), and the pin-path defects of
+       ``runs/screen_faults.md`` on one side and on both.
    * - 38
      - The trim's referral to a 1 pF pin is coarser than a trim step at heavy pin loads.
      - moderate
@@ -331,8 +344,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - Entering test mode with 20 pF pins held at 0 V pulls the outputs down (a run of the
        landed driver gave a dip to 0.58 V and a return within 11.4 ns).
      - minor
-     - No design change. For later work (a test-mode entry bench and the wait in the datasheet).
-     - Not yet covered.
+     - No design change. The ``entry`` bench keeps the return shown, and the datasheet states a
+       wait of 250 ns before the first step. The bench found the common mode overshooting vocm
+       by 56 to 74 mV after the dip, so the return takes 34.5 to 54.4 ns, not 11.4 ns
+       (``doc/failures.rst``).
+     - ``test_entry`` (both outputs within 50 mV of vocm within 80 ns with 20 pF pins at every
+       corner) and ``test_entry_wait`` (outputs and pins within 1 mV within 250 ns at 1.8 V and
+       -40, 27 and 125 C).
    * - 40
      - Drawing the mux drops two thirds of the well junction capacitance, because the extraction
        reads a p-well over deep n-well as overlap capacitance.
@@ -344,9 +362,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 41
      - A floor on the overshoot can sit under the reading's own noise.
      - minor
-     - For later work (a reading under the floor fails only where no good die of the spread
-       reads under it).
-     - Not yet covered.
+     - A reading under the floor fails only where no good die of the spread at the tester's
+       condition reads under it. ``decide`` in ``firmloop/reading.py`` is the screen post's rule
+       and the datasheet's.
+     - ``runs/spread.md`` gives the good dies under the floor by band (4 for 1 to 2 pF, none
+       above). Tests of the post: a record with no overshoot and one just above the floor, each
+       with its decision (``test_screen_under_the_floor_decides_by_the_band_and_prints_no_margin``
+       and ``test_screen_just_above_the_floor_maps_the_overshoot`` in ``tests/test_post.py``).
 
 The test-mode margin is 54.5 to 62.7 deg at the locked corners with 1 pF pins, so the 150 mV
 screening step overshoots by 5.0% to 12.5% at the pins, and the margin read from it lies within

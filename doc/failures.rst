@@ -518,3 +518,27 @@ puts a pole at 28 to 41 MHz. That is under the crossover of the Cc-to-vdd loop (
 43 MHz). No limit in the 10 to 20 pF band separates the half-Cc die from the good one by its
 overshoot, whatever the table holds. The post is not changed for it, and these readings stay as
 misses in the defect record. A remedy lies in a lighter pin load for the screen, not in the post.
+
+Limit table refused by the screen's own post
+--------------------------------------------
+
+The first limit table of ``make spread`` at the tester's condition holds a 10 to 20 pF band whose
+limit, 84.0 deg, lies above the 76.35 deg of a step with no overshoot, so it was written as an
+overshoot of zero. The table reader refused it, and every screen and ``noise_pins`` run failed
+for that band, whatever its own load (``signoff sim signoff/driver.toml noise_pins --at vdd=1.8
+--at cpin=1p,2p,3p``). The reader now keeps such a band as one where the screen does not hold. A
+reading there fails with that reason, its mapped margin is still printed for the comparison with
+the loop gain, and the averaging post refuses a record at that load.
+
+End-slope bound under five sigmas at 3 pF
+-----------------------------------------
+
+With the limits by load, the ``noise_pins`` runs at 1.8 V with 2 and 3 pF pins gave 4.81 to
+4.94 sigmas of end-slope bound at 125 C, under the 5 of ``screen_slope_sigmas``, because the
+averaging post took the scatter at the count that each run's own noise needs (3 or 4 steps
+there) while the tester averages the most that any condition needs. The post now takes the
+tester's count (``--averages 5``, the most needed at a corner or at 1.8 V with 1 to 3 pF pins),
+and the rows ``screen_averages``, ``screen_averages_tester`` and ``screen_slope_tester`` hold the
+count and the bound there. The least bound is then 5.38 sigmas (ss_hot's process, 125 C, 2 pF,
+``signoff sim signoff/driver.toml noise_pins --samples 0 --at vdd=1.8 --at temp=-40,27,125 --at
+cpin=1p,2p,3p``).

@@ -22,6 +22,10 @@ WORK = ROOT / "build" / "screen_faults"
 VENV = ROOT / "build" / "venv"
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+# Each corner's own supply, temperature and source common mode, as the locked corners set them.
+# Every run names all of them, so that no row's own conditions add runs to it.
+OWN = {"tt": ("1.8", "27", "1.05"), "ss_hot": ("1.62", "125", "1.1"),
+       "ss_cold": ("1.62", "-40", "1.0"), "ff_cold": ("1.98", "-40", "1.0")}
 LOADS_PF = [1, 10, 20]
 TESTER_VDD = "1.8"
 EDGE = 100e-9
@@ -152,9 +156,16 @@ def simulate(tree, bench, corner, settings, out):
                    capture_output=True, text=True)
 
 
-def tester(loads):
-    settings = [("vdd", TESTER_VDD)]
-    return settings + [("cpin", ",".join(f"{load}p" for load in LOADS_PF))] if loads else settings
+def conditions(corner, kind):
+    """The --at settings of one run: the corner's own (1 pF), or the tester's supply at the
+    corner's temperature, with or without the pin loads."""
+    vdd, temp, source = OWN[corner]
+    if kind is None:
+        return [("cpin", "1p"), ("temp", temp), ("vcm_src", source), ("vdd", vdd)]
+    settings = [("temp", temp), ("vcm_src", source), ("vdd", TESTER_VDD)]
+    if kind:
+        settings.append(("cpin", ",".join(f"{load}p" for load in LOADS_PF)))
+    return settings
 
 
 BENCHES = [("loop_test", None, "own"), ("loop_test", True, "loop"), ("pin_path", False, "pins"),
@@ -162,9 +173,35 @@ BENCHES = [("loop_test", None, "own"), ("loop_test", True, "loop"), ("pin_path",
 
 
 def run_folder(tree, out, bench, corner, settings):
-    """signoff names a run after its corner and its settings in alphabetical order."""
-    name = corner + "".join(f"_{key}_{value}" for key, value in sorted(settings.items()))
-    return tree / out / "spec" / bench / name
+    """The run of this corner whose settings are these. signoff names a run after its corner and
+    its settings in alphabetical order, and writes a number as it read it (-40 or -40.0)."""
+    runs = tree / out / "spec" / bench
+    wanted = {key: setting_value(value) for key, value in settings.items()}
+    found = [folder for folder in sorted(runs.glob(f"{corner}_*"))
+             if folder_settings(folder.name, corner) == wanted]
+    if len(found) != 1:
+        return runs / (corner + "".join(f"_{key}_{value}" for key, value in sorted(settings.items())))
+    return found[0]
+
+
+def folder_settings(name, corner):
+    parts = name.removeprefix(f"{corner}_").split("_")
+    settings, key = {}, []
+    for part in parts:
+        if key and (part[:1].isdigit() or part[:1] == "-"):
+            settings["_".join(key)] = setting_value(part)
+            key = []
+        else:
+            key.append(part)
+    return settings if not key else None
+
+
+def setting_value(text):
+    text = str(text)
+    try:
+        return float(text.removesuffix("p")) if text.endswith("p") else float(text)
+    except ValueError:
+        return text
 
 
 def read_figures(folder):
@@ -206,17 +243,18 @@ def measure(tree, limits):
     readings = []
     for corner in CORNERS:
         for bench, loads, tag in BENCHES:
-            settings = [] if loads is None else tester(loads)
-            simulate(tree, bench, corner, settings, f"build/runs/{corner}_{tag}")
+            simulate(tree, bench, corner, conditions(corner, loads), f"build/runs/{corner}_{tag}")
 
-        own_folder = run_folder(tree, f"build/runs/{corner}_own", "loop_test", corner, {})
+        vdd, temp, source = OWN[corner]
+        own_folder = run_folder(tree, f"build/runs/{corner}_own", "loop_test", corner,
+                                {"cpin": "1p", "temp": temp, "vcm_src": source, "vdd": vdd})
         own_margin = read_figures(own_folder).get("pm_deg")
         own_refusal = None if own_margin is not None else loop_refusal(own_folder)
         pins_folder = run_folder(tree, f"build/runs/{corner}_pins", "pin_path", corner,
-                                 {"vdd": TESTER_VDD})
+                                 {"temp": temp, "vcm_src": source, "vdd": TESTER_VDD})
         pins = read_figures(pins_folder)
         for load in LOADS_PF:
-            settings = {"vdd": TESTER_VDD, "cpin": f"{load}p"}
+            settings = {"cpin": f"{load}p", "temp": temp, "vcm_src": source, "vdd": TESTER_VDD}
             reading = Reading(corner, load, own_margin=own_margin, own_refusal=own_refusal,
                               pin_p=pins.get("rpin_p_ohm"), pin_n=pins.get("rpin_n_ohm"))
             if reading.good is None:
@@ -278,12 +316,12 @@ def write(path, limits_path, limits, cases, results):
         f"`{display(limits_path)}`, whose pin-path limit is {limits.pin_path_max_ohm:g} Ohm. Each "
         "case is its patch applied to its own copy of the tracked tree, with the core redrawn by "
         "`layout/core.py` in the copy and every driver bench on the extracted core. In each copy "
-        "and at each corner the script ran, one after another and each with two ngspice runs at "
-        "most,",
+        f"and at each corner the script ran, one after another and each with {CORES} ngspice runs "
+        "at most, these commands (shown for tt; each other corner names its own temperature, source "
+        "common mode and, for its own run, its own supply),",
         "",
         "```",
-        *(" ".join(sim_command(bench, "CORNER", [] if loads is None else tester(loads),
-                               f"build/runs/CORNER_{tag}"))
+        *(" ".join(sim_command(bench, "tt", conditions("tt", loads), f"build/runs/tt_{tag}"))
           for bench, loads, tag in BENCHES),
         "```",
         "",

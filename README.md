@@ -116,18 +116,37 @@ built are listed in `signoff/pending`, which CI prints with every run.
 The loop model has two poles and a zero, A0 (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), closed through
 the feedback network b0 / (1 + s Req Csum), and in test mode it reads the step at the test pins
 through the pin path g0 / (1 + s Rpin (C + C0)) (`firmloop/model.py`). The model bench fits one
-set in normal mode and one in test mode with the test pins loaded, and the pin path from a second
-test-mode run with 10 pF pins, at every corner, from its own runs of the extracted driver. Its
-margins agree with Tian's method within 0.90 deg at 1 pF and 1.13 deg at 10 pF (`make record`).
-From the corner fits, `make spread` sweeps 200 seeded dies across the process spread and 384 past
-it toward a defective die, at pin loads of 1, 2, 5 and 10 pF, and maps the overshoot at the pins
-to margin (`runs/spread.md`). **The screening limit is 19.7% overshoot at the pins, with 1 to
-2 pF on each pin** (45 deg plus a guard band of 3.4 deg): every die of the spread passes at
-1 pF and 202 of 204 at 2 pF, and no modelled die under 45 deg passes. Above 2 pF the pin pole
-hides the overshoot at ss_cold. At 5 pF the guard-banded limit fails 44 of the 204 dies of the
-spread, and at 10 pF no limit keeps the spread while it rejects every die under 45 deg, so the
-heavier tester loads stand in `signoff/pending`. The [datasheet](doc/datasheet.rst) gives the pins, the operating conditions, the characteristics at
-each corner from one `make datasheet` run, the screening procedure and the curves.
+set in normal mode and one in test mode with 1 pF pins, and from a second test-mode run with
+20 pF pins the pin path and the output impedance that drives it, which carry the 1 pF loop to any
+pin load. It does this at every corner, from its own runs of the extracted driver, and checks the
+result against its own Tian runs at 10 and 20 pF.
+
+### The screen at the tester
+
+A tester screens at its own supply, 1.8 V, at any temperature of the range. It enters test mode
+and waits 250 ns, checks each pin path at DC by forcing 20 uA into the pin (350 Ohm or less), averages 5
+steps of 150 mV, accepts the reading with its step and end checks, and passes the die when the
+margin mapped from the overshoot is at or above the limit for its pin load. `make spread` fits
+the model at each corner's process at 1.8 V and -40, 27 and 125 C and at the four operating
+corners, draws 200 seeded dies at the tester's condition and 864 past them toward a defective
+die, refers each die to its least test-mode margin with 1 pF pins over the four operating
+corners, and writes the limits by pin load to `runs/screen_limits.toml` (`runs/spread.md`), which
+the screen's post reads.
+
+| Tester's pin load | Limit, mapped margin | Limit, overshoot at the pins | Good dies of the spread failing | Dies under 45 deg passing |
+|---|---|---|---|---|
+| 1 to 2 pF | 51.1 deg | 17.0% | 36 of 207 | 0 of 617 |
+| 2 to 3 pF | 49.5 deg | 18.6% | 37 of 207 | 0 of 617 |
+
+**The screen holds with 1 to 3 pF on each pin only.** With heavier pins the pin branch adds
+margin to a weak die's loop and its pole filters the step, so a weak die reads as well as a good
+one, and the limit that passes no modelled die under 45 deg fails corner dies on the transistors
+(`runs/spread.md`). That range stands in `signoff/pending` as `screen_pin_range`. A record of
+the planted faults and seven defects of the loop and the pin path, each run through the
+procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins, is `runs/screen_faults.md`
+(`make screen-faults`). The [datasheet](doc/datasheet.rst) gives the pins, the operating
+conditions, the characteristics at each corner from one `make datasheet` run, the tester's
+procedure step by step and the curves.
 
 ## Layout
 
@@ -195,11 +214,14 @@ Other targets are these:
   pair of mirrored nets and fails where a pair differs by more than 5%.
 - `make record` renews `runs/driver_table.md`, and `make plots` redraws the pictures from that
   run, `runs/spread.csv` and the layout.
-- `make spread` fits the model at every corner, sweeps it across the process spread and past
-  it at tester pin loads of 1 to 10 pF, sets the screening limits and runs the settling records
-  through the model, into
-  `runs/spread.md` and `runs/spread.csv`. `make datasheet` runs every bench at the four corners
-  and the mismatch benches at tt, and renews the table in `doc/datasheet.rst`. CI runs neither.
+- `make spread` fits the model at the tester's condition and at the four operating corners,
+  sweeps it across the process spread and past it at tester pin loads of 1 to 20 pF, sets the
+  screening limits and runs the settling records through the model, into `runs/spread.md`,
+  `runs/spread.csv` and `runs/screen_limits.toml` (about 11 minutes). It exits 1 while corner
+  dies fail a limit on the transistors, which they do above 3 pF. `make screen-faults` applies
+  each planted fault and defect to a copy and runs the screen's procedure, into
+  `runs/screen_faults.md`. `make datasheet` runs every bench at the four corners and the
+  mismatch benches at tt, and renews the table in `doc/datasheet.rst`. CI runs none of them.
 - `make screen-step` runs the screen bench over steps of 20 to 150 mV and pins of 1, 5 and
   10 pF at the four corners and writes `runs/screen_step.md`, from which the screening step is
   chosen. It reads the screening limits from `runs/spread.csv`, so it follows `make spread`.
