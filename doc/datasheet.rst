@@ -1200,8 +1200,9 @@ Procedure
    level as the mean from 150 ns to 200 ns after it. Do not judge the end by its peak-to-peak,
    which the reading noise sets. The step (final less initial level) must be within 5% of minus
    the applied step, because the test-mode gain is one and inverting. The slope fitted by least
-   squares from 150 ns to 200 ns must be within 17.4 mV/us for 1 to 2 pF and 17.8 mV/us for 2 to
-   3 pF (twelve sigmas of the white-noise figure of the averaged record, and at least five sigmas
+   squares from 150 ns to 200 ns must be within 17.3 mV/us for 1 to 2 pF and 17.7 mV/us for 2 to
+   3 pF, as the screen's post sets it for the 148.5 mV that the 50 Ohm sources leave at the inputs
+   (twelve sigmas of the white-noise figure of the averaged record, and at least five sigmas
    of the scatter that the pins' noise spectrum gives after 5 averages, ``screen_slope_sigmas``
    and ``screen_slope_tester`` rows). A die that fails the pin-path check or either acceptance
    check fails the screen, because its pin path is broken or its loop has not settled.

@@ -83,6 +83,7 @@ class Reading:
     decision: object = None
     step_error: float = None
     overshoot: float = None
+    pin_defect: bool = False       # the case breaks a pin path, which is a defect of the die
     problems: list = field(default_factory=list)
 
     @property
@@ -93,6 +94,8 @@ class Reading:
 
     @property
     def good(self):
+        if self.pin_defect:
+            return False
         if self.own_margin is not None:
             return self.own_margin >= GOOD_MARGIN
         return False if self.own_refusal else None
@@ -239,7 +242,7 @@ def why_missing(folder):
     return "no run"
 
 
-def measure(tree, limits):
+def measure(tree, limits, pin_defect=False):
     readings = []
     for corner in CORNERS:
         for bench, loads, tag in BENCHES:
@@ -256,7 +259,8 @@ def measure(tree, limits):
         for load in LOADS_PF:
             settings = {"cpin": f"{load}p", "temp": temp, "vcm_src": source, "vdd": TESTER_VDD}
             reading = Reading(corner, load, own_margin=own_margin, own_refusal=own_refusal,
-                              pin_p=pins.get("rpin_p_ohm"), pin_n=pins.get("rpin_n_ohm"))
+                              pin_p=pins.get("rpin_p_ohm"), pin_n=pins.get("rpin_n_ohm"),
+                              pin_defect=pin_defect)
             if reading.good is None:
                 reading.problems.append(f"own margin: {why_missing(own_folder)}")
             if reading.pin_path is None:
@@ -327,7 +331,8 @@ def write(path, limits_path, limits, cases, results):
         "",
         "The test-mode margin and the screen are taken at the tester's condition, 1.8 V at the "
         "corner's process and temperature, with 1, 10 and 20 pF and 1 MOhm on each test pin, and "
-        "the pin path by `pin_path` at 1.8 V. A die counts as good at a corner when its "
+        "the pin path by `pin_path` at 1.8 V. A die counts as good at a corner when its case "
+        "leaves both pin paths intact and its "
         f"test-mode margin with 1 pF pins at the corner's own condition is at least "
         f"{GOOD_MARGIN:g} deg (`loop_test`), and not good where the loop post of `loop_test` "
         "refuses its loop there (no loop gain, or a feedback factor more than 10% off one half). "
@@ -344,10 +349,9 @@ def write(path, limits_path, limits, cases, results):
         lines.append(f"| {case.name} | {case.about} | {case.part} | {case.sides} | {patch} |")
 
     lines += ["", "## Decisions", "",
-              "A die whose loop is good but whose pin path is over the table's limit is failed by "
-              "design, because its reading cannot show the loop. It still counts as a good die here, "
-              "so those readings are misses, counted apart in the column of pin paths over the "
-              "limit.",
+              "A die of a pin-path case is a bad die whatever its loop, because its test path is "
+              "broken and its reading cannot show the loop. The column of pin paths over the limit "
+              "counts the good dies that the pin-path check alone failed.",
               "",
               "| Case | Readings | Right | Passes a bad die | Fails a good die | Of these, pin path "
               "over the limit | Unknown |",
@@ -449,7 +453,7 @@ def main():
     results = {}
     for case in cases:
         tree = make_tree(case, args.limits)
-        results[case.name] = measure(tree, limits)
+        results[case.name] = measure(tree, limits, pin_defect=case.part == "pin path")
         verdicts = [reading.verdict for reading in results[case.name]]
         print(f"{case.name}: {verdicts.count('right')} right, "
               f"{sum(verdict.startswith('miss') for verdict in verdicts)} missed, "
