@@ -25,12 +25,21 @@ Copied by make record from build/signoff/driver/spec/table.md after signoff run 
 | Idle output common mode against vocm | at least -50, at most 50 | 7.3026 | mV | ss_hot | -2.5315 | 7.3026 | met on the schematic |
 | Idle output common mode against vocm with mismatch | at least -50, at most 50 | 28.366 | mV | tt sample 5 | -20.207 | 28.366 | met on the schematic |
 | Differential output offset with mismatch, normal mode | at least -20, at most 20 | 6.771 | mV | tt sample 4 | -3.778 | 6.771 | met on the schematic |
-| Test-mode phase margin of the fitted model against the transistors, 10 pF on each test pin | at most 4 | 1.1306 | deg | ss_cold | 0.71241 | 1.1306 | met on the schematic |
+| Test-mode phase margin of the fitted model against the transistors, 10 pF on each test pin | at most 4 | 0.44145 | deg | ss_cold | 0.1811 | 0.44145 | met on the schematic |
+| Test-mode phase margin of the fitted model against the transistors, 20 pF on each test pin | at most 4 | 0.15716 | deg | ss_hot | 0.12868 | 0.15716 | met on the schematic |
 | Differential phase margin in test mode of the fitted model | at least 45 | 55.184 | deg | ff_cold | 55.184 | 63.623 | met on the schematic |
 | Differential phase margin in test mode, 10 pF on each test pin | at least 45 | 47.564 | deg | ff_cold cpin=10p | 47.564 | 59.909 | met on the schematic |
 | Margin inferred from test-mode overshoot against the loop-gain margin, 10 pF on each test pin | at most 3 | 4.0388 | deg | ss_cold cpin=10p | 1.7064 | 4.0388 | missed on the schematic |
 | Screening step at the test pins against its expected size | at least -5, at most 5 | -0.26122 | % | ss_hot | -0.26122 | -0.139 | met on the schematic |
-| End-slope bound of the screen in sigmas of the averaged reading's scatter | at least 5 | 5.0621 | sigma | ss_hot | 5.0621 | 6.5944 | met on the schematic |
+| End-slope bound of the screen in sigmas of the averaged reading's scatter | at least 5 | 5.4496 | sigma | ss_hot | 5.4496 | 8.1974 | met on the schematic |
+| Screening steps that the pins' noise needs for 0.3 deg at three sigma, against the 5 that the tester averages | at most 5 | 5 | steps | ss_hot | 3 | 5 | met on the schematic |
+| Screening steps that the pins' noise needs at the tester's 1.8 V with 1 to 3 pF pins | at most 5 | 5 | steps | tt cpin=1p temp=125 vdd=1.8 | 3 | 5 | met on the schematic |
+| End-slope bound of the screen in sigmas of the averaged reading's scatter at the tester's 1.8 V with 1 to 3 pF pins | at least 5 | 5.3802 | sigma | ss_hot cpin=2p temp=125 vdd=1.8 | 5.3802 | 8.2987 | met on the schematic |
+| Margin inferred from test-mode overshoot against the loop-gain margin at the tester's 1.8 V, 10 and 20 pF on each test pin | at most 3 | 2.8749 | deg | ff_cold cpin=20p temp=-40 vdd=1.8 | 1.3803 | 2.8749 | met on the schematic |
+| Differential phase margin in test mode at the tester's 1.8 V, 20 pF on each test pin | at least 45 | 48.633 | deg | ff_cold cpin=20p temp=125 vdd=1.8 | 48.633 | 58.279 | met on the schematic |
+| Test-pin path resistance at DC in test mode at the tester's 1.8 V, worse pin | at most 350 | 283.38 | Ohm | ss_hot temp=125 vdd=1.8 | 195.87 | 283.38 | met on the schematic |
+| Both outputs within 50 mV of vocm after entering test mode with 20 pF pins at 0 V | at most 80 | 54.358 | ns | ss_hot cpin=20p | 34.461 | 54.358 | met on the schematic |
+| Outputs and test pins within 1 mV of their final values after entering test mode at the tester's 1.8 V, 20 pF pins at 0 V | at most 250 | 176.53 | ns | tt cpin=20p temp=125 vdd=1.8 | 115.37 | 176.53 | met on the schematic |
 | Gain-switch well against its output in test mode, worse side | at least -20, at most 20 | -7.2967e-05 | mV | ss_hot vcm_src=1.0 | -7.2967e-05 | -5.9724e-07 | met on the schematic |
 | Supply current in test mode less the normal-mode one | at least -30, at most 30 | -15.025 | uA | ff_cold vcm_src=1.1 | -15.025 | -4.1711 | met on the schematic |
 | Output common mode against vocm at the peaks of a 1 MHz, 1.6 V peak-to-peak differential output | at least -50, at most 50 | -19.883 | mV | ff_cold vcm_src=1.0 vout_pp=1.6 | -19.883 | 19.496 | met on the schematic |
