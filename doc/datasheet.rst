@@ -237,7 +237,7 @@ the size or sign of the step, and it carries no slewing.
 
 Written by ``make datasheet`` from one run of these commands:
 
-- ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model slew swing rejection well sample hold_diff hold_cm source bias_off -j 4 --samples 0 --out build/datasheet/corners``
+- ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model slew swing rejection well sample hold_diff hold_cm source bias_off pin_path entry -j 4 --samples 0 --out build/datasheet/corners``
 - ``signoff sim signoff/driver.toml settle rejection -j 4 --samples 8 --out build/datasheet/samples --corner tt``
 
 signoff's note of the cells simulated from SPICE, for every bench: Schematic of bias, feedback, test_mux.
@@ -814,7 +814,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - at most 3 (stretch)
      - extracted core
    * - Screening step overshoot
-     - 10 pF, beyond the screen's pin load
+     - 10 pF, beyond the screen's 1 to 3 pF
      - 16.2
      - 12.6
      - 18.3
@@ -841,7 +841,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - within 5
      - extracted core
    * - Pin path, switch and Riso
-     - 
+     - fitted near the crossover
      - 227
      - 317
      - 181
@@ -860,20 +860,105 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Mapped margin of one reading, sigma
      - near the screening limit
-     - 0.18
+     - 0.19
      - 0.2
+     - 0.17
      - 0.16
-     - 0.15
      - deg
      - 
      - extracted core
-   * - Steps averaged for 0.3 deg at three sigma
-     - 
+   * - Steps needed for 0.3 deg at three sigma
+     - the tester averages 5
      - 4
-     - 4
+     - 5
      - 3
      - 3
      - 
+     - at most 5
+     - extracted core
+   * - End-slope bound in sigmas of the averaged scatter
+     - 5 steps averaged
+     - 6.73
+     - 5.45
+     - 8.2
+     - 7.92
+     - 
+     - at least 5
+     - extracted core
+
+.. list-table:: The tester's condition, 1.8 V at -40, 27 and 125 C
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - Unit
+     - Limit
+     - From
+   * - Pin path at DC, switch and Riso
+     - 20 uA into each pin, worse pin, worst temperature
+     - 253
+     - 283
+     - 221
+     - 283
+     - Ohm
+     - the pin-path limit
+     - extracted core
+   * - Phase margin, test mode
+     - 20 pF on each test pin, least
+     - 51.5
+     - 54.2
+     - 48.6
+     - 54.6
+     - deg
+     - at least 45
+     - extracted core
+   * - Mapped margin against Tian's method
+     - 10 pF on each test pin, worst
+     - 2.2
+     - 1.8
+     - 2.4
+     - 1.7
+     - deg
+     - at most 3
+     - extracted core
+   * - Mapped margin against Tian's method
+     - 20 pF on each test pin, worst
+     - 2.6
+     - 2
+     - 2.9
+     - 2
+     - deg
+     - at most 3
+     - extracted core
+   * - Wait after test-mode entry
+     - outputs and pins within 1 mV, 20 pF pins at 0 V, longest
+     - 177
+     - 152
+     - 170
+     - 151
+     - ns
+     - at most 250
+     - extracted core
+   * - Return after test-mode entry
+     - outputs within 50 mV of vocm, 20 pF pins, own supply
+     - 42.2
+     - 54.4
+     - 34.5
+     - 34.5
+     - ns
+     - at most 80
+     - extracted core
+   * - Common-mode dip on test-mode entry
+     - 20 pF pins, own supply
+     - 0.568
+     - 0.579
+     - 0.563
+     - 0.61
+     - V
      - 
      - extracted core
 

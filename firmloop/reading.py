@@ -207,6 +207,13 @@ def decide(reading, limits, band, pin_path_ohm=None):
     DC carries the pin path. Any other reading passes at or above the band's limit in margin.
     """
     fails = "The die fails."
+
+    # The pin path is checked at DC before the step, as the tester does.
+    if pin_path_ohm is not None and not pin_path_ohm <= limits.pin_path_max_ohm:
+        reason = (f"a pin path of {pin_path_ohm:.4g} Ohm is over the "
+                  f"{limits.pin_path_max_ohm:.4g} Ohm of the table")
+        return Decision(False, "refused", f"reading refused: {reason}. {fails}")
+
     if band.closed:
         # The reading is still mapped where it can be, for the comparison with the loop gain.
         margin = None
@@ -217,9 +224,6 @@ def decide(reading, limits, band, pin_path_ohm=None):
                                          f"this pin load. {fails}", margin)
 
     reason = refusal(reading, slope_bound(reading.expected, band.limit_overshoot))
-    if reason is None and pin_path_ohm is not None and not pin_path_ohm <= limits.pin_path_max_ohm:
-        reason = (f"a pin path of {pin_path_ohm:.4g} Ohm is over the "
-                  f"{limits.pin_path_max_ohm:.4g} Ohm of the table")
     if reason is not None:
         return Decision(False, "refused", f"reading refused: {reason}. {fails}")
 

@@ -29,7 +29,7 @@ SAMPLE_BENCHES = ["settle", "rejection"]
 # The noise gain of the inverting stage, 1 + Rf/Ri, is 3 by the unit count of the network.
 NOISE_GAIN = 3.0
 
-TESTER_TEMPS = ["-40.0", "27.0", "125.0"]
+TESTER_TEMPS = ["-40", "27", "125"]
 
 MODEL = "model"
 EXTRACTED = "extracted core"
@@ -150,7 +150,6 @@ SECTIONS = [
         Row("Step at the pins against its expected size", "1 pF", "screen.step_error_pct", "%",
             "within 5", digits=2),
         Row("Pin path, switch and Riso", "fitted near the crossover", "model.pin_ohm", "Ohm", source=MODEL),
-        Row("Pin path at DC, switch and Riso", "20 uA into each pin, worse pin", "pin_path.rpin_ohm", "Ohm"),
         Row("Noise at the test pins", "1 kHz to 500 MHz, differential, 1 pF", "noise_pins.vn_pins_uv",
             "uV rms"),
         Row("Mapped margin of one reading, sigma", "near the screening limit", "noise_pins.sigma_pm_deg",
@@ -166,7 +165,7 @@ SECTIONS = [
             at=[f"temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="max"),
         Row("Phase margin, test mode", "20 pF on each test pin, least", "loop_test.pm_deg", "deg",
             "at least 45", at=[f"cpin_20p_temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="min"),
-        *[Row("Mapped margin against Tian's method", f"{load} on each test pin, worst", "screen.pm_error_deg",
+        *[Row("Mapped margin against Tian's method", f"{load[:-1]} pF on each test pin, worst", "screen.pm_error_deg",
               "deg", "at most 3", digits=2,
               at=[f"cpin_{load}_temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="max")
           for load in ("10p", "20p")],

@@ -324,3 +324,14 @@ def test_decision_in_a_band_where_the_screen_does_not_hold_fails(tmp_path, overs
     assert decision.basis == "closed"
     assert "does not hold" in decision.reason
     assert (decision.pm_overshoot_deg is not None) is mapped
+
+
+def test_decision_refuses_a_slow_pin_path_before_the_band(tmp_path):
+    bands = split([1, 10, 20])
+    bands[1].update(limit_deg=84.0, limit_overshoot_pct=0.0)
+    limits = limits_from(tmp_path, table_text(bands))
+    for load in (1.0, 15.0):
+        decision = decide(pin_reading(0.10), limits, limits.band_at(load), 3225.0)
+        assert not decision.passed
+        assert decision.basis == "refused"
+        assert "pin path of 3225 Ohm" in decision.reason

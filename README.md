@@ -70,11 +70,20 @@ the same run. The full-scale rows run at every corner with the source common mod
 | The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 28.4 mV | tt |
 | Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | 6.8 mV | tt |
 | Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 55.2 deg | ff_cold |
-| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 1.13 deg | ss_cold |
+| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 0.44 deg | ss_cold |
+| Model against transistors in test mode, 20 pF pins (`model_pm_pins_20`) | within 4 deg | 0.16 deg | ss_hot |
 | Test-mode margin with 10 pF on each test pin (`pm_test_pins`) | at least 45 deg | 47.6 deg | ff_cold |
 | Margin from overshoot with 10 pF pins (`screen_pins`) | within 3 deg | **4.04 deg, missed** | ss_cold |
 | Screening step at the pins against its expected size (`screen_step`) | within 5% | -0.26% | ss_hot |
-| End-slope bound in sigmas of the averaged reading (`screen_slope_sigmas`) | at least 5 | 5.06 | ss_hot |
+| End-slope bound in sigmas of the averaged reading (`screen_slope_sigmas`) | at least 5 | 5.45 | ss_hot |
+| Screening steps that the pins' noise needs, the tester averaging 5 (`screen_averages`) | at most 5 | 5 | ss_hot |
+| The same at 1.8 V with 1 to 3 pF pins (`screen_averages_tester`) | at most 5 | 5 | tt's process, 125 C, 1 pF |
+| End-slope bound at 1.8 V with 1 to 3 pF pins (`screen_slope_tester`) | at least 5 | 5.38 | ss's process, 125 C, 2 pF |
+| Margin from overshoot at 1.8 V, 10 and 20 pF pins (`screen_tester`) | within 3 deg | 2.87 deg | ff's process, -40 C, 20 pF |
+| Test-mode margin at 1.8 V, 20 pF pins (`pm_test_tester`) | at least 45 deg | 48.6 deg | ff's process, 125 C |
+| Pin path at DC at 1.8 V, worse pin (`pin_path`) | at most 350 Ohm | 283.4 Ohm | ss's process, 125 C |
+| Return within 50 mV of vocm after test-mode entry, 20 pF pins at 0 V (`test_entry`) | at most 80 ns | 54.4 ns | ss_hot |
+| Outputs and pins within 1 mV after test-mode entry at 1.8 V (`test_entry_wait`) | at most 250 ns | 176.5 ns | tt's process, 125 C |
 | Gain-switch well against its output in test mode (`well_test`) | within 20 mV | 0.07 uV | ss_hot |
 | Supply current in test mode less normal mode (`idd_test`) | within 30 uA | -15.0 uA | ff_cold, 1.1 V |
 | Output common mode at the full-scale peaks against vocm (`cm_peak`) | within 50 mV | -19.9 mV | ff_cold, 1.0 V |
@@ -84,9 +93,11 @@ the same run. The full-scale rows run at every corner with the source common mod
 | Margin at gain of two in the converter's hold phase (`pm_hold`) | at least 55 deg | 74.1 deg | ff_cold |
 | Common-mode margin in the hold phase, worse of both modes (`pm_cm_hold`) | at least 45 deg | 67.5 deg | ff_cold |
 
-`screen_pins` is missed at ss_cold, where the pin switch is in weak inversion and its pole with
-10 pF hides the overshoot. It stands in `signoff/pending` with the attempts in
-`doc/failures.rst`, so the run ends in SIGNOFF OPEN.
+The rows at 1.8 V run at each corner's process (its resistors and capacitors too) at -40, 27
+and 125 C, the tester's condition. `screen_pins` is missed at ss_cold, where the pin switch is in
+weak inversion at 1.62 V and its pole with 10 pF hides the overshoot. It stands in
+`signoff/pending`, out of reach with its four attempts (`runs/attempts/`), so the run ends in
+SIGNOFF OPEN.
 
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
 extraction, and holds its open-loop gain with its bias and the driver's loads at 64.4 dB or more
