@@ -4,8 +4,8 @@ screening step in test mode read at the test pins, against its own loop gain
 .include $ROOT/benches/fixture.spice
 .param mode=1 ramp=0
 * 150 mV is the largest step of the sweep in runs/screen_step.md whose mapped margin stays within
-* the guard band at every corner and both pin loads. A die at the screening limit overshoots by
-* about 29 mV at the pins, and the outputs' steepest slope (33 V/us at ff_cold) stays well under
+* the guard band at every corner and both pin loads. A die at the 1 to 2 pF limit (17.0%) overshoots
+* by about 26 mV at the pins, and the outputs' steepest slope (33 V/us at ff_cold) stays well under
 * the slew rate, so the step is read in the linear range.
 .param vstep=0.15
 .options reltol=1e-5 method=gear
