@@ -905,7 +905,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 221
      - 283
      - Ohm
-     - the pin-path limit
+     - at most 350
      - extracted core
    * - Phase margin, test mode
      - 20 pF on each test pin, least

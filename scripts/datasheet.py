@@ -161,7 +161,7 @@ SECTIONS = [
     ]),
     ("The tester's condition, 1.8 V at -40, 27 and 125 C", [
         Row("Pin path at DC, switch and Riso", "20 uA into each pin, worse pin, worst temperature",
-            "pin_path.rpin_ohm", "Ohm", "the pin-path limit",
+            "pin_path.rpin_ohm", "Ohm", "at most 350",
             at=[f"temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="max"),
         Row("Phase margin, test mode", "20 pF on each test pin, least", "loop_test.pm_deg", "deg",
             "at least 45", at=[f"cpin_20p_temp_{temp}_vdd_1.8" for temp in TESTER_TEMPS], worst="min"),
