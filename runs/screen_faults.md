@@ -93,16 +93,16 @@ Misses:
 | good | ff_cold | 20 | 51.8 | 54.5 | yes | 196 / 196 | -0.15 | 13.586 | 54.7 | 84 | closed | fail | miss: fails a good die |
 | pin_gate | tt | 1 | 61.9 | 61.9 | no | 3225 / 235 | 2.81 | 0.007 |  | 51.1 | refused | fail | right |
 | pin_gate | tt | 10 | 62.2 | 61.9 | no | 3225 / 235 | -7.43 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gate | tt | 20 | 66.8 | 61.9 | no | 3225 / 235 | -16.72 | 0.000 |  | 84 | closed | fail | right |
+| pin_gate | tt | 20 | 66.8 | 61.9 | no | 3225 / 235 | -16.72 | 0.000 |  | 84 | refused | fail | right |
 | pin_gate | ss_hot | 1 | 63.6 | 63.6 | no | 1653 / 283 | 0.32 | 3.301 |  | 51.1 | refused | fail | right |
 | pin_gate | ss_hot | 10 | 62.7 | 63.6 | no | 1653 / 283 | -0.74 | 0.047 |  | 62.5 | refused | fail | right |
-| pin_gate | ss_hot | 20 | 67.0 | 63.6 | no | 1653 / 283 | -4.66 | 0.000 |  | 84 | closed | fail | right |
+| pin_gate | ss_hot | 20 | 67.0 | 63.6 | no | 1653 / 283 | -4.66 | 0.000 |  | 84 | refused | fail | right |
 | pin_gate | ss_cold | 1 | 66.2 | 66.0 | no | 34278 / 254 | -9.11 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_gate | ss_cold | 10 | 65.7 | 66.0 | no | 34278 / 254 | -43.41 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gate | ss_cold | 20 | 69.6 | 66.0 | no | 34278 / 254 | -46.69 | 5.851 |  | 84 | closed | fail | right |
+| pin_gate | ss_cold | 20 | 69.6 | 66.0 | no | 34278 / 254 | -46.69 | 5.851 |  | 84 | refused | fail | right |
 | pin_gate | ff_cold | 1 | 58.8 | 58.7 | no | 6937 / 196 | 7.72 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_gate | ff_cold | 10 | 60.2 | 58.7 | no | 6937 / 196 | -29.10 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gate | ff_cold | 20 | 64.8 | 58.7 | no | 6937 / 196 | -38.57 | 0.000 |  | 84 | closed | fail | right |
+| pin_gate | ff_cold | 20 | 64.8 | 58.7 | no | 6937 / 196 | -38.57 | 0.000 |  | 84 | refused | fail | right |
 | cc_to_vdd | tt | 1 | -17.8 | -17.8 | no | 235 / 235 | 9.65 | 283.713 |  | 51.1 | refused | fail | right |
 | cc_to_vdd | tt | 10 | 10.8 | -17.8 | no | 235 / 235 | -7.04 | 79.920 |  | 62.5 | refused | fail | right |
 | cc_to_vdd | tt | 20 | 25.0 | -17.8 | no | 235 / 235 | -0.18 | 5.671 | 63.8 | 84 | closed | fail | right |
@@ -129,64 +129,64 @@ Misses:
 | cc_half_area | ff_cold | 20 | 44.6 | 27.8 | no | 196 / 196 | -0.14 | 14.485 | 53.7 | 84 | closed | fail | right |
 | pair_gates_crossed | tt | 1 | no loop | no loop | no | 3138 / 3138 | -105.05 | 0.000 |  | 51.1 | refused | fail | right |
 | pair_gates_crossed | tt | 10 | no loop | no loop | no | 3138 / 3138 | -104.89 | 0.000 |  | 62.5 | refused | fail | right |
-| pair_gates_crossed | tt | 20 | no loop | no loop | no | 3138 / 3138 | -104.72 | 0.000 |  | 84 | closed | fail | right |
+| pair_gates_crossed | tt | 20 | no loop | no loop | no | 3138 / 3138 | -104.72 | 0.000 |  | 84 | refused | fail | right |
 | pair_gates_crossed | ss_hot | 1 | no loop | no loop | no | 3737 / 3737 | -104.74 | 0.000 |  | 51.1 | refused | fail | right |
 | pair_gates_crossed | ss_hot | 10 | no loop | no loop | no | 3737 / 3737 | -104.59 | 0.000 |  | 62.5 | refused | fail | right |
-| pair_gates_crossed | ss_hot | 20 | no loop | no loop | no | 3737 / 3737 | -104.42 | 0.000 |  | 84 | closed | fail | right |
+| pair_gates_crossed | ss_hot | 20 | no loop | no loop | no | 3737 / 3737 | -104.42 | 0.000 |  | 84 | refused | fail | right |
 | pair_gates_crossed | ss_cold | 1 | no loop | no loop | no | 3213 / 3213 | -103.76 | 0.000 |  | 51.1 | refused | fail | right |
 | pair_gates_crossed | ss_cold | 10 | no loop | no loop | no | 3213 / 3213 | -103.66 | 0.000 |  | 62.5 | refused | fail | right |
-| pair_gates_crossed | ss_cold | 20 | no loop | no loop | no | 3213 / 3213 | -103.54 | 0.000 |  | 84 | closed | fail | right |
+| pair_gates_crossed | ss_cold | 20 | no loop | no loop | no | 3213 / 3213 | -103.54 | 0.000 |  | 84 | refused | fail | right |
 | pair_gates_crossed | ff_cold | 1 | no loop | no loop | no | 2631 / 2631 | -105.48 | 0.000 |  | 51.1 | refused | fail | right |
 | pair_gates_crossed | ff_cold | 10 | no loop | no loop | no | 2631 / 2631 | -105.30 | 0.000 |  | 62.5 | refused | fail | right |
-| pair_gates_crossed | ff_cold | 20 | no loop | no loop | no | 2631 / 2631 | -105.12 | 0.000 |  | 84 | closed | fail | right |
+| pair_gates_crossed | ff_cold | 20 | no loop | no loop | no | 2631 / 2631 | -105.12 | 0.000 |  | 84 | refused | fail | right |
 | pin_n_gate | tt | 1 | 61.8 | 61.8 | no | 235 / 3236 | 2.94 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_n_gate | tt | 10 | 62.1 | 61.8 | no | 235 / 3236 | -5.75 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_n_gate | tt | 20 | 66.8 | 61.8 | no | 235 / 3236 | -19.72 | 0.000 |  | 84 | closed | fail | right |
+| pin_n_gate | tt | 20 | 66.8 | 61.8 | no | 235 / 3236 | -19.72 | 0.000 |  | 84 | refused | fail | right |
 | pin_n_gate | ss_hot | 1 | 63.6 | 63.6 | no | 283 / 1653 | 0.32 | 0.894 |  | 51.1 | refused | fail | right |
 | pin_n_gate | ss_hot | 10 | 62.7 | 63.6 | no | 283 / 1653 | 0.07 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_n_gate | ss_hot | 20 | 67.0 | 63.6 | no | 283 / 1653 | -3.32 | 0.000 |  | 84 | closed | fail | right |
+| pin_n_gate | ss_hot | 20 | 67.0 | 63.6 | no | 283 / 1653 | -3.32 | 0.000 |  | 84 | refused | fail | right |
 | pin_n_gate | ss_cold | 1 | 66.2 | 66.0 | no | 254 / 34278 | -30.93 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_n_gate | ss_cold | 10 | 65.6 | 66.0 | no | 254 / 34278 | -47.49 | 1.480 |  | 62.5 | refused | fail | right |
-| pin_n_gate | ss_cold | 20 | 69.6 | 66.0 | no | 254 / 34278 | -48.89 | 4.415 |  | 84 | closed | fail | right |
+| pin_n_gate | ss_cold | 20 | 69.6 | 66.0 | no | 254 / 34278 | -48.89 | 4.415 |  | 84 | refused | fail | right |
 | pin_n_gate | ff_cold | 1 | 58.8 | 58.7 | no | 196 / 6937 | 11.92 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_n_gate | ff_cold | 10 | 60.2 | 58.7 | no | 196 / 6937 | -37.40 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_n_gate | ff_cold | 20 | 64.9 | 58.7 | no | 196 / 6937 | -44.07 | 0.000 |  | 84 | closed | fail | right |
+| pin_n_gate | ff_cold | 20 | 64.9 | 58.7 | no | 196 / 6937 | -44.07 | 0.000 |  | 84 | refused | fail | right |
 | pin_gates_both | tt | 1 | 65.4 | 65.4 | no | 3236 / 3236 | 5.89 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_gates_both | tt | 10 | 66.9 | 65.4 | no | 3236 / 3236 | -12.81 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gates_both | tt | 20 | 67.0 | 65.4 | no | 3236 / 3236 | -35.48 | 0.000 |  | 84 | closed | fail | right |
+| pin_gates_both | tt | 20 | 67.0 | 65.4 | no | 3236 / 3236 | -35.48 | 0.000 |  | 84 | refused | fail | right |
 | pin_gates_both | ss_hot | 1 | 64.9 | 64.5 | no | 1653 / 1653 | 0.81 | 1.832 |  | 51.1 | refused | fail | right |
 | pin_gates_both | ss_hot | 10 | 70.8 | 64.5 | no | 1653 / 1653 | -0.26 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gates_both | ss_hot | 20 | 72.4 | 64.5 | no | 1653 / 1653 | -6.95 | 0.000 |  | 84 | closed | fail | right |
+| pin_gates_both | ss_hot | 20 | 72.4 | 64.5 | no | 1653 / 1653 | -6.95 | 0.000 |  | 84 | refused | fail | right |
 | pin_gates_both | ss_cold | 1 | 69.2 | 68.7 | no | 34278 / 34278 | -39.69 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_gates_both | ss_cold | 10 | 69.2 | 68.7 | no | 34278 / 34278 | -90.74 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gates_both | ss_cold | 20 | 69.2 | 68.7 | no | 34278 / 34278 | -95.23 | 0.000 |  | 84 | closed | fail | right |
+| pin_gates_both | ss_cold | 20 | 69.2 | 68.7 | no | 34278 / 34278 | -95.23 | 0.000 |  | 84 | refused | fail | right |
 | pin_gates_both | ff_cold | 1 | 62.1 | 62.0 | no | 6937 / 6937 | 20.03 | 0.000 |  | 51.1 | refused | fail | right |
 | pin_gates_both | ff_cold | 10 | 62.2 | 62.0 | no | 6937 / 6937 | -66.35 | 0.000 |  | 62.5 | refused | fail | right |
-| pin_gates_both | ff_cold | 20 | 62.2 | 62.0 | no | 6937 / 6937 | -82.34 | 0.000 |  | 84 | closed | fail | right |
+| pin_gates_both | ff_cold | 20 | 62.2 | 62.0 | no | 6937 / 6937 | -82.34 | 0.000 |  | 84 | refused | fail | right |
 | isolate_p_narrow | tt | 1 | 57.8 | 57.8 | no | 437 / 235 | -0.15 | 9.548 |  | 51.1 | refused | fail | right |
 | isolate_p_narrow | tt | 10 | 53.6 | 57.8 | no | 437 / 235 | -0.16 | 12.138 |  | 62.5 | refused | fail | right |
-| isolate_p_narrow | tt | 20 | 58.3 | 57.8 | no | 437 / 235 | -0.09 | 7.550 | 61.4 | 84 | closed | fail | right |
+| isolate_p_narrow | tt | 20 | 58.3 | 57.8 | no | 437 / 235 | -0.09 | 7.550 |  | 84 | refused | fail | right |
 | isolate_p_narrow | ss_hot | 1 | 61.4 | 61.7 | no | 521 / 283 | -0.18 | 6.477 |  | 51.1 | refused | fail | right |
 | isolate_p_narrow | ss_hot | 10 | 55.6 | 61.7 | no | 521 / 283 | -0.15 | 10.930 |  | 62.5 | refused | fail | right |
-| isolate_p_narrow | ss_hot | 20 | 59.3 | 61.7 | no | 521 / 283 | -0.24 | 7.227 | 61.8 | 84 | closed | fail | right |
+| isolate_p_narrow | ss_hot | 20 | 59.3 | 61.7 | no | 521 / 283 | -0.24 | 7.227 |  | 84 | refused | fail | right |
 | isolate_p_narrow | ss_cold | 1 | 62.8 | 62.8 | no | 478 / 254 | -0.10 | 5.115 |  | 51.1 | refused | fail | right |
 | isolate_p_narrow | ss_cold | 10 | 58.7 | 62.8 | no | 478 / 254 | -0.10 | 7.666 |  | 62.5 | refused | fail | right |
-| isolate_p_narrow | ss_cold | 20 | 63.2 | 62.8 | no | 478 / 254 | -0.06 | 3.612 | 66.5 | 84 | closed | fail | right |
+| isolate_p_narrow | ss_cold | 20 | 63.2 | 62.8 | no | 478 / 254 | -0.06 | 3.612 |  | 84 | refused | fail | right |
 | isolate_p_narrow | ff_cold | 1 | 54.7 | 54.6 | no | 367 / 196 | -0.15 | 12.321 |  | 51.1 | refused | fail | right |
 | isolate_p_narrow | ff_cold | 10 | 51.9 | 54.6 | no | 367 / 196 | -0.16 | 13.199 |  | 62.5 | refused | fail | right |
-| isolate_p_narrow | ff_cold | 20 | 57.3 | 54.6 | no | 367 / 196 | -0.12 | 7.924 | 61.0 | 84 | closed | fail | right |
+| isolate_p_narrow | ff_cold | 20 | 57.3 | 54.6 | no | 367 / 196 | -0.12 | 7.924 |  | 84 | refused | fail | right |
 | isolate_both_narrow | tt | 1 | 58.0 | 58.0 | no | 437 / 437 | -0.16 | 9.316 |  | 51.1 | refused | fail | right |
 | isolate_both_narrow | tt | 10 | 57.2 | 58.0 | no | 437 / 437 | -0.17 | 7.482 |  | 62.5 | refused | fail | right |
-| isolate_both_narrow | tt | 20 | 63.1 | 58.0 | no | 437 / 437 | -0.17 | 2.132 | 68.8 | 84 | closed | fail | right |
+| isolate_both_narrow | tt | 20 | 63.1 | 58.0 | no | 437 / 437 | -0.17 | 2.132 |  | 84 | refused | fail | right |
 | isolate_both_narrow | ss_hot | 1 | 61.5 | 61.8 | no | 521 / 521 | -0.19 | 6.345 |  | 51.1 | refused | fail | right |
 | isolate_both_narrow | ss_hot | 10 | 58.9 | 61.8 | no | 521 / 521 | -0.18 | 7.099 |  | 62.5 | refused | fail | right |
-| isolate_both_narrow | ss_hot | 20 | 64.1 | 61.8 | no | 521 / 521 | -0.21 | 2.538 | 68.1 | 84 | closed | fail | right |
+| isolate_both_narrow | ss_hot | 20 | 64.1 | 61.8 | no | 521 / 521 | -0.21 | 2.538 |  | 84 | refused | fail | right |
 | isolate_both_narrow | ss_cold | 1 | 62.9 | 63.0 | no | 478 / 478 | -0.11 | 4.954 |  | 51.1 | refused | fail | right |
 | isolate_both_narrow | ss_cold | 10 | 62.3 | 63.0 | no | 478 / 478 | -0.11 | 3.817 |  | 62.5 | refused | fail | right |
-| isolate_both_narrow | ss_cold | 20 | 67.6 | 63.0 | no | 478 / 478 | -0.11 | 0.323 | 72.8 | 84 | closed | fail | right |
+| isolate_both_narrow | ss_cold | 20 | 67.6 | 63.0 | no | 478 / 478 | -0.11 | 0.323 |  | 84 | refused | fail | right |
 | isolate_both_narrow | ff_cold | 1 | 54.9 | 54.8 | no | 367 / 367 | -0.16 | 12.002 |  | 51.1 | refused | fail | right |
 | isolate_both_narrow | ff_cold | 10 | 55.7 | 54.8 | no | 367 / 367 | -0.16 | 7.867 |  | 62.5 | refused | fail | right |
-| isolate_both_narrow | ff_cold | 20 | 62.1 | 54.8 | no | 367 / 367 | -0.16 | 1.866 | 69.2 | 84 | closed | fail | right |
+| isolate_both_narrow | ff_cold | 20 | 62.1 | 54.8 | no | 367 / 367 | -0.16 | 1.866 |  | 84 | refused | fail | right |
 | gain_p_gate | tt | 1 | no loop | no loop | no | 235 / 236 | 19.70 | 8.018 |  | 51.1 | refused | fail | right |
 | gain_p_gate | tt | 10 | no loop | no loop | no | 235 / 236 | 19.66 | 16.031 |  | 62.5 | refused | fail | right |
 | gain_p_gate | tt | 20 | no loop | no loop | no | 235 / 236 | 19.72 | 13.746 |  | 84 | closed | fail | right |
