@@ -9,7 +9,7 @@ from firmloop.record import as_record, finite_time, flat_mean, sample_before
 
 VOCM_BAND = 50e-3
 # The screen reads tstp less tstn. Held within the readable floor of the step, the pin
-# difference moves the pre-edge mean by at most 0.1% of the step, which margin_slope at the 19.7%
+# difference moves the pre-edge mean by at most 0.1% of the step, which margin_slope at the 17.0%
 # limit turns into 0.02 deg of mapped margin. Each pin and output is held within 1 mV, so that a
 # tester which reads the pins on two channels whose gains differ by 10% still sees under 0.1 mV
 # of their common mode.
