@@ -1284,12 +1284,14 @@ Procedure
 5. **Acceptance.** Take the initial level as the mean over the 20 ns before the edge and the final
    level as the mean from 150 ns to 200 ns after it. Do not judge the end by its peak-to-peak,
    which the reading noise sets. The step (final less initial level) must be within 5% of minus
-   the applied step, because the test-mode gain is one and inverting. The slope fitted by least
-   squares from 150 ns to 200 ns must be within 17.3 mV/us for 1 to 2 pF and 17.7 mV/us for 2 to
+   the applied step, because the test-mode gain is one and inverting. The differential level at
+   ``inp`` and ``inn`` must hold within 0.25 mV peak to peak over each of the two level windows,
+   because a loop that rings or oscillates moves it through the source resistance. The slope
+   fitted by least squares from 150 ns to 200 ns must be within 17.3 mV/us for 1 to 2 pF and 17.7 mV/us for 2 to
    3 pF, as the screen's post sets it for the 148.5 mV that the 50 Ohm sources leave at the inputs
    (twelve sigmas of the white-noise figure of the averaged record, and at least five sigmas
    of the scatter that the pins' noise spectrum gives after 5 averages, ``screen_slope_sigmas``
-   and ``screen_slope_tester`` rows). A die that fails the pin-path check or either acceptance
+   and ``screen_slope_tester`` rows). A die that fails the pin-path check or any acceptance
    check fails the screen, because its pin path is broken or its loop has not settled.
 6. **Reading.** Take the overshoot as the largest excursion beyond the final level in the first
    150 ns, as a fraction of the step, map it to a margin by the second-order relation, and pass
@@ -1334,9 +1336,11 @@ crossover and adds margin to a weak die's loop, and its pole filters the step, s
 reads as well as a good one. Above 3 pF the limit that passes no modelled die under 45 deg
 (52.7 deg for 3 to 5 pF, 62.5 deg for 5 to 10 pF, and none at all for 10 to 20 pF) also fails
 corner dies on the transistors at 5 pF and every corner at 10 and 20 pF (``runs/spread.md``). On
-a die with half its Miller capacitance, 31.4 deg with 1 pF pins, the screen reads 54.0 deg at
-20 pF, within the 51.0 to 54.7 deg of the good ff process there. The screen's post gives the
-table up to 20 pF and fails every die above 3 pF on those limits. The loop itself stays stable
+a die with half its Miller capacitance, 31.4 deg with 1 pF pins at tt, the screen reads 54.0 deg
+at 20 pF (``runs/screen_faults.md``), within the 51.0 to 54.7 deg of the good ff process there
+(``runs/spread.md``). The screen's post keeps the whole table up to 20 pF and decides by it (the
+10 to 20 pF band passes no reading), but only the bands up to 3 pF are stated for production,
+because above 3 pF those limits also fail good dies. The loop itself stays stable
 with heavy pins (``pm_test_pins`` at 10 pF and the corners' own supplies, ``pm_test_tester`` at
 20 pF and 1.8 V).
 

@@ -528,7 +528,7 @@ overshoot of zero. The table reader refused it, and every screen and ``noise_pin
 for that band, whatever its own load (``signoff sim signoff/driver.toml noise_pins --at vdd=1.8
 --at cpin=1p,2p,3p``). The reader now keeps such a band as one where the screen does not hold. A
 reading there fails with that reason, its mapped margin is still printed for the comparison with
-the loop gain, and the averaging post refuses a record at that load.
+the loop gain, and the averaging post gives no count at that load, so a row that reads one fails.
 
 End-slope bound under five sigmas at 3 pF
 -----------------------------------------

@@ -278,9 +278,11 @@ def averaging_figures(folder, args):
     if np.iscomplexobj(density) or frequency.size < 2 or not np.all(np.diff(frequency) > 0):
         raise PostError("noise_pins_spectrum.dat: need a real density over a rising frequency")
 
+    # With no limit there is no count to give, so a row that reads one finds no figure and fails.
     if band.closed:
-        raise PostError(f"{args.limits}: no screening limit to average for at {band.name}, where "
-                        "the screen does not hold")
+        return [("cpin_pf", load), ("limit_deg", band.limit_deg),
+                Remark(f"no screening limit to average for at {band.name}, where the screen does "
+                       "not hold")]
     # The tester averages its own fixed count of steps, so the end-slope scatter is taken at that
     # count, and the count that the noise needs here is printed for a row to hold under it.
     limit = band.limit_overshoot

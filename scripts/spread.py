@@ -31,12 +31,14 @@ from firmloop.modelbench import (  # noqa: E402
     parameters_at,
     referred_margin,
 )
+from firmloop.limits import Band, Limits  # noqa: E402
 from firmloop.post import read_ac, read_tran  # noqa: E402
 from firmloop.reading import (  # noqa: E402
     MARGIN_SIGMA,
     READABLE_OVERSHOOT,
     PinReading,
     averages_needed,
+    decide as screen_decision,
     read_pins,
     reading_sigma,
     refusal,
@@ -432,14 +434,19 @@ def screening(rows, errors, noise):
 
 
 def decide(overshoot, band, pin_ohm, pin_limit_ohm, is_refused=False):
-    """The screen's decision on one reading at a load of this band."""
-    if is_refused or band is None or (pin_ohm is not None and pin_ohm > pin_limit_ohm):
+    """The screen's decision on one reading at a load of this band, by the post's own rule.
+
+    The step and end checks are made on the record before (is_refused), so the reading passed on
+    has the expected step and a flat end.
+    """
+    if is_refused or band is None:
         return False
-    if overshoot < READABLE_OVERSHOOT:
-        return band["good_under_floor"] > 0
-    if not overshoot < 1:
-        return False
-    return margin_from_overshoot(overshoot) >= band["limit_pm"]
+    table = Band(load_min_pf=band["low"], load_max_pf=band["high"], guard_deg=band["guard"],
+                 limit_deg=band["limit_pm"], limit_overshoot_pct=100 * band["limit"],
+                 good_under_floor=band["good_under_floor"])
+    reading = PinReading(expected=-SCREEN_STEP_V, initial=0.0, final=-SCREEN_STEP_V, slope=0.0,
+                         overshoot=overshoot)
+    return screen_decision(reading, Limits(LIMITS, pin_limit_ohm, (table,)), table, pin_ohm).passed
 
 
 def band_record(bands, load):

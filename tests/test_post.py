@@ -1197,3 +1197,17 @@ def test_averaging_without_a_whole_tester_count_prints_nothing(monkeypatch, caps
     with pytest.raises(SystemExit):
         run(monkeypatch, capsys, "noise_pins", "averaging", "--step", "0.1", *LIMITS,
             "--averages", taken)
+
+
+def test_averaging_in_a_band_where_the_screen_does_not_hold_gives_no_count(tmp_path, monkeypatch,
+                                                                          capsys):
+    closed = LIMITS_FILE.read_text().replace(
+        "limit_deg = 44.5\nlimit_overshoot_pct = 23.863", "limit_deg = 84.0\nlimit_overshoot_pct = 0.0")
+    path = tmp_path / "screen_limits.toml"
+    path.write_text(closed)
+    code, out, err = run(monkeypatch, capsys, "noise_pins_heavy", "averaging", "--step", "0.1",
+                         "--limits", str(path), "--averages", "8")
+    assert code == 0, err
+    values, remarks = split_remarks(out)
+    assert list(values) == ["cpin_pf", "limit_deg"]
+    assert len(remarks) == 1 and "does not hold" in remarks[0]

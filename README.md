@@ -136,7 +136,7 @@ result against its own Tian runs at 10 and 20 pF.
 
 A tester screens at its own supply, 1.8 V, at any temperature of the range. It enters test mode
 and waits 250 ns, checks each pin path at DC by forcing 20 uA into the pin (350 Ohm or less), averages 5
-steps of 150 mV, accepts the reading with its step and end checks, and passes the die when the
+steps of 150 mV, accepts the reading with its step, input and end checks, and passes the die when the
 margin mapped from the overshoot is at or above the limit for its pin load. `make spread` fits
 the model at each corner's process at 1.8 V and -40, 27 and 125 C and at the four operating
 corners, draws 200 seeded dies at the tester's condition and 864 past them toward a defective
