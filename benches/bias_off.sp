@@ -4,7 +4,7 @@ supply current and output state with the reference current at zero
 .include $ROOT/benches/fixture.spice
 .param mode=0 ramp=1
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 

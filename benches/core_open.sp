@@ -7,7 +7,7 @@ open-loop gain of the core alone with its bias, loaded as in the driver
 
 * The test mux is left out, so the Rt ends see only their own resistors, as with the switches off.
 xbias 0 ibias nbias bias
-xcore vdd 0 gp gn outp outn outp outn vocm nbias core
+xcore vdd 0 gp gn outp outn outp outn vocm nbias trim0 trim1 trim2 core
 xfeedback 0 inp inn sp sn outp outn tfp tfn feedback
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}

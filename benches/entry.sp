@@ -6,7 +6,7 @@ test-mode entry from normal mode with the test pins held at 0 V by the probe
 .options reltol=1e-5 method=gear
 .csparam supply={vdd}
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 dc {vcm_src}
 vsig_n sign 0 dc {vcm_src}
 

@@ -1,10 +1,11 @@
 * BENCH FIXTURE
 * Everything around the driver that every bench shares. A deck defines the signal sources on
 * sigp and sign and the parameters mode (0 normal, 1 test) and ramp (1 for a 1 us supply ramp).
-* cpin is the tester's capacitance on each test pin, 1 to 20 pF in production. The source
+* cpin is the tester's capacitance on each test pin, 1 to 20 pF in production. code is the output
+* trim code on trim2 to trim0, held like the mode pin by the chip's trim register. The source
 * resistance, the vocm level, the bias current and the load are parameters for the datasheet's
 * sweeps and the converter benches; their defaults are the operating conditions.
-.param cpin=1p rsrc=50 vocm_dc=0.9 ibias_dc=20u cload=2p
+.param cpin=1p rsrc=50 vocm_dc=0.9 ibias_dc=20u cload=2p code=0
 
 * supply and bias
 vdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 1u {vdd})
@@ -21,6 +22,12 @@ rocm vocm_drive vocm 1k
 * mode pin through 100 Ohm, 1 ns edges
 vmode mode_drive 0 dc {mode*vdd} pwl(0 {mode*vdd*(1-ramp)} 1u {mode*vdd})
 rmode mode_drive test 100
+
+* trim code, static
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
+vtrim0 trim0 0 dc {bit0*vdd} pwl(0 {bit0*vdd*(1-ramp)} 1u {bit0*vdd})
+vtrim1 trim1 0 dc {bit1*vdd} pwl(0 {bit1*vdd*(1-ramp)} 1u {bit1*vdd})
+vtrim2 trim2 0 dc {bit2*vdd} pwl(0 {bit2*vdd*(1-ramp)} 1u {bit2*vdd})
 
 * converter sampling capacitor
 cload_p outp 0 {cload}

@@ -10,7 +10,7 @@ distortion and output common mode of the driver with a 1 MHz sine
 .param source_amplitude={vout_pp/8*(1+rsrc/5k)}
 .options reltol=1e-5 method=gear
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 sin({vcm_src} {source_amplitude} 1meg)
 vsig_n sign 0 sin({vcm_src} {-source_amplitude} 1meg)
 

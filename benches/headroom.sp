@@ -9,7 +9,7 @@ operating-point headroom of the driver at rest and at the full-scale peaks
 .param peak_in=0.2
 .csparam peak_in={peak_in}
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 

@@ -10,7 +10,7 @@ loop gain of the differential loop at gain of two in the converter's hold phase
 .param cload=0
 .param csample=2p
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 dp dn driver_cut
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 

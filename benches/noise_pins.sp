@@ -4,7 +4,7 @@ differential noise at the test pins in test mode over the tester's bandwidth
 .include $ROOT/benches/fixture.spice
 .param mode=1 ramp=0
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 dc {vcm_src} ac 1
 vsig_n sign 0 dc {vcm_src}
 

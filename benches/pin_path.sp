@@ -5,7 +5,7 @@ test-pin path resistance at DC in test mode, read by a current forced into each 
 .param mode=1 ramp=0
 .param force=20u
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 

@@ -4,7 +4,7 @@ common-mode and supply rejection of the driver at gain of two
 .include $ROOT/benches/fixture.spice
 .param mode=0 ramp=0
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 dc {vcm_src} ac 0.5
 vsig_n sign 0 dc {vcm_src} ac 0.5 180
 

@@ -11,7 +11,7 @@ recovery of the converter's sampling capacitors after its switches close on the 
 .param cload=0
 .param csample=2p
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 
 * HELD LEVELS
 * Full, half and quarter of the converter's 1.6 V p-p scale, 0.8, 0.4 and 0.2 V differential,

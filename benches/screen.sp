@@ -10,7 +10,7 @@ screening step in test mode read at the test pins, against its own loop gain
 .param vstep=0.15
 .options reltol=1e-5 method=gear
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 dp dn driver_cut
 
 * differential step of vstep at the test pins, gain of one, so vstep/4 on each source
 * The sources start at the balanced point and take the first level at 5 ns, because an

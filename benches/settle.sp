@@ -6,7 +6,7 @@ settling of a 0.5 V differential output step at gain of two
 .param step_in=0.0625
 .options reltol=1e-5 method=gear
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 
 * output from -0.25 V to +0.25 V at 200 ns and back at 450 ns, 1 ns edges
 vsig_p sigp 0 pwl(0 {vcm_src+step_in} 200n {vcm_src+step_in} 201n {vcm_src-step_in} 450n {vcm_src-step_in} 451n {vcm_src+step_in})

@@ -6,7 +6,7 @@ slew rate of the driver at gain of two, 1.6 V differential output step
 .param step_in=0.2
 .options reltol=1e-5 method=gear
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 
 * The run starts at zero input for the operating-point check and takes the output to -0.8 V at
 * 50 ns. It rises to +0.8 V at 200 ns and falls back at 450 ns, with 1 ns input edges.

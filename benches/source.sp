@@ -5,7 +5,7 @@ gain from the signal source and input resistance of the driver at DC
 .param mode=0 ramp=0
 
 * The driver's inputs sit behind ammeters, so the input current of each side is read directly.
-xdut vdd 0 ibias input_p input_n outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias input_p input_n outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsense_p inp input_p 0
 vsense_n inn input_n 0
 

@@ -5,7 +5,7 @@ start-up from a supply ramp and from outputs held at vss, in both modes
 .param mode=0 ramp=1 held=0
 .model clamp_switch sw vt=0.5 vh=0.1 ron=1 roff=1t
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 

@@ -5,7 +5,7 @@ output swing of the driver at gain of two within 0.1% of its small-signal gain
 .param mode=0 ramp=0
 .options reltol=1e-5
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 
 * differential source about vcm_src, zero for the operating point and a ramp in the transient
 * The transient starts from zero input too, because an operating point that fails to converge

@@ -6,7 +6,7 @@ gain-switch wells and supply current on entering test mode
 .options method=gear
 .csparam supply={vdd}
 
-xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn driver
+xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 driver
 vsig_p sigp 0 {vcm_src}
 vsig_n sign 0 {vcm_src}
 

@@ -1,7 +1,7 @@
-.subckt driver vdd vss ibias inp inn outp outn vocm test tstp tstn
+.subckt driver vdd vss ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2
 
 xbias vss ibias nbias bias
-xcore vdd vss sp sn outp outn outp outn vocm nbias core
+xcore vdd vss sp sn outp outn outp outn vocm nbias trim0 trim1 trim2 core
 xfeedback vss inp inn sp sn outp outn tfp tfn feedback
 xmux vdd vss test outp outn tfp tfn tstp tstn test_mux
 

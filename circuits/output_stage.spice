@@ -1,12 +1,43 @@
-.subckt output_stage vdd vss in out nbias
+.subckt output_stage vdd vss in out nbias trim0 trim1 trim2
 
 * common source, 250 uA at Vsg near 1.16 V at ss_cold, which keeps in (o1) near 0.46 V; L = 0.35 for gain
 xdrive out in vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.35 nf=25 ad=37.7 as=37.7 pd=268 ps=268
 
-* sink, 12.5 reference units for 250 uA
-* The current also places p2. At 500 uA the test-mode margin was 73 to 79 deg and the screening
-* step did not overshoot enough to read; at 250 uA it is 56 to 65 deg on the extracted core.
-xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=268 ps=268
+* SINK AND TRIM UNITS
+* The sink current places p2 and so the damping of the loop, while the input pair and Cc set the
+* crossover. At 500 uA the test-mode margin was 73 to 79 deg and the screening step did not
+* overshoot enough to read. The trim code moves the current from 0.6 to 1.3 times 250 uA in steps
+* of 0.1, about 1.4 to 2.9 deg of test-mode margin each: at 1.3 times the typical die reaches
+* 60 deg and the fast one 55 deg. Every part is made of 5 um fingers at L = 1, so the ratios hold
+* by finger count, and at code zero the fixed part and the top unit are the 250 um (12.5 reference
+* units) of the untrimmed sink.
+xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3   $ 0.6, the least, at code 4
+xunit0 out gate0 vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74   $ 0.1
+xunit1 out gate1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   $ 0.2
+xunit2 out gate2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4   $ 0.4, on at code zero
+
+* UNIT GATE SWITCHES
+* Each unit's gate is switched between nbias and vss, so that no switch sits in the output's
+* current path at the low end of the swing. The top unit takes the inverted top bit, so an
+* unprogrammed trim register (all zero) leaves today's 250 uA. The pins are static levels.
+xinvert0_n bar0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert0_p bar0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert1_n bar1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert1_p bar1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvert2_n bar2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvert2_p bar2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* The NMOS of each gate passes nbias (0.6 to 0.8 V); the PMOS is nearly off there and stays for
+* the kit's transmission gate.
+xpass0_n gate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass0_p gate0 bar0 nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull0 gate0 bar0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass1_n gate1 trim1 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass1_p gate1 bar1 nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull1 gate1 bar1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass2_n gate2 bar2 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpass2_p gate2 trim2 nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull2 gate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MILLER COMPENSATION
 * Cc is 1.5 pF rather than 1 pF because the output noise of the amplifier goes as kT/Cc.

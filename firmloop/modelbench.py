@@ -38,6 +38,8 @@ MODES = {"normal": 0, "test": 1}
 # load between checks the model where it interpolates. pin_loads.json keeps the sets of a few
 # loads, and the figures name fewer.
 PIN_LOAD_ENV = "SIGNOFF_CPIN"
+TRIM_CODE_ENV = "SIGNOFF_CODE"
+TRIM_CODES = [str(code) for code in range(8)]
 HEAVY_PIN = "20p"
 CHECK_PIN = "10p"
 PIN_LOADS_PF = (1, 2, 5, 10, 15, 20)
@@ -100,8 +102,14 @@ def pin_load():
 
 
 def fixture(cpin):
-    # The fixture sets its own cpin, so the run's load follows it.
-    return [f".include {ROOT}/benches/fixture.spice", f".param cpin={cpin}"]
+    # The fixture sets its own cpin and trim code, so the run's own follow it.
+    lines = [f".include {ROOT}/benches/fixture.spice", f".param cpin={cpin}"]
+    code = os.environ.get(TRIM_CODE_ENV)
+    if code:
+        if code.strip() not in TRIM_CODES:
+            raise BenchError(f"trim code {code!r} is not one of 0 to 7")
+        lines.append(f".param code={code.strip()}")
+    return lines
 
 
 def open_deck(mode, cpin="1p"):
@@ -112,7 +120,7 @@ def open_deck(mode, cpin="1p"):
         *fixture(cpin),
         f".param mode={MODES[mode]} ramp=0",
         "",
-        "xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn gp gn sp sn driver_open",
+        "xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 gp gn sp sn driver_open",
         "vsig_p sigp 0 {vcm_src}",
         "vsig_n sign 0 {vcm_src}",
         "",
@@ -131,7 +139,7 @@ def tian_deck(mode, cpin="1p"):
         *fixture(cpin),
         f".param mode={MODES[mode]} ramp=0",
         "",
-        "xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn dp dn driver_cut",
+        "xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 dp dn driver_cut",
         "vsig_p sigp 0 {vcm_src}",
         "vsig_n sign 0 {vcm_src}",
         "",
