@@ -4,12 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import least_squares
 
 from firmloop.errors import MeasurementError
 from firmloop.model import pin_record
 from firmloop.modelbench import COORDINATES, at_load, coordinates, loop_from, parameters_at
-from firmloop.reading import read_pins
+from firmloop.reading import ReadingError, read_pins
 from firmloop.step import BEFORE_WINDOW, SETTLE_WINDOW
 
 # CODES
@@ -23,10 +23,20 @@ SINK_STEP = 0.1
 READING_STEP_V = 0.15
 READING_SAMPLE_S = 0.05e-9
 
-# A reading is referred along the family of the typical die, which runs past the codes by this
-# many steps at either end on the slopes of its end segments.
+# A reading is referred within the family of the typical die, which runs past the codes by this
+# many steps at either end on the slopes of its end segments, and past the slow and fast process
+# to twice their distance from the typical one.
 FAMILY_REACH = 4
-SEARCH_STEP = 0.5
+PROCESS_REACH = 2.0
+PROCESSES = {"ss": 1, "ff": -1}
+
+# The search starts from the best point of a coarse grid. A referral is placed when the family
+# gives the reading's overshoot within 0.01 of a percent and its rise time within 2 ps.
+GRID_STEP = 3.0
+GRID_PROCESS_STEP = 1.0
+OVERSHOOT_SCALE = 1e-4
+RISE_SCALE = 2e-12
+RISE_LEVELS = (0.1, 0.9)
 
 PARAMETER_KEYS = ("a0", "fp1_hz", "fp2_hz", "fz_hz", "b0", "req_ohm", "csum_f", "pin_gain")
 PATH_KEYS = ("pin_ohm", "pin_parasitic_f", "zout_ohm", "zout_hz", "dc_pin_ohm")
@@ -75,12 +85,14 @@ def nearest(margins_by_code, target_deg, limit_deg):
 @dataclass(frozen=True)
 class Table:
     """The typical die's test-mode loop at each code at the tester's condition with 1 pF pins, its
-    pin path and output impedance, and what the spread found of the referral."""
+    pin path and output impedance, the slow and fast process at code zero there, and what the
+    spread found of the referral."""
     path: Path
     target_deg: float
     referral_error_steps: int
     sets: dict       # code: the parameters of PARAMETER_KEYS
     pin: dict        # the values of PATH_KEYS
+    processes: dict  # ss and ff at code zero: the parameters of PARAMETER_KEYS
 
     def family(self, pin_dc_ohm=None):
         return Family(self, pin_dc_ohm)
@@ -111,10 +123,18 @@ def read_table(path):
         sets[code] = {key: _number(entry, key, path, allow_inf=key == "fz_hz") for key in PARAMETER_KEYS}
     if set(sets) != set(STEPS):
         raise TrimError(f"{path}: codes {sorted(set(STEPS) - set(sets))} are missing")
-    return Table(path, target, error, sets, pin)
+    processes = {}
+    for entry in data.get("process", []):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if name not in PROCESSES or name in processes:
+            raise TrimError(f"{path}: process {name!r} is not a new one of {', '.join(PROCESSES)}")
+        processes[name] = {key: _number(entry, key, path, allow_inf=key == "fz_hz") for key in PARAMETER_KEYS}
+    if set(processes) != set(PROCESSES):
+        raise TrimError(f"{path}: processes {sorted(set(PROCESSES) - set(processes))} are missing")
+    return Table(path, target, error, sets, pin, processes)
 
 
-def write_table(path, sets, pin, target_deg, referral_error_steps, heading):
+def write_table(path, sets, pin, processes, target_deg, referral_error_steps, heading):
     """The table that read_table reads, under a comment heading that names its runs."""
     lines = [f"# {line}" if line else "#" for line in heading.splitlines()]
     lines += [
@@ -125,6 +145,9 @@ def write_table(path, sets, pin, target_deg, referral_error_steps, heading):
     for code in sorted(sets, key=step_of):
         lines += ["", "[[code]]", f"code = {code}", f"sink_ratio = {sink_ratio(code):g}"]
         lines += [f"{key} = {_toml_number(sets[code][key])}" for key in PARAMETER_KEYS]
+    for name in PROCESSES:
+        lines += ["", "[[process]]", f'name = "{name}"']
+        lines += [f"{key} = {_toml_number(processes[name][key])}" for key in PARAMETER_KEYS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -144,8 +167,11 @@ def _toml_number(value):
 
 
 # FAMILY
-# The typical die moved along its own trim: each coordinate of the model is joined from code to
-# code in the order of the sink current, and continued past the ends on the end segments.
+# The typical die moved along its own trim and toward the slow and fast process: each coordinate
+# of the model is joined from code to code in the order of the sink current and continued past the
+# ends on the end segments, and a process moves it by its own difference from the typical die at
+# code zero. A die in the family is its position (steps of the trim) and its process (1 at ss, -1
+# at ff).
 
 class Family:
     def __init__(self, table, pin_dc_ohm=None):
@@ -154,6 +180,10 @@ class Family:
         self.steps = np.array(steps, dtype=float)
         places = [coordinates(table.sets[CODES[step]]) for step in steps]
         self.places = {key: np.array([place[key] for place in places]) for key in COORDINATES}
+        typical = places[steps.index(0)]
+        self.process_moves = {
+            direction: {key: value - typical[key] for key, value in coordinates(table.processes[name]).items()}
+            for name, direction in PROCESSES.items()}
         pin = table.pin
         ohm = pin["pin_ohm"]
 
@@ -168,83 +198,129 @@ class Family:
 
     @property
     def reach(self):
-        return self.steps[0] - FAMILY_REACH, self.steps[-1] + FAMILY_REACH
+        """Bounds of position and process within which a reading is referred."""
+        return ((self.steps[0] - FAMILY_REACH, self.steps[-1] + FAMILY_REACH),
+                (-PROCESS_REACH, PROCESS_REACH))
 
-    def place(self, position):
+    def place(self, position, process=0.0):
         # A referred die may still be moved by any code.
         span = self.steps[-1] - self.steps[0]
-        low, high = self.reach[0] - span, self.reach[1] + span
-        if not low <= position <= high:
-            raise TrimError(f"family position {position:.3g} lies outside {low:g} to {high:g}")
+        (low, high), (slow, fast) = self.reach
+        if not low - span <= position <= high + span:
+            raise TrimError(f"family position {position:.3g} lies outside {low - span:g} to {high + span:g}")
+        if not slow <= process <= fast:
+            raise TrimError(f"family process {process:.3g} lies outside {slow:g} to {fast:g}")
         steps = self.steps
         index = int(np.clip(np.searchsorted(steps, position) - 1, 0, steps.size - 2))
         share = (position - steps[index]) / (steps[index + 1] - steps[index])
-        return {key: values[index] + share * (values[index + 1] - values[index])
+        move = self.process_moves[1 if process >= 0 else -1]
+        return {key: values[index] + share * (values[index + 1] - values[index]) + abs(process) * move[key]
                 for key, values in self.places.items()}
 
-    def loop(self, position, load_f):
-        parameters = dict(parameters_at(self.place(position)), **self.own, fit_load_f=1e-12)
+    def loop(self, position, load_f, process=0.0):
+        parameters = dict(parameters_at(self.place(position, process)), **self.own, fit_load_f=1e-12)
         return loop_from(at_load(parameters, load_f))
 
-    def margin(self, position, load_f=1e-12):
-        return self.loop(position, load_f).margin().pm_deg
+    def margin(self, position, process=0.0, load_f=1e-12):
+        return self.loop(position, load_f, process).margin().pm_deg
 
-    def overshoot(self, position, load_f):
-        return model_reading(self.loop(position, load_f)).overshoot
+    def reading(self, position, load_f, process=0.0):
+        return model_reading(self.loop(position, load_f, process))
+
+
+# READING
+# The tester keeps the overshoot and the 10 to 90% rise time of its averaged pin step. The rise
+# time places the crossover, which the process moves and the trim hardly does, so the pair of them
+# tells a slow die from a typical one with less sink current.
+
+@dataclass(frozen=True)
+class Reading:
+    overshoot: float
+    rise_s: float
+
+
+def rise_time(time, vtst, edge, initial, final):
+    """Time from 10 to 90% of the pin step after the edge, on straight lines between samples."""
+    time, vtst = np.asarray(time, dtype=float), np.asarray(vtst, dtype=float)
+    size = final - initial
+    if not (math.isfinite(size) and size != 0):
+        raise TrimError(f"the pin step of {size} V has no rise time")
+    after = time >= edge
+    if np.count_nonzero(after) < 2:
+        raise TrimError(f"the record holds no samples after the edge at {edge:.4g} s")
+    moment, level = time[after], (vtst[after] - initial) / size
+    crossings = []
+    for fraction in RISE_LEVELS:
+        index = np.flatnonzero(level >= fraction)
+        if index.size == 0 or index[0] == 0:
+            raise TrimError(f"the pin step does not cross {fraction:.0%} after the edge")
+        k = index[0]
+        crossings.append(moment[k - 1] + (fraction - level[k - 1]) * (moment[k] - moment[k - 1])
+                         / (level[k] - level[k - 1]))
+    return crossings[1] - crossings[0]
+
+
+def reading_of(time, vtst, vin, edge):
+    """The overshoot and rise time of one pin record, read as the screen post reads it."""
+    try:
+        pins = read_pins(time, vtst, vin, edge)
+    except ReadingError as error:
+        raise TrimError(str(error)) from error
+    return Reading(pins.overshoot, rise_time(time, vtst, edge, pins.initial, pins.final))
 
 
 def model_reading(loop):
-    """The reading that a tester takes of the model's screening step, as the screen post takes it."""
+    """The reading that a tester takes of the model's screening step."""
     edge = BEFORE_WINDOW + READING_SAMPLE_S * 10
     time, vtst, vin = pin_record(loop, -READING_STEP_V, edge, edge + SETTLE_WINDOW, READING_SAMPLE_S)
-    return read_pins(time, vtst, vin, edge)
+    return reading_of(time, vtst, vin, edge)
 
 
 # REFERRAL
 
 @dataclass(frozen=True)
 class Referral:
-    position: float        # along the family, in steps from code zero
+    position: float        # steps of the trim from code zero
+    process: float         # 1 at the slow process, -1 at the fast one
     margin_deg: float      # test-mode margin with 1 pF pins at code zero
-    beyond: str | None     # why the reading lies past the family's reach, if it does
+    beyond: str | None     # why the family gives the reading only at its edge, if so
 
 
-def refer(family, overshoot, load_f):
-    """The family member whose reading at this pin load has this overshoot, and its margin with a
-    1 pF pin. A reading past the family's reach is held at its end, with the reason, and one that
-    several members give fails, since the reading cannot tell them apart."""
-    if not (math.isfinite(overshoot) and 0 <= overshoot < 1):
-        raise TrimError(f"overshoot {overshoot} is outside 0 to 1")
-    low, high = family.reach
+def refer(family, reading, load_f):
+    """The family member whose reading at this pin load has this overshoot and rise time, and its
+    margin with a 1 pF pin. A reading that the family reaches only at its edge is held there, with
+    the reason."""
+    if not (math.isfinite(reading.overshoot) and 0 <= reading.overshoot < 1):
+        raise TrimError(f"overshoot {reading.overshoot} is outside 0 to 1")
+    if not (math.isfinite(reading.rise_s) and reading.rise_s > 0):
+        raise TrimError(f"rise time {reading.rise_s} s is not finite and positive")
+    (low, high), (slow, fast) = family.reach
 
-    def excess(position):
-        return family.overshoot(position, load_f) - overshoot
+    def residual(point):
+        model = family.reading(point[0], load_f, point[1])
+        return [(model.overshoot - reading.overshoot) / OVERSHOOT_SCALE,
+                (model.rise_s - reading.rise_s) / RISE_SCALE]
 
-    # More sink current moves p2 up, so the overshoot falls along the family, except where a slow
-    # pin path filters the step away.
-    grid = np.linspace(low, high, int(round((high - low) / SEARCH_STEP)) + 1)
-    values = [excess(position) for position in grid]
-    crossings = [index for index in range(grid.size - 1)
-                 if (values[index] > 0 >= values[index + 1]) or (values[index] < 0 <= values[index + 1])]
-    if values[0] == 0:
-        crossings.insert(0, -1)
-    if len(crossings) > 1:
-        raise TrimError(f"an overshoot of {overshoot:.4g} at {load_f * 1e12:g} pF is read at "
-                        f"{len(crossings)} places along the family")
-    if not crossings:
-        if values[0] < 0:
-            return Referral(low, family.margin(low), "the reading overshoots more than the family's weakest member")
-        return Referral(high, family.margin(high), "the reading overshoots less than the family's strongest member")
-    index = crossings[0]
-    if values[index + 1] == 0:
-        position = grid[index + 1]
-    else:
-        position = brentq(excess, grid[index], grid[index + 1], xtol=1e-4)
-    return Referral(position, family.margin(position), None)
+    grid = [(position, process)
+            for position in np.arange(low, high + GRID_STEP / 2, GRID_STEP)
+            for process in np.arange(slow, fast + GRID_PROCESS_STEP / 2, GRID_PROCESS_STEP)]
+    start = min(grid, key=lambda point: float(np.hypot(*residual(point))))
+    result = least_squares(residual, start, bounds=([low, slow], [high, fast]), x_scale=[1.0, 0.25],
+                           xtol=1e-8, max_nfev=200)
+    position, process = (float(value) for value in result.x)
+    beyond = None
+    if np.max(np.abs(result.fun)) > 1:
+        edges = [name for name, value, ends in (("position", position, (low, high)), ("process", process, (slow, fast)))
+                 if min(abs(value - end) for end in ends) < 1e-6]
+        if not edges:
+            raise TrimError(f"no member of the family reads an overshoot of {reading.overshoot:.4g} and a rise "
+                            f"time of {reading.rise_s * 1e9:.4g} ns at {load_f * 1e12:g} pF")
+        beyond = f"the reading lies past the family's {' and '.join(edges)}"
+    return Referral(position, process, family.margin(position, process), beyond)
 
 
 def choose(family, referral, limit_deg):
     """The code that brings the referred margin nearest the target above the limit, and the
     margins that the family gives the die at every code."""
-    margins = {code: family.margin(referral.position + step) for code, step in STEPS.items()}
+    margins = {code: family.margin(referral.position + step, referral.process) for code, step in STEPS.items()}
     return nearest(margins, family.table.target_deg, limit_deg), margins

@@ -10,10 +10,12 @@ from firmloop.trim import (
     TrimError,
     choose,
     code_at,
+    Reading,
     model_reading,
     nearest,
     read_table,
     refer,
+    rise_time,
     sink_ratio,
     step_of,
     write_table,
@@ -37,10 +39,21 @@ def sets(fp2_power=0.8):
     return result
 
 
+# The slow process crosses over lower with p2 a little lower, the fast one the other way.
+PROCESSES = {
+    "ss": dict(BASE, fp1_hz=BASE["fp1_hz"] * 0.8, fp2_hz=BASE["fp2_hz"] * 0.9),
+    "ff": dict(BASE, fp1_hz=BASE["fp1_hz"] * 1.25, fp2_hz=BASE["fp2_hz"] * 1.1),
+}
+
+
+def write(path, code_sets=None):
+    write_table(path, code_sets or sets(), PIN, PROCESSES, 60.0, 1, "made by the tests")
+
+
 @pytest.fixture
 def table(tmp_path):
     path = tmp_path / "trim_table.toml"
-    write_table(path, sets(), PIN, 60.0, 1, "made by the tests")
+    write(path)
     return read_table(path)
 
 
@@ -99,13 +112,14 @@ def test_table_reads_back_what_was_written(table):
     assert set(table.sets) == set(STEPS)
     assert table.sets[3]["fp2_hz"] == pytest.approx(sets()[3]["fp2_hz"], rel=1e-12)
     assert table.pin == pytest.approx(PIN)
+    assert table.processes["ss"]["fp1_hz"] == pytest.approx(PROCESSES["ss"]["fp1_hz"], rel=1e-12)
 
 
 def test_table_keeps_a_zero_at_infinity(tmp_path):
     moved = sets()
     moved[0]["fz_hz"] = math.inf
     path = tmp_path / "trim_table.toml"
-    write_table(path, moved, PIN, 60.0, 1, "zero at infinity")
+    write(path, moved)
     assert read_table(path).sets[0]["fz_hz"] == math.inf
 
 
@@ -119,11 +133,14 @@ def test_table_keeps_a_zero_at_infinity(tmp_path):
     lambda text: text.replace("fp2_hz", "fp2", 1),
     lambda text: text.replace("pin_ohm = ", "pin_ohm = -", 1),
     lambda text: text.split("[[code]]")[0],
+    lambda text: text.split("[[process]]")[0],
+    lambda text: text.replace('name = "ff"', 'name = "ss"'),
+    lambda text: text.replace('name = "ff"', 'name = "sf"'),
     lambda text: text + "[[code\n",
 ])
 def test_a_garbled_table_fails(tmp_path, change):
     path = tmp_path / "trim_table.toml"
-    write_table(path, sets(), PIN, 60.0, 1, "made by the tests")
+    write(path)
     path.write_text(change(path.read_text()))
     with pytest.raises(TrimError):
         read_table(path)
@@ -136,10 +153,12 @@ def test_a_missing_table_fails(tmp_path):
 
 # FAMILY
 
-def test_family_passes_through_every_code(table):
+def test_family_passes_through_every_code_and_both_processes(table):
     family = table.family()
     for code, step in STEPS.items():
         assert family.place(step) == pytest.approx(coordinates(table.sets[code]), rel=1e-12)
+    assert family.place(0.0, 1.0) == pytest.approx(coordinates(PROCESSES["ss"]), rel=1e-12)
+    assert family.place(0.0, -1.0) == pytest.approx(coordinates(PROCESSES["ff"]), rel=1e-12)
 
 
 def test_family_continues_past_the_ends_on_the_end_segments(table):
@@ -149,14 +168,23 @@ def test_family_continues_past_the_ends_on_the_end_segments(table):
     assert past["fp2_hz"] == pytest.approx(top["fp2_hz"] + 2 * (top["fp2_hz"] - below["fp2_hz"]), rel=1e-12)
     with pytest.raises(TrimError):
         family.place(3 + 4 + 7 + 0.5)
+    with pytest.raises(TrimError):
+        family.place(0.0, 2.5)
 
 
 def test_more_sink_current_gives_more_margin_and_less_overshoot(table):
     family = table.family()
     margins = [family.margin(step) for step in range(-4, 4)]
-    readings = [family.overshoot(step, 1e-12) for step in range(-4, 4)]
+    readings = [family.reading(step, 1e-12).overshoot for step in range(-4, 4)]
     assert margins == sorted(margins)
     assert readings == sorted(readings, reverse=True)
+
+
+def test_the_slow_process_rises_slower(table):
+    family = table.family()
+    rises = [family.reading(0.0, 1e-12, process).rise_s for process in (-1.0, 0.0, 1.0)]
+    assert rises == sorted(rises)
+    assert rises[2] / rises[0] > 1.2
 
 
 def test_a_longer_pin_path_at_dc_lengthens_the_modelled_path(table):
@@ -164,6 +192,25 @@ def test_a_longer_pin_path_at_dc_lengthens_the_modelled_path(table):
     assert table.family(pin_dc_ohm=500.0).own["pin_ohm"] == pytest.approx(2 * PIN["pin_ohm"])
     with pytest.raises(TrimError):
         table.family(pin_dc_ohm=0.0)
+
+
+# READING
+
+def test_rise_time_of_a_ramp():
+    # A 10 ns ramp from 0.2 V to 0.35 V after an edge at 20 ns takes 8 ns from 10 to 90%.
+    time = [0.0, 20e-9, 30e-9, 60e-9]
+    vtst = [0.2, 0.2, 0.35, 0.35]
+    assert rise_time(time, vtst, 20e-9, 0.2, 0.35) == pytest.approx(8e-9, rel=1e-9)
+    # a falling step reads the same
+    assert rise_time(time, [0.35, 0.35, 0.2, 0.2], 20e-9, 0.35, 0.2) == pytest.approx(8e-9, rel=1e-9)
+
+
+def test_rise_time_needs_a_step_that_crosses():
+    time = [0.0, 20e-9, 30e-9, 60e-9]
+    with pytest.raises(TrimError):
+        rise_time(time, [0.2, 0.2, 0.25, 0.25], 20e-9, 0.2, 0.35)
+    with pytest.raises(TrimError):
+        rise_time(time, [0.2] * 4, 20e-9, 0.2, 0.2)
 
 
 def test_model_reading_takes_the_overshoot_at_the_pins(table):
@@ -174,49 +221,44 @@ def test_model_reading_takes_the_overshoot_at_the_pins(table):
 # REFERRAL
 
 @pytest.mark.parametrize("load_pf", [1, 10, 20])
-def test_referral_finds_the_member_that_made_the_reading(table, load_pf):
+@pytest.mark.parametrize("position, process", [(-1.3, 0.0), (0.7, 0.6), (-2.0, -0.8)])
+def test_referral_finds_the_member_that_made_the_reading(table, load_pf, position, process):
     family = table.family()
-    reading = family.overshoot(-1.3, load_pf * 1e-12)
+    reading = family.reading(position, load_pf * 1e-12, process)
     referral = refer(family, reading, load_pf * 1e-12)
     assert referral.beyond is None
-    assert referral.position == pytest.approx(-1.3, abs=2e-3)
-    assert referral.margin_deg == pytest.approx(family.margin(-1.3), abs=0.01)
+    assert referral.position == pytest.approx(position, abs=0.02)
+    assert referral.process == pytest.approx(process, abs=0.01)
+    assert referral.margin_deg == pytest.approx(family.margin(position, process), abs=0.05)
 
 
 def test_referral_uses_the_die_own_pin_path(table):
     # The same reading at 10 pF from a die with a longer path is a different die.
     slow = table.family(pin_dc_ohm=325.0)
-    reading = slow.overshoot(1.0, 10e-12)
-    assert refer(slow, reading, 10e-12).position == pytest.approx(1.0, abs=2e-3)
-    assert abs(refer(table.family(), reading, 10e-12).position - 1.0) > 0.2
+    reading = slow.reading(1.0, 10e-12)
+    assert refer(slow, reading, 10e-12).position == pytest.approx(1.0, abs=0.02)
+    referral = refer(table.family(), reading, 10e-12)
+    assert abs(referral.position - 1.0) + abs(referral.process) > 0.1
 
 
-def test_a_reading_that_several_members_give_fails(table):
-    # A path twice as long puts a pole near the crossover at 20 pF, whose reading then falls and
-    # rises again along the family.
-    slow = table.family(pin_dc_ohm=500.0)
-    with pytest.raises(TrimError, match="places along the family"):
-        refer(slow, slow.overshoot(1.0, 20e-12), 20e-12)
-
-
-def test_a_reading_past_the_family_is_held_at_its_end_with_the_reason(table):
+def test_a_reading_past_the_family_is_held_at_its_edge_with_the_reason(table):
     family = table.family()
-    weak = refer(family, 0.6, 1e-12)
-    assert weak.position == family.reach[0] and "more" in weak.beyond
-    strong = refer(family, 0.0, 1e-12)
-    assert strong.position == family.reach[1] and "less" in strong.beyond
+    typical = family.reading(0.0, 1e-12)
+    referral = refer(family, Reading(0.6, typical.rise_s), 1e-12)
+    assert referral.beyond is not None and "past the family" in referral.beyond
 
 
-@pytest.mark.parametrize("overshoot", [-0.01, 1.0, math.nan])
-def test_a_reading_outside_zero_to_one_fails(table, overshoot):
+@pytest.mark.parametrize("overshoot, rise", [(-0.01, 5e-9), (1.0, 5e-9), (math.nan, 5e-9), (0.1, 0.0),
+                                             (0.1, math.inf)])
+def test_a_reading_outside_its_range_fails(table, overshoot, rise):
     with pytest.raises(TrimError):
-        refer(table.family(), overshoot, 1e-12)
+        refer(table.family(), Reading(overshoot, rise), 1e-12)
 
 
 def test_choice_brings_the_die_nearest_the_target(table):
     family = table.family()
-    referral = refer(family, family.overshoot(-3.0, 1e-12), 1e-12)
+    referral = refer(family, family.reading(-3.0, 1e-12, 0.5), 1e-12)
     code, margins = choose(family, referral, 51.0)
     assert set(margins) == set(STEPS)
     assert abs(margins[code] - 60.0) == min(abs(value - 60.0) for value in margins.values())
-    assert margins[code] == pytest.approx(family.margin(-3.0 + step_of(code)), abs=0.02)
+    assert margins[code] == pytest.approx(family.margin(-3.0 + step_of(code), 0.5), abs=0.05)
