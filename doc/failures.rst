@@ -542,3 +542,57 @@ and the rows ``screen_averages``, ``screen_averages_tester`` and ``screen_slope_
 count and the bound there. The least bound is then 5.38 sigmas (ss_hot's process, 125 C, 2 pF,
 ``signoff sim signoff/driver.toml noise_pins --samples 0 --at vdd=1.8 --at temp=-40,27,125 --at
 cpin=1p,2p,3p``).
+
+Model bench refuses the code that signoff passes
+------------------------------------------------
+
+``signoff sim signoff/driver.toml model --corner tt --samples 0 --schematic --at code=0`` exits 1
+with "trim code '0.0' is not one of 0 to 7", and so does every other code. signoff writes an
+``--at`` parameter as a decimal number (``SIGNOFF_CODE=0.0``, and ``.param code=0.0`` in the
+header), while the model bench takes only the strings 0 to 7. The bench was not changed here. The
+provisional trim table for the trim bench was made from a configuration in ``build/`` that
+includes ``signoff/driver.toml`` and adds one tt corner per code at 1.8 V and 27 C with the code
+written as a whole number among its params, which signoff passes as ``3``.
+
+Trim settling at the slow corners
+---------------------------------
+
+``trim_settle`` is missed at ss_hot and ss_cold (``signoff sim signoff/driver.toml trim --corner C
+--samples 0 --schematic`` with the provisional trim table). The settling at every code, from
+``signoff sim signoff/driver.toml settle --corner C --samples 0 --schematic --at
+code=0,1,2,3,4,5,6,7``, is:
+
+======= ===== ===== ===== ===== ===== ===== ===== =====
+Corner  4     5     6     7     0     1     2     3
+======= ===== ===== ===== ===== ===== ===== ===== =====
+ss_hot  48.65 44.83 35.22 35.52 36.28 36.22 36.06 35.68
+ss_cold 38.78 36.60 29.68 30.59 40.61 39.74 41.93 41.30
+======= ===== ===== ===== ===== ===== ===== ===== =====
+
+All figures are in ns against the 28 ns of the row. From code 6 up, the settling at ss_hot moves
+by about 1 ns, so the damping that the trim sets does not decide it there, and no code meets the
+row at either corner. The circuits were not changed for it.
+
+Trim codes apart with heavy tester pins
+---------------------------------------
+
+``trim_pins`` is missed at ss_hot, where the tester's readings with 1, 10 and 20 pF pins choose
+codes 0, 1 and 2 (two steps), and at ss_cold, where they choose 7, 0 and 2 (three steps), in the
+same runs. The referred place along the family falls by about 1.2 steps for each 10 pF at the ss
+process (1.82, 0.60 and -0.59 steps at ss_hot) and rises by about 0.6 at ff_cold. The model fitted
+to the ss process at the tester's condition (``signoff sim signoff/driver.toml model --corner
+ss_hot --samples 0 --schematic --at vdd=1.8 --at temp=27``) has a pin path of 256.4 Ohm against
+226.6 Ohm at tt, as the DC reading scales it (264.8 against 235.3 Ohm), and an output impedance of
+381.6 against 382.6 Ohm. The drift with the pin load therefore comes from the amplifier's own
+parameters, which the typical die's family does not follow. The referral belongs to
+``firmloop/trim.py`` and was not changed here, and the table was provisional.
+
+Trim guard outside the test-mode window
+---------------------------------------
+
+``trim_pm_test`` is missed at ss_hot (code 3, 65.5 deg), at ss_cold (codes 2 and 3, 65.2 and
+66.4 deg) and at ff_cold (code 1, 54.6 deg), in the same runs. Each of these codes is the code
+chosen with 20 pF pins or lies one step (the provisional table's referral error) from it. The
+guards about the codes chosen with 1 pF pins alone stay within 55 to 65 deg (56.1 to 62.7 deg at
+the three corners), so the miss follows from the spread of the chosen codes above. Nothing was
+changed for it.
