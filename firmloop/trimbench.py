@@ -10,9 +10,9 @@ from pathlib import Path
 from firmloop.errors import MeasurementError
 from firmloop.limits import read_limits
 from firmloop.modelbench import ROOT, BenchError, includes, simulate, spice_number
-from firmloop.post import Remark, build_parser, format_figure, read_screen
+from firmloop.post import Remark, build_parser, format_figure, read_screen, read_tran
 from firmloop.reading import decide
-from firmloop.trim import CODES, choose, read_table, refer, step_of
+from firmloop.trim import CODES, choose, read_table, reading_of, refer, step_of
 
 CONFIG = "signoff/driver.toml"
 TABLE_ENV = "TRIM_TABLE"
@@ -202,18 +202,22 @@ def tester(folder, table, screen):
             (f"tester_pm_overshoot_{name}_deg", taken.decision.pm_overshoot_deg),
         ]
         try:
-            referral = refer(family, taken.reading.overshoot, spice_number(cpin))
+            record = read_tran(place / "screen.dat", ["time", "vtst", "vin"])
+            features = reading_of(record["time"], record["vtst"], record["vin"], screen.post.edge)
+            referral = refer(family, features, spice_number(cpin))
             code, _ = choose(family, referral, limit_deg)
         except MeasurementError as error:
             remarks.append(f"no code from the reading with {cpin} pins: {error}")
             continue
         if referral.beyond:
-            remarks.append(f"with {cpin} pins {referral.beyond}, so it is held at the family's end")
+            remarks.append(f"with {cpin} pins {referral.beyond}, so it is held at the family's edge")
         codes[cpin] = code
         lines += [
+            (f"tester_rise_{name}_ns", features.rise_s * 1e9),
             (f"code_{name}", code),
             (f"referred_margin_{name}_deg", referral.margin_deg),
             (f"position_{name}_steps", referral.position),
+            (f"process_{name}", referral.process),
         ]
     return codes, lines, remarks
 

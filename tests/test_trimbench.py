@@ -32,7 +32,8 @@ def signoff_env(tmp_path, monkeypatch):
     table = tmp_path / "trim_table.toml"
     sets = {code: dict(BASE, fp2_hz=BASE["fp2_hz"] * (1 + 0.1 * step) ** 1.4)
             for code, step in STEPS.items()}
-    write_table(table, sets, PIN, 60.0, 1, "made by the tests")
+    processes = {"ss": dict(BASE, fp1_hz=BASE["fp1_hz"] * 0.8), "ff": dict(BASE, fp1_hz=BASE["fp1_hz"] * 1.25)}
+    write_table(table, sets, PIN, processes, 60.0, 1, "made by the tests")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
@@ -234,6 +235,8 @@ def test_bench_prints_the_codes_and_every_guarded_code(signoff_env, monkeypatch,
     for load in (1, 10, 20):
         assert len(values[f"referred_margin_{load}pf_deg"]) == 1
         assert len(values[f"position_{load}pf_steps"]) == 1
+        assert len(values[f"process_{load}pf"]) == 1
+        assert values[f"tester_rise_{load}pf_ns"][0] > 0
         assert values[f"tester_overshoot_{load}pf_pct"][0] > 0
 
     codes = guard(chosen, 1)
