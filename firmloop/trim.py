@@ -40,6 +40,7 @@ RISE_LEVELS = (0.1, 0.9)
 
 PARAMETER_KEYS = ("a0", "fp1_hz", "fp2_hz", "fz_hz", "b0", "req_ohm", "csum_f", "pin_gain")
 PATH_KEYS = ("pin_ohm", "pin_parasitic_f", "zout_ohm", "zout_hz", "dc_pin_ohm")
+CALIBRATION_KEYS = ("load_pf", "overshoot_offset", "rise_ratio")
 
 
 class TrimError(MeasurementError):
@@ -85,14 +86,29 @@ def nearest(margins_by_code, target_deg, limit_deg):
 @dataclass(frozen=True)
 class Table:
     """The typical die's test-mode loop at each code at the tester's condition with 1 pF pins, its
-    pin path and output impedance, the slow and fast process at code zero there, and what the
-    spread found of the referral."""
+    pin path and output impedance, the slow and fast process at code zero there, the typical die's
+    transistor readings against its model's by pin load, and what the spread found of the
+    referral."""
     path: Path
     target_deg: float
     referral_error_steps: int
     sets: dict       # code: the parameters of PARAMETER_KEYS
     pin: dict        # the values of PATH_KEYS
     processes: dict  # ss and ff at code zero: the parameters of PARAMETER_KEYS
+    calibration: tuple  # (load_pf, overshoot_offset, rise_ratio), rising in load
+
+    def calibrated(self, reading, load_f):
+        """A model reading as the transistors of the typical die read at this load: the overshoot
+        moved by their difference and the rise time scaled by their ratio, each taken on a straight
+        line between the calibrated loads."""
+        loads = [entry[0] for entry in self.calibration]
+        load_pf = load_f * 1e12
+        if not loads[0] * (1 - 1e-9) <= load_pf <= loads[-1] * (1 + 1e-9):
+            raise TrimError(f"{self.path}: a pin load of {load_pf:g} pF lies outside the calibrated "
+                            f"{loads[0]:g} to {loads[-1]:g} pF")
+        offset = float(np.interp(load_pf, loads, [entry[1] for entry in self.calibration]))
+        ratio = float(np.interp(load_pf, loads, [entry[2] for entry in self.calibration]))
+        return Reading(reading.overshoot + offset, reading.rise_s * ratio)
 
     def family(self, pin_dc_ohm=None):
         return Family(self, pin_dc_ohm)
@@ -131,11 +147,25 @@ def read_table(path):
         processes[name] = {key: _number(entry, key, path, allow_inf=key == "fz_hz") for key in PARAMETER_KEYS}
     if set(processes) != set(PROCESSES):
         raise TrimError(f"{path}: processes {sorted(set(PROCESSES) - set(processes))} are missing")
-    return Table(path, target, error, sets, pin, processes)
+    calibration = []
+    for entry in data.get("calibration", []):
+        if not isinstance(entry, dict):
+            raise TrimError(f"{path}: a [[calibration]] entry is not a table")
+        load, offset, ratio = (_number(entry, key, path) for key in CALIBRATION_KEYS)
+        if load <= 0 or ratio <= 0 or abs(offset) >= 1:
+            raise TrimError(f"{path}: calibration at {load:g} pF reads an offset of {offset:g} and a ratio "
+                            f"of {ratio:g}")
+        if calibration and load <= calibration[-1][0]:
+            raise TrimError(f"{path}: calibration loads must rise, and {load:g} pF does not")
+        calibration.append((load, offset, ratio))
+    if not calibration:
+        raise TrimError(f"{path}: no [[calibration]] entries")
+    return Table(path, target, error, sets, pin, processes, tuple(calibration))
 
 
-def write_table(path, sets, pin, processes, target_deg, referral_error_steps, heading):
-    """The table that read_table reads, under a comment heading that names its runs."""
+def write_table(path, sets, pin, processes, calibration, target_deg, referral_error_steps, heading):
+    """The table that read_table reads, under a comment heading that names its runs. calibration
+    holds (load_pf, overshoot_offset, rise_ratio) for each calibrated load."""
     lines = [f"# {line}" if line else "#" for line in heading.splitlines()]
     lines += [
         f"target_deg = {target_deg:g}",
@@ -148,6 +178,8 @@ def write_table(path, sets, pin, processes, target_deg, referral_error_steps, he
     for name in PROCESSES:
         lines += ["", "[[process]]", f'name = "{name}"']
         lines += [f"{key} = {_toml_number(processes[name][key])}" for key in PARAMETER_KEYS]
+    for entry in calibration:
+        lines += ["", "[[calibration]]", *[f"{key} = {_toml_number(value)}" for key, value in zip(CALIBRATION_KEYS, entry)]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -231,7 +263,10 @@ class Family:
 # READING
 # The tester keeps the overshoot and the 10 to 90% rise time of its averaged pin step. The rise
 # time places the crossover, which the process moves and the trim hardly does, so the pair of them
-# tells a slow die from a typical one with less sink current.
+# tells a slow die from a typical one with less sink current. The model's step rises about 5% faster
+# than the transistors' at every process and pin load, which alone moved a typical die's
+# referral by half to one process unit, so the model's readings are calibrated on the typical
+# die's transistors.
 
 @dataclass(frozen=True)
 class Reading:
@@ -287,8 +322,8 @@ class Referral:
 
 
 def refer(family, reading, load_f):
-    """The family member whose reading at this pin load has this overshoot and rise time, and its
-    margin with a 1 pF pin. A reading that the family reaches only at its edge is held there, with
+    """The family member whose calibrated reading at this pin load has this overshoot and rise
+    time, and its margin with a 1 pF pin. A reading that the family reaches only at its edge is held there, with
     the reason."""
     if not (math.isfinite(reading.overshoot) and 0 <= reading.overshoot < 1):
         raise TrimError(f"overshoot {reading.overshoot} is outside 0 to 1")
@@ -297,7 +332,7 @@ def refer(family, reading, load_f):
     (low, high), (slow, fast) = family.reach
 
     def residual(point):
-        model = family.reading(point[0], load_f, point[1])
+        model = family.table.calibrated(family.reading(point[0], load_f, point[1]), load_f)
         return [(model.overshoot - reading.overshoot) / OVERSHOOT_SCALE,
                 (model.rise_s - reading.rise_s) / RISE_SCALE]
 

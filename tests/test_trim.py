@@ -46,8 +46,12 @@ PROCESSES = {
 }
 
 
-def write(path, code_sets=None):
-    write_table(path, code_sets or sets(), PIN, PROCESSES, 60.0, 1, "made by the tests")
+# No correction at 1 pF, and one at 20 pF
+CALIBRATION = [(1.0, 0.0, 1.0), (20.0, 0.004, 1.05)]
+
+
+def write(path, code_sets=None, calibration=CALIBRATION):
+    write_table(path, code_sets or sets(), PIN, PROCESSES, calibration, 60.0, 1, "made by the tests")
 
 
 @pytest.fixture
@@ -136,6 +140,9 @@ def test_table_keeps_a_zero_at_infinity(tmp_path):
     lambda text: text.split("[[process]]")[0],
     lambda text: text.replace('name = "ff"', 'name = "ss"'),
     lambda text: text.replace('name = "ff"', 'name = "sf"'),
+    lambda text: text.split("[[calibration]]")[0],
+    lambda text: text.replace("load_pf = 20.0", "load_pf = 0.5"),
+    lambda text: text.replace("rise_ratio = 1.05", "rise_ratio = 0.0"),
     lambda text: text + "[[code\n",
 ])
 def test_a_garbled_table_fails(tmp_path, change):
@@ -149,6 +156,16 @@ def test_a_garbled_table_fails(tmp_path, change):
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(TrimError):
         read_table(tmp_path / "none.toml")
+
+
+def test_calibration_moves_a_reading_on_a_line_between_loads(table):
+    reading = Reading(0.1, 5e-9)
+    assert table.calibrated(reading, 1e-12) == Reading(0.1, 5e-9)
+    middle = table.calibrated(reading, 10.5e-12)
+    assert middle.overshoot == pytest.approx(0.102)
+    assert middle.rise_s == pytest.approx(5e-9 * 1.025)
+    with pytest.raises(TrimError):
+        table.calibrated(reading, 25e-12)
 
 
 # FAMILY
@@ -224,7 +241,7 @@ def test_model_reading_takes_the_overshoot_at_the_pins(table):
 @pytest.mark.parametrize("position, process", [(-1.3, 0.0), (0.7, 0.6), (-2.0, -0.8)])
 def test_referral_finds_the_member_that_made_the_reading(table, load_pf, position, process):
     family = table.family()
-    reading = family.reading(position, load_pf * 1e-12, process)
+    reading = table.calibrated(family.reading(position, load_pf * 1e-12, process), load_pf * 1e-12)
     referral = refer(family, reading, load_pf * 1e-12)
     assert referral.beyond is None
     assert referral.position == pytest.approx(position, abs=0.02)
@@ -235,7 +252,7 @@ def test_referral_finds_the_member_that_made_the_reading(table, load_pf, positio
 def test_referral_uses_the_die_own_pin_path(table):
     # The same reading at 10 pF from a die with a longer path is a different die.
     slow = table.family(pin_dc_ohm=325.0)
-    reading = slow.reading(1.0, 10e-12)
+    reading = table.calibrated(slow.reading(1.0, 10e-12), 10e-12)
     assert refer(slow, reading, 10e-12).position == pytest.approx(1.0, abs=0.02)
     referral = refer(table.family(), reading, 10e-12)
     assert abs(referral.position - 1.0) + abs(referral.process) > 0.1
@@ -257,7 +274,7 @@ def test_a_reading_outside_its_range_fails(table, overshoot, rise):
 
 def test_choice_brings_the_die_nearest_the_target(table):
     family = table.family()
-    referral = refer(family, family.reading(-3.0, 1e-12, 0.5), 1e-12)
+    referral = refer(family, table.calibrated(family.reading(-3.0, 1e-12, 0.5), 1e-12), 1e-12)
     code, margins = choose(family, referral, 51.0)
     assert set(margins) == set(STEPS)
     assert abs(margins[code] - 60.0) == min(abs(value - 60.0) for value in margins.values())

@@ -33,7 +33,7 @@ def signoff_env(tmp_path, monkeypatch):
     sets = {code: dict(BASE, fp2_hz=BASE["fp2_hz"] * (1 + 0.1 * step) ** 1.4)
             for code, step in STEPS.items()}
     processes = {"ss": dict(BASE, fp1_hz=BASE["fp1_hz"] * 0.8), "ff": dict(BASE, fp1_hz=BASE["fp1_hz"] * 1.25)}
-    write_table(table, sets, PIN, processes, 60.0, 1, "made by the tests")
+    write_table(table, sets, PIN, processes, [(1.0, 0.0, 1.0), (20.0, 0.0, 1.0)], 60.0, 1, "made by the tests")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
