@@ -576,23 +576,33 @@ row at either corner. The circuits were not changed for it.
 Trim codes apart with heavy tester pins
 ---------------------------------------
 
-``trim_pins`` is missed at ss_hot, where the tester's readings with 1, 10 and 20 pF pins choose
-codes 0, 1 and 2 (two steps), and at ss_cold, where they choose 7, 0 and 2 (three steps), in the
-same runs. The referred place along the family falls by about 1.2 steps for each 10 pF at the ss
-process (1.82, 0.60 and -0.59 steps at ss_hot) and rises by about 0.6 at ff_cold. The model fitted
-to the ss process at the tester's condition (``signoff sim signoff/driver.toml model --corner
-ss_hot --samples 0 --schematic --at vdd=1.8 --at temp=27``) has a pin path of 256.4 Ohm against
-226.6 Ohm at tt, as the DC reading scales it (264.8 against 235.3 Ohm), and an output impedance of
-381.6 against 382.6 Ohm. The drift with the pin load therefore comes from the amplifier's own
-parameters, which the typical die's family does not follow. The referral belongs to
-``firmloop/trim.py`` and was not changed here, and the table was provisional.
+``trim_pins`` was missed at ss_hot, where the tester's readings with 1, 10 and 20 pF pins chose
+codes 0, 1 and 2 (two steps), and at ss_cold, where they chose 7, 0 and 2 (three steps)
+(``signoff sim signoff/driver.toml trim --corner C --samples 0 --schematic`` with a provisional
+trim table). The referral then placed a reading along one family, the typical die moved along its
+own codes. Its place fell by about 1.2 steps for each 10 pF at the ss process (1.82, 0.60 and
+-0.59 steps at ss_hot) and rose by about 0.6 at ff_cold. The model fitted to the ss process at the
+tester's condition (``signoff sim signoff/driver.toml model --corner ss_hot --samples 0
+--schematic --at vdd=1.8 --at temp=27``) has a pin path of 256.4 Ohm against 226.6 Ohm at tt, as
+the DC reading scales it (264.8 against 235.3 Ohm), and an output impedance of 381.6 against
+382.6 Ohm. The drift with the pin load therefore came from the amplifier, whose crossover the
+process moves and the trim hardly does, so a slow die and a typical die with less sink current
+read the same overshoot at one load and different ones at another.
+
+The referral now places a reading in two dimensions, along the trim and between the typical
+process and the slow or fast one, from the overshoot and the 10 to 90% rise time of the pin step.
+The model's step rose 5.0 to 6.2% faster than the transistors' at every process and load, which
+alone placed the typical die 0.5 to 1.0 process units slow, so the table carries the typical die's
+transistor readings against its model's by load and the referral compares calibrated model
+readings. With a table calibrated on the tt run, the same runs chose one code with all three
+loads at every corner (2 at tt, 0 at ss_hot, 7 at ss_cold and 3 at ff_cold).
 
 Trim guard outside the test-mode window
 ---------------------------------------
 
-``trim_pm_test`` is missed at ss_hot (code 3, 65.5 deg), at ss_cold (codes 2 and 3, 65.2 and
+``trim_pm_test`` was missed at ss_hot (code 3, 65.5 deg), at ss_cold (codes 2 and 3, 65.2 and
 66.4 deg) and at ff_cold (code 1, 54.6 deg), in the same runs. Each of these codes is the code
 chosen with 20 pF pins or lies one step (the provisional table's referral error) from it. The
 guards about the codes chosen with 1 pF pins alone stay within 55 to 65 deg (56.1 to 62.7 deg at
-the three corners), so the miss follows from the spread of the chosen codes above. Nothing was
-changed for it.
+the three corners), so the miss followed from the spread of the chosen codes above. With the two-dimensional
+referral the guards lie within 56.1 to 62.7 deg at the four corners.
