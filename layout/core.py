@@ -168,20 +168,26 @@ def dummy(pen, x, y, kind, w, l, reach):
     pen.rect("li", min(x, reach), y + w + 0.16, max(x + width, reach), y + w + 0.5)
 
 
+def tap_strip(pen, x0, y0, x1, y1, kind):
+    """One strip of substrate (kind n) or n-well (kind p) tap, on li and met1, with its contacts
+    on the fixed grid and kept 0.2 um from its ends."""
+    pen.rect("tap", x0, y0, x1, y1)
+    implant = "psdm" if kind == "n" else "nsdm"
+    pen.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    pen.rect("li", x0, y0, x1, y1)
+    pen.rect("met1", x0, y0, x1, y1)
+    horizontal = x1 - x0 > y1 - y0
+    inset = (0.2, 0) if horizontal else (0, 0.2)
+    pen.grid_cuts("licon", x0 + inset[0], y0 + inset[1], x1 - inset[0], y1 - inset[1], 0.17, 0.34)
+    pen.grid_cuts("mcon", x0 + inset[0], y0 + inset[1], x1 - inset[0], y1 - inset[1], 0.17, 0.36)
+
+
 def tap_ring(pen, x0, y0, x1, y1, kind):
     """Substrate (kind n) or n-well (kind p) tap around a box, on li and met1."""
     t = TAP
     strips = ((x0 - t, y0 - t, x1 + t, y0), (x0 - t, y1, x1 + t, y1 + t), (x0 - t, y0, x0, y1), (x1, y0, x1 + t, y1))
-    implant = "psdm" if kind == "n" else "nsdm"
-    for bx0, by0, bx1, by1 in strips:
-        pen.rect("tap", bx0, by0, bx1, by1)
-        pen.rect(implant, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
-        pen.rect("li", bx0, by0, bx1, by1)
-        pen.rect("met1", bx0, by0, bx1, by1)
-        horizontal = bx1 - bx0 > by1 - by0
-        inset = (0.2, 0) if horizontal else (0, 0.2)
-        pen.grid_cuts("licon", bx0 + inset[0], by0 + inset[1], bx1 - inset[0], by1 - inset[1], 0.17, 0.34)
-        pen.grid_cuts("mcon", bx0 + inset[0], by0 + inset[1], bx1 - inset[0], by1 - inset[1], 0.17, 0.36)
+    for strip in strips:
+        tap_strip(pen, *strip, kind)
     if kind == "p":
         pen.rect("nwell", x0 - t - 0.18, y0 - t - 0.18, x1 + t + 0.18, y1 + t + 0.18)
     return db.DBox(x0 - t, y0 - t, x1 + t, y1 + t)
@@ -224,6 +230,141 @@ def rail(pen, rows, net, yc, width, x0=None, x1=None):
         for xc, strip_net in row["strips"]:
             if strip_net == net:
                 pen.cuts("via1", xc - 0.075, yc - width / 2 + 0.075, xc + 0.075, yc + width / 2 - 0.075, 0.15, 0.17)
+
+
+def sink_rows(pen, left, y, rows, straps, rail_from):
+    """Rows of 5 um fingers at L = 1 sharing one drain net and one source net, stacked in one
+    substrate tap ring whose left edge is at x = left, with a shorted dummy at each end of every row.
+    rows gives the gate net of every finger; a shorter row is centred. Each row's drains go to a met2
+    rail from x = rail_from, and each gate bar drops through a met3 jumper to its net's met2 line
+    over the row, which runs to x = straps[net]. Returns the ring, the rail heights and the line
+    heights by net."""
+    l = 1.0
+    pitch = l + SD
+    widest = max(len(gates) for gates in rows)
+    dummy_width = 2 * SD + l
+    inner_left = left + TAP
+    start = inner_left + TAP_SPACE + dummy_width + GAP
+    inner_right = start + widest * pitch + SD + GAP + dummy_width + TAP_SPACE
+    top = y + (len(rows) - 1) * ROW_PITCH + FINGER + BAR + 0.25
+    rails, lines = [], {}
+    for index, gates in enumerate(rows):
+        row_y = y + index * ROW_PITCH
+        x = start + (widest - len(gates)) * pitch / 2
+        sds = ["vss" if i % 2 == 0 else "out" for i in range(len(gates) + 1)]
+        row = mos_row(pen, x, row_y, "n", FINGER, l, [(net, 1) for net in gates], sds)
+        right = row["box"].right
+        dummy(pen, x - GAP - dummy_width, row_y, "n", FINGER, l, inner_left)
+        dummy(pen, right + GAP, row_y, "n", FINGER, l, inner_right)
+        pen.rect("nsdm", x - GAP - dummy_width - 0.125, row_y - 0.125, right + GAP + dummy_width + 0.125,
+                 row_y + FINGER + 0.125)
+        for xc, net in row["strips"]:
+            if net == "vss":
+                pen.rect("met1", xc - 0.13, row_y - TAP_SPACE, xc + 0.13, row_y)
+        rails.append(row_y + RAIL_OFFSET)
+        rail(pen, [row], "out", rails[-1], 1.0, x0=rail_from)
+
+        first = {}
+        for net, bar in row["bars"]:
+            bar_x, bar_y = centre(bar)
+            line_y = row_y + LINE_OFFSET[net]
+            strap(pen, bar_x, line_y, bar_y, vias=(line_y, bar_y))
+            first.setdefault(net, bar_x)
+        for net, x0 in first.items():
+            line_y = row_y + LINE_OFFSET[net]
+            line(pen, line_y, x0, straps[net])
+            lines.setdefault(net, []).append(line_y)
+
+        if index < len(rows) - 1:
+            strip_y = row_y + FINGER + BAR + 0.25
+            tap_strip(pen, inner_left, strip_y, inner_right, strip_y + TAP, "n")
+    ring = tap_ring(pen, inner_left, y - TAP_SPACE, inner_right, top, "n")
+    return ring, rails, lines
+
+
+def trim_bit(pen, x, y, bit):
+    """Gate drive of one unit with its lower left corner at (x, y): inverter, pull-down and
+    transmission gate at L = 0.15, NMOS below and PMOS above as in a standard cell, so that the
+    inverter and the pull-down share gate columns with a PMOS. The top bit swaps the gates of the
+    pull-down and the pass devices. The taps, implants and n-well are drawn with the row of cells.
+    Returns the trim contact, the gate's tap and the nbias taps."""
+    def box(layer, x0, y0, x1, y1):
+        pen.rect(layer, round(x + x0, 3), round(y + y0, 3), round(x + x1, 3), round(y + y1, 3))
+
+    def contacts(layer, xc, y0, y1):
+        pen.cuts(layer, round(x + xc - 0.085, 3), round(y + y0, 3), round(x + xc + 0.085, 3), round(y + y1, 3),
+                 0.17, 0.17)
+
+    # diffusions: inverter and pull-down NMOS on one, pass NMOS, inverter PMOS, pass PMOS
+    for x0, y0, x1, y1 in ((0, 0.63, 1.74, 1.05), (2.02, 0.63, 2.75, 1.63), (0, 2.24, 0.73, 3.08), (1.01, 2.24, 1.74, 3.24)):
+        box("diff", x0, y0, x1, y1)
+    for xc, y0, y1 in ((0.145, 0.63, 1.05), (0.87, 0.63, 1.05), (1.595, 0.63, 1.05), (2.165, 0.63, 1.63),
+                       (2.605, 0.63, 1.63), (0.145, 2.24, 3.08), (0.585, 2.24, 3.08), (1.155, 2.24, 3.24), (1.595, 2.24, 3.24)):
+        contacts("licon", xc, y0 + 0.12, y1 - 0.12)
+
+    # gate columns: inverter, pull-down with pass PMOS, pass NMOS; heads in the gap
+    box("poly", 0.29, 0.5, 0.44, 3.21)
+    box("poly", 0.29, 1.78, 0.75, 2.05)
+    box("poly", 1.3, 0.5, 1.45, 3.37)
+    box("poly", 1.0, 1.78, 1.45, 2.05)
+    box("poly", 2.31, 0.5, 2.46, 2.05)
+    box("poly", 1.87, 1.78, 2.46, 2.05)
+    box("npc", 0.4, 1.73, 2.22, 2.1)
+    heads = (0.585, 1.165, 2.035)
+    for xc in heads:
+        contacts("licon", xc, 1.83, 2.0)
+        contacts("mcon", xc, 1.83, 2.0)
+    box("li", 0.41, 1.83, 0.76, 2.0)
+    box("li", 1.0, 1.83, 1.34, 2.0)
+    box("li", 1.86, 1.83, 2.21, 2.0)
+
+    # local interconnect: inverter output, vss, unit gate, pass sources, vdd
+    box("li", 0.06, 0.63, 0.23, 3.08)
+    box("li", 0.785, 0, 0.955, 1.05)
+    box("li", 1.51, 0.63, 1.68, 3.24)
+    box("li", 1.51, 0.7, 2.25, 0.98)
+    box("li", 2.08, 0.63, 2.25, 1.63)
+    box("li", 2.52, 0.63, 2.69, 1.63)
+    box("li", 0.5, 2.24, 0.67, 3.87)
+    box("li", 1.07, 2.24, 1.24, 3.24)
+
+    # inverter output on met1 to the head of the pull-down column, or of the pass NMOS on the top bit
+    bar_head = heads[2] if bit == 2 else heads[1]
+    contacts("mcon", 0.145, 1.215, 1.385)
+    box("met1", 0, 1.155, bar_head + 0.115, 1.445)
+    box("met1", bar_head - 0.115, 1.155, bar_head + 0.115, 2.06)
+
+    # trim on met2 between its two heads
+    trim_heads = (heads[0], heads[1]) if bit == 2 else (heads[0], heads[2])
+    for xc in trim_heads:
+        box("met1", xc - 0.16, 1.755, xc + 0.16, 2.075)
+        box("via1", xc - 0.075, 1.84, xc + 0.075, 1.99)
+    box("met2", trim_heads[0] - 0.16, 1.73, trim_heads[1] + 0.16, 2.1)
+
+    # unit gate and pass sources up to met2 and met3
+    for xc, yc, high in ((1.595, 3.04, "met3"), (1.155, 2.49, "met2"), (2.605, 1.3, "met3")):
+        contacts("mcon", xc, yc - 0.085, yc + 0.085)
+        pen.via(round(x + xc, 3), round(y + yc, 3), "met1", high)
+    pen.wire("met2", round(x + 1.155, 3), round(y + 2.49, 3), round(x + 2.605, 3), round(y + 2.49, 3), 0.32)
+    pen.via(round(x + 2.605, 3), round(y + 2.49, 3), "met2", "met3")
+    return {"trim": (x + heads[0], y + 1.915), "gate": (x + 1.595, y + 3.04),
+            "nbias": (x + 2.605, (y + 1.3, y + 2.49))}
+
+
+def trim_switches(pen, x, y, tap_from, vdd_x):
+    """The three gate drives of one half side by side from (x, y) on a substrate tap that continues
+    a ring's top strip from x = tap_from, under an n-well tap strapped to vdd at x = vdd_x.
+    Returns the points of trim_bit for each bit."""
+    points = [trim_bit(pen, x + bit * TRIM_PITCH, y, bit) for bit in range(3)]
+    right = x + 2 * TRIM_PITCH + 2.75
+    tap_strip(pen, tap_from, y, right + 0.3, y + TAP, "n")
+    tap_strip(pen, x - 0.3, y + 3.58, right + 0.3, y + 3.58 + TAP, "p")
+    pen.rect("nsdm", x - 0.125, y + 0.505, right + 0.125, y + 1.755)
+    pen.rect("psdm", x - 0.125, y + 2.115, x + 2 * TRIM_PITCH + 1.865, y + 3.365)
+    pen.rect("nwell", x - 0.48, y + 2.0, right + 0.48, y + 4.05)
+    pen.rect("met1", right, y + 3.58, vdd_x, y + 3.58 + TAP)
+    pen.via(vdd_x, y + 3.58 + TAP / 2, "met1", "met3")
+    return points
 
 
 def res_unit(pen, x, y, w, l, horizontal=False):
@@ -276,7 +417,9 @@ LINE = 0.4            # met2 line width
 LOW_Y = 37.0
 SINK_X = -80.0
 TAIL2_X = -41.4       # ring edge of the CMFB tail; the groups to its right follow in order
-SENSE_LINE_Y = 48.5   # senp from the divider to the start-up gate
+SENSE_LINE_Y = 48.5   # senp to the start-up gate
+SENSE_TOP_Y = 57.8    # senp from the divider over the sink
+X_SENSE_DROP = -45.1
 BUS_Y = 34.0          # vss bus under the lower band
 # lower-band lines, each across its groups toward the centre
 SRC_Y, CMFB_Y, DRAIN_Y, KICK_Y, REF_DRAIN_Y = 39.0, 38.2, 41.0, 42.0, 44.0
@@ -284,7 +427,7 @@ SRC_Y, CMFB_Y, DRAIN_Y, KICK_Y, REF_DRAIN_Y = 39.0, 38.2, 41.0, 42.0, 44.0
 TAIL_Y = 51.0
 KICK_UP_Y = VDD_BOTTOM - TAP - BAR - 0.25 - 0.42
 PULL_X, PULL_Y = -16.9, 66.0
-MIM_X, MIM_Y, MIM_SIZE = -79.6, 52.5, 27.0
+MIM_X, MIM_Y, MIM_SIZE = -79.6, 59.6, 27.0
 RZ_X, RZ_Y = -47.0, 70.0
 # bottom band: divider units and their MIM units
 DIV_X, DIV_Y, DIV_PITCH, DIV_L = -66.2, 5.5, 0.95, 50.0
@@ -296,11 +439,27 @@ VOCM_Y, SENSE_CAP_Y, LIFT_Y = 21.0, 20.0, 19.0      # lines under the MIM row
 REF_GATE_Y, GATE_Y, DRAIN_CAP_Y = 30.8, 31.8, 32.8  # lines over it, 1.34 um or more from capm
 # vertical straps, left half
 X_OUT, X_SINK_TIE, X_BUS_TIE = -79.0, -77.0, -3.6
-X_DIV_DRAIN, X_DIV_SENSE, X_DIV_VOCM = -74.0, -73.0, -72.0
+X_DIV_DRAIN, X_DIV_SENSE, X_DIV_VOCM = -74.0, -78.0, -72.0
 X_DIV_LIFT, X_DIV_GATE, X_DIV_REF_GATE = -12.0, -11.0, -10.0
 X_KICK = -13.5
 X_TAIL_TIE, X_O1, X_KICK_GATE, X_TAIL, X_SP, X_NBIAS = -9.5, -8.6, -6.3, -4.8, -3.0, -1.2
 X_DRAIN = -2.1        # sense drains up to the diode on the left, reference drains on the right
+
+# OUTPUT SINK AND TRIM UNITS
+# Three rows of 5 um fingers from LOW_Y, the fixed part on nbias and the units on gate0 to gate2.
+# Every row reads the same from either end and the middle row holds the odd finger of unit 0 at its
+# centre, so each part is centred on the array.
+OUTER_HALF = ["nbias", "gate2", "nbias", "gate1", "gate2", "nbias", "gate0", "nbias", "gate2", "gate1", "nbias"]
+MIDDLE_HALF = ["nbias", "gate2", "nbias", "gate2", "nbias", "gate1", "nbias", "gate2", "nbias", "gate2"]
+SINK_ROWS = [OUTER_HALF + OUTER_HALF[::-1], MIDDLE_HALF + ["gate0"] + MIDDLE_HALF[::-1], OUTER_HALF + OUTER_HALF[::-1]]
+ROW_PITCH, FINGER, RAIL_OFFSET = 6.6, 5.0, 0.75
+LINE_OFFSET = {"gate0": 2.22, "gate1": 3.02, "nbias": 3.82, "gate2": 4.62}  # over each row's diffusion
+NBIAS_Y = LOW_Y + ROW_PITCH + LINE_OFFSET["nbias"]   # on the CMFB tail's bar, over the lower band
+X_UNIT = {"gate0": -48.6, "gate1": -47.8, "gate2": -47.0, "nbias": -46.2}  # straps beside the sink
+GATE_LINE_Y = {"gate0": 55.4, "gate1": 56.2, "gate2": 57.0}    # from the straps to the gate drives
+# gate drives on the CMFB tail's ring, trim lines across the core
+X_TRIM, TRIM_PITCH = -41.0, 3.2
+TRIM_Y = [52.3, 53.1, 53.9]
 
 
 def strap(pen, x, y0, y1, vias=()):
@@ -357,15 +516,15 @@ def output_half(pen, side):
     o1_y = o1_bar.center().y
     line(pen, o1_y, o1_bar.left, X_O1)
 
-    # output sink at the outer edge of the lower band
-    ring, rows = group_at(pen, SINK_X, LOW_Y, "n", 10, 1,
-                          [([("nbias", 1)] * 25, ["vss" if i % 2 == 0 else out for i in range(26)])], "vss")
-    rail(pen, rows, out, LOW_Y + 2.5, 1.5, x0=X_OUT - 0.6)
-    nbias_bar = rows[0]["bars"][0][1]
+    # output sink and trim units at the outer edge of the lower band
+    ring, rails, lines = sink_rows(pen, SINK_X, LOW_Y, SINK_ROWS, X_UNIT, X_OUT - 0.6)
     tie(pen, X_SINK_TIE, ring.bottom + TAP / 2)
     pen.via(X_SINK_TIE, BUS_Y, "met2", "met3")
-    strap(pen, X_OUT, LOW_Y + 2.5, drive_y + 3.0, vias=(LOW_Y + 2.5, drive_y + 3.0))
+    strap(pen, X_OUT, rails[0], drive_y + 3.0, vias=rails + [drive_y + 3.0])
     pen.text("met3", out, X_OUT, LOW_Y + 8)
+    for net, heights in lines.items():
+        ends = heights + ([GATE_LINE_Y[net]] if net in GATE_LINE_Y else [])
+        strap(pen, X_UNIT[net], min(ends), max(ends), vias=ends)
 
     # Cc with its bottom plate on the output strap, Rz between the top plate and o1
     top = mim(pen, MIM_X, MIM_Y, MIM_SIZE)
@@ -378,18 +537,32 @@ def output_half(pen, side):
 
     # CMFB tail
     src, gate, ref_gate = "src" + side, "gs" + side, "gr" + side
-    ring, tail_rows = group_at(pen, TAIL2_X, LOW_Y + 1, "n", 9, 1,
-                               [([("nbias", 1)] * 2, [src, "vss", src])], "vss")
-    bus_tie(pen, tail_rows[0]["strips"][1][0], ring.bottom + TAP / 2)
+    tail_ring, tail_rows = group_at(pen, TAIL2_X, LOW_Y + 1, "n", 9, 1,
+                                    [([("nbias", 1)] * 2, [src, "vss", src])], "vss")
+    bus_tie(pen, tail_rows[0]["strips"][1][0], tail_ring.bottom + TAP / 2)
 
     # reference diode, one finger on each half, its well on vdd through its own strap
-    ring, diode_rows = group_at(pen, ring.right + 1.2, LOW_Y + 6, "p", 2, 0.5,
+    ring, diode_rows = group_at(pen, tail_ring.right + 1.2, LOW_Y + 6, "p", 2, 0.5,
                                 [([("ref_gate", 1)], ["ref_drain", "vdd"])], "vdd")
     vdd_x = diode_rows[0]["strips"][1][0]
     pen.via(vdd_x, LOW_Y + 7.6, "met1", "met3")
     strap(pen, vdd_x, LOW_Y + 7.6, VDD_BOTTOM + 2, vias=(VDD_BOTTOM + 2,))
     diode_bar = diode_rows[0]["bars"][0][1]
     line(pen, diode_bar.center().y, diode_bar.left, 0)
+
+    # unit gate drives on the tail's ring, each trim line across the core and up to the top edge
+    drives = trim_switches(pen, X_TRIM, tail_ring.top - TAP, tail_ring.right, vdd_x)
+    for bit, point in enumerate(drives):
+        unit = "gate%d" % bit
+        trim_x, trim_y = point["trim"]
+        strap(pen, trim_x, trim_y, VDD_BOTTOM + 4 - STRAP / 2, vias=(trim_y, TRIM_Y[bit]))
+        line(pen, TRIM_Y[bit], trim_x, 0)
+        pen.text("met3", "trim%d" % bit, trim_x, VDD_BOTTOM + 3.6 - 2.2 * bit)   # staggered for the picture
+        gate_x, gate_y = point["gate"]
+        strap(pen, gate_x, gate_y, GATE_LINE_Y[unit], vias=(GATE_LINE_Y[unit],))
+        line(pen, GATE_LINE_Y[unit], X_UNIT[unit], gate_x)
+        nbias_x, taps = point["nbias"]
+        strap(pen, nbias_x, NBIAS_Y, max(taps), vias=(NBIAS_Y,))
 
     # sense pair against its reference, A BB A in finger pairs about shared drains, bars below
     s, r = (gate, -1), (ref_gate, -1)
@@ -410,8 +583,10 @@ def output_half(pen, side):
     ring, rows = group_at(pen, ring.right + 0.8, LOW_Y, "n", 6, 0.5, [([(sen, 1)], ["kick", "vss"])], "vss")
     x, y = centre(rows[0]["bars"][0][1])
     strap(pen, x, y, SENSE_LINE_Y, vias=(y, SENSE_LINE_Y))
-    line(pen, SENSE_LINE_Y, X_DIV_SENSE, x)
-    pen.text("met2", sen, -45.0, SENSE_LINE_Y)
+    line(pen, SENSE_LINE_Y, X_SENSE_DROP, x)
+    strap(pen, X_SENSE_DROP, SENSE_LINE_Y, SENSE_TOP_Y, vias=(SENSE_LINE_Y, SENSE_TOP_Y))
+    line(pen, SENSE_TOP_Y, X_DIV_SENSE, X_SENSE_DROP)
+    pen.text("met2", sen, -43.0, SENSE_LINE_Y)
     rail(pen, rows, "kick", KICK_Y, LINE, x0=X_KICK - 0.3, x1=0)
     bus_tie(pen, rows[0]["strips"][1][0], ring.bottom + TAP / 2)
 
@@ -423,11 +598,10 @@ def output_half(pen, side):
     bus_tie(pen, rows[0]["strips"][1][0], ring.bottom + TAP / 2)
     rail(pen, rows, lift_gate, CMFB_Y, LINE, x1=0 if side == "p" else X_NBIAS)
     x, y = centre(rows[0]["bars"][0][1])
-    nbias_y = nbias_bar.center().y
-    strap(pen, x, y, nbias_y, vias=(y, nbias_y))
+    strap(pen, x, y, NBIAS_Y, vias=(y, NBIAS_Y))
 
-    # nbias line over every mirror bar of the lower band
-    line(pen, nbias_y, nbias_bar.left, 0)
+    # nbias line from the sink over every mirror bar of the lower band
+    line(pen, NBIAS_Y, X_UNIT["nbias"], 0)
 
     # start-up pull-down on o1, in the middle band beside the pair
     ring, rows = group_at(pen, PULL_X, PULL_Y, "n", 0.42, 1, [([("kick", 1)], ["vss", o1])], "vss")
@@ -440,7 +614,7 @@ def output_half(pen, side):
     bus_tie(pen, X_TAIL_TIE, TAIL_Y - TAP_SPACE - TAP / 2)
     tail_bar_y = TAIL_Y + 10 + 0.42
     if side == "p":
-        strap(pen, X_NBIAS, nbias_y, tail_bar_y, vias=(nbias_y, tail_bar_y))
+        strap(pen, X_NBIAS, NBIAS_Y, tail_bar_y, vias=(NBIAS_Y, tail_bar_y))
     else:
         ref_gate_y = diode_bar.center().y
         strap(pen, X_NBIAS, LIFT_Y, ref_gate_y, vias=(LIFT_Y, CMFB_Y, ref_gate_y))
@@ -510,7 +684,7 @@ def dividers(pen, side, sen, gate, ref_gate, lift_drain, lift_gate):
     line(pen, VOCM_Y, X_DIV_VOCM, 0)
 
     # sensed output: sense 1, its plate, and up to the start-up gate
-    out(centre(units[1][0]), X_DIV_SENSE, SENSE_LINE_Y, vias=(SENSE_CAP_Y, SENSE_LINE_Y))
+    out(centre(units[1][0]), X_DIV_SENSE, SENSE_TOP_Y, vias=(SENSE_CAP_Y, SENSE_TOP_Y))
     line(pen, SENSE_CAP_Y, X_DIV_SENSE, bottom_tab(5, SENSE_CAP_Y))
 
     # gates: the sense and reference taps, the top plates, and the pair's gate bars
@@ -618,7 +792,7 @@ def core():
 
     # LABELS
     pen.text("met2", "vocm", 0, VOCM_Y)
-    pen.text("met2", "nbias", -30.0, LOW_Y + 10.42)
+    pen.text("met2", "nbias", -30.0, NBIAS_Y)
     return layout
 
 
