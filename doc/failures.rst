@@ -542,3 +542,30 @@ and the rows ``screen_averages``, ``screen_averages_tester`` and ``screen_slope_
 count and the bound there. The least bound is then 5.38 sigmas (ss_hot's process, 125 C, 2 pF,
 ``signoff sim signoff/driver.toml noise_pins --samples 0 --at vdd=1.8 --at temp=-40,27,125 --at
 cpin=1p,2p,3p``).
+
+Layout of the trim units
+------------------------
+
+These were met while the sinks were redrawn with their trim units and the gate drives, each found
+by ``signoff run`` with ``--only drc`` on a scratch configuration that held the drive cell alone, or
+by ``signoff run signoff/core.toml``:
+
+- The first drive cell put its gate heads 0.20 um from the PMOS diffusions, against Magic's
+  0.235 um for a poly contact to P diffusion (licon.9 with psdm.5a, 18 places). The PMOS row
+  now sits 0.04 um higher.
+- In the whole core the met2 pad of the via from the n-well tap to the vdd strap came 0.12 um from
+  the trim0 line (m2.2 in KLayout, met2.2 in Magic). The three trim lines moved up by 0.1 um.
+
+Code zero below the current of the old sink
+-------------------------------------------
+
+On the schematic at ff_cold the driver draws 0.627 mA and settles in 26.8 ns at code zero, against
+0.664 mA and 21.4 ns with the single sink of 25 fingers of 10 um (``signoff sim
+signoff/driver.toml settle --corner ff_cold --samples 0 --schematic`` on this design and on the
+one before the trim). The extracted core gives 0.637 mA and 28.2 ns, against 0.670 mA and
+22.3 ns before. A DC run of the two sinks alone with the settings that ``signoff`` gives ngspice
+(``ngbehavior=hsa``) shows the 50 fingers of 5 um carrying 4.8% to 7.4% less than the 25 fingers
+of 10 um at the same gate voltage, over 0.6 to 0.8 V at tt and at ff and -40 C, and 7.3% less at
+the ff_cold bias (0.675 V), so code zero is about 0.93 times the old sink there. Without ``hsa``
+the same run gives only 0.7% to 1.8%. The rows of these runs still hold (settling limit 80 ns).
+No change is made here, because the finger width belongs to the schematic.
