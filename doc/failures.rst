@@ -562,7 +562,7 @@ Trim settling at the slow corners
 ``signoff sim signoff/driver.toml settle --corner C --samples 0 --schematic --at
 code=0,1,2,3,4,5,6,7``, is:
 
-======= ===== ===== ===== ===== ===== ===== ===== =====
+
 Corner  4     5     6     7     0     1     2     3
 ======= ===== ===== ===== ===== ===== ===== ===== =====
 ss_hot  48.65 44.83 35.22 35.52 36.28 36.22 36.06 35.68
@@ -606,3 +606,30 @@ chosen with 20 pF pins or lies one step (the provisional table's referral error)
 guards about the codes chosen with 1 pF pins alone stay within 55 to 65 deg (56.1 to 62.7 deg at
 the three corners), so the miss followed from the spread of the chosen codes above. With the two-dimensional
 referral the guards lie within 56.1 to 62.7 deg at the four corners.
+=======
+Layout of the trim units
+------------------------
+
+These were met while the sinks were redrawn with their trim units and the gate drives, each found
+by ``signoff run`` with ``--only drc`` on a scratch configuration that held the drive cell alone, or
+by ``signoff run signoff/core.toml``:
+
+- The first drive cell put its gate heads 0.20 um from the PMOS diffusions, against Magic's
+  0.235 um for a poly contact to P diffusion (licon.9 with psdm.5a, 18 places). The PMOS row
+  now sits 0.04 um higher.
+- In the whole core the met2 pad of the via from the n-well tap to the vdd strap came 0.12 um from
+  the trim0 line (m2.2 in KLayout, met2.2 in Magic). The three trim lines moved up by 0.1 um.
+
+Code zero below the current of the old sink
+-------------------------------------------
+
+On the schematic at ff_cold the driver draws 0.627 mA and settles in 26.8 ns at code zero, against
+0.664 mA and 21.4 ns with the single sink of 25 fingers of 10 um (``signoff sim
+signoff/driver.toml settle --corner ff_cold --samples 0 --schematic`` on this design and on the
+one before the trim). The extracted core gives 0.637 mA and 28.2 ns, against 0.670 mA and
+22.3 ns before. A DC run of the two sinks alone with the settings that ``signoff`` gives ngspice
+(``ngbehavior=hsa``) shows the 50 fingers of 5 um carrying 4.8% to 7.4% less than the 25 fingers
+of 10 um at the same gate voltage, over 0.6 to 0.8 V at tt and at ff and -40 C, and 7.3% less at
+the ff_cold bias (0.675 V), so code zero is about 0.93 times the old sink there. Without ``hsa``
+the same run gives only 0.7% to 1.8%. The rows of these runs still hold (settling limit 80 ns).
+No change is made here, because the finger width belongs to the schematic.
