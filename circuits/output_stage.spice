@@ -6,15 +6,15 @@ xdrive out in vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.35 nf=25 ad=37.7 as=37.7
 * SINK AND TRIM UNITS
 * The sink current places p2 and so the damping of the loop, while the input pair and Cc set the
 * crossover. At 500 uA the test-mode margin was 73 to 79 deg and the screening step did not
-* overshoot enough to read. The trim code moves the current from 0.6 to 1.3 times 250 uA in steps
-* of 0.1, about 1.4 to 2.9 deg of test-mode margin each: at 1.3 times the typical die reaches
-* 60 deg and the fast one 55 deg. Every part is made of 5 um fingers at L = 1, so the ratios hold
-* by finger count, and at code zero the fixed part and the top unit are the 250 um (12.5 reference
-* units) of the untrimmed sink.
-xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3   $ 0.6, the least, at code 4
-xunit0 out gate0 vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74   $ 0.1
-xunit1 out gate1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48   $ 0.2
-xunit2 out gate2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4   $ 0.4, on at code zero
+* overshoot enough to read. The trim code moves the current from 0.68 to 1.24 times 250 uA in
+* steps of 0.08, about 1.2 to 2.5 deg of test-mode margin each. Every part is made of the 10 um
+* fingers at L = 1 of the reference diode, so the ratios hold by finger count, and at code zero the
+* fixed part and the top unit are the 25 fingers (12.5 reference units) of the untrimmed sink.
+* Fingers of 5 um, which steps of 0.1 would need, carried 4.8 to 7.4% less current at the same gate.
+xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=170 l=1 nf=17 ad=26.1 as=26.1 pd=185.2 ps=185.2   $ 0.68, the least, at code 4
+xunit0 out gate0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   $ 0.08
+xunit1 out gate1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 0.16
+xunit2 out gate2 vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ 0.32, on at code zero
 
 * UNIT GATE SWITCHES
 * Each unit's gate is switched between nbias and vss, so that no switch sits in the output's

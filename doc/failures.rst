@@ -606,7 +606,7 @@ chosen with 20 pF pins or lies one step (the provisional table's referral error)
 guards about the codes chosen with 1 pF pins alone stay within 55 to 65 deg (56.1 to 62.7 deg at
 the three corners), so the miss followed from the spread of the chosen codes above. With the two-dimensional
 referral the guards lie within 56.1 to 62.7 deg at the four corners.
-=======
+
 Layout of the trim units
 ------------------------
 
@@ -633,3 +633,8 @@ of 10 um at the same gate voltage, over 0.6 to 0.8 V at tt and at ff and -40 C, 
 the ff_cold bias (0.675 V), so code zero is about 0.93 times the old sink there. Without ``hsa``
 the same run gives only 0.7% to 1.8%. The rows of these runs still hold (settling limit 80 ns).
 No change is made here, because the finger width belongs to the schematic.
+
+The sink is now drawn in the 10 um fingers of the reference diode and of the old sink: a fixed
+part of 17 fingers (0.68 times) and units of 2, 4 and 8 fingers (0.08, 0.16 and 0.32 times), so
+code zero is again the old sink's 25 fingers and carries its current at every corner, and the
+trim moves in steps of 0.08 instead of 0.1, since 0.1 needs whole fingers of 5 um.
