@@ -638,3 +638,18 @@ The sink is now drawn in the 10 um fingers of the reference diode and of the old
 part of 17 fingers (0.68 times) and units of 2, 4 and 8 fingers (0.08, 0.16 and 0.32 times), so
 code zero is again the old sink's 25 fingers and carries its current at every corner, and the
 trim moves in steps of 0.08 instead of 0.1, since 0.1 needs whole fingers of 5 um.
+
+Cc too close to the sink of 10 um fingers
+-----------------------------------------
+
+The sink redrawn as two rows of 10 um fingers (16 and 15, 31 in all) stands 3.4 um taller than the
+three rows of 5 um fingers, and its upper gate jumpers on met3 end at y = 59.27 um. With Cc moved
+up by 0.4 um only, ``signoff run signoff/core.toml`` failed DRC with capm.2b_a in KLayout (30
+places, 1.2 um from the bottom plate to other met3) and capm.11 in Magic (248 places, 1.34 um from
+capm to unrelated met3), along the lower edge of both Cc. Cc now starts at y = 60.7 um, 1.1 um
+above its place over the old sink, and the same run passes. The core stays 160.36 by 104.0 um.
+
+With the sink in the reference diode's 10 um fingers, the extracted core at code zero again
+carries the old sink's current. At ff_cold the driver draws 0.670 mA and settles in 22.33 ns
+(``signoff sim signoff/driver.toml settle --corner ff_cold --samples 0``), against 0.637 mA and
+28.2 ns with the 5 um fingers and 0.670 mA and 22.3 ns with the single sink of 25 fingers.

@@ -233,12 +233,12 @@ def rail(pen, rows, net, yc, width, x0=None, x1=None):
 
 
 def sink_rows(pen, left, y, rows, straps, rail_from):
-    """Rows of 5 um fingers at L = 1 sharing one drain net and one source net, stacked in one
-    substrate tap ring whose left edge is at x = left, with a shorted dummy at each end of every row.
-    rows gives the gate net of every finger; a shorter row is centred. Each row's drains go to a met2
-    rail from x = rail_from, and each gate bar drops through a met3 jumper to its net's met2 line
-    over the row, which runs to x = straps[net]. Returns the ring, the rail heights and the line
-    heights by net."""
+    """Rows of fingers FINGER wide at L = 1 sharing one drain net and one source net, stacked in
+    one substrate tap ring whose left edge is at x = left, with a shorted dummy at each end of every
+    row. rows gives the gate net of every finger; a shorter row is centred. Each row's drains go to
+    a met2 rail from x = rail_from, and each gate bar drops through a met3 jumper to its net's met2
+    line over the row, which runs to x = straps[net]. Returns the ring, the rail heights and the
+    line heights by net."""
     l = 1.0
     pitch = l + SD
     widest = max(len(gates) for gates in rows)
@@ -427,7 +427,7 @@ SRC_Y, CMFB_Y, DRAIN_Y, KICK_Y, REF_DRAIN_Y = 39.0, 38.2, 41.0, 42.0, 44.0
 TAIL_Y = 51.0
 KICK_UP_Y = VDD_BOTTOM - TAP - BAR - 0.25 - 0.42
 PULL_X, PULL_Y = -16.9, 66.0
-MIM_X, MIM_Y, MIM_SIZE = -79.6, 59.6, 27.0
+MIM_X, MIM_Y, MIM_SIZE = -79.6, 60.7, 27.0   # capm 1.34 um above the sink's upper gate jumpers
 RZ_X, RZ_Y = -47.0, 70.0
 # bottom band: divider units and their MIM units
 DIV_X, DIV_Y, DIV_PITCH, DIV_L = -66.2, 5.5, 0.95, 50.0
@@ -446,15 +446,17 @@ X_TAIL_TIE, X_O1, X_KICK_GATE, X_TAIL, X_SP, X_NBIAS = -9.5, -8.6, -6.3, -4.8, -
 X_DRAIN = -2.1        # sense drains up to the diode on the left, reference drains on the right
 
 # OUTPUT SINK AND TRIM UNITS
-# Three rows of 5 um fingers from LOW_Y, the fixed part on nbias and the units on gate0 to gate2.
-# Every row reads the same from either end and the middle row holds the odd finger of unit 0 at its
-# centre, so each part is centred on the array.
-OUTER_HALF = ["nbias", "gate2", "nbias", "gate1", "gate2", "nbias", "gate0", "nbias", "gate2", "gate1", "nbias"]
-MIDDLE_HALF = ["nbias", "gate2", "nbias", "gate2", "nbias", "gate1", "nbias", "gate2", "nbias", "gate2"]
-SINK_ROWS = [OUTER_HALF + OUTER_HALF[::-1], MIDDLE_HALF + ["gate0"] + MIDDLE_HALF[::-1], OUTER_HALF + OUTER_HALF[::-1]]
-ROW_PITCH, FINGER, RAIL_OFFSET = 6.6, 5.0, 0.75
+# Rows of 16 and 15 fingers of 10 um from LOW_Y, the fixed part's 17 on nbias and the units' 2, 4 and
+# 8 on gate0 to gate2, each unit split evenly between the rows. The upper row reads the same from
+# either end about unit 0's finger at its centre. The lower row does too but for its centre pair,
+# where unit 0's other finger and the fixed part's odd one stand, since an even row can hold no
+# single finger at its centre.
+SINK_HALF = ["nbias", "gate2", "nbias", "gate1", "nbias", "gate2", "nbias"]
+SINK_ROWS = [SINK_HALF + ["gate0", "nbias"] + SINK_HALF[::-1], SINK_HALF + ["gate0"] + SINK_HALF[::-1]]
+FINGER, RAIL_OFFSET = 10.0, 0.75
+ROW_PITCH = FINGER + BAR + 0.25 + TAP + TAP_SPACE
 LINE_OFFSET = {"gate0": 2.22, "gate1": 3.02, "nbias": 3.82, "gate2": 4.62}  # over each row's diffusion
-NBIAS_Y = LOW_Y + ROW_PITCH + LINE_OFFSET["nbias"]   # on the CMFB tail's bar, over the lower band
+NBIAS_Y = LOW_Y + 10.42   # on the CMFB tail's bar, over the lower band
 X_UNIT = {"gate0": -48.6, "gate1": -47.8, "gate2": -47.0, "nbias": -46.2}  # straps beside the sink
 GATE_LINE_Y = {"gate0": 55.4, "gate1": 56.2, "gate2": 57.0}    # from the straps to the gate drives
 # gate drives on the CMFB tail's ring, trim lines across the core
@@ -523,7 +525,7 @@ def output_half(pen, side):
     strap(pen, X_OUT, rails[0], drive_y + 3.0, vias=rails + [drive_y + 3.0])
     pen.text("met3", out, X_OUT, LOW_Y + 8)
     for net, heights in lines.items():
-        ends = heights + ([GATE_LINE_Y[net]] if net in GATE_LINE_Y else [])
+        ends = heights + [GATE_LINE_Y.get(net, NBIAS_Y)]
         strap(pen, X_UNIT[net], min(ends), max(ends), vias=ends)
 
     # Cc with its bottom plate on the output strap, Rz between the top plate and o1
