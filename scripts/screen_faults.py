@@ -64,7 +64,7 @@ CASES = [
     Case("gain_p_gate", "tests/defects/gain_p_gate.patch", "loop", "one",
          "p gain-switch NMOS gated by test_b"),
     Case("sink_weak", "tests/defects/sink_weak.patch", "loop", "both",
-         "output sinks of 15 fingers instead of 25"),
+         "output sinks of 6 um fingers instead of 10 um"),
     Case("rz_shorted", "tests/defects/rz_shorted.patch", "loop", "both",
          "Rz shorted by a met1 strap"),
 ]
