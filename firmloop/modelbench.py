@@ -38,8 +38,6 @@ MODES = {"normal": 0, "test": 1}
 # load between checks the model where it interpolates. pin_loads.json keeps the sets of a few
 # loads, and the figures name fewer.
 PIN_LOAD_ENV = "SIGNOFF_CPIN"
-TRIM_CODE_ENV = "SIGNOFF_CODE"
-TRIM_CODES = [str(code) for code in range(8)]
 HEAVY_PIN = "20p"
 CHECK_PIN = "10p"
 PIN_LOADS_PF = (1, 2, 5, 10, 15, 20)
@@ -48,12 +46,26 @@ SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
                 "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 
+# TRIM CODES
+# The decks run at the run's own code, and test mode once more at each of the other seven with the
+# run's pin load, each code in its own folder. trim_codes.json names the folder of every code.
+TRIM_CODE_ENV = "SIGNOFF_CODE"
+TRIM_CODES = tuple(range(8))
+CODE_FOLDERS = "trim_codes.json"
+
 # The fixture's source resistance, in series with each input resistor.
 SOURCE_OHM = 50.0
 
 # A 10 mV difference across one input resistor, the rest of the network held at the source
 # common mode.
 DIVIDER_VOLTS = 0.01
+
+# OPERATING POINT
+# A failed operating point falls back on a transient, which can leave slow nodes unsettled: the
+# open-loop deck at code 5 on the ss process at 1.8 V and 27 C crossed over at half the frequency
+# of its Tian run that way (make spread --schematic). Such a deck is run again with the next of
+# these aids, and fails when none of them finds the operating point.
+OPERATING_POINT_AIDS = ("", ".options noopiter", ".options rshunt=1e10")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -101,23 +113,40 @@ def pin_load():
     return text, value
 
 
-def fixture(cpin):
+def trim_code(text):
+    if str(text).strip() not in [str(code) for code in TRIM_CODES]:
+        raise BenchError(f"trim code {text!r} is not one of 0 to 7")
+    return int(str(text).strip())
+
+
+def own_code():
+    """The run's own trim code, or the fixture's where the run sets none."""
+    text = os.environ.get(TRIM_CODE_ENV)
+    if not text:
+        fixture = (ROOT / "benches" / "fixture.spice").read_text()
+        match = re.search(r"^\.param\b.*\bcode\s*=\s*(\S+)", fixture, re.MULTILINE)
+        if not match:
+            raise BenchError("benches/fixture.spice sets no code")
+        text = match.group(1)
+    return trim_code(text)
+
+
+def fixture(cpin, code=None):
     # The fixture sets its own cpin and trim code, so the run's own follow it.
     lines = [f".include {ROOT}/benches/fixture.spice", f".param cpin={cpin}"]
-    code = os.environ.get(TRIM_CODE_ENV)
-    if code:
-        if code.strip() not in TRIM_CODES:
-            raise BenchError(f"trim code {code!r} is not one of 0 to 7")
-        lines.append(f".param code={code.strip()}")
+    if code is None:
+        code = os.environ.get(TRIM_CODE_ENV)
+    if code is not None and str(code).strip():
+        lines.append(f".param code={trim_code(code)}")
     return lines
 
 
-def open_deck(mode, cpin="1p"):
+def open_deck(mode, cpin="1p", code=None):
     return "\n".join([
         f"open-loop response of the driver in {mode} mode, broken at the amplifier inputs",
         *includes(),
         f".include {ROOT}/benches/driver_open.spice",
-        *fixture(cpin),
+        *fixture(cpin, code),
         f".param mode={MODES[mode]} ramp=0",
         "",
         "xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 gp gn sp sn driver_open",
@@ -131,12 +160,12 @@ def open_deck(mode, cpin="1p"):
     ])
 
 
-def tian_deck(mode, cpin="1p"):
+def tian_deck(mode, cpin="1p", code=None):
     return "\n".join([
         f"loop gain of the differential loop in {mode} mode",
         *includes(),
         f".include {ROOT}/benches/driver_cut.spice",
-        *fixture(cpin),
+        *fixture(cpin, code),
         f".param mode={MODES[mode]} ramp=0",
         "",
         "xdut vdd 0 ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 dp dn driver_cut",
@@ -176,7 +205,18 @@ def divider_deck():
 def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
+    if not text.endswith("\n.end\n"):
+        raise BenchError(f"{name}.sp does not end in .end")
+    for aid in OPERATING_POINT_AIDS:
+        deck = text if not aid else text.removesuffix(".end\n") + f"{aid}\n.end\n"
+        if run_deck(folder, name, deck):
+            return
+    raise BenchError(f"{folder / name}.log: the operating point failed and fell back on a transient with every aid")
+
+
+def run_deck(folder, name, deck):
+    """One ngspice run of a deck; False where its operating point came from a transient."""
+    (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(
         ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
         cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
@@ -188,6 +228,7 @@ def simulate(folder, name, text):
     for line in log.splitlines():
         if line.lower().startswith("error"):
             raise BenchError(f"{folder / name}.log: {line.strip()}")
+    return not any("transient op started" in line.lower() for line in log.splitlines())
 
 
 def input_resistance(folder):
@@ -223,10 +264,10 @@ class Fit:
     margin: object
 
 
-def run(folder, mode, cpin):
-    simulate(folder, "open", open_deck(mode, cpin))
+def run(folder, mode, cpin, code=None):
+    simulate(folder, "open", open_deck(mode, cpin, code))
     check_operating_point(folder / "op.dat")
-    simulate(folder, "tian", tian_deck(mode, cpin))
+    simulate(folder, "tian", tian_deck(mode, cpin, code))
     check_operating_point(folder / "op.dat")
     return read_runs(folder, mode)
 
@@ -327,6 +368,51 @@ def measure(folder, mode, rin, cpin):
             "overshoot_pin_{}_pct": loop.overshoot(at_pins=True) * 100,
         })
     return figures, runs, fitted
+
+
+# TRIM CODES
+
+def fit_code(folder, rin, cpin, code):
+    """Test mode at another trim code: its fit in parameters.json, the model's and Tian's margins."""
+    runs = run(folder, "test", cpin, code)
+    fitted = fit(runs.freq, runs.opened, runs.ratio, rin, runs.pin_ratio)
+    parameters = parameters_of(fitted, runs.transistors.pm_deg)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    return fitted.margin.pm_deg, runs.transistors.pm_deg
+
+
+def trim_codes(folder, rin, cpin, own, own_margins):
+    """The model's and Tian's test-mode margins at every code, the run's own given."""
+    folders = {own: "test"}
+    margins = {own: own_margins}
+    for code in TRIM_CODES:
+        if code != own:
+            folders[code] = f"test_code{code}"
+            margins[code] = fit_code(folder / folders[code], rin, cpin, code)
+    record = {"own": own, "folders": {str(code): folders[code] for code in TRIM_CODES}}
+    (folder / CODE_FOLDERS).write_text(json.dumps(record, indent=1) + "\n")
+
+    errors = {code: abs(model - tian) for code, (model, tian) in margins.items()}
+    figures = [("pm_error_trim_deg", max(errors.values()))]
+    for code in TRIM_CODES:
+        model, tian = margins[code]
+        figures += [(f"pm_model_test_code{code}_deg", model), (f"pm_tian_test_code{code}_deg", tian),
+                    (f"pm_error_test_code{code}_deg", errors[code])]
+    return figures
+
+
+def read_code_sets(folder):
+    """Every code's test-mode parameters as the bench left them in its run folder."""
+    folder = Path(folder)
+    try:
+        record = json.loads((folder / CODE_FOLDERS).read_text())
+        sets = {int(code): json.loads((folder / name / "parameters.json").read_text())
+                for code, name in record["folders"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"{folder}: no fit at every trim code ({error})") from error
+    if sorted(sets) != list(TRIM_CODES):
+        raise BenchError(f"{folder}: codes {sorted(sets)} are not 0 to 7")
+    return sets
 
 
 # PIN LOADS
@@ -490,23 +576,34 @@ def moves(sets, reference):
             for condition, moved in sets.items()}
 
 
-def referred_margin(place, weights, moves_by_anchor):
-    """Least margin over the conditions of a die that takes the weighted mean of its anchors' moves.
+def moved_place(place, weights, move_by_anchor):
+    """A die's coordinates moved by the mean of its anchors' moves, weighted by its own weights.
 
-    moves_by_anchor maps each anchor to its moves by condition. One set of weights carries every
-    coordinate, so a die never takes one parameter's move from one anchor and the next one's from
-    another. Returns the least margin and its condition.
+    One set of weights carries every coordinate, so a die never takes one parameter's move from
+    one anchor and the next one's from another.
     """
     total = sum(weights.values())
     if not weights or not math.isclose(total, 1.0, rel_tol=1e-9) or min(weights.values()) < 0:
         raise ModelError(f"anchor weights must be non-negative and sum to one, not {total}")
+    return {key: value + sum(weight * move_by_anchor[anchor][key] for anchor, weight in weights.items())
+            for key, value in place.items()}
+
+
+def condition_margins(place, weights, moves_by_anchor):
+    """The margin at each condition of a die that takes its anchors' moves; moves_by_anchor maps
+    each anchor to its moves by condition."""
     conditions = next(iter(moves_by_anchor.values()))
     margins = {}
     for condition in conditions:
-        moved = {key: value + sum(weight * moves_by_anchor[anchor][condition][key]
-                                  for anchor, weight in weights.items())
-                 for key, value in place.items()}
+        moved = moved_place(place, weights, {anchor: by_condition[condition]
+                                             for anchor, by_condition in moves_by_anchor.items()})
         margins[condition] = loop_from(parameters_at(moved)).margin().pm_deg
+    return margins
+
+
+def referred_margin(place, weights, moves_by_anchor):
+    """Least margin over the conditions of a die that takes its anchors' moves, and its condition."""
+    margins = condition_margins(place, weights, moves_by_anchor)
     worst = min(margins, key=margins.get)
     return margins[worst], worst
 
@@ -522,16 +619,21 @@ def figures(folder):
     for mode, (result, _, _) in results.items():
         lines += [(name.format(mode), value) for name, value in result.items()]
     lines.append(("rin_ohm", rin))
-    _, light, _ = results["test"]
+    test, light, _ = results["test"]
 
-    # A die far from the design, as a planted fault makes, can leave the heavy pin load beyond
-    # the model's reach while its own loads still fit. The heavy-load figures are then left out
-    # with the reason, so their rows fail and the rows at the run's load keep their figures.
+    # A die far from the design, as a planted fault makes, can leave another code or the heavy pin
+    # load beyond the model's reach while its own code and load still fit. Those figures are then
+    # left out with the reason, so their rows fail and the rows at the run's settings keep theirs.
+    remarks = []
+    try:
+        lines += trim_codes(folder, rin, cpin, own_code(), (test["pm_model_{}_deg"], test["pm_tian_{}_deg"]))
+    except ModelError as error:
+        remarks.append(f"no fit at every trim code: {error}")
     try:
         lines += pin_loads(folder / "test_heavy", rin, light, cpin_f)
     except ModelError as error:
-        return lines, [f"no fit over the pin loads: {error}"]
-    return lines, []
+        remarks.append(f"no fit over the pin loads: {error}")
+    return lines, remarks
 
 
 def main():

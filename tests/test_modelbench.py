@@ -13,6 +13,7 @@ from firmloop.errors import MeasurementError
 from firmloop.loopgain import margin
 from firmloop.model import Amplifier, Feedback, ModelError, OutputImpedance, PinPath
 from firmloop.modelbench import BenchError
+from firmloop.trim import STEPS
 
 WRITE_WRDATA = runpy.run_path(
     str(Path(__file__).resolve().parent / "cases" / "make_cases.py")
@@ -74,6 +75,39 @@ def test_decks_set_the_pin_load_after_the_fixture(signoff_env, deck):
     lines = deck("test", "10p").splitlines()
     fixture = next(k for k, line in enumerate(lines) if line.endswith("benches/fixture.spice"))
     assert lines[fixture + 1] == ".param cpin=10p"
+
+
+@pytest.mark.parametrize("deck", [modelbench.open_deck, modelbench.tian_deck])
+def test_decks_set_the_trim_code_after_the_pin_load(signoff_env, deck):
+    lines = deck("test", "1p", 5).splitlines()
+    fixture = next(k for k, line in enumerate(lines) if line.endswith("benches/fixture.spice"))
+    assert lines[fixture + 1:fixture + 3] == [".param cpin=1p", ".param code=5"]
+
+
+def test_decks_take_the_run_code_unless_told_another(signoff_env, monkeypatch):
+    monkeypatch.setenv(modelbench.TRIM_CODE_ENV, " 3")
+    assert ".param code=3" in modelbench.open_deck("test").splitlines()
+    lines = modelbench.tian_deck("test", "1p", 6).splitlines()
+    assert ".param code=6" in lines and ".param code=3" not in lines
+
+
+def test_decks_without_a_code_keep_the_fixture_code(signoff_env, monkeypatch):
+    monkeypatch.delenv(modelbench.TRIM_CODE_ENV, raising=False)
+    assert not any(line.startswith(".param code") for line in modelbench.open_deck("test").splitlines())
+    assert modelbench.own_code() == 0
+    monkeypatch.setenv(modelbench.TRIM_CODE_ENV, "7")
+    assert modelbench.own_code() == 7
+
+
+@pytest.mark.parametrize("code", ["8", "-1", "1.5", "x"])
+def test_a_code_outside_the_register_fails_the_deck(signoff_env, monkeypatch, code):
+    with pytest.raises(BenchError, match="trim code"):
+        modelbench.open_deck("test", "1p", code)
+    monkeypatch.setenv(modelbench.TRIM_CODE_ENV, code)
+    with pytest.raises(BenchError, match="trim code"):
+        modelbench.tian_deck("test")
+    with pytest.raises(BenchError, match="trim code"):
+        modelbench.own_code()
 
 
 # PIN LOAD
@@ -182,10 +216,13 @@ def test_missing_data_makes_the_command_exit_nonzero(signoff_env, monkeypatch, c
 
 def light_figures(monkeypatch):
     monkeypatch.setattr(modelbench, "input_resistance", lambda folder: 5050.0)
-    monkeypatch.setattr(
-        modelbench, "measure",
-        lambda folder, mode, rin, cpin: ({"pm_error_{}_deg": 0.5 if mode == "test" else 0.8}, None, None),
-    )
+
+    def measured(folder, mode, rin, cpin):
+        error = 0.5 if mode == "test" else 0.8
+        return {"pm_error_{}_deg": error, "pm_model_{}_deg": 60.0, "pm_tian_{}_deg": 60.0 - error}, None, None
+
+    monkeypatch.setattr(modelbench, "measure", measured)
+    monkeypatch.setattr(modelbench, "fit_code", lambda folder, rin, cpin, code: (50.0 + code, 49.0 + code))
 
 
 def test_heavy_load_beyond_the_model_leaves_only_its_figures_out(signoff_env, monkeypatch, capsys):
@@ -197,9 +234,41 @@ def test_heavy_load_beyond_the_model_leaves_only_its_figures_out(signoff_env, mo
     monkeypatch.setattr(modelbench, "pin_loads", refused)
     assert modelbench.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:3] == ["pm_error_deg = 0.8", "pm_error_normal_deg = 0.8", "pm_error_test_deg = 0.5"]
+    assert lines[0] == "pm_error_deg = 0.8"
+    assert {"pm_error_normal_deg = 0.8", "pm_error_test_deg = 0.5", "pm_error_trim_deg = 1"} <= set(lines)
     assert not any("10pf" in line for line in lines)
     assert lines[-1] == "no fit over the pin loads: amplifier fit is off by 0.91 dB"
+
+
+def test_a_code_beyond_the_model_leaves_only_the_code_figures_out(signoff_env, monkeypatch, capsys):
+    light_figures(monkeypatch)
+    monkeypatch.setattr(modelbench, "pin_loads", lambda *args: [("pin_ohm", 230.0)])
+
+    def refused(folder, rin, cpin, code):
+        if code == 4:
+            raise modelbench.ModelError("amplifier fit is off by 2.5 deg")
+        return 55.0, 54.5
+
+    monkeypatch.setattr(modelbench, "fit_code", refused)
+    assert modelbench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "pm_error_test_deg = 0.5" in lines and "pin_ohm = 230" in lines
+    assert not any("code" in line or "trim" in line for line in lines[:-1])
+    assert lines[-1] == "no fit at every trim code: amplifier fit is off by 2.5 deg"
+
+
+def test_a_code_simulation_failure_fails_the_bench(signoff_env, monkeypatch, capsys):
+    light_figures(monkeypatch)
+    monkeypatch.setattr(modelbench, "pin_loads", lambda *args: [])
+
+    def crashed(*args):
+        raise BenchError("ngspice tian.sp exited 1")
+
+    monkeypatch.setattr(modelbench, "fit_code", crashed)
+    assert modelbench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "exited 1" in captured.err
 
 
 def test_heavy_load_simulation_failure_fails_the_bench(signoff_env, monkeypatch, capsys):
@@ -278,6 +347,95 @@ def write_runs(folder, runs):
     WRITE_WRDATA(folder / "tian_v.dat", ["frequency", "vx", "ix", "vfb", "vpin"],
                  [runs.freq, vx, vx, runs.ratio * vx, runs.pin_ratio * vx])
     WRITE_WRDATA(folder / "tian_i.dat", ["frequency", "vx", "ix"], [runs.freq, ix, ix])
+
+
+# TRIM CODES
+
+def code_runs(code, load_f=1e-12):
+    """Test-mode runs whose output stage moves p2 and the zero with the code's sink current."""
+    ratio = 1 + 0.1 * STEPS[code]
+    freq = np.logspace(1, 10, 361)
+    amplifier = Amplifier(2000, 50e3, 110e6 * ratio**0.8, 950e6 * ratio**0.5)
+    opened = amplifier.response(freq) / (1 + OUTPUT.response(freq) * PATH.admittance(freq, load_f))
+    feedback = FEEDBACK.response(freq)
+    return modelbench.Runs(freq, opened, feedback, PATH.filter(load_f).response(freq),
+                           margin(freq, opened * feedback))
+
+
+def bench_with_codes(signoff_env, monkeypatch, own=None):
+    if own is None:
+        monkeypatch.delenv(modelbench.TRIM_CODE_ENV, raising=False)
+    else:
+        monkeypatch.setenv(modelbench.TRIM_CODE_ENV, str(own))
+    calls = []
+
+    def run(folder, mode, cpin, code=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        calls.append((folder.name, cpin, code))
+        code = own or 0 if code is None else code
+        return code_runs(code, modelbench.spice_number(cpin))
+
+    monkeypatch.setattr(modelbench, "input_resistance", lambda folder: RIN)
+    monkeypatch.setattr(modelbench, "run", run)
+    monkeypatch.setattr(modelbench, "run_tian", lambda folder, mode, cpin: code_runs(own or 0, 10e-12))
+    folder = signoff_env / "run"
+    lines, remarks = modelbench.figures(folder)
+    return dict(lines), remarks, folder, calls
+
+
+def test_every_code_is_fitted_in_a_folder_of_its_own(signoff_env, monkeypatch):
+    figures, remarks, folder, calls = bench_with_codes(signoff_env, monkeypatch)
+    assert remarks == []
+    code_calls = sorted(code for name, cpin, code in calls if code is not None)
+    assert code_calls == [1, 2, 3, 4, 5, 6, 7]
+    assert all(cpin == "1p" for name, cpin, code in calls if code is not None)
+    sets = modelbench.read_code_sets(folder)
+    assert sorted(sets) == list(range(8))
+    assert sets[0] == json.loads((folder / "test" / "parameters.json").read_text())
+    assert sets[3]["fp2_hz"] > sets[0]["fp2_hz"] > sets[4]["fp2_hz"]
+    for code in range(8):
+        model = modelbench.loop_from(sets[code]).margin().pm_deg
+        assert figures[f"pm_model_test_code{code}_deg"] == pytest.approx(model, abs=1e-9)
+        assert figures[f"pm_tian_test_code{code}_deg"] == pytest.approx(code_runs(code).transistors.pm_deg)
+        assert figures[f"pm_error_test_code{code}_deg"] == pytest.approx(
+            abs(figures[f"pm_model_test_code{code}_deg"] - figures[f"pm_tian_test_code{code}_deg"]))
+
+
+def test_trim_error_is_the_worst_code_and_the_margin_rises_with_the_sink(signoff_env, monkeypatch):
+    figures, _, _, _ = bench_with_codes(signoff_env, monkeypatch)
+    errors = [figures[f"pm_error_test_code{code}_deg"] for code in range(8)]
+    assert figures["pm_error_trim_deg"] == max(errors)
+    assert figures["pm_error_trim_deg"] < 0.2
+    assert figures["pm_model_test_code0_deg"] == figures["pm_model_test_deg"]
+    margins = [figures[f"pm_model_test_code{code}_deg"] for code in (4, 5, 6, 7, 0, 1, 2, 3)]
+    assert margins == sorted(margins)
+
+
+def test_the_run_code_keeps_the_test_folder(signoff_env, monkeypatch):
+    figures, _, folder, calls = bench_with_codes(signoff_env, monkeypatch, own=5)
+    assert sorted(code for name, cpin, code in calls if code is not None) == [0, 1, 2, 3, 4, 6, 7]
+    assert json.loads((folder / modelbench.CODE_FOLDERS).read_text())["folders"]["5"] == "test"
+    assert not (folder / "test_code5").exists()
+    assert figures["pm_model_test_code5_deg"] == figures["pm_model_test_deg"]
+
+
+def test_code_sets_need_every_code(signoff_env, monkeypatch):
+    _, _, folder, _ = bench_with_codes(signoff_env, monkeypatch)
+    record = json.loads((folder / modelbench.CODE_FOLDERS).read_text())
+    del record["folders"]["6"]
+    (folder / modelbench.CODE_FOLDERS).write_text(json.dumps(record))
+    with pytest.raises(BenchError, match="not 0 to 7"):
+        modelbench.read_code_sets(folder)
+    (folder / "test_code6" / "parameters.json").unlink()
+    record["folders"]["6"] = "test_code6"
+    (folder / modelbench.CODE_FOLDERS).write_text(json.dumps(record))
+    with pytest.raises(BenchError, match="no fit at every trim code"):
+        modelbench.read_code_sets(folder)
+
+
+def test_code_sets_without_the_record_fail(tmp_path):
+    with pytest.raises(BenchError, match="no fit at every trim code"):
+        modelbench.read_code_sets(tmp_path)
 
 
 def test_pin_loads_read_again_from_the_run_folder(tmp_path):
@@ -375,3 +533,47 @@ def test_referred_margin_refuses_weights_that_are_no_mean(weights):
                "slow": modelbench.moves({"cold": slower(0.7)}, BASE_SET)}
     with pytest.raises(ModelError, match="weights"):
         modelbench.referred_margin(modelbench.coordinates(BASE_SET), weights, anchors)
+
+
+def test_condition_margins_give_every_condition_and_the_least_is_the_referred_one():
+    anchors = {"fast": modelbench.moves({"hot": slower(0.8), "cold": slower(1.3)}, BASE_SET)}
+    place = modelbench.coordinates(BASE_SET)
+    margins = modelbench.condition_margins(place, {"fast": 1.0}, anchors)
+    assert margins == pytest.approx({"hot": margin_of(slower(0.8)), "cold": margin_of(slower(1.3))}, abs=1e-9)
+    assert modelbench.referred_margin(place, {"fast": 1.0}, anchors) == (min(margins.values()), "cold")
+
+
+def test_moved_place_takes_the_weighted_mean_of_the_moves():
+    place = modelbench.coordinates(BASE_SET)
+    up = {key: 0.0 for key in place} | {"fp2_hz": 0.2}
+    down = {key: 0.0 for key in place} | {"fp2_hz": -0.1, "b0": 0.001}
+    moved = modelbench.moved_place(place, {"up": 0.25, "down": 0.75}, {"up": up, "down": down})
+    assert moved["fp2_hz"] == pytest.approx(place["fp2_hz"] + 0.25 * 0.2 - 0.75 * 0.1)
+    assert moved["b0"] == pytest.approx(place["b0"] + 0.00075)
+    with pytest.raises(ModelError, match="weights"):
+        modelbench.moved_place(place, {"up": 0.5}, {"up": up})
+
+
+def test_an_operating_point_taken_from_a_transient_is_run_again_with_an_aid(signoff_env, monkeypatch):
+    # The fake fails its operating point unless the deck holds the second aid.
+    aid = modelbench.OPERATING_POINT_AIDS[1]
+    fake_ngspice(signoff_env, monkeypatch,
+                 f'if grep -q "^{aid}$" "$2"; then echo done > "$4"; '
+                 'else printf "Note: Transient op started\\n" > "$4"; fi\nexit 0\n')
+    folder = signoff_env / "run" / "x"
+    modelbench.simulate(folder, "open", "title\n.end\n")
+    assert (folder / "open.sp").read_text() == f"title\n{aid}\n.end\n"
+
+
+def test_an_operating_point_that_every_aid_leaves_to_a_transient_fails_the_bench(signoff_env, monkeypatch):
+    fake_ngspice(signoff_env, monkeypatch, 'printf "Warning: source stepping failed\\nNote: Transient op started\\n'
+                 'Note: Transient op finished successfully\\n" > "$4"\nexit 0\n')
+    with pytest.raises(BenchError, match="fell back on a transient with every aid"):
+        modelbench.simulate(signoff_env / "run" / "x", "open", "title\n.end\n")
+
+
+def test_a_deck_that_converges_is_run_once_as_written(signoff_env, monkeypatch):
+    fake_ngspice(signoff_env, monkeypatch, 'echo done > "$4"\nexit 0\n')
+    folder = signoff_env / "run" / "x"
+    modelbench.simulate(folder, "open", "title\n.end\n")
+    assert (folder / "open.sp").read_text() == "title\n.end\n"
