@@ -71,10 +71,12 @@ crossings: $(VENV)/installed layout
 mismatch: $(VENV)/installed layout
 	$(PYTHON) scripts/mismatch.py
 
-# the loop model, screen, noise and pin-path benches at the tester's condition and the model at the
-# operating conditions, the sweep across the process spread and past it, the screening limits by pin
-# load and the settling records, outside CI, into runs/spread.md, runs/spread.csv and
-# runs/screen_limits.toml (about 11 minutes on two cores)
+# the loop model at every trim code, screen, noise and pin-path benches at the tester's condition and
+# the model at the operating conditions, the sweep across the process spread and past it at every
+# code, the screening limits by pin load, the trim table with the referral's error over the spread and
+# the settling records, outside CI, into runs/spread.md, runs/spread.csv, runs/screen_limits.toml and
+# runs/trim_table.toml (15 minutes on two cores for scripts/spread.py --schematic, which runs every
+# bench on the schematics)
 spread: $(VENV)/installed layout
 	$(PYTHON) scripts/spread.py
 

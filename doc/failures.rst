@@ -542,3 +542,67 @@ and the rows ``screen_averages``, ``screen_averages_tester`` and ``screen_slope_
 count and the bound there. The least bound is then 5.38 sigmas (ss_hot's process, 125 C, 2 pF,
 ``signoff sim signoff/driver.toml noise_pins --samples 0 --at vdd=1.8 --at temp=-40,27,125 --at
 cpin=1p,2p,3p``).
+
+Model fit at one trim code from a transient operating point
+-----------------------------------------------------------
+
+The first spread run with the model bench fitting every trim code (``python3 scripts/spread.py
+--schematic``) read ``model_pm_trim`` as 14.5 deg on the ss process at 1.8 V and 27 C. At code 5
+the model gave 68.2 deg against Tian's 53.7 deg, while every other code agreed within 0.9 deg. The
+open-loop deck's second operating point, the one that its ``ac`` analysis takes, failed gmin and
+source stepping and fell back on a transient, so the open-loop response crossed over at 16.3 MHz
+against 36.3 MHz in the Tian run. A shunt of 1 TOhm on every node (``.options rshunt=1e12``)
+cured that deck but sent three others of the same run into a transient operating point. The model
+bench now reads each ngspice log, runs a deck whose operating point came from a transient again
+with ``.options noopiter`` and then with ``.options rshunt=1e10``, and fails when neither finds
+the operating point. In the next full run the code 5 deck alone needed it and took ``noopiter``,
+and ``model_pm_trim`` read 0.97 deg at worst over the spread's 24 model runs (ss process at 1.62 V
+and -40 C).
+
+Screening limit past the second-order relation
+----------------------------------------------
+
+In the same first run the 14.5 deg model error entered the model's term of every band, and the
+10 to 20 pF limit came to 103.2 deg. The relation from margin to overshoot holds under 90 deg
+only, so the script stopped. Any limit at or above 76.35 deg (a step with no overshoot) passes no
+reading, so the script now takes the overshoot limit of such a band as zero. The limit table's
+reader takes limits under 90 deg, so a band whose guard puts its limit at 90 deg or more is
+written at 89.9 deg with a comment that gives the guard's own limit. Both fail every reading.
+
+Trim referral off by up to seven steps
+--------------------------------------
+
+The referral over the spread on the schematic (``python3 scripts/spread.py --schematic``, the
+table from the tt process at 1.8 V and 27 C) places the chosen code up to 7 steps from the best
+one at 1, 10 and 20 pF, and the codes chosen with 1, 10 and 20 pF differ by more than one step
+for 136 of the 205 dies. Two causes were found by referring the same modelled dies again outside
+the script:
+
+- At 1 pF the referred margin lies within 0.4 deg of the die's own for the 186 dies inside the
+  family's reach (19 read past its strongest member), yet 61 dies take a code one or two steps
+  below the best. A die with a high
+  margin is placed on the family beyond code 3, where the family runs on at the slope of its last
+  segment (about 1.4 deg a step), while the die's own margin moves by 2 to 3 deg a step near
+  60 deg. Adding the family's moves from code zero to the referred margin, in place of the
+  family's members at the moved place, takes 174 of the 205 dies to the best code and none
+  further than one step from it.
+- At 10 and 20 pF the referred margin itself is off by -8.3 to +12.1 and -19.0 to +19.2 deg.
+  Giving the family the die's own pin path, C0 and output impedance leaves the scatter at 20 pF
+  where it was (7.8 deg rms), so the heavy pin's reading does not tell the loop's parameters
+  apart across the spread. The corner dies alone already show it: tt at -40 C takes code 4 at
+  20 pF against its best code 2.
+
+``firmloop.trim`` is not changed here, and that run wrote ``referral_error_steps = 7`` into its
+table.
+
+The ff process at code zero under the limits of every code
+----------------------------------------------------------
+
+Set over the dies at every code, the screening limits of the same run on the schematic are 53.6,
+52.9, 55.5, 66.8 and 89.7 deg for the bands from 1 to 20 pF, against 51.7, 50.6, 52.4, 63.9 and
+85.8 deg from the same runs with every die at code zero alone. The worst reading errors come from
+dies past the spread at codes away from zero. The ff process read on the transistors at code zero
+then fails at 2 and 3 pF at every temperature (51.3 to 52.0 deg mapped at 2 pF), where at code
+zero alone it failed at 3 pF and at 2 pF below 125 C. A die is screened at the code that the trim
+chose for it, which moves the ff process up by two or three steps, but the screen bench at the
+chosen code is not run here.

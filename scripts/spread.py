@@ -20,18 +20,19 @@ sys.path.insert(0, str(ROOT))
 from firmloop.datafile import read_wrdata  # noqa: E402
 from firmloop.errors import MeasurementError  # noqa: E402
 from firmloop.loopgain import tian_margin  # noqa: E402
-from firmloop.model import pin_record  # noqa: E402
 from firmloop.modelbench import (  # noqa: E402
     COORDINATES,
     PinLoads,
     at_load,
+    condition_margins,
     coordinates,
     loop_from,
+    moved_place,
     moves,
     parameters_at,
-    referred_margin,
+    read_code_sets,
 )
-from firmloop.limits import Band, Limits  # noqa: E402
+from firmloop.limits import NO_OVERSHOOT_DEG, Band, Limits  # noqa: E402
 from firmloop.post import read_ac, read_tran  # noqa: E402
 from firmloop.reading import (  # noqa: E402
     MARGIN_SIGMA,
@@ -44,8 +45,19 @@ from firmloop.reading import (  # noqa: E402
     refusal,
     slope_bound,
 )
-from firmloop.step import BEFORE_WINDOW, SETTLE_WINDOW  # noqa: E402
 from firmloop.screen import margin_from_overshoot, overshoot_from_margin  # noqa: E402
+from firmloop.trim import (  # noqa: E402
+    PARAMETER_KEYS,
+    PATH_KEYS,
+    STEPS,
+    choose,
+    model_reading,
+    nearest,
+    read_table,
+    refer,
+    step_of,
+    write_table,
+)
 from crossings import read_figures  # noqa: E402
 
 CONFIG = "signoff/driver.toml"
@@ -53,9 +65,11 @@ OUT = ROOT / "build" / "spread"
 RECORD = ROOT / "runs" / "spread.md"
 POINTS = ROOT / "runs" / "spread.csv"
 LIMITS = ROOT / "runs" / "screen_limits.toml"
+TRIM_TABLE = ROOT / "runs" / "trim_table.toml"
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CORES = 2
+SCHEMATIC = False
 SEED = 1
 SPREAD_POINTS = 200
 MIN_MARGIN = 45.0
@@ -78,13 +92,25 @@ BANDS_PF = [(1, 2), (2, 3), (3, 5), (5, 10), (10, 20)]
 SCREEN_PINS_PF = (1, 2, 3, 5, 10, 20)
 TIAN_PINS_PF = (2, 3, 5)
 
-# The screen deck's step and edge, as its post reads them, and the model's sample
+# The screen deck's step and edge, as its post reads them
 SCREEN_STEP_V = 0.15
 SCREEN_EDGE_S = 100e-9
-SCREEN_SAMPLE_S = 0.05e-9
+
+# TRIM
+# The runs are made at the fixture's code zero, and the model bench fits the other seven codes
+# beside it. Every die is taken at every code in the order of the sink current. The table of the
+# referral is the tt process at the tester's 27 C, and the codes chosen at these loads must agree.
+OWN_CODE = 0
+CODES = sorted(STEPS, key=STEPS.get)
+TRIM_ANCHOR = ("tt", 27)
+TRIM_TARGET_DEG = 60.0
+AGREEMENT_LOADS_PF = (1, 10, 20)
 
 # A die that reads under this fails every limit here, so its reading error does not bear on one.
 DECISION_FLOOR_DEG = 40.0
+
+# The limit table holds limits under this
+LIMIT_TOP_DEG = 90.0
 
 # The pin-path limit sits this far above the worst good path read at DC, rounded up.
 PIN_PATH_MARGIN = 0.2
@@ -114,6 +140,7 @@ def signoff_sim(name, bench, settings, reuse):
     """One signoff sim command at every corner; the runs and the command's note."""
     folder = OUT / name
     command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--samples", "0",
+               *(["--schematic"] if SCHEMATIC else []),
                *[word for key, values in settings.items()
                  for word in ("--at", f"{key}=" + ",".join(str(value) for value in values))],
                "--out", str(folder.relative_to(ROOT))]
@@ -169,6 +196,7 @@ def read_anchors(model_runs, path_runs, tian_runs):
             figures = figures_of(folder, "pm_tian_test_deg", "pm_tian_test_10pf_deg", "pm_tian_test_20pf_deg")
             try:
                 loads = PinLoads.read(folder, REFERENCE_PF * 1e-12)
+                codes = read_code_sets(folder)
             except MeasurementError as error:
                 raise SystemExit(f"{folder}: {error}")
             tian = {1: figures["pm_tian_test_deg"], 10: figures["pm_tian_test_10pf_deg"],
@@ -179,7 +207,8 @@ def read_anchors(model_runs, path_runs, tian_runs):
             dc = figures_of(run_folder(path_runs, corner, temp=temp, vdd=TESTER_VDD),
                             "rpin_ohm", "zout_p_ohm", "zout_n_ohm")
             anchors[corner, temp] = {"parameters": loads.parameters(REFERENCE_PF * 1e-12), "figures": figures,
-                                     "tian": tian, "dc": dc, "output_fit_deg": loads.output.max_deg}
+                                     "tian": tian, "dc": dc, "output_fit_deg": loads.output.max_deg,
+                                     "codes": codes}
     return anchors
 
 
@@ -193,13 +222,17 @@ def read_operating(model_runs):
             sets[corner, condition] = {
                 mode: json.loads((folder / mode / "parameters.json").read_text()) for mode in ("normal", "test")}
             sets[corner, condition]["figures"] = figures
+            try:
+                sets[corner, condition]["codes"] = read_code_sets(folder)
+            except MeasurementError as error:
+                raise SystemExit(f"{folder}: {error}")
     return sets
 
 
 # DIES
-# A die is its coordinates at the tester's condition with 1 pF pins, its own pin path and output
-# impedance, which it keeps at every load, and one weight for each anchor, which carries it to the
-# operating conditions.
+# A die is its coordinates at the tester's condition with 1 pF pins at code zero, its own pin path
+# and output impedance, which it keeps at every load and code, and one weight for each anchor,
+# which carries it to the other codes and to the operating conditions.
 
 OWN_LOG = ["pin_ohm", "zout_ohm", "zout_hz"]
 OWN_LINEAR = ["pin_parasitic_f"]
@@ -210,42 +243,62 @@ def own_of(parameters):
     return {key: parameters[key] for key in OWN_LOG + OWN_LINEAR}
 
 
+def die_of(row):
+    return row["kind"], row["corner"], row["temp_c"], row["point"]
+
+
+def die_code_of(row):
+    return (*die_of(row), row["code"])
+
+
 def operating_moves(anchors, operating):
-    """Each anchor's moves from the tester's condition to the operating conditions."""
-    return {(corner, temp): moves({condition: operating[corner, condition]["test"] for condition in OPERATING},
-                                  anchor["parameters"])
-            for (corner, temp), anchor in anchors.items()}
+    """Each anchor's moves from code zero at the tester's condition to each code at the operating
+    conditions, by code."""
+    return {code: {(corner, temp): moves({condition: operating[corner, condition]["codes"][code]
+                                          for condition in OPERATING}, anchor["parameters"])
+                   for (corner, temp), anchor in anchors.items()}
+            for code in CODES}
 
 
-def screen_reading(loop):
-    """The reading that a tester takes of the model's screening step, as the post takes it."""
-    edge = BEFORE_WINDOW + SCREEN_SAMPLE_S * 10
-    time, vtst, vin = pin_record(loop, -SCREEN_STEP_V, edge, edge + SETTLE_WINDOW, SCREEN_SAMPLE_S)
-    return read_pins(time, vtst, vin, edge)
+def code_moves(anchors):
+    """Each anchor's moves from code zero to each code at the tester's condition, by code."""
+    result = {}
+    for code in CODES:
+        result[code] = {}
+        for key, anchor in anchors.items():
+            here, there = coordinates(anchor["codes"][OWN_CODE]), coordinates(anchor["codes"][code])
+            result[code][key] = {name: there[name] - here[name] for name in COORDINATES}
+    return result
 
 
 def evaluate(die):
-    reference, worst = referred_margin(die["place"], die["weights"], MOVES)
-    loaded = dict(parameters_at(die["place"]), **die["own"], fit_load_f=REFERENCE_PF * 1e-12)
     rows = []
-    for load in die.get("loads", LOADS_PF):
-        parameters = at_load(loaded, load * 1e-12)
-        loop = loop_from(parameters)
-        row = {"kind": die["kind"], "corner": die["corner"], "temp_c": die["temp"], "point": die["point"],
-               "load_pf": load, **(parameters if load == REFERENCE_PF else {}),
-               "tau_pin_s": parameters["tau_pin_s"], "pin_ohm": parameters["pin_ohm"],
-               "pm_deg": loop.margin().pm_deg, "pm_reference_deg": reference, "worst_condition": worst}
-        try:
-            reading = screen_reading(loop)
-            row.update(overshoot=reading.overshoot, step_error=reading.step_error, slope=reading.slope)
-        except MeasurementError:
-            row.update(overshoot=math.inf, step_error=math.inf, slope=math.inf)   # unstable, refused
-        readable = READABLE_OVERSHOOT <= row["overshoot"] < 1
-        row["inferred_pm_deg"] = margin_from_overshoot(row["overshoot"]) if readable else math.nan
-        rows.append(row)
-    tester = next((row["pm_deg"] for row in rows if row["load_pf"] == REFERENCE_PF), math.nan)
-    for row in rows:
-        row["pm_tester_deg"] = tester
+    for code in die.get("codes", CODES):
+        place = moved_place(die["place"], die["weights"], MOVES["code"][code])
+        conditions = condition_margins(die["place"], die["weights"], MOVES["condition"][code])
+        worst = min(conditions, key=conditions.get)
+        loaded = dict(parameters_at(place), **die["own"], fit_load_f=REFERENCE_PF * 1e-12)
+        at_code = []
+        for load in die.get("loads", LOADS_PF):
+            parameters = at_load(loaded, load * 1e-12)
+            loop = loop_from(parameters)
+            row = {"kind": die["kind"], "corner": die["corner"], "temp_c": die["temp"], "point": die["point"],
+                   "code": code, "load_pf": load, **(parameters if load == REFERENCE_PF else {}),
+                   "tau_pin_s": parameters["tau_pin_s"], "pin_ohm": parameters["pin_ohm"],
+                   "pm_deg": loop.margin().pm_deg, "pm_reference_deg": conditions[worst],
+                   "worst_condition": worst, "conditions": conditions}
+            try:
+                reading = model_reading(loop)
+                row.update(overshoot=reading.overshoot, step_error=reading.step_error, slope=reading.slope)
+            except MeasurementError:
+                row.update(overshoot=math.inf, step_error=math.inf, slope=math.inf)   # unstable, refused
+            readable = READABLE_OVERSHOOT <= row["overshoot"] < 1
+            row["inferred_pm_deg"] = margin_from_overshoot(row["overshoot"]) if readable else math.nan
+            at_code.append(row)
+        tester = next((row["pm_deg"] for row in at_code if row["load_pf"] == REFERENCE_PF), math.nan)
+        for row in at_code:
+            row["pm_tester_deg"] = tester
+        rows += at_code
     return rows
 
 
@@ -334,20 +387,34 @@ def band_of(load):
     return next((band for band in BANDS_PF if in_band(load, band)), None)
 
 
+def code_error(parameters):
+    """Tian less model at one code's fit with 1 pF pins."""
+    return parameters["pm_tian_deg"] - loop_from(parameters).margin().pm_deg
+
+
 def model_errors(anchors, operating, transistors):
-    """Tian less model at every checked load of the tester's condition, and at the operating
-    conditions with 1 pF pins; the transistors' mapped margin less the model's at the screen's loads."""
+    """Tian less model at every checked load of the tester's condition and with 1 pF pins at every
+    code, and at the operating conditions with 1 pF pins at every code; the transistors' mapped
+    margin less the model's at the screen's loads."""
     tester = {}
     for (corner, temp), anchor in anchors.items():
         for load, tian in anchor["tian"].items():
             model = loop_from(at_load(anchor["parameters"], load * 1e-12)).margin().pm_deg
-            tester[corner, temp, load] = tian - model
+            tester[corner, temp, load, OWN_CODE] = tian - model
+        for code in CODES:
+            if code != OWN_CODE:
+                tester[corner, temp, REFERENCE_PF, code] = code_error(anchor["codes"][code])
     reading = {}
     for key, values in transistors.items():
         if values.get("inferred") is not None and not math.isnan(values["model_inferred"]):
             reading[key] = values["inferred"] - values["model_inferred"]
-    at_operating = {key: sets["figures"]["pm_tian_test_deg"] - sets["figures"]["pm_model_test_deg"]
-                    for key, sets in operating.items()}
+    at_operating = {}
+    for (corner, condition), sets in operating.items():
+        at_operating[corner, condition, OWN_CODE] = \
+            sets["figures"]["pm_tian_test_deg"] - sets["figures"]["pm_model_test_deg"]
+        for code in CODES:
+            if code != OWN_CODE:
+                at_operating[corner, condition, code] = code_error(sets["codes"][code])
     return tester, reading, at_operating
 
 
@@ -355,7 +422,7 @@ def model_term(band, errors):
     # A reading at the tester is in error by the model's error there, and the referred margin by
     # the model's error at the operating condition, so the bound is the difference of the two.
     tester, reading, at_operating = errors
-    checked = [value for (corner, temp, load), value in tester.items() if in_band(load, band)]
+    checked = [value for (corner, temp, load, code), value in tester.items() if in_band(load, band)]
     checked += [value for (corner, temp, load), value in reading.items() if in_band(load, band)]
     return max(0.0, max(checked) - min(at_operating.values()))
 
@@ -403,8 +470,14 @@ def reading_errors(rows, band):
         "load_high": max(row["pm_deg"] - row["pm_tester_deg"] for row in chosen),
         "condition_low": min(row["pm_reference_deg"] - row["pm_tester_deg"] for row in chosen),
         "condition_high": max(row["pm_reference_deg"] - row["pm_tester_deg"] for row in chosen),
-        "counted": len({(row["kind"], row["corner"], row["temp_c"], row["point"]) for row in readable}),
+        "counted": len({die_code_of(row) for row in readable}),
     }
+
+
+def limit_overshoot(limit_deg):
+    # A step with no overshoot maps to 76.35 deg, so any limit at or above it passes no reading,
+    # however far the guard band puts it.
+    return 0.0 if limit_deg >= NO_OVERSHOOT_DEG else overshoot_from_margin(limit_deg)
 
 
 def screening(rows, errors, noise):
@@ -416,18 +489,18 @@ def screening(rows, errors, noise):
         # The noise term is taken at the limit that a full 0.3 deg would give. Less noise lowers
         # the limit in margin, where the mapping is flatter and the reading's sigma smaller.
         first = MIN_MARGIN + math.ceil((error["reading"] + model + 3 * MARGIN_SIGMA) * 10) / 10
-        reading_noise, count, sigma = noise_term(band, noise, overshoot_from_margin(first))
+        reading_noise, count, sigma = noise_term(band, noise, limit_overshoot(first))
         guard = math.ceil((error["reading"] + model + reading_noise) * 10) / 10
         limit = MIN_MARGIN + guard
         if limit <= DECISION_FLOOR_DEG:
             raise SystemExit(f"limit {limit:.1f} deg is under the {DECISION_FLOOR_DEG:g} deg that the errors cover")
         bands.append({"low": band[0], "high": band[1], **error, "model": model, "noise": reading_noise,
                       "averages": count, "sigma": sigma, "guard": guard, "limit_pm": limit,
-                      "limit": overshoot_from_margin(limit)})
+                      "limit": limit_overshoot(limit)})
 
     for band in bands:
         band["good_under_floor"] = len({
-            (row["kind"], row["corner"], row["temp_c"], row["point"]) for row in rows
+            die_code_of(row) for row in rows
             if row["kind"] != "defect" and row["pm_reference_deg"] >= MIN_MARGIN
             and in_band(row["load_pf"], (band["low"], band["high"])) and row["overshoot"] < READABLE_OVERSHOOT})
     return bands
@@ -469,7 +542,7 @@ def counts(rows, band):
     weak = [row for row in chosen if row["pm_reference_deg"] < MIN_MARGIN]
 
     def dies(selection):
-        return len({(row["kind"], row["corner"], row["temp_c"], row["point"]) for row in selection})
+        return len({die_code_of(row) for row in selection})
 
     return {
         "spread": dies(spread), "spread_rows": len(spread),
@@ -500,7 +573,7 @@ def read_transistors(screen_runs, anchors, bands, pin):
             band = band_record(bands, load)
             reason = refusal(reading, end_bound(band["limit"]))
             readable = READABLE_OVERSHOOT <= reading.overshoot < 1
-            model_overshoot = screen_reading(loop_from(at_load(anchor["parameters"], load * 1e-12))).overshoot
+            model_overshoot = model_reading(loop_from(at_load(anchor["parameters"], load * 1e-12))).overshoot
             results[corner, temp, load] = {
                 "overshoot": reading.overshoot, "step_error": reading.step_error, "refused": reason,
                 "inferred": margin_from_overshoot(reading.overshoot) if readable and reason is None else None,
@@ -550,6 +623,131 @@ def settling_records(operating):
     return rows
 
 
+# TRIM REFERRAL
+# The tester reads the screen at code zero, refers the reading through the typical die's family to
+# a 1 pF pin and picks the code. Each die's best code is the one that the same rule picks from its
+# own margins at 1 pF, so the distance between the two is the referral's own error.
+
+TABLE = {}
+
+
+def table_sets(anchors):
+    anchor = anchors[TRIM_ANCHOR]
+    sets = {code: {key: anchor["codes"][code][key] for key in PARAMETER_KEYS} for code in CODES}
+    pin = {key: anchor["parameters"][key] for key in PATH_KEYS if key != "dc_pin_ohm"}
+    pin["dc_pin_ohm"] = anchor["dc"]["rpin_ohm"]
+    return sets, pin
+
+
+def table_heading(referral_error=None, unplaced=None):
+    corner, temp = TRIM_ANCHOR
+    lines = [
+        "Written by scripts/spread.py (make spread); not hand-written.",
+        f"Every code of the {corner} process at {TESTER_VDD:g} V and {temp} C with 1 pF pins, from the model bench's",
+        f"run in {(OUT / 'model_tester').relative_to(ROOT)}, and the worse pin's path at DC from the pin_path bench"
+        + (" (both on the schematic)." if SCHEMATIC else "."),
+    ]
+    if referral_error is not None:
+        lines.append(f"referral_error_steps is the largest distance of the chosen code from the best one over the good "
+                     f"dies at {', '.join(f'{load:g}' for load in AGREEMENT_LOADS_PF)} pF (runs/spread.md), "
+                     f"with {unplaced} readings there that the referral could not place.")
+    return "\n".join(lines)
+
+
+def trim_table(anchors):
+    """The table that the referral reads, written and read back once before the referral's error is known."""
+    sets, pin = table_sets(anchors)
+    path = OUT / "trim_table.toml"
+    write_table(path, sets, pin, TRIM_TARGET_DEG, 0, table_heading())
+    try:
+        return read_table(path)
+    except MeasurementError as error:
+        raise SystemExit(f"{path}: {error}")
+
+
+def referral_jobs(rows, anchors, pin):
+    """Every corner die and every good die of the spread at every load of the grid: its reading at code
+    zero and its path at DC. A die of the spread reads its fitted path over the ratio that carries
+    the DC limit to Rpin."""
+    jobs = []
+    for row in rows:
+        if row["code"] != OWN_CODE or row["kind"] == "defect":
+            continue
+        if row["kind"] == "spread" and row["pm_reference_deg"] < MIN_MARGIN:
+            continue
+        if row["kind"] == "corner":
+            dc = anchors[row["corner"], row["temp_c"]]["dc"]["rpin_ohm"]
+        else:
+            dc = row["pin_ohm"] / pin["ratio"]
+        jobs.append((die_of(row), row["load_pf"], row["overshoot"], dc))
+    return jobs
+
+
+def refer_one(job):
+    die, load, overshoot, dc = job
+    limit = TABLE["limit"]
+    try:
+        family = TABLE["table"].family(pin_dc_ohm=dc)
+        referral = refer(family, overshoot, load * 1e-12)
+        code, margins = choose(family, referral, limit)
+    except MeasurementError as error:
+        return {"die": die, "load_pf": load, "dc_ohm": dc, "overshoot": overshoot, "code": None, "reason": str(error)}
+    return {"die": die, "load_pf": load, "dc_ohm": dc, "overshoot": overshoot, "code": code,
+            "position": referral.position, "referred_deg": referral.margin_deg, "beyond": referral.beyond,
+            "family_deg": margins[code]}
+
+
+def referral(rows, anchors, pin, table, limit):
+    """The chosen code of every job against the die's best code at the same limit."""
+    TABLE.update(table=table, limit=limit)
+    jobs = referral_jobs(rows, anchors, pin)
+    context = multiprocessing.get_context("fork")
+    with context.Pool(CORES) as pool:
+        results = pool.map(refer_one, jobs, chunksize=4)
+
+    # The die's own margins at 1 pF and at the operating conditions, code by code
+    own = {}
+    for row in rows:
+        if row["load_pf"] == REFERENCE_PF and row["kind"] != "defect":
+            own.setdefault(die_of(row), {})[row["code"]] = row
+    for result in results:
+        at_codes = own[result["die"]]
+        margins = {code: at_codes[code]["pm_deg"] for code in CODES}
+        result["best"] = nearest(margins, TRIM_TARGET_DEG, limit)
+        result["best_deg"] = margins[result["best"]]
+        if result["code"] is not None:
+            chosen = at_codes[result["code"]]
+            result["distance"] = step_of(result["code"]) - step_of(result["best"])
+            result["referral_error_deg"] = result["referred_deg"] - margins[OWN_CODE]
+            result["tester_deg"] = chosen["pm_deg"]
+            result["conditions"] = chosen["conditions"]
+
+    # Kept beside the runs for a closer look; the record gives the distributions.
+    (OUT / "referral.json").write_text(json.dumps(results, indent=1, default=str) + "\n")
+    return results
+
+
+def referral_summary(results):
+    at_agreement = [result for result in results if result["load_pf"] in AGREEMENT_LOADS_PF]
+    placed = [result for result in at_agreement if result["code"] is not None]
+    error = max(abs(result["distance"]) for result in placed) if placed else None
+
+    # Codes chosen at the agreement loads, die by die
+    by_die = {}
+    for result in at_agreement:
+        by_die.setdefault(result["die"], {})[result["load_pf"]] = result["code"]
+    spread_codes = {}
+    for die, codes in by_die.items():
+        if None in codes.values():
+            spread_codes[die] = None
+        else:
+            steps = [step_of(code) for code in codes.values()]
+            spread_codes[die] = max(steps) - min(steps)
+    return {"error": error, "unplaced": [result for result in results if result["code"] is None],
+            "unplaced_agreement": sum(1 for result in at_agreement if result["code"] is None),
+            "dies": len(by_die), "code_spread": spread_codes}
+
+
 # OUTPUT FILES
 
 def short(value, digits=5):
@@ -558,6 +756,14 @@ def short(value, digits=5):
     if value is None or (isinstance(value, float) and math.isnan(value)):
         return ""
     return f"{value:.{digits}g}"
+
+
+def written_limit(band):
+    """The band's limit as the table can hold it. The table takes limits under 90 deg, and a band
+    whose guard puts its limit past that passes no reading at any limit from 76.35 deg up."""
+    if band["limit_pm"] < LIMIT_TOP_DEG:
+        return band["limit_pm"]
+    return LIMIT_TOP_DEG - 0.1
 
 
 def write_limits(bands, pin):
@@ -575,17 +781,20 @@ def write_limits(bands, pin):
             None,
             "mapped test-mode margin at or above which the reading passes",
             "the same limit as overshoot at the pins, second-order relation",
-            "dies of the spread at the tester's condition that read under the readable floor at some load "
-            "of this band",
+            "dies of the spread at the tester's condition, at any code, that read under the readable floor "
+            "at some load of this band",
         ]
         values = [f"load_min_pf = {float(band['low']):.1f}", f"load_max_pf = {float(band['high']):.1f}",
-                  f"guard_deg = {band['guard']:.1f}", f"limit_deg = {band['limit_pm']:.1f}",
+                  f"guard_deg = {band['guard']:.1f}", f"limit_deg = {written_limit(band):.1f}",
                   f"limit_overshoot_pct = {100 * band['limit']:.3f}", f"good_under_floor = {band['good_under_floor']}"]
+        if written_limit(band) != band["limit_pm"]:
+            notes[3] = (f"the guard band puts the limit at {band['limit_pm']:.1f} deg; the table holds limits "
+                        "under 90 deg, and no reading passes either")
         lines += ["", "[[band]]", *[entry(value, note) for value, note in zip(values, notes)]]
     LIMITS.write_text("\n".join(lines) + "\n")
 
 
-POINT_COLUMNS = ["kind", "corner", "temp_c", "point", "load_pf", "a0", "fp1_hz", "fp2_hz", "fz_hz", "b0",
+POINT_COLUMNS = ["kind", "corner", "temp_c", "point", "code", "load_pf", "a0", "fp1_hz", "fp2_hz", "fz_hz", "b0",
                  "req_ohm", "csum_f", "pin_parasitic_f", "zout_ohm", "zout_hz", "pin_ohm", "tau_pin_s", "pm_deg",
                  "pm_tester_deg", "pm_reference_deg", "worst_condition", "overshoot", "inferred_pm_deg", "passes"]
 
@@ -593,13 +802,16 @@ POINT_COLUMNS = ["kind", "corner", "temp_c", "point", "load_pf", "a0", "fp1_hz",
 def write_points(rows, bands):
     limits = "; ".join(f"{band['low']} to {band['high']} pF {band['limit']:.6f} at {band['limit_pm']:.1f} deg"
                        for band in bands)
+    # Every code at every load would make the file eight times as long, so the other codes keep 1 pF.
     with POINTS.open("w", newline="") as handle:
         handle.write("# Written by scripts/spread.py (make spread), every die of runs/spread.md at every pin load "
-                     "of the tester's condition, the parameters at 1 pF only; overshoot limits by pin load "
-                     f"{limits}\n")
+                     "of the tester's condition at code zero and at 1 pF at every other code, the parameters at "
+                     f"1 pF only; overshoot limits by pin load {limits}\n")
         writer = csv.DictWriter(handle, fieldnames=POINT_COLUMNS, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
+            if row["code"] != OWN_CODE and row["load_pf"] != REFERENCE_PF:
+                continue
             writer.writerow({name: short(row.get(name)) if not isinstance(row.get(name), bool) else row[name]
                              for name in POINT_COLUMNS})
 
@@ -615,9 +827,12 @@ def write_record(context):
     anchors, operating, pin, box = context["anchors"], context["operating"], context["pin"], context["box"]
     rows, bands, transistors = context["rows"], context["bands"], context["transistors"]
     tester_errors, reading_errors_, operating_errors = context["errors"]
-    corners = [row for row in rows if row["kind"] == "corner"]
-    spread = [row for row in rows if row["kind"] in ("corner", "spread") and row["load_pf"] == REFERENCE_PF]
-    defects = [row for row in rows if row["kind"] == "defect" and row["load_pf"] == REFERENCE_PF]
+    corners = [row for row in rows if row["kind"] == "corner" and row["code"] == OWN_CODE]
+    every_code = [row for row in rows if row["kind"] in ("corner", "spread") and row["load_pf"] == REFERENCE_PF]
+    spread = [row for row in every_code if row["code"] == OWN_CODE]
+    defects_every_code = [row for row in rows if row["kind"] == "defect" and row["load_pf"] == REFERENCE_PF]
+    defects = [row for row in defects_every_code if row["code"] == OWN_CODE]
+    netlist = "schematic" if SCHEMATIC else "extracted core"
 
     lines = [
         "# Loop model at the tester's condition, screening limits by pin load and settling records",
@@ -629,8 +844,12 @@ def write_record(context):
         "```",
         "",
         "and then the model alone. Every margin, overshoot and settling time below is a model figure "
-        "unless its column says transistors or Tian. The model was fitted at each condition by the model "
-        "bench to the extracted core in its driver. signoff notes which cells it simulated from SPICE:",
+        "unless its column says transistors or Tian. "
+        + ("Every bench ran on the schematics (`--schematic`), the core's layout aside, and the model was "
+           "fitted at each condition by the model bench to the driver's schematic. "
+           if SCHEMATIC else "The model was fitted at each condition by the model bench to the extracted core in "
+           "its driver. ")
+        + "signoff notes which cells it simulated from SPICE:",
         "",
         *[f"- {note.removeprefix('Not a sign-off. ')}" for note in context["notes"]],
         "",
@@ -654,6 +873,8 @@ def write_record(context):
         "A negative fz is a right-half-plane zero. Where the zero cancels p2 the fit holds p2 at the top "
         "of the sweep, 10 GHz, and lumps the higher poles into a right-half-plane zero.",
         "",
+        *code_fits_text(anchors, operating),
+        "",
         "## The model with heavy pins",
         "",
         "Each output reaches its test pin through the pin switch and Riso, and the tester loads the pin "
@@ -673,7 +894,7 @@ def write_record(context):
     cells = []
     for (corner, temp), anchor in anchors.items():
         p = anchor["parameters"]
-        errors = [tester_errors[corner, temp, load] for load in sorted(anchor["tian"])]
+        errors = [tester_errors[corner, temp, load, OWN_CODE] for load in sorted(anchor["tian"])]
         cells.append([corner, temp, f"{p['pin_ohm']:.1f}", f"{p['pin_parasitic_f'] * 1e15:.0f}",
                       f"{p['zout_ohm']:.0f}", f"{p['zout_hz'] / 1e6:.0f}", f"{anchor['output_fit_deg']:.2f}",
                       *[f"{error:+.2f}" for error in errors]])
@@ -724,8 +945,15 @@ def write_record(context):
         "margin. The guard band then holds the move from the tester's condition to the die's worst "
         "operating condition, die by die, together with the load's move.",
         "",
-        "Each anchor's test-mode margin at 1 pF, at the tester's condition and at each operating condition "
-        "(model, Tian in parentheses):",
+        "The trim moves a die in the same way. At another code it takes the weighted mean of the anchors' "
+        "moves from code zero to that code at the tester's condition, and at each operating condition their "
+        "moves from code zero at the tester's condition to that code at that condition, with the same "
+        "weights. The die keeps its own pin path and output impedance at every code, since the model bench "
+        "fits those at code zero only. A die at a code has its own referred margin, so a die may be good at "
+        "one code and under 45 deg at another.",
+        "",
+        "Each anchor's test-mode margin at 1 pF and code zero, at the tester's condition and at each "
+        "operating condition (model, Tian in parentheses):",
         "",
     ]
     cells = []
@@ -739,7 +967,7 @@ def write_record(context):
     lines += [
         "",
         "The model's error at the operating conditions with 1 pF pins, Tian less model, runs from "
-        f"{min(operating_errors.values()):+.2f} to {max(operating_errors.values()):+.2f} deg.",
+        f"{min(operating_errors.values()):+.2f} to {max(operating_errors.values()):+.2f} deg over every code.",
     ]
 
     # PIN PATH
@@ -816,7 +1044,12 @@ def write_record(context):
         f"{100 * max(r['overshoot'] for r in spread):.2f}%, and the referred margin from "
         f"{min(r['pm_reference_deg'] for r in spread):.2f} to {max(r['pm_reference_deg'] for r in spread):.2f} deg; "
         f"{sum(1 for r in spread if r['pm_reference_deg'] < MIN_MARGIN)} of the {len(spread)} dies are under "
-        f"{MIN_MARGIN:g} deg.",
+        f"{MIN_MARGIN:g} deg at code zero. Over the eight codes the margin at 1 pF runs from "
+        f"{min(r['pm_deg'] for r in every_code):.2f} to {max(r['pm_deg'] for r in every_code):.2f} deg and the "
+        f"referred margin from {min(r['pm_reference_deg'] for r in every_code):.2f} to "
+        f"{max(r['pm_reference_deg'] for r in every_code):.2f} deg; "
+        f"{sum(1 for r in every_code if r['pm_reference_deg'] < MIN_MARGIN)} of the {len(every_code)} die-codes "
+        f"are under {MIN_MARGIN:g} deg.",
         "",
         "## Past the spread",
         "",
@@ -825,10 +1058,12 @@ def write_record(context):
         "right-half-plane zero at twice the lowered p2, as a die with a weak output stage or a shorted Rz "
         "would show. Each of these is taken once with the anchor's own pin path and once with Rpin at the top "
         "of the box, and keeps the anchor's output impedance and its moves to the operating conditions. "
-        f"That gives {len(defects)} dies, with referred margins from "
+        f"That gives {len(defects)} dies, with referred margins at code zero from "
         f"{min(r['pm_reference_deg'] for r in defects):.1f} to {max(r['pm_reference_deg'] for r in defects):.1f} "
         f"deg; {sum(1 for r in defects if r['pm_reference_deg'] < MIN_MARGIN)} of them are under "
-        f"{MIN_MARGIN:g} deg.",
+        f"{MIN_MARGIN:g} deg. Each takes its anchor's code moves as well, and "
+        f"{sum(1 for r in defects_every_code if r['pm_reference_deg'] < MIN_MARGIN)} of the "
+        f"{len(defects_every_code)} die-codes are under {MIN_MARGIN:g} deg.",
     ]
 
     # LIMITS
@@ -841,15 +1076,17 @@ def write_record(context):
         "by the mapping error at C (the mapped margin against the model's margin at C), the move due to the "
         "load (the margin at C against the margin at 1 pF) and the move to the worst operating condition (the "
         "referred margin against the margin at 1 pF at the tester's condition). The reading error of a die "
-        "is the sum of the three, its mapped margin less its referred margin. Each band's guard band is the "
-        f"worst reading error over every modelled die that reads {DECISION_FLOOR_DEG:g} deg or more (one that "
-        "reads less fails every limit here) at every load of the grid inside the band, plus the model's "
+        "is the sum of the three, its mapped margin less its referred margin. The tester screens a die at "
+        "the code that the trim chose for it, so the limit must hold at every code: each modelled die is "
+        "taken at each of the eight codes as a die-code of its own. Each band's guard band is the "
+        f"worst reading error over every modelled die-code that reads {DECISION_FLOOR_DEG:g} deg or more (one "
+        "that reads less fails every limit here) at every load of the grid inside the band, plus the model's "
         "error and the reading noise, rounded up to 0.1 deg:",
         "",
         "- The model's term is the largest of Tian's margin less the model's and of the transistors' mapped "
-        "margin less the model's, at the tester's condition and the checked loads inside the band, less the "
-        "least of Tian's margin less the model's at the operating conditions, because the referred margin "
-        "carries that error too.",
+        "margin less the model's, at the tester's condition and the checked loads inside the band (at every "
+        "code with 1 pF pins, at code zero at the heavier loads), less the least of Tian's margin less the "
+        "model's at the operating conditions at every code, because the referred margin carries that error too.",
         "- The reading noise is three sigma of the mapped margin after the tester's averaging, from the "
         "`noise_pins` bench at each screen load inside the band at every corner and temperature, with the "
         "count of steps that brings it to 0.3 deg or under (`firmloop.reading`).",
@@ -867,7 +1104,7 @@ def write_record(context):
                       f"{band['reading']:.2f} ({band['worst_kind']}, {band['worst_load']:g} pF)",
                       f"{band['model']:.2f}", f"{band['noise']:.2f} ({band['averages'] or 'none passes'})", f"{band['guard']:.1f}",
                       f"{band['limit_pm']:.1f}", f"{100 * band['limit']:.3f}%"])
-    lines += table(["Band", "Dies counted", "Mapping error, worst (deg)", "Load's move (deg)",
+    lines += table(["Band", "Die-codes counted", "Mapping error, worst (deg)", "Load's move (deg)",
                     "Move to the worst condition (deg)", "Reading error, worst (deg)", "Model (deg)",
                     "Noise (deg, steps averaged)", "Guard band (deg)", "Limit (deg)", "Limit (overshoot)"], cells)
     lines += [
@@ -878,21 +1115,21 @@ def write_record(context):
         "The decision on one reading, which the screen's post and the datasheet share: a refused reading "
         "fails (the pin step more than 5% off, the end still moving, a load outside every band, or a pin path "
         f"over {pin['limit_ohm']:.0f} Ohm); an overshoot under {READABLE_OVERSHOOT:g} of the step fails where the "
-        "band's count of good dies under that floor is zero and passes otherwise, the DC check carrying the pin "
+        "band's count of good die-codes under that floor is zero and passes otherwise, the DC check carrying the pin "
         "path; any other reading passes when its mapped margin is at or above the band's limit. A modelled die "
         "carries its Rpin against the top of the box.",
         "",
-        "Counts by band, each die counted once when it fails or passes at some load of the band:",
+        "Counts by band, each die-code counted once when it fails or passes at some load of the band:",
         "",
     ]
     cells = []
     for band in bands:
         c = band["counts"]
         cells.append([f"{band['low']} to {band['high']} pF", c["spread"], c["good"],
-                      f"{c['good_fail']} ({c['good_fail_rows']} die-loads)", c["weak"],
-                      f"{c['weak_pass']} ({c['weak_pass_rows']} die-loads)", band["good_under_floor"]])
-    lines += table(["Band", "Dies of the spread", "Good (referred 45 deg or more)", "Good dies failing",
-                    "Dies under 45 deg, spread and past it", "Passing", "Good dies under the readable floor"],
+                      f"{c['good_fail']} ({c['good_fail_rows']} at a load)", c["weak"],
+                      f"{c['weak_pass']} ({c['weak_pass_rows']} at a load)", band["good_under_floor"]])
+    lines += table(["Band", "Die-codes of the spread", "Good (referred 45 deg or more)", "Good die-codes failing",
+                    "Die-codes under 45 deg, spread and past it", "Passing", "Good die-codes under the readable floor"],
                    cells)
     dense = context["dense"]
     lines += [
@@ -912,8 +1149,8 @@ def write_record(context):
         "",
         "## Transistors at the tester's condition",
         "",
-        "The screen bench (150 mV step at the test pins, extracted core) at every corner's process, 1.8 V and "
-        "each temperature, read by `firmloop.reading` as the screen's post reads it, against the model's step "
+        f"The screen bench (150 mV step at the test pins, {netlist}, code zero) at every corner's process, 1.8 V "
+        "and each temperature, read by `firmloop.reading` as the screen's post reads it, against the model's step "
         "at the pins and decided by the band that holds the load. Tian's margin is the screen run's own at "
         "that load, and the referred margin is the least of Tian's margins with 1 pF pins at the four "
         "operating conditions on that process.",
@@ -934,6 +1171,7 @@ def write_record(context):
                     "Band's limit (deg)", "Passes"], cells)
     failing = [key for key, values in transistors.items() if not values["passes"]]
     lines += ["", transistor_text(failing)]
+    lines += referral_text(context["referrals"], context["summary"], context["trim_limit"], anchors, pin)
 
     # SETTLING
     lines += [
@@ -944,7 +1182,7 @@ def write_record(context):
         f"{SETTLE_BAND:.1%} of the step: " + ", ".join(f"+-{size:g}" for size in STEP_SIZES) + " V, each timed "
         "on its own on a grid of 1.4 ps at 20 ns. The model is linear, so the times agree for every size and "
         "sign, and the table gives the least and the greatest. Slewing is not modelled. The transistor figure "
-        "is from the settle bench (0.5 V step, extracted core) of the same run.",
+        f"is from the settle bench (0.5 V step, {netlist}, code zero) of the same run.",
         "",
     ]
     cells = []
@@ -957,13 +1195,142 @@ def write_record(context):
     RECORD.write_text("\n".join(lines) + "\n")
 
 
+def referral_text(results, summary, limit, anchors, pin):
+    sets, table_pin = table_sets(anchors)
+    corner, temp = TRIM_ANCHOR
+    good = sorted({result["die"] for result in results})
+    loads_text = ", ".join(f"{load:g}" for load in AGREEMENT_LOADS_PF)
+    lines = [
+        "",
+        "## Trim referral",
+        "",
+        f"`{TRIM_TABLE.relative_to(ROOT)}` holds the {corner} process at {TESTER_VDD:g} V and {temp} C at every code "
+        f"with 1 pF pins, with its pin path (Rpin {table_pin['pin_ohm']:.1f} Ohm, C0 "
+        f"{table_pin['pin_parasitic_f'] * 1e15:.0f} fF), output impedance ({table_pin['zout_ohm']:.0f} Ohm, pole at "
+        f"{table_pin['zout_hz'] / 1e6:.0f} MHz) and worse pin's path at DC ({table_pin['dc_pin_ohm']:.1f} Ohm). "
+        "The tester reads the screen at code zero and refers the overshoot along the family of that die, its "
+        "path scaled by the die's own path at DC, to the member that reads the same at the same load. It then "
+        f"takes the code whose margin with 1 pF pins lies nearest {TRIM_TARGET_DEG:g} deg at or above the 1 to 2 pF "
+        f"limit, {limit:.1f} deg (`firmloop.trim`). A die's best code is the one that the same rule takes from "
+        "the die's own margins with 1 pF pins at the tester's condition at each code.",
+        "",
+        f"Here the model reads each corner die and each good die of the spread ({len(good)} dies, good at code "
+        "zero) at code zero at every load of the grid. A corner die's path at DC is its `pin_path` reading, and "
+        f"a die of the spread reads its Rpin over {pin['ratio']:.3f}, the ratio that carries the DC limit to Rpin. "
+        "The distance of the chosen code from the best one is counted in steps of 0.1 times the sink, chosen "
+        "less best, and the referral's error is the referred margin less the die's own margin with 1 pF pins "
+        "at code zero:",
+        "",
+    ]
+    cells = []
+    for load in LOADS_PF:
+        at_load_ = [result for result in results if result["load_pf"] == load]
+        placed = [result for result in at_load_ if result["code"] is not None]
+        distances = [result["distance"] for result in placed]
+        bins = [sum(1 for d in distances if d <= -3), *[distances.count(d) for d in (-2, -1, 0, 1, 2)],
+                sum(1 for d in distances if d >= 3)]
+        errors = [result["referral_error_deg"] for result in placed]
+        cells.append([f"{load:g}", len(at_load_), *bins, len(at_load_) - len(placed),
+                      sum(1 for result in placed if result["beyond"]),
+                      f"{min(errors):+.2f} to {max(errors):+.2f}" if errors else ""])
+    lines += table(["Load (pF)", "Readings", "-3 or less", "-2", "-1", "0", "+1", "+2", "+3 or more",
+                    "Not placed", "Held at the family's end", "Referral's error (deg)"], cells)
+    spreads = [value for value in summary["code_spread"].values() if value is not None]
+    apart = sum(1 for value in spreads if value > 1)
+    lines += [
+        "",
+        f"**referral_error_steps = {summary['error']}**, the largest distance over the good dies at {loads_text} "
+        f"pF, written into the table. The codes chosen with {loads_text} pF pins differ by more than one step "
+        f"for {apart} of the {len(spreads)} dies whose three readings were placed"
+        + (" (by " + ", ".join(f"{steps} steps for {sum(1 for value in spreads if value == steps)}"
+                               for steps in sorted(set(spreads)) if steps > 1) + ")" if apart else "")
+        + f", and {summary['dies'] - len(spreads)} dies have a reading there that was not placed.",
+        "",
+        "The corner dies, each code with its margin with 1 pF pins at the tester's condition (deg):",
+        "",
+    ]
+    cells = []
+    for die in good:
+        if die[0] != "corner":
+            continue
+        chosen = {result["load_pf"]: result for result in results if result["die"] == die}
+        best = chosen[REFERENCE_PF]
+        cells.append([die_name(die), f"{best['best']} ({best['best_deg']:.2f})",
+                      *[f"{chosen[load]['code']} ({chosen[load]['tester_deg']:.2f})" if chosen[load]["code"] is not None
+                        else "not placed" for load in AGREEMENT_LOADS_PF]])
+    lines += table(["Die", "Best code", *[f"Chosen at {load:g} pF" for load in AGREEMENT_LOADS_PF]], cells)
+    lines += [
+        "",
+        "The dies' test-mode margins with 1 pF pins at the chosen code, at the tester's condition and at each "
+        "operating condition, least to greatest over the readings that were placed (deg):",
+        "",
+    ]
+    cells = []
+    groups = [(f"{load:g} pF", (load,)) for load in AGREEMENT_LOADS_PF] + [("every load of the grid", LOADS_PF)]
+    for name, loads in groups:
+        placed = [result for result in results if result["load_pf"] in loads and result["code"] is not None]
+        if not placed:
+            cells.append([name, 0, *[""] * (len(OPERATING) + 3)])
+            continue
+        worst = [min(result["conditions"].values()) for result in placed]
+        cells.append([name, len(placed),
+                      f"{min(r['tester_deg'] for r in placed):.2f} to {max(r['tester_deg'] for r in placed):.2f}",
+                      *[f"{min(r['conditions'][c] for r in placed):.2f} to {max(r['conditions'][c] for r in placed):.2f}"
+                        for c in OPERATING],
+                      f"{min(worst):.2f}", sum(1 for value in worst if value < MIN_MARGIN)])
+    lines += table(["Load", "Readings", "Tester's condition", *[f"At {c}" for c in OPERATING],
+                    "Least at an operating condition", f"Under {MIN_MARGIN:g} deg there"], cells)
+    unplaced = summary["unplaced"]
+    lines += ["", f"{len(unplaced)} readings could not be placed by the referral."
+              + (" Each is listed:" if unplaced else "")]
+    if unplaced:
+        cells = [[die_name(result["die"]), f"{result['load_pf']:g}",
+                  f"{100 * result['overshoot']:.2f}", f"{result['dc_ohm']:.1f}", result["reason"]]
+                 for result in unplaced]
+        lines += [""] + table(["Die", "Load (pF)", "Overshoot (%)", "Path at DC (Ohm)", "Reason"], cells)
+    return lines
+
+
+def die_name(die):
+    kind, corner, temp, point = die
+    return f"{corner} at {temp} C" if kind == "corner" else f"{kind} die {point}"
+
+
+def code_fits_text(anchors, operating):
+    """The model's and Tian's test-mode margins at every code, 1 pF pins."""
+    def cell(parameters):
+        return f"{loop_from(parameters).margin().pm_deg:.2f} ({parameters['pm_tian_deg']:.2f})"
+
+    lines = [
+        "## Trim codes",
+        "",
+        "The model bench fits the test-mode loop with 1 pF pins at each of the eight codes, each code from an "
+        "open-loop run and a Tian run of its own. Model margin, Tian's in parentheses, in deg, with the codes in "
+        "the order of the sink current (0.6 to 1.3 times 250 uA), at the tester's condition:",
+        "",
+    ]
+    cells = [[corner, temp, *[cell(anchor["codes"][code]) for code in CODES]]
+             for (corner, temp), anchor in anchors.items()]
+    lines += table(["Process", "Temp (C)", *[f"Code {code}" for code in CODES]], cells)
+    lines += ["", "At each corner's own supply and temperature:", ""]
+    cells = [[corner, *[cell(operating[corner, corner]["codes"][code]) for code in CODES]] for corner in CORNERS]
+    lines += table(["Corner", *[f"Code {code}" for code in CODES]], cells)
+    errors = [abs(code_error(sets[code])) for sets in
+              [anchor["codes"] for anchor in anchors.values()] + [values["codes"] for values in operating.values()]
+              for code in CODES]
+    lines += ["", f"The model agrees with Tian within {max(errors):.2f} deg at every code, anchor and operating "
+              "condition (`model_pm_trim` bounds it by 4 deg)."]
+    return lines
+
+
 def verdict_text(bands, transistors):
     weak = sum(band["counts"]["weak_pass"] for band in bands)
-    lines = [f"No modelled die under {MIN_MARGIN:g} deg passes in any band." if weak == 0 else
-             f"**{weak} modelled dies under {MIN_MARGIN:g} deg pass in some band**, so these limits do not screen."]
+    lines = [f"No modelled die under {MIN_MARGIN:g} deg passes in any band at any code." if weak == 0 else
+             f"**{weak} modelled die-codes under {MIN_MARGIN:g} deg pass in some band**, so these limits do not "
+             "screen."]
     lost = [band for band in bands if band["counts"]["good_fail"]]
     if lost:
-        lines.append("The limits fail good dies of the spread in the bands "
+        lines.append("The limits fail good die-codes of the spread in the bands "
                      + ", ".join(f"{band['low']} to {band['high']} pF ({band['counts']['good_fail']} of "
                                  f"{band['counts']['good']})" for band in lost)
                      + ", which is the yield that the guard bands cost.")
@@ -1019,9 +1386,12 @@ def dense_check(anchors, bands):
 
 
 def main():
+    global SCHEMATIC
     parser = argparse.ArgumentParser()
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/spread")
-    reuse = parser.parse_args().reuse
+    parser.add_argument("--schematic", action="store_true", help="run every bench on the schematics")
+    arguments = parser.parse_args()
+    reuse, SCHEMATIC = arguments.reuse, arguments.schematic
 
     runs, commands, notes = {}, [], set()
 
@@ -1047,7 +1417,8 @@ def main():
     operating = read_operating(model_runs)
     pin = pin_path_limit(anchors)
     box = spread_box(anchors, pin["top_ohm"])
-    moves = operating_moves(anchors, operating)
+    moves = {"condition": operating_moves(anchors, operating), "code": code_moves(anchors)}
+    table = trim_table(anchors)
 
     dies = corner_dies(anchors) + spread_dies(anchors, box, np.random.default_rng(SEED)) \
         + defect_dies(anchors, pin["top_ohm"])
@@ -1068,13 +1439,24 @@ def main():
         band["counts"] = counts(rows, (band["low"], band["high"]))
     dense = dense_check(anchors, bands)
 
+    # The referral picks above the limit that a reading with 1 pF pins meets.
+    limit = band_record(bands, REFERENCE_PF)["limit_pm"]
+    referrals = referral(rows, anchors, pin, table, limit)
+    summary = referral_summary(referrals)
+    if summary["error"] is None:
+        raise SystemExit(f"the referral placed no reading at {AGREEMENT_LOADS_PF} pF")
+    sets, table_pin = table_sets(anchors)
+    write_table(TRIM_TABLE, sets, table_pin, TRIM_TARGET_DEG, summary["error"],
+                table_heading(summary["error"], summary["unplaced_agreement"]))
+
     settles = {corner: read_figures(run_folder(runs["settle"], corner)) for corner in CORNERS}
     write_limits(bands, pin)
     write_points(rows, bands)
     write_record({"commands": commands, "notes": sorted(note for note in notes if note), "anchors": anchors,
                   "operating": operating, "pin": pin, "box": box, "rows": rows, "bands": bands,
                   "transistors": transistors, "errors": errors, "dense": dense,
-                  "records": settling_records(operating), "settles": settles})
+                  "records": settling_records(operating), "settles": settles,
+                  "referrals": referrals, "summary": summary, "trim_limit": limit})
 
     for band in bands:
         c = band["counts"]
@@ -1082,8 +1464,13 @@ def main():
               f"good failing {c['good_fail']} of {c['good']}, under 45 deg passing {c['weak_pass']} of {c['weak']}, "
               f"good under the floor {band['good_under_floor']}")
     failing = [key for key, values in transistors.items() if not values["passes"]]
+    print(f"referral error {summary['error']} steps at {', '.join(f'{load:g}' for load in AGREEMENT_LOADS_PF)} pF, "
+          f"{len(summary['unplaced'])} readings not placed, "
+          f"{sum(1 for value in summary['code_spread'].values() if value is not None and value > 1)} of "
+          f"{summary['dies']} dies with codes more than one step apart")
     print(f"pin path limit {pin['limit_ohm']:.0f} Ohm; corner dies failing at the tester: {len(failing)}; "
-          f"wrote {RECORD.relative_to(ROOT)}, {POINTS.relative_to(ROOT)} and {LIMITS.relative_to(ROOT)}")
+          f"wrote {RECORD.relative_to(ROOT)}, {POINTS.relative_to(ROOT)}, {LIMITS.relative_to(ROOT)} and "
+          f"{TRIM_TABLE.relative_to(ROOT)}")
     weak = sum(band["counts"]["weak_pass"] for band in bands)
     return 0 if weak == 0 and not failing else 1
 
