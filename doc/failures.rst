@@ -546,13 +546,13 @@ cpin=1p,2p,3p``).
 Model bench refuses the code that signoff passes
 ------------------------------------------------
 
-``signoff sim signoff/driver.toml model --corner tt --samples 0 --schematic --at code=0`` exits 1
-with "trim code '0.0' is not one of 0 to 7", and so does every other code. signoff writes an
+``signoff sim signoff/driver.toml model --corner tt --samples 0 --schematic --at code=0`` exited 1
+with "trim code '0.0' is not one of 0 to 7", and so did every other code. signoff writes an
 ``--at`` parameter as a decimal number (``SIGNOFF_CODE=0.0``, and ``.param code=0.0`` in the
-header), while the model bench takes only the strings 0 to 7. The bench was not changed here. The
-provisional trim table for the trim bench was made from a configuration in ``build/`` that
+header), while the model bench takes only the strings 0 to 7. The provisional trim table for the trim bench was made from a configuration in ``build/`` that
 includes ``signoff/driver.toml`` and adds one tt corner per code at 1.8 V and 27 C with the code
-written as a whole number among its params, which signoff passes as ``3``.
+written as a whole number among its params, which signoff passes as ``3``. The bench now takes any whole-valued
+number from 0 to 7 (``trim_code`` in ``firmloop/modelbench.py``, with tests).
 
 Trim settling at the slow corners
 ---------------------------------

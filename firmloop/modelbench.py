@@ -114,9 +114,14 @@ def pin_load():
 
 
 def trim_code(text):
-    if str(text).strip() not in [str(code) for code in TRIM_CODES]:
+    # signoff writes a run's parameters as decimals (code=3.0).
+    try:
+        value = float(str(text).strip())
+    except ValueError:
+        value = math.nan
+    if not (value.is_integer() and int(value) in [int(code) for code in TRIM_CODES]):
         raise BenchError(f"trim code {text!r} is not one of 0 to 7")
-    return int(str(text).strip())
+    return int(value)
 
 
 def own_code():

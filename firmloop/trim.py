@@ -304,11 +304,17 @@ def reading_of(time, vtst, vin, edge):
     return Reading(pins.overshoot, rise_time(time, vtst, edge, pins.initial, pins.final))
 
 
-def model_reading(loop):
-    """The reading that a tester takes of the model's screening step."""
+def model_record(loop):
+    """Time, pin and input records of the model's screening step, sampled as a transient run is,
+    and the edge."""
     edge = BEFORE_WINDOW + READING_SAMPLE_S * 10
     time, vtst, vin = pin_record(loop, -READING_STEP_V, edge, edge + SETTLE_WINDOW, READING_SAMPLE_S)
-    return reading_of(time, vtst, vin, edge)
+    return time, vtst, vin, edge
+
+
+def model_reading(loop):
+    """The reading that a tester takes of the model's screening step."""
+    return reading_of(*model_record(loop))
 
 
 # REFERRAL

@@ -50,11 +50,15 @@ from firmloop.trim import (  # noqa: E402
     PARAMETER_KEYS,
     PATH_KEYS,
     STEPS,
+    Reading,
     choose,
     model_reading,
+    model_record,
     nearest,
     read_table,
+    reading_of,
     refer,
+    rise_time,
     step_of,
     write_table,
 )
@@ -103,6 +107,7 @@ SCREEN_EDGE_S = 100e-9
 OWN_CODE = 0
 CODES = sorted(STEPS, key=STEPS.get)
 TRIM_ANCHOR = ("tt", 27)
+TRIM_PROCESSES = {"ss": ("ss_hot", 27), "ff": ("ff_cold", 27)}
 TRIM_TARGET_DEG = 60.0
 AGREEMENT_LOADS_PF = (1, 10, 20)
 
@@ -288,10 +293,13 @@ def evaluate(die):
                    "pm_deg": loop.margin().pm_deg, "pm_reference_deg": conditions[worst],
                    "worst_condition": worst, "conditions": conditions}
             try:
-                reading = model_reading(loop)
+                time, vtst, vin, edge = model_record(loop)
+                reading = read_pins(time, vtst, vin, edge)
                 row.update(overshoot=reading.overshoot, step_error=reading.step_error, slope=reading.slope)
+                row["rise_s"] = rise_time(time, vtst, edge, reading.initial, reading.final)
             except MeasurementError:
                 row.update(overshoot=math.inf, step_error=math.inf, slope=math.inf)   # unstable, refused
+                row["rise_s"] = math.nan
             readable = READABLE_OVERSHOOT <= row["overshoot"] < 1
             row["inferred_pm_deg"] = margin_from_overshoot(row["overshoot"]) if readable else math.nan
             at_code.append(row)
@@ -636,16 +644,38 @@ def table_sets(anchors):
     sets = {code: {key: anchor["codes"][code][key] for key in PARAMETER_KEYS} for code in CODES}
     pin = {key: anchor["parameters"][key] for key in PATH_KEYS if key != "dc_pin_ohm"}
     pin["dc_pin_ohm"] = anchor["dc"]["rpin_ohm"]
-    return sets, pin
+    processes = {name: {key: anchors[place]["parameters"][key] for key in PARAMETER_KEYS}
+                 for name, place in TRIM_PROCESSES.items()}
+    return sets, pin, processes
+
+
+def calibration(screen_runs, table):
+    """The typical die's transistor readings at code zero against its model's, at each screen load."""
+    entries = []
+    family = table.family()
+    corner, temp = TRIM_ANCHOR
+    for load in SCREEN_PINS_PF:
+        folder = run_folder(screen_runs, corner, cpin=pf_text(load), temp=temp, vdd=TESTER_VDD)
+        try:
+            data = read_tran(folder / "screen.dat", ["time", "vtst", "vin"])
+            transistors = reading_of(data["time"], data["vtst"], data["vin"], SCREEN_EDGE_S)
+            model = family.reading(0.0, load * 1e-12)
+        except MeasurementError as error:
+            raise SystemExit(f"{folder}: {error}")
+        entries.append((float(load), transistors.overshoot - model.overshoot, transistors.rise_s / model.rise_s))
+    return entries
 
 
 def table_heading(referral_error=None, unplaced=None):
     corner, temp = TRIM_ANCHOR
     lines = [
         "Written by scripts/spread.py (make spread); not hand-written.",
-        f"Every code of the {corner} process at {TESTER_VDD:g} V and {temp} C with 1 pF pins, from the model bench's",
-        f"run in {(OUT / 'model_tester').relative_to(ROOT)}, and the worse pin's path at DC from the pin_path bench"
-        + (" (both on the schematic)." if SCHEMATIC else "."),
+        f"Every code of the {corner} process at {TESTER_VDD:g} V and {temp} C with 1 pF pins, and the "
+        + " and ".join(f"{place[0]} process" for place in TRIM_PROCESSES.values()) + " at code zero there,",
+        f"from the model bench's run in {(OUT / 'model_tester').relative_to(ROOT)}, the worse pin's path at DC "
+        "from the pin_path bench, and the",
+        f"calibration from the screen bench's readings of the {corner} process against its model's at each load"
+        + (" (all on the schematic)." if SCHEMATIC else "."),
     ]
     if referral_error is not None:
         lines.append(f"referral_error_steps is the largest distance of the chosen code from the best one over the good "
@@ -654,12 +684,15 @@ def table_heading(referral_error=None, unplaced=None):
     return "\n".join(lines)
 
 
-def trim_table(anchors):
-    """The table that the referral reads, written and read back once before the referral's error is known."""
-    sets, pin = table_sets(anchors)
+def trim_table(anchors, screen_runs):
+    """The table that the referral reads, written and read back before the referral's error is
+    known: once without the calibration, whose model readings it gives, and once with it."""
+    sets, pin, processes = table_sets(anchors)
     path = OUT / "trim_table.toml"
-    write_table(path, sets, pin, TRIM_TARGET_DEG, 0, table_heading())
     try:
+        write_table(path, sets, pin, processes, [(1.0, 0.0, 1.0)], TRIM_TARGET_DEG, 0, table_heading())
+        entries = calibration(screen_runs, read_table(path))
+        write_table(path, sets, pin, processes, entries, TRIM_TARGET_DEG, 0, table_heading())
         return read_table(path)
     except MeasurementError as error:
         raise SystemExit(f"{path}: {error}")
@@ -679,22 +712,25 @@ def referral_jobs(rows, anchors, pin):
             dc = anchors[row["corner"], row["temp_c"]]["dc"]["rpin_ohm"]
         else:
             dc = row["pin_ohm"] / pin["ratio"]
-        jobs.append((die_of(row), row["load_pf"], row["overshoot"], dc))
+        jobs.append((die_of(row), row["load_pf"], row["overshoot"], row["rise_s"], dc))
     return jobs
 
 
 def refer_one(job):
-    die, load, overshoot, dc = job
-    limit = TABLE["limit"]
+    # A die's model reading is taken as the transistors would give it, with the typical die's
+    # calibration, so the referral's error here is the family's alone.
+    die, load, overshoot, rise, dc = job
+    limit, table = TABLE["limit"], TABLE["table"]
     try:
-        family = TABLE["table"].family(pin_dc_ohm=dc)
-        referral = refer(family, overshoot, load * 1e-12)
+        reading = table.calibrated(Reading(overshoot, rise), load * 1e-12)
+        family = table.family(pin_dc_ohm=dc)
+        referral = refer(family, reading, load * 1e-12)
         code, margins = choose(family, referral, limit)
     except MeasurementError as error:
         return {"die": die, "load_pf": load, "dc_ohm": dc, "overshoot": overshoot, "code": None, "reason": str(error)}
     return {"die": die, "load_pf": load, "dc_ohm": dc, "overshoot": overshoot, "code": code,
-            "position": referral.position, "referred_deg": referral.margin_deg, "beyond": referral.beyond,
-            "family_deg": margins[code]}
+            "position": referral.position, "process": referral.process, "referred_deg": referral.margin_deg,
+            "beyond": referral.beyond, "family_deg": margins[code]}
 
 
 def referral(rows, anchors, pin, table, limit):
@@ -1386,12 +1422,13 @@ def dense_check(anchors, bands):
 
 
 def main():
-    global SCHEMATIC
+    global SCHEMATIC, CORES
     parser = argparse.ArgumentParser()
     parser.add_argument("--reuse", action="store_true", help="read the runs already in build/spread")
     parser.add_argument("--schematic", action="store_true", help="run every bench on the schematics")
+    parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs and model workers at once")
     arguments = parser.parse_args()
-    reuse, SCHEMATIC = arguments.reuse, arguments.schematic
+    reuse, SCHEMATIC, CORES = arguments.reuse, arguments.schematic, max(1, arguments.cores)
 
     runs, commands, notes = {}, [], set()
 
@@ -1418,7 +1455,7 @@ def main():
     pin = pin_path_limit(anchors)
     box = spread_box(anchors, pin["top_ohm"])
     moves = {"condition": operating_moves(anchors, operating), "code": code_moves(anchors)}
-    table = trim_table(anchors)
+    table = trim_table(anchors, runs["screen"])
 
     dies = corner_dies(anchors) + spread_dies(anchors, box, np.random.default_rng(SEED)) \
         + defect_dies(anchors, pin["top_ohm"])
@@ -1445,8 +1482,8 @@ def main():
     summary = referral_summary(referrals)
     if summary["error"] is None:
         raise SystemExit(f"the referral placed no reading at {AGREEMENT_LOADS_PF} pF")
-    sets, table_pin = table_sets(anchors)
-    write_table(TRIM_TABLE, sets, table_pin, TRIM_TARGET_DEG, summary["error"],
+    sets, table_pin, processes = table_sets(anchors)
+    write_table(TRIM_TABLE, sets, table_pin, processes, table.calibration, TRIM_TARGET_DEG, summary["error"],
                 table_heading(summary["error"], summary["unplaced_agreement"]))
 
     settles = {corner: read_figures(run_folder(runs["settle"], corner)) for corner in CORNERS}

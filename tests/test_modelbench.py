@@ -577,3 +577,14 @@ def test_a_deck_that_converges_is_run_once_as_written(signoff_env, monkeypatch):
     folder = signoff_env / "run" / "x"
     modelbench.simulate(folder, "open", "title\n.end\n")
     assert (folder / "open.sp").read_text() == "title\n.end\n"
+
+
+@pytest.mark.parametrize("text, code", [("3", 3), ("3.0", 3), (" 0.0 ", 0), (7, 7)])
+def test_trim_code_takes_the_decimal_that_signoff_writes(text, code):
+    assert modelbench.trim_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["3.5", "8", "-1", "", "three", "nan"])
+def test_trim_code_refuses_what_is_no_code(text):
+    with pytest.raises(BenchError):
+        modelbench.trim_code(text)
