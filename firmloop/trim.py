@@ -14,10 +14,10 @@ from firmloop.step import BEFORE_WINDOW, SETTLE_WINDOW
 
 # CODES
 # trim2 is inverted inside the output stage, so code zero sits in the middle of the range. Steps
-# count from code zero in units of 0.1 times the untrimmed sink.
+# count from code zero in units of 0.08 times the untrimmed sink.
 STEPS = {4: -4, 5: -3, 6: -2, 7: -1, 0: 0, 1: 1, 2: 2, 3: 3}
 CODES = {step: code for code, step in STEPS.items()}
-SINK_STEP = 0.1
+SINK_STEP = 0.08
 
 # The screening step and record as the screen deck and its post take them
 READING_STEP_V = 0.15

@@ -11,6 +11,9 @@ from pathlib import Path
 
 from crossings import read_figures
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from firmloop.trim import STEPS, sink_ratio  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/driver.toml"
 OUT = Path("build") / "datasheet"
@@ -31,13 +34,16 @@ NOISE_GAIN = 3.0
 
 TESTER_TEMPS = ["-40", "27", "125"]
 
+# The trim codes in the order of the sink current
+TRIM_ORDER = sorted(STEPS, key=STEPS.get)
+
 MODEL = "model"
 EXTRACTED = "extracted core"
 
 
 class Row:
     def __init__(self, parameter, conditions, figure, unit, limit="", source=EXTRACTED, digits=3,
-                 corners=None, scale=1.0, statistic=None, at=None, worst=None):
+                 corners=None, scale=1.0, statistic=None, at=None, worst=None, runs="corners"):
         self.parameter = parameter
         self.conditions = conditions
         self.bench, self.name = figure.split(".")
@@ -50,6 +56,7 @@ class Row:
         self.statistic = statistic
         self.at = at
         self.worst = worst  # "min" or "max" over a list of conditions in at
+        self.runs = runs    # the folder of the signoff sim call that made the figure
 
 
 SECTIONS = [
@@ -177,6 +184,15 @@ SECTIONS = [
         Row("Common-mode dip on test-mode entry", "20 pF pins, own supply", "entry.dip_v", "V",
             at="cpin_20p"),
     ]),
+    ("Output trim, each corner's own supply and temperature", [
+        row for code in TRIM_ORDER for row in (
+            Row(f"Test-mode phase margin, code {code}", f"sink {sink_ratio(code):.2f} x 250 uA, 1 pF pins, "
+                "Tian's method", f"model.pm_tian_test_code{code}_deg", "deg"),
+            Row(f"Settling, 0.5 V step to 0.1%, code {code}", "gain of two", "settle.settle_ns", "ns",
+                at=f"code_{code}.0", runs="codes"),
+            Row(f"Supply current, code {code}", "idle", "settle.idd_ma", "mA", at=f"code_{code}.0", runs="codes"),
+        )
+    ]),
     ("Loop model, fitted at each corner", [
         *[row for mode in ("normal", "test") for row in (
             Row(f"A0, {mode} mode", "", f"model.a0_{mode}_db", "dB", source=MODEL, digits=4),
@@ -210,12 +226,14 @@ SECTIONS = [
 
 # RUNS
 
-def signoff_sim(benches, samples, corner=None, out="corners"):
+def signoff_sim(benches, samples, corner=None, out="corners", at=()):
     folder = OUT / out
     command = ["signoff", "sim", CONFIG, *benches, "-j", str(CORES), "--samples", str(samples),
                "--out", str(folder)]
     if corner:
         command += ["--corner", corner]
+    for setting in at:
+        command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     notes = sorted({line.removeprefix("Not a sign-off.").split(";")[0].strip()
                     for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")})
@@ -228,6 +246,7 @@ def signoff_sim(benches, samples, corner=None, out="corners"):
 def value(row, corner, corner_runs, sample_runs, problems):
     if corner not in row.corners:
         return ""
+    corner_runs = corner_runs.parent.parent / row.runs / "spec"
     if row.worst is not None:
         values = []
         for at in row.at:
@@ -306,10 +325,11 @@ def main():
     else:
         corner = signoff_sim(CORNER_BENCHES, 0)
         sample = signoff_sim(SAMPLE_BENCHES, SAMPLES, corner="tt", out="samples")
+        codes = signoff_sim(["settle"], 0, out="codes", at=["code=" + ",".join(str(code) for code in TRIM_ORDER)])
         saved = {
-            "commands": [corner[1], sample[1]],
-            "notes": sorted(set(corner[2] + sample[2])),
-            "failures": corner[4] + sample[4],
+            "commands": [corner[1], sample[1], codes[1]],
+            "notes": sorted(set(corner[2] + sample[2] + codes[2])),
+            "failures": corner[4] + sample[4] + codes[4],
         }
         record.write_text(json.dumps(saved, indent=1) + "\n")
     lines, problems = table(ROOT / OUT / "corners" / "spec", ROOT / OUT / "samples" / "spec",

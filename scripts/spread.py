@@ -49,6 +49,7 @@ from firmloop.screen import margin_from_overshoot, overshoot_from_margin  # noqa
 from firmloop.trim import (  # noqa: E402
     PARAMETER_KEYS,
     PATH_KEYS,
+    SINK_STEP,
     STEPS,
     Reading,
     choose,
@@ -59,6 +60,7 @@ from firmloop.trim import (  # noqa: E402
     reading_of,
     refer,
     rise_time,
+    sink_ratio,
     step_of,
     write_table,
 )
@@ -1232,8 +1234,9 @@ def write_record(context):
 
 
 def referral_text(results, summary, limit, anchors, pin):
-    sets, table_pin = table_sets(anchors)
+    sets, table_pin, processes = table_sets(anchors)
     corner, temp = TRIM_ANCHOR
+    others = " and ".join(f"the {place[0]} process" for place in TRIM_PROCESSES.values())
     good = sorted({result["die"] for result in results})
     loads_text = ", ".join(f"{load:g}" for load in AGREEMENT_LOADS_PF)
     lines = [
@@ -1243,17 +1246,20 @@ def referral_text(results, summary, limit, anchors, pin):
         f"`{TRIM_TABLE.relative_to(ROOT)}` holds the {corner} process at {TESTER_VDD:g} V and {temp} C at every code "
         f"with 1 pF pins, with its pin path (Rpin {table_pin['pin_ohm']:.1f} Ohm, C0 "
         f"{table_pin['pin_parasitic_f'] * 1e15:.0f} fF), output impedance ({table_pin['zout_ohm']:.0f} Ohm, pole at "
-        f"{table_pin['zout_hz'] / 1e6:.0f} MHz) and worse pin's path at DC ({table_pin['dc_pin_ohm']:.1f} Ohm). "
-        "The tester reads the screen at code zero and refers the overshoot along the family of that die, its "
-        "path scaled by the die's own path at DC, to the member that reads the same at the same load. It then "
-        f"takes the code whose margin with 1 pF pins lies nearest {TRIM_TARGET_DEG:g} deg at or above the 1 to 2 pF "
-        f"limit, {limit:.1f} deg (`firmloop.trim`). A die's best code is the one that the same rule takes from "
-        "the die's own margins with 1 pF pins at the tester's condition at each code.",
+        f"{table_pin['zout_hz'] / 1e6:.0f} MHz) and worse pin's path at DC ({table_pin['dc_pin_ohm']:.1f} Ohm), "
+        f"{others} at code zero there, and the {corner} process's transistor readings against its model's at "
+        "each screen load. The tester reads the screen at code zero and refers its overshoot and 10 to 90% rise "
+        "time within the family that these span, its path scaled by the die's own path at DC, to the member "
+        "whose calibrated model reading is the same at the same load. It then takes the code whose margin with "
+        f"1 pF pins lies nearest {TRIM_TARGET_DEG:g} deg at or above the 1 to 2 pF limit, {limit:.1f} deg "
+        "(`firmloop.trim`). A die's best code is the one that the same rule takes from the die's own margins "
+        "with 1 pF pins at the tester's condition at each code.",
         "",
         f"Here the model reads each corner die and each good die of the spread ({len(good)} dies, good at code "
-        "zero) at code zero at every load of the grid. A corner die's path at DC is its `pin_path` reading, and "
+        "zero) at code zero at every load of the grid, with the typical die's calibration added to the model's "
+        "reading as the transistors would read it. A corner die's path at DC is its `pin_path` reading, and "
         f"a die of the spread reads its Rpin over {pin['ratio']:.3f}, the ratio that carries the DC limit to Rpin. "
-        "The distance of the chosen code from the best one is counted in steps of 0.1 times the sink, chosen "
+        f"The distance of the chosen code from the best one is counted in steps of {SINK_STEP:g} times the sink, chosen "
         "less best, and the referral's error is the referred margin less the die's own margin with 1 pF pins "
         "at code zero:",
         "",
@@ -1342,7 +1348,8 @@ def code_fits_text(anchors, operating):
         "",
         "The model bench fits the test-mode loop with 1 pF pins at each of the eight codes, each code from an "
         "open-loop run and a Tian run of its own. Model margin, Tian's in parentheses, in deg, with the codes in "
-        "the order of the sink current (0.6 to 1.3 times 250 uA), at the tester's condition:",
+        f"the order of the sink current ({sink_ratio(CODES[0]):g} to {sink_ratio(CODES[-1]):g} times 250 uA), at the "
+        "tester's condition:",
         "",
     ]
     cells = [[corner, temp, *[cell(anchor["codes"][code]) for code in CODES]]

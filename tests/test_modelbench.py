@@ -353,7 +353,7 @@ def write_runs(folder, runs):
 
 def code_runs(code, load_f=1e-12):
     """Test-mode runs whose output stage moves p2 and the zero with the code's sink current."""
-    ratio = 1 + 0.1 * STEPS[code]
+    ratio = 1 + 0.08 * STEPS[code]
     freq = np.logspace(1, 10, 361)
     amplifier = Amplifier(2000, 50e3, 110e6 * ratio**0.8, 950e6 * ratio**0.5)
     opened = amplifier.response(freq) / (1 + OUTPUT.response(freq) * PATH.admittance(freq, load_f))

@@ -34,7 +34,7 @@ def sets(fp2_power=0.8):
     """Codes that move p2 and the zero with the sink current, as the trim does."""
     result = {}
     for code, step in STEPS.items():
-        ratio = 1 + 0.1 * step
+        ratio = 1 + 0.08 * step
         result[code] = dict(BASE, fp2_hz=BASE["fp2_hz"] * ratio**fp2_power, fz_hz=BASE["fz_hz"] * ratio**0.5)
     return result
 
@@ -65,9 +65,9 @@ def table(tmp_path):
 
 def test_code_zero_is_the_untrimmed_sink_and_the_range_runs_from_code_4_to_code_3():
     assert sink_ratio(0) == 1.0
-    assert sink_ratio(4) == pytest.approx(0.6)
-    assert sink_ratio(7) == pytest.approx(0.9)
-    assert sink_ratio(3) == pytest.approx(1.3)
+    assert sink_ratio(4) == pytest.approx(0.68)
+    assert sink_ratio(7) == pytest.approx(0.92)
+    assert sink_ratio(3) == pytest.approx(1.24)
     assert [code_at(step) for step in range(-4, 4)] == [4, 5, 6, 7, 0, 1, 2, 3]
 
 

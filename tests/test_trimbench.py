@@ -30,7 +30,7 @@ def signoff_env(tmp_path, monkeypatch):
     header.write_text("* header\n.temp 125\n.param vdd=1.62\n")
     netlist.write_text("".join(f"* {cell}\n.subckt {cell} a b\n.ends {cell}\n" for cell in CELLS))
     table = tmp_path / "trim_table.toml"
-    sets = {code: dict(BASE, fp2_hz=BASE["fp2_hz"] * (1 + 0.1 * step) ** 1.4)
+    sets = {code: dict(BASE, fp2_hz=BASE["fp2_hz"] * (1 + 0.08 * step) ** 1.4)
             for code, step in STEPS.items()}
     processes = {"ss": dict(BASE, fp1_hz=BASE["fp1_hz"] * 0.8), "ff": dict(BASE, fp1_hz=BASE["fp1_hz"] * 1.25)}
     write_table(table, sets, PIN, processes, [(1.0, 0.0, 1.0), (20.0, 0.0, 1.0)], 60.0, 1, "made by the tests")
