@@ -77,6 +77,7 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
 CORES = 2
 SCHEMATIC = False
 SEED = 1
+TRIM_SEED = 2
 SPREAD_POINTS = 200
 MIN_MARGIN = 45.0
 
@@ -340,7 +341,7 @@ def spread_box(anchors, pin_top_ohm):
     return box
 
 
-def spread_dies(anchors, box, rng):
+def spread_dies(anchors, box, rng, kind="spread"):
     # Each die lies uniformly inside the box: log-uniform in the gains, poles, time constants and
     # resistances, uniform in b0, g0, C0 and in 1/fz, which passes through zero.
     names = list(anchors)
@@ -350,7 +351,7 @@ def spread_dies(anchors, box, rng):
         own = {key: math.exp(rng.uniform(*box[key])) for key in OWN_LOG}
         own.update({key: rng.uniform(*box[key]) for key in OWN_LINEAR})
         weights = dict(zip(names, rng.dirichlet(np.ones(len(names)))))
-        dies.append({"kind": "spread", "corner": "", "temp": "", "point": index, "place": place, "own": own,
+        dies.append({"kind": kind, "corner": "", "temp": "", "point": index, "place": place, "own": own,
                      "weights": weights})
     return dies
 
@@ -701,14 +702,16 @@ def trim_table(anchors, screen_runs):
 
 
 def referral_jobs(rows, anchors, pin):
-    """Every corner die and every good die of the spread at every load of the grid: its reading at code
-    zero and its path at DC. A die of the spread reads its fitted path over the ratio that carries
-    the DC limit to Rpin."""
+    """Every corner die at the trim's temperature and every good die drawn there, at every load of the
+    grid: its reading at code zero and its path at DC. A drawn die reads its fitted path over the
+    ratio that carries the DC limit to Rpin."""
     jobs = []
     for row in rows:
-        if row["code"] != OWN_CODE or row["kind"] == "defect":
+        if row["code"] != OWN_CODE or row["kind"] not in ("corner", "trim"):
             continue
-        if row["kind"] == "spread" and row["pm_reference_deg"] < MIN_MARGIN:
+        if row["kind"] == "corner" and row["temp_c"] != TRIM_ANCHOR[1]:
+            continue
+        if row["kind"] == "trim" and row["pm_reference_deg"] < MIN_MARGIN:
             continue
         if row["kind"] == "corner":
             dc = anchors[row["corner"], row["temp_c"]]["dc"]["rpin_ohm"]
@@ -1255,10 +1258,11 @@ def referral_text(results, summary, limit, anchors, pin):
         "(`firmloop.trim`). A die's best code is the one that the same rule takes from the die's own margins "
         "with 1 pF pins at the tester's condition at each code.",
         "",
-        f"Here the model reads each corner die and each good die of the spread ({len(good)} dies, good at code "
-        "zero) at code zero at every load of the grid, with the typical die's calibration added to the model's "
-        "reading as the transistors would read it. A corner die's path at DC is its `pin_path` reading, and "
-        f"a die of the spread reads its Rpin over {pin['ratio']:.3f}, the ratio that carries the DC limit to Rpin. "
+        f"A die is trimmed once, at {temp} C. Here the model reads each corner die at {temp} C and each good die "
+        f"of {SPREAD_POINTS} drawn as the spread's are but from the anchors at {temp} C alone (seed {TRIM_SEED}), "
+        f"{len(good)} dies in all, at code zero at every load of the grid, with the typical die's calibration added "
+        "to the model's reading as the transistors would read it. A corner die's path at DC is its `pin_path` "
+        f"reading, and a drawn die reads its Rpin over {pin['ratio']:.3f}, the ratio that carries the DC limit to Rpin. "
         f"The distance of the chosen code from the best one is counted in steps of {SINK_STEP:g} times the sink, chosen "
         "less best, and the referral's error is the referred margin less the die's own margin with 1 pF pins "
         "at code zero:",
@@ -1483,9 +1487,14 @@ def main():
         band["counts"] = counts(rows, (band["low"], band["high"]))
     dense = dense_check(anchors, bands)
 
-    # The referral picks above the limit that a reading with 1 pF pins meets.
+    # A die is trimmed once, at 27 C, so the referral is judged on dies drawn from the anchors there,
+    # with a seed of their own. The referral picks above the limit that a reading with 1 pF pins meets.
+    trim_anchors = {key: anchor for key, anchor in anchors.items() if key[1] == TRIM_ANCHOR[1]}
+    trim_dies = spread_dies(trim_anchors, spread_box(trim_anchors, pin["top_ohm"]),
+                            np.random.default_rng(TRIM_SEED), kind="trim")
+    trim_rows = evaluate_all(trim_dies, moves)
     limit = band_record(bands, REFERENCE_PF)["limit_pm"]
-    referrals = referral(rows, anchors, pin, table, limit)
+    referrals = referral(rows + trim_rows, anchors, pin, table, limit)
     summary = referral_summary(referrals)
     if summary["error"] is None:
         raise SystemExit(f"the referral placed no reading at {AGREEMENT_LOADS_PF} pF")
