@@ -29,8 +29,8 @@ xinvert2_p bar2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 
 * The NMOS of each gate passes nbias (0.6 to 0.8 V); the PMOS is nearly off there and stays for
 * the kit's transmission gate. An on unit's drain couples the output onto its gate, so the gate
-* must sit hard on nbias: at 1 um the gates were tens of kOhm at ss_cold and the step settled in
-* 35.7 ns against 28.8 ns at 4 um, and wider gave nothing more.
+* must sit hard on nbias: with 1 um switches the step settled in 35.7 ns at ss_cold against
+* 28.8 ns with 4 um, and wider gave nothing more.
 xpass0_n gate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpass0_p gate0 bar0 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull0 gate0 bar0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -724,9 +724,8 @@ Trim unit gates held through narrow switches
 With the trim units drawn, the locked settling row's worst rose from 36.97 ns at ss_hot to
 42.21 ns at ss_cold at code zero (``make record``, ``runs/driver_table.md``, before and after),
 and the trimmed codes at ss_cold settled in 29.70 to 42.21 ns. Each on unit took nbias through a
-transmission gate of 1 um devices, whose NMOS at ss_cold (1.62 V, -40 C, nbias near 0.75 V) is
-near its threshold, so the unit's gate was held through tens of kOhm while its drain coupled the
-output step onto it. On the schematic at ss_cold the step settled in 35.72 ns at code zero with
+transmission gate of 1 um devices, weakest at ss_cold (1.62 V, -40 C), while its drain coupled the
+output step onto its gate. On the schematic at ss_cold the step settled in 35.72 ns at code zero with
 1 um switches and 28.83 ns with 4 um, and 10 and 30 um gave the same 28.1 to 28.8 ns over codes 5
 to 1 (``signoff sim signoff/driver.toml settle --corner ss_cold --samples 0 --schematic --at
 code=5,6,7,0,1``). The switches are now 4 um. ss_hot (35.1 to 35.5 ns) and tt did not move.
