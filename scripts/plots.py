@@ -105,7 +105,7 @@ def plot_screening():
     points = [p for p in csv.DictReader(line for line in lines if not line.startswith("#"))
               if float(p["load_pf"]) == 1]
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
-    styles = {"defect": ("x", "grey", "past the spread"), "spread": (".", "tab:blue", "process spread"),
+    styles = {"defect": ("x", "grey", "past the spread"), "spread": (".", "tab:blue", "process spread, every trim code"),
               "corner": ("o", "black", "corner fits")}
     for kind, (marker, color, label) in styles.items():
         chosen = [p for p in points if p["kind"] == kind and math.isfinite(float(p["overshoot"]))]
@@ -122,7 +122,7 @@ def plot_screening():
     axes.set_xlabel("test-mode phase margin, model (deg)")
     axes.set_ylabel("test-mode step overshoot at 1 pF pins (%)")
     axes.legend(fontsize=8)
-    figure.suptitle("Screening map, model fitted to the extracted core (make spread)")
+    figure.suptitle("Screening map at every trim code, model fitted to the extracted core (make spread)")
     figure.tight_layout()
     figure.savefig(DOC / "screening.png", dpi=90)
 
