@@ -19,3 +19,8 @@ signoff/driver.toml model --corner ss_hot --samples 0 --schematic`, normal mode:
 the sink current moves it, and needs p2 raised by half (28.6 ns) for the row. The step at the
 slow corners is limited by the crossover, with an overshoot of 0.3 to 1.9% that decays with the
 closed-loop time constant, not by the damping that the trim sets. Kept, as the trim's units.
+
+The units' gate switches were then 1 um. With 4 um switches, which hold an on unit's gate on
+nbias at ss_cold, the same run (`--at code=5,6,7,0,1`, schematic, 0.08 steps) gave 28.1 to
+28.8 ns at ss_cold, 35.1 to 35.5 ns at ss_hot and 26.8 to 27.3 ns at tt over codes 6 to 1
+(35.0 ns at code 5 there), so the slow corners still miss 28 ns.
