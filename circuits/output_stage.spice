@@ -31,14 +31,14 @@ xinvert2_p bar2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * the kit's transmission gate. An on unit's drain couples the output onto its gate, so the gate
 * must sit hard on nbias: with 1 um switches the step settled in 35.7 ns at ss_cold against
 * 28.8 ns with 4 um, and wider gave nothing more.
-xpass0_n gate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass0_p gate0 bar0 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass0_n gate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.87 as=0.58 pd=7.74 ps=5.16
+xpass0_p gate0 bar0 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xpull0 gate0 bar0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpass1_n gate1 trim1 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass1_p gate1 bar1 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass1_n gate1 trim1 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.87 as=0.58 pd=7.74 ps=5.16
+xpass1_p gate1 bar1 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xpull1 gate1 bar1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpass2_n gate2 bar2 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass2_p gate2 trim2 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass2_n gate2 bar2 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.87 as=0.58 pd=7.74 ps=5.16
+xpass2_p gate2 trim2 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xpull2 gate2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MILLER COMPENSATION

@@ -285,9 +285,11 @@ def sink_rows(pen, left, y, rows, straps, rail_from):
 def trim_bit(pen, x, y, bit):
     """Gate drive of one unit with its lower left corner at (x, y): inverter, pull-down and
     transmission gate at L = 0.15, NMOS below and PMOS above as in a standard cell, so that the
-    inverter and the pull-down share gate columns with a PMOS. The top bit swaps the gates of the
-    pull-down and the pass devices. The taps, implants and n-well are drawn with the row of cells.
-    Returns the trim contact, the gate's tap and the nbias taps."""
+    inverter and the pull-down share gate columns with a PMOS. Each pass device is four fingers of
+    1 um, the PMOS on the pull-down's column and the NMOS joined under its diffusion, with its head
+    at its far end. The top bit swaps the gates of the pull-down and the pass devices. The taps,
+    implants and n-well are drawn with the row of cells. Returns the trim contact, the gate's tap
+    and the nbias tap."""
     def box(layer, x0, y0, x1, y1):
         pen.rect(layer, round(x + x0, 3), round(y + y0, 3), round(x + x1, 3), round(y + y1, 3))
 
@@ -296,43 +298,72 @@ def trim_bit(pen, x, y, bit):
                  0.17, 0.17)
 
     # diffusions: inverter and pull-down NMOS on one, pass NMOS, inverter PMOS, pass PMOS
-    for x0, y0, x1, y1 in ((0, 0.63, 1.74, 1.05), (2.02, 0.63, 2.75, 1.63), (0, 2.24, 0.73, 3.08), (1.01, 2.24, 1.74, 3.24)):
+    for x0, y0, x1, y1 in ((0, 0.63, 1.74, 1.05), (2.33, 0.63, 4.38, 1.63), (0, 2.24, 0.73, 3.08), (1.01, 2.24, 3.06, 3.24)):
         box("diff", x0, y0, x1, y1)
-    for xc, y0, y1 in ((0.145, 0.63, 1.05), (0.87, 0.63, 1.05), (1.595, 0.63, 1.05), (2.165, 0.63, 1.63),
-                       (2.605, 0.63, 1.63), (0.145, 2.24, 3.08), (0.585, 2.24, 3.08), (1.155, 2.24, 3.24), (1.595, 2.24, 3.24)):
+    pass_n = (2.475, 2.915, 3.355, 3.795, 4.235)   # gate, nbias, gate, nbias, gate
+    pass_p = (1.155, 1.595, 2.035, 2.475, 2.915)   # nbias, gate, nbias, gate, nbias
+    for xc, y0, y1 in ((0.145, 0.63, 1.05), (0.87, 0.63, 1.05), (1.595, 0.63, 1.05), (0.145, 2.24, 3.08), (0.585, 2.24, 3.08)):
         contacts("licon", xc, y0 + 0.12, y1 - 0.12)
+    for xc in pass_n:
+        contacts("licon", xc, 0.75, 1.51)
+    for xc in pass_p:
+        contacts("licon", xc, 2.36, 3.12)
 
-    # gate columns: inverter, pull-down with pass PMOS, pass NMOS; heads in the gap
+    # gate columns: inverter, pull-down with the pass PMOS, pass NMOS; heads in the gap
     box("poly", 0.29, 0.5, 0.44, 3.21)
     box("poly", 0.29, 1.78, 0.75, 2.05)
-    box("poly", 1.3, 0.5, 1.45, 3.37)
+    box("poly", 1.3, 0.5, 1.45, 3.52)
     box("poly", 1.0, 1.78, 1.45, 2.05)
-    box("poly", 2.31, 0.5, 2.46, 2.05)
-    box("poly", 1.87, 1.78, 2.46, 2.05)
-    box("npc", 0.4, 1.73, 2.22, 2.1)
-    heads = (0.585, 1.165, 2.035)
+    for gx in (1.74, 2.18, 2.62):
+        box("poly", gx, 2.11, gx + 0.15, 3.52)
+    box("poly", 1.3, 3.37, 2.77, 3.52)
+    for gx in (2.62, 3.06, 3.5):
+        box("poly", gx, 0.35, gx + 0.15, 1.76)
+    box("poly", 3.94, 0.35, 4.09, 2.05)
+    box("poly", 2.62, 0.35, 4.09, 0.5)
+    box("poly", 3.94, 1.78, 4.27, 2.05)
+    box("npc", 0.4, 1.73, 4.29, 2.1)
+    heads = (0.585, 1.165, 4.105)
     for xc in heads:
         contacts("licon", xc, 1.83, 2.0)
         contacts("mcon", xc, 1.83, 2.0)
     box("li", 0.41, 1.83, 0.76, 2.0)
     box("li", 1.0, 1.83, 1.34, 2.0)
-    box("li", 1.86, 1.83, 2.21, 2.0)
+    box("li", 3.94, 1.83, 4.27, 2.0)
 
-    # local interconnect: inverter output, vss, unit gate, pass sources, vdd
+    # local interconnect: inverter output, vss, vdd, unit gate, and the pass strips, of which
+    # one gate pair and one nbias pair cross the gap
     box("li", 0.06, 0.63, 0.23, 3.08)
     box("li", 0.785, 0, 0.955, 1.05)
-    box("li", 1.51, 0.63, 1.68, 3.24)
-    box("li", 1.51, 0.7, 2.25, 0.98)
-    box("li", 2.08, 0.63, 2.25, 1.63)
-    box("li", 2.52, 0.63, 2.69, 1.63)
     box("li", 0.5, 2.24, 0.67, 3.87)
-    box("li", 1.07, 2.24, 1.24, 3.24)
+    box("li", 1.51, 0.63, 1.68, 3.24)
+    for xc in pass_n:
+        box("li", xc - 0.085, 0.63, xc + 0.085, 1.63)
+    for xc in pass_p:
+        box("li", xc - 0.085, 2.24, xc + 0.085, 3.24)
+    for xc in (2.475, 2.915):
+        box("li", xc - 0.085, 1.63, xc + 0.085, 2.24)
 
-    # inverter output on met1 to the head of the pull-down column, or of the pass NMOS on the top bit
-    bar_head = heads[2] if bit == 2 else heads[1]
+    # pass strips on met1: PMOS sources, PMOS drains, NMOS drains, NMOS sources
+    for strips, yc in (((1.155, 2.035, 2.915), 2.49), ((1.595, 2.475), 3.04), ((2.475, 3.355, 4.235), 0.84),
+                       ((2.915, 3.795), 1.35)):
+        for xc in strips:
+            contacts("mcon", xc, yc - 0.085, yc + 0.085)
+        box("met1", strips[0] - 0.145, yc - 0.145, strips[-1] + 0.145, yc + 0.145)
+
+    # inverter output on met1 to the head of the pull-down column, or on the top bit over met2 to
+    # the pass NMOS's head
     contacts("mcon", 0.145, 1.215, 1.385)
-    box("met1", 0, 1.155, bar_head + 0.115, 1.445)
-    box("met1", bar_head - 0.115, 1.155, bar_head + 0.115, 2.06)
+    if bit == 2:
+        box("met1", 0, 1.155, 2.25, 1.445)
+        box("met1", 1.95, 1.155, 2.25, 2.075)
+        for xc in (2.1, heads[2]):
+            box("met1", xc - 0.16, 1.755, xc + 0.16, 2.075)
+            box("via1", xc - 0.075, 1.84, xc + 0.075, 1.99)
+        box("met2", 1.94, 1.73, heads[2] + 0.16, 2.1)
+    else:
+        box("met1", 0, 1.155, heads[1] + 0.115, 1.445)
+        box("met1", heads[1] - 0.115, 1.155, heads[1] + 0.115, 2.06)
 
     # trim on met2 between its two heads
     trim_heads = (heads[0], heads[1]) if bit == 2 else (heads[0], heads[2])
@@ -341,28 +372,23 @@ def trim_bit(pen, x, y, bit):
         box("via1", xc - 0.075, 1.84, xc + 0.075, 1.99)
     box("met2", trim_heads[0] - 0.16, 1.73, trim_heads[1] + 0.16, 2.1)
 
-    # unit gate and pass sources up to met2 and met3
-    for xc, yc, high in ((1.595, 3.04, "met3"), (1.155, 2.49, "met2"), (2.605, 1.3, "met3")):
-        contacts("mcon", xc, yc - 0.085, yc + 0.085)
-        pen.via(round(x + xc, 3), round(y + yc, 3), "met1", high)
-    pen.wire("met2", round(x + 1.155, 3), round(y + 2.49, 3), round(x + 2.605, 3), round(y + 2.49, 3), 0.32)
-    pen.via(round(x + 2.605, 3), round(y + 2.49, 3), "met2", "met3")
-    return {"trim": (x + heads[0], y + 1.915), "gate": (x + 1.595, y + 3.04),
-            "nbias": (x + 2.605, (y + 1.3, y + 2.49))}
+    # unit gate and pass sources up to met3
+    for xc, yc in ((1.595, 3.04), (3.795, 1.35)):
+        pen.via(round(x + xc, 3), round(y + yc, 3), "met1", "met3")
+    return {"trim": (x + heads[0], y + 1.915), "gate": (x + 1.595, y + 3.04), "nbias": (x + 3.795, (y + 1.35,))}
 
 
 def trim_switches(pen, x, y, tap_from, vdd_x):
     """The three gate drives of one half side by side from (x, y) on a substrate tap that continues
-    a ring's top strip from x = tap_from, under an n-well tap strapped to vdd at x = vdd_x.
-    Returns the points of trim_bit for each bit."""
+    a ring's top strip from x = tap_from, under an n-well tap that the vdd strap at x = vdd_x
+    crosses. Returns the points of trim_bit for each bit."""
     points = [trim_bit(pen, x + bit * TRIM_PITCH, y, bit) for bit in range(3)]
-    right = x + 2 * TRIM_PITCH + 2.75
+    right = x + 2 * TRIM_PITCH + 4.38
     tap_strip(pen, tap_from, y, right + 0.3, y + TAP, "n")
     tap_strip(pen, x - 0.3, y + 3.58, right + 0.3, y + 3.58 + TAP, "p")
     pen.rect("nsdm", x - 0.125, y + 0.505, right + 0.125, y + 1.755)
-    pen.rect("psdm", x - 0.125, y + 2.115, x + 2 * TRIM_PITCH + 1.865, y + 3.365)
+    pen.rect("psdm", x - 0.125, y + 2.115, x + 2 * TRIM_PITCH + 3.185, y + 3.365)
     pen.rect("nwell", x - 0.48, y + 2.0, right + 0.48, y + 4.05)
-    pen.rect("met1", right, y + 3.58, vdd_x, y + 3.58 + TAP)
     pen.via(vdd_x, y + 3.58 + TAP / 2, "met1", "met3")
     return points
 
@@ -459,8 +485,9 @@ LINE_OFFSET = {"gate0": 2.22, "gate1": 3.02, "nbias": 3.82, "gate2": 4.62}  # ov
 NBIAS_Y = LOW_Y + 10.42   # on the CMFB tail's bar, over the lower band
 X_UNIT = {"gate0": -48.6, "gate1": -47.8, "gate2": -47.0, "nbias": -46.2}  # straps beside the sink
 GATE_LINE_Y = {"gate0": 55.4, "gate1": 56.2, "gate2": 57.0}    # from the straps to the gate drives
-# gate drives on the CMFB tail's ring, trim lines across the core
-X_TRIM, TRIM_PITCH = -41.0, 3.2
+# Gate drives on the CMFB tail's ring, trim lines across the core. The pitch puts the reference
+# diode's vdd strap through the third cell's free met3 column, between its gate and nbias straps.
+X_TRIM, TRIM_PITCH = -41.0, 4.7
 TRIM_Y = [52.3, 53.1, 53.9]
 
 
