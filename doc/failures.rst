@@ -729,3 +729,24 @@ output step onto its gate. On the schematic at ss_cold the step settled in 35.72
 1 um switches and 28.83 ns with 4 um, and 10 and 30 um gave the same 28.1 to 28.8 ns over codes 5
 to 1 (``signoff sim signoff/driver.toml settle --corner ss_cold --samples 0 --schematic --at
 code=5,6,7,0,1``). The switches are now 4 um. ss_hot (35.1 to 35.5 ns) and tt did not move.
+
+Head of the pass NMOS in the 4 um gate drives
+---------------------------------------------
+
+The 4 um transmission gates of each unit are drawn as four fingers of 1 um, so the drive cell
+keeps its height between the two tap strips and grows along the row instead (pitch 3.2 to 4.7 um).
+The pass PMOS continues the pull-down's gate column, and the pass NMOS has its fingers joined under
+its diffusion with its head at the far end. The first drawing failed DRC on the row of three
+drives alone (``signoff run`` with ``--only drc,lvs`` on a scratch configuration) with licon.8a in
+Magic at 9 places, since the new head left 0.07 um of poly beside its contact where 0.08 um is
+needed on both sides in one direction. The contact now sits 0.01 um further out on a head 0.01 um
+wider, and the same run passes DRC and LVS. ``signoff run signoff/core.toml`` passes with the core
+still 160.36 by 104.0 um (16,677 um2).
+
+The schematic's pass devices now carry nf=4 and the drawn junctions. At ss_cold and code zero the
+step settles in 29.18 ns on the schematic with four fingers of 1 um, against 28.83 ns with one
+finger of 4 um (``signoff sim signoff/driver.toml settle --corner ss_cold --samples 0
+--schematic`` on this design and on the one before), and in 31.11 ns on the extracted core (the
+same command without ``--schematic``). The test-mode margin at ff_cold reads 54.28 deg extracted
+and 54.32 deg on the schematic (``signoff sim signoff/driver.toml loop_test --corner ff_cold
+--samples 0``, and with ``--schematic``).
