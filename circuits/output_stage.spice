@@ -30,7 +30,7 @@ xinvert2_p bar2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * The NMOS of each gate passes nbias (0.6 to 0.8 V); the PMOS is nearly off there and stays for
 * the kit's transmission gate. An on unit's drain couples the output onto its gate, so the gate
 * must sit hard on nbias: with 1 um switches the step settled in 35.7 ns at ss_cold against
-* 28.8 ns with 4 um, and wider gave nothing more.
+* 28.8 ns with 4 um (29.2 ns as four fingers of 1 um, as drawn), and wider gave nothing more.
 xpass0_n gate0 trim0 nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.87 as=0.58 pd=7.74 ps=5.16
 xpass0_p gate0 bar0 nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xpull0 gate0 bar0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
