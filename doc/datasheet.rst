@@ -10,7 +10,8 @@ corner, into 2 pF per side, from a 1.62 V to 1.98 V supply. A two-stage amplifie
 compensation through a nulling resistor drives the outputs, and a common-mode loop holds them at
 the ``vocm`` pin. A test mode closes the loop at a gain of one, the hardest loop of the product,
 and brings each output to a test pin, so that the production tester can screen every die for
-loop stability from the overshoot of one small step. Nothing is trimmed.
+loop stability from the overshoot of one small step. The tester also trims the loop's damping
+once per die by a three-bit code on static pins, which the chip's own trim register holds.
 
 The IP uses only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The amplifier core is drawn
 and every figure of the transistors below comes from its extracted netlist, with the bias, the
@@ -47,6 +48,10 @@ Pins
      - analog output
      - test pins, each output through a switch and Riso (235 Ohm at tt, 187 to 383 Ohm at DC over
        the corners, ``pin_path`` bench), open in normal mode
+   * - ``trim2``, ``trim1``, ``trim0``
+     - static level
+     - output trim code, ``trim2`` the top bit, from the chip's trim register; all low (code 0)
+       gives the untrimmed output stage
 
 Operating conditions
 --------------------
@@ -1241,6 +1246,27 @@ from ``runs/spread.csv`` (``make spread``).
    the process spread and past it toward a defective die, with the exact second-order relation
    and the screening limit.
 
+Output trim
+-----------
+
+Each output sink is a fixed part of 0.68 times 250 uA and three units of 0.08, 0.16 and 0.32
+times, in the 10 um fingers of the bias reference. A transmission gate switches each unit's gate
+between the bias line and ``vss``, so no switch sits in the output's current path. ``trim2`` is
+inverted inside the IP, so code 0 (an unprogrammed register) is the untrimmed sink, and every
+figure of the table above is taken at code 0. The code moves the sink and so the output pole,
+while the crossover stays where the input pair and the Miller capacitor put it. It therefore sets
+the damping of the loop, by 1.2 to 2.5 deg of test-mode margin a step.
+
+TRIM_CODE_TABLE_DS
+
+The test-mode margin at each code is Tian's, from the model bench's runs of the extracted driver
+at each corner with 1 pF pins, and the settling and supply current are the ``settle`` bench's at
+each code (``make datasheet``, the trim table of the characteristics above).
+
+A die is trimmed once, at the tester's 1.8 V and 27 C (steps 1 to 6 of the procedure below),
+and keeps its code at every supply and temperature. The code aims the test-mode margin
+with 1 pF pins at 60 deg. TRIM_RESULT_DS
+
 Test mode and screening
 -----------------------
 
@@ -1276,7 +1302,7 @@ Procedure
    test-pin NMOS switch that stays off reads 0.9 to 34 kOhm (``make screen-faults``,
    ``runs/screen_faults.md``). The limit is 23.5% above the worst good path, and the limits below
    hold for every path under it (``make spread``, ``runs/spread.md``).
-4. **Step and averaging.** Apply a 150 mV differential step at ``inp`` and ``inn`` (37.5 mV on
+4. **Step and averaging.** With the trim code at 0, apply a 150 mV differential step at ``inp`` and ``inn`` (37.5 mV on
    each side) with an edge of 1 ns or less, and record ``tstp`` minus ``tstn`` from 20 ns before
    the edge to 200 ns after it. Repeat the step and average **5 records**, the most that the pins'
    noise needs for 0.3 deg at three sigma at any corner or at the tester's condition with 1 to
@@ -1293,9 +1319,16 @@ Procedure
    of the scatter that the pins' noise spectrum gives after 5 averages, ``screen_slope_sigmas``
    and ``screen_slope_tester`` rows). A die that fails the pin-path check or any acceptance
    check fails the screen, because its pin path is broken or its loop has not settled.
-6. **Reading.** Take the overshoot as the largest excursion beyond the final level in the first
-   150 ns, as a fraction of the step, map it to a margin by the second-order relation, and pass
-   the die when the mapped margin is at or above the limit of its pin load below.
+6. **Trim.** Take the overshoot as the largest excursion beyond the final level in the first
+   150 ns, as a fraction of the step, and the rise time from 10% to 90% of the step after the
+   edge. Refer the pair with the pin path of step 3 to the die's test-mode margin with a 1 pF pin
+   and pick the code whose margin lies nearest 60 deg at or above the 1 to 2 pF limit below
+   (``firmloop/trim.py`` with ``runs/trim_table.toml``, which ``make spread`` writes). Program
+   the code into the trim register.
+7. **Step at the trimmed code.** Repeat steps 4 and 5 at the programmed code.
+8. **Reading.** Take the overshoot of that record as in step 6, map it to a margin by the
+   second-order relation, and pass the die when the mapped margin is at or above the limit of its
+   pin load below. The limits hold at every code.
 
 Limits by pin load
 ~~~~~~~~~~~~~~~~~~
@@ -1351,7 +1384,7 @@ transistors (``runs/spread.md``).
 What a reading means
 ~~~~~~~~~~~~~~~~~~~~
 
-- A reading refused by a check of step 3 or 5 fails the die.
+- A reading refused by a check of step 3 or 5 (at either code) fails the die.
 - An overshoot under 0.1% of the step cannot be mapped, since it is below what the reading
   resolves. With 1 to 2 pF, 4 good dies of the spread read under that floor (strongly damped
   loops), so such a reading passes there and the DC check of step 3 carries the pin path. With 2
@@ -1389,5 +1422,6 @@ Logic
 -----
 
 The design has no logic. The ``test`` pin is a static level that two inverters buffer onto the
-switch gates, with no clock, state or sequence, so there is no logic bench, no reset test in
-Icarus and no digital flow.
+switch gates, and the trim pins are static levels from the chip's trim register, each with one
+inverter per output stage for its transmission gates. There is no clock, state or sequence, so
+there is no logic bench, no reset test in Icarus and no digital flow.

@@ -266,8 +266,16 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 30
      - The trim code would follow the tester's pin load.
      - serious
-     - For later work (the trim, picked at the tester's condition and referred to a 1 pF pin).
-     - Not yet covered.
+     - The tester trims once, at 1.8 V and 27 C, from the screen's reading at code zero. The
+       overshoot and the 10 to 90% rise time of the pin step are referred through the model with
+       the pin network, scaled by the pin path read at DC, to the test-mode margin with a 1 pF
+       pin (``firmloop/trim.py``, ``runs/trim_table.toml``), and the code nearest 60 deg above the
+       screening limit is kept over supply and temperature. A referral from the overshoot alone
+       chose codes two to three steps apart between 1 and 20 pF at the ss process
+       (``doc/failures.rst``), because the process moves the crossover and the trim does not.
+     - ``trim_pins`` at every corner: the ``trim`` bench picks the code on each corner's process
+       at 27 C and 1.8 V with 1, 10 and 20 pF pins, and judges every row at the corner's own
+       supply and temperature. TRIM_PINS_FIGURES
    * - 31
      - A flatness check on the peak-to-peak fails good dies on noise.
      - serious
@@ -280,8 +288,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 32
      - Code zero of the trim was not 250 uA.
      - minor
-     - For later work (the trim units).
-     - Not yet covered.
+     - Each sink is a fixed part of 0.68 times and units of 0.08, 0.16 and 0.32 times, all in the
+       10 um fingers of the reference diode, with the top unit on the inverted top bit, so code zero
+       is the untrimmed sink's 25 fingers. Steps of 0.085 would need fingers of another width, and
+       fingers of 5 um carried 4.8 to 7.4% less current at the same gate voltage
+       (``doc/failures.rst``).
+     - Every locked row at code zero (``make record``), with the idle supply current at tt
+       SUPPLY_FIGURE as before the trim.
    * - 33
      - A transmission gate as the converter's switch measures itself.
      - minor
@@ -338,8 +351,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
    * - 38
      - The trim's referral to a 1 pF pin is coarser than a trim step at heavy pin loads.
      - moderate
-     - For later work (the trim rows over the spread and up to 20 pF).
-     - Not yet covered.
+     - ``make spread`` runs the tester's referral over dies drawn at 27 C and the corner dies there,
+       at every load of 1 to 20 pF, against each die's best code (``runs/spread.md``). The largest
+       distance at 1, 10 and 20 pF, REFERRAL_FIGURE, is the referral error that
+       ``runs/trim_table.toml`` carries, and the ``trim`` bench judges every code within it of
+       the chosen ones.
+     - ``trim_pm_test``, ``trim_screen`` and ``trim_settle`` at every code within the referral
+       error, at every corner. TRIM_ROWS_FIGURES
    * - 39
      - Entering test mode with 20 pF pins held at 0 V pulls the outputs down (a run of the
        landed driver gave a dip to 0.58 V and a return within 11.4 ns).

@@ -144,10 +144,11 @@ def folder_name(corner, settings):
     return "_".join(words)
 
 
-def signoff_sim(name, bench, settings, reuse):
-    """One signoff sim command at every corner; the runs and the command's note."""
+def signoff_sim(name, bench, settings, reuse, corner=None):
+    """One signoff sim command at every corner, or at one; the runs and the command's note."""
     folder = OUT / name
     command = ["signoff", "sim", CONFIG, bench, "-j", str(CORES), "--samples", "0",
+               *(["--corner", corner] if corner else []),
                *(["--schematic"] if SCHEMATIC else []),
                *[word for key, values in settings.items()
                  for word in ("--at", f"{key}=" + ",".join(str(value) for value in values))],
@@ -594,6 +595,67 @@ def read_transistors(screen_runs, anchors, bands, pin):
                 "passes": decide(reading.overshoot, band, anchor["dc"]["rpin_ohm"], pin["limit_ohm"],
                                  is_refused=reason is not None),
             }
+    return results
+
+
+# THE SCREEN AT THE TRIMMED CODE
+# The tester trims at 27 C from its reading at code zero and screens at the programmed code, which
+# the die keeps at every temperature. Each corner's process is trimmed from its own transistor
+# readings, as the trim bench does, and screened again at its code with the loads under which the
+# screen holds.
+
+TRIMMED_PINS_PF = (1, 2, 3)
+
+
+def trimmed_codes(screen_runs, table, limit, anchors):
+    codes = {}
+    temp = TRIM_ANCHOR[1]
+    for corner in CORNERS:
+        family = table.family(pin_dc_ohm=anchors[corner, temp]["dc"]["rpin_ohm"])
+        for load in TRIMMED_PINS_PF:
+            folder = run_folder(screen_runs, corner, cpin=pf_text(load), temp=temp, vdd=TESTER_VDD)
+            try:
+                data = read_tran(folder / "screen.dat", ["time", "vtst", "vin"])
+                reading = reading_of(data["time"], data["vtst"], data["vin"], SCREEN_EDGE_S)
+                codes[corner, load], _ = choose(family, refer(family, reading, load * 1e-12), limit)
+            except MeasurementError as error:
+                raise SystemExit(f"{folder}: {error}")
+    return codes
+
+
+def trimmed_runs(codes):
+    """(name, corner, settings) of the screen runs at each corner's trimmed codes."""
+    runs = []
+    for corner in CORNERS:
+        for code in sorted({codes[corner, load] for load in TRIMMED_PINS_PF}):
+            loads = [load for load in TRIMMED_PINS_PF if codes[corner, load] == code]
+            runs.append((f"screen_{corner}_code{code}", corner,
+                         tester_settings(cpin=[pf_text(load) for load in loads], code=[code])))
+    return runs
+
+
+def read_trimmed(runs, codes, anchors, bands, pin):
+    results = {}
+    for corner in CORNERS:
+        for temp in TESTER_TEMPS:
+            for load in TRIMMED_PINS_PF:
+                code = codes[corner, load]
+                folder = run_folder(runs[f"screen_{corner}_code{code}"], corner, code=code, cpin=pf_text(load),
+                                    temp=temp, vdd=TESTER_VDD)
+                try:
+                    data = read_tran(folder / "screen.dat", ["time", "vtst", "vin"])
+                    reading = read_pins(data["time"], data["vtst"], data["vin"], SCREEN_EDGE_S)
+                except MeasurementError as error:
+                    raise SystemExit(f"{folder}: {error}")
+                band = band_record(bands, load)
+                reason = refusal(reading, end_bound(band["limit"]))
+                readable = READABLE_OVERSHOOT <= reading.overshoot < 1
+                results[corner, temp, load] = {
+                    "code": code, "overshoot": reading.overshoot, "refused": reason,
+                    "inferred": margin_from_overshoot(reading.overshoot) if readable and reason is None else None,
+                    "passes": decide(reading.overshoot, band, anchors[corner, temp]["dc"]["rpin_ohm"],
+                                     pin["limit_ohm"], is_refused=reason is not None),
+                }
     return results
 
 
@@ -1213,6 +1275,7 @@ def write_record(context):
     failing = [key for key, values in transistors.items() if not values["passes"]]
     lines += ["", transistor_text(failing)]
     lines += referral_text(context["referrals"], context["summary"], context["trim_limit"], anchors, pin)
+    lines += trimmed_text(context["trimmed"], bands)
 
     # SETTLING
     lines += [
@@ -1234,6 +1297,35 @@ def write_record(context):
     lines += table(["Corner", "Mode", "Settling (ns), least, model", "Greatest, model", "Overshoot (%), model",
                     "Settling (ns), transistors"], cells)
     RECORD.write_text("\n".join(lines) + "\n")
+
+
+def trimmed_text(trimmed, bands):
+    temp = TRIM_ANCHOR[1]
+    loads = ", ".join(f"{load:g}" for load in TRIMMED_PINS_PF)
+    lines = [
+        "",
+        "## The screen at the trimmed code",
+        "",
+        f"Each corner's process is trimmed from its own transistor readings at code zero at {temp} C and "
+        f"{TESTER_VDD:g} V with {loads} pF pins, as the `trim` bench trims it, and the screen is run again at the "
+        f"code that each load chose, at -40, 27 and 125 C (the code is kept over temperature), and decided by "
+        "the band that holds the load:",
+        "",
+    ]
+    cells = []
+    for (corner, temp_c, load), values in trimmed.items():
+        band = band_record(bands, load)
+        mapped = "refused" if values["refused"] else (
+            "under the floor" if values["inferred"] is None else f"{values['inferred']:.2f}")
+        cells.append([corner, temp_c, f"{load:g}", values["code"], f"{100 * values['overshoot']:.2f}", mapped,
+                      f"{band['limit_pm']:.1f}", "yes" if values["passes"] else "**no**"])
+    lines += table(["Corner", "Temp (C)", "Pin load (pF)", "Code", "Overshoot (%)", "Mapped margin (deg)",
+                    "Band's limit (deg)", "Passes"], cells)
+    failing = [f"{corner} at {temp_c} C with {load:g} pF" for (corner, temp_c, load), values in trimmed.items()
+               if not values["passes"]]
+    lines += ["", ("**Failing at the trimmed code:** " + ", ".join(failing) + ".") if failing
+              else f"Every corner's process passes at its trimmed code with {loads} pF at every temperature."]
+    return lines
 
 
 def referral_text(results, summary, limit, anchors, pin):
@@ -1502,6 +1594,14 @@ def main():
     write_table(TRIM_TABLE, sets, table_pin, processes, table.calibration, TRIM_TARGET_DEG, summary["error"],
                 table_heading(summary["error"], summary["unplaced_agreement"]))
 
+    codes = trimmed_codes(runs["screen"], table, limit, anchors)
+    for name, corner, settings in trimmed_runs(codes):
+        folder, command, note = signoff_sim(name, "screen", settings, reuse, corner=corner)
+        runs[name] = folder
+        commands.append(command)
+        notes.add(note)
+    trimmed = read_trimmed(runs, codes, anchors, bands, pin)
+
     settles = {corner: read_figures(run_folder(runs["settle"], corner)) for corner in CORNERS}
     write_limits(bands, pin)
     write_points(rows, bands)
@@ -1509,7 +1609,7 @@ def main():
                   "operating": operating, "pin": pin, "box": box, "rows": rows, "bands": bands,
                   "transistors": transistors, "errors": errors, "dense": dense,
                   "records": settling_records(operating), "settles": settles,
-                  "referrals": referrals, "summary": summary, "trim_limit": limit})
+                  "referrals": referrals, "summary": summary, "trim_limit": limit, "trimmed": trimmed})
 
     for band in bands:
         c = band["counts"]
@@ -1521,6 +1621,8 @@ def main():
           f"{len(summary['unplaced'])} readings not placed, "
           f"{sum(1 for value in summary['code_spread'].values() if value is not None and value > 1)} of "
           f"{summary['dies']} dies with codes more than one step apart")
+    print(f"corner dies failing at their trimmed codes with {', '.join(f'{load:g}' for load in TRIMMED_PINS_PF)} pF: "
+          f"{sum(1 for values in trimmed.values() if not values['passes'])} of {len(trimmed)}")
     print(f"pin path limit {pin['limit_ohm']:.0f} Ohm; corner dies failing at the tester: {len(failing)}; "
           f"wrote {RECORD.relative_to(ROOT)}, {POINTS.relative_to(ROOT)}, {LIMITS.relative_to(ROOT)} and "
           f"{TRIM_TABLE.relative_to(ROOT)}")

@@ -9,8 +9,11 @@ test pin, so that the production tester can read the step overshoot of the harde
 The amplifier is a two-stage design. An NMOS input pair with PMOS loads drives two class-A PMOS
 common-source output stages, each Miller-compensated through a nulling resistor. A common-mode
 feedback amplifier of two sensing pairs, each sense gate seeing its output through a divider of
-four, sets the output common mode to the `vocm` pin by steering the first-stage load gates. The circuit is hand-written SPICE with nfet_01v8,
-pfet_01v8, res_high_po and cap_mim_m3_1 only, and nothing is trimmed.
+four, sets the output common mode to the `vocm` pin by steering the first-stage load gates. Each
+output sink is split into a fixed part and three switched units, so that the tester can trim the
+loop's damping once per die by a three-bit code that the chip's own trim register holds on static
+pins. The circuit is hand-written SPICE with nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1
+only.
 
 ```
             Ri                +-------------+  o1p  +--------------+   outp (drain pin)
@@ -129,8 +132,9 @@ the feedback network b0 / (1 + s Req Csum), and in test mode it reads the step a
 through the pin path g0 / (1 + s Rpin (C + C0)) (`firmloop/model.py`). The model bench fits one
 set in normal mode and one in test mode with 1 pF pins, and from a second test-mode run with
 20 pF pins the pin path and the output impedance that drives it, which carry the 1 pF loop to any
-pin load. It does this at every corner, from its own runs of the extracted driver, and checks the
-result against its own Tian runs at 10 and 20 pF.
+pin load. It fits the test-mode loop at each of the other seven trim codes as well, from an
+open-loop and a Tian run of each. It does this at every corner, from its own runs of the extracted
+driver, and checks the result against its own Tian runs at 10 and 20 pF and at every code.
 
 ### The screen at the tester
 
@@ -159,6 +163,41 @@ procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins, is `runs/scree
 conditions, the characteristics at each corner from one `make datasheet` run, the tester's
 procedure step by step and the curves.
 
+### The output trim
+
+The sink current places p2 and so the damping of the loop, while the input pair and Cc set the
+crossover. Each output sink is therefore a fixed part of 0.68 times 250 uA and three units of
+0.08, 0.16 and 0.32 times, all in the 10 um fingers of the reference diode. A transmission gate
+switches each unit's gate between nbias and vss, so no switch sits in the output's current path.
+The code on `trim2` to `trim0` is the same for both halves and is held by the chip's own trim
+register. The top unit takes the inverted top bit, so an unprogrammed register (code 0) leaves
+exactly the untrimmed 250 uA, at which every row above is met.
+
+TRIM_CODE_TABLE
+
+The tester trims each die once, at 1.8 V and 27 C, before it screens. After the pin-path check it
+reads the averaged screening step at code 0 and keeps its overshoot and its 10 to 90% rise time.
+`firmloop/trim.py` refers the pair, through the model with the pin network and the die's own pin
+path at DC, to the die's test-mode margin with 1 pF pins, and picks the code whose margin lies
+nearest 60 deg at or above the screening limit. The tester then programs the code, reads the step
+again and screens on that reading. The rise time places the crossover, which the process moves
+and the trim hardly does, so it tells a slow die from a typical one with less sink current; a
+referral from the overshoot alone picked codes two to three steps apart between 1 and 20 pF pins
+at the ss process. The referral reads `runs/trim_table.toml`, which `make spread` writes from the
+model of the tt process at every code, the ss and ff processes at code 0, and the tt process's
+transistor readings against its model's at each pin load, since the model's step rises about 5%
+faster than the transistors'. Over 200 dies drawn at 27 C and the corner processes there, the code
+that the referral picks lies within REFERRAL_SPAN of each die's best code at 1, 10 and 20 pF
+(`runs/spread.md`).
+
+The `trim` bench runs the tester's trim on each corner's process at 27 C and 1.8 V with 1, 10 and
+20 pF pins, then judges every code within that referral error of the picked codes at the corner's
+own supply and temperature with 1 pF pins (`make record`):
+
+TRIM_ROWS_TABLE
+
+TRIM_SETTLE_TEXT
+
 ## Layout
 
 The core measures 160.36 um by 104.0 um (the bounding box of `build/layout/core.gds`), 16,677 um2
@@ -186,12 +225,12 @@ joins each drain pin to the one node that carries the load, Rf, the mux and the 
 |---|---|---|
 | bias | vss ibias nbias | NMOS reference diode at 1 uA per square, gate-line filter resistor |
 | input_stage | vdd vss sp sn o1p o1n nbias cmfb | NMOS pair, tail, PMOS loads on the `cmfb` node |
-| output_stage | vdd vss in out nbias | PMOS common source, NMOS sink, Cc and Rz from out to in |
+| output_stage | vdd vss in out nbias trim0 trim1 trim2 | PMOS common source, NMOS sink in a fixed part and three trim units whose gates transmission gates switch between nbias and vss, Cc and Rz from out to in |
 | cmfb | vdd vss senp senn vocm nbias cmfb o1p o1n | two sensing pairs against vocm, each gate behind a MIM-bypassed divider of four with an identical divider on the reference gate, PMOS diode with its drain lifted by one resistor unit and a copy for the reference drains, start-up pull-down on o1p and o1n |
-| core | vdd vss sp sn outp outn senp senn vocm nbias | input_stage, two output_stage, cmfb |
+| core | vdd vss sp sn outp outn senp senn vocm nbias trim0 trim1 trim2 | input_stage, two output_stage, cmfb |
 | feedback | vss inp inn sp sn p n tfp tfn | Ri, Rf and Rt from identical 5 kOhm res_high_po units |
 | test_mux | vdd vss test p n tfp tfn tstp tstn | gain and test-pin transmission gates, gain-switch wells tied to vss in normal mode (substrate NMOS) and to the output in test mode (NMOS in the well), gate-drive inverters |
-| driver | vdd vss ibias inp inn outp outn vocm test tstp tstn | the blocks above |
+| driver | vdd vss ibias inp inn outp outn vocm test tstp tstn trim0 trim1 trim2 | the blocks above |
 
 The bias block has fewer ports than first planned (vdd vss ibias nbias pbias). No block needs a
 PMOS bias line, because the start-up detector pulls up through long PMOS devices with their gates
@@ -225,11 +264,12 @@ Other targets are these:
   pair of mirrored nets and fails where a pair differs by more than 5%.
 - `make record` renews `runs/driver_table.md`, and `make plots` redraws the pictures from that
   run, `runs/spread.csv` and the layout.
-- `make spread` fits the model at the tester's condition and at the four operating corners,
-  sweeps it across the process spread and past it at tester pin loads of 1 to 20 pF, sets the
-  screening limits and runs the settling records through the model, into `runs/spread.md`,
-  `runs/spread.csv` and `runs/screen_limits.toml` (about 11 minutes). It exits 1 while corner
-  dies fail a limit on the transistors, which they do above 3 pF. `make screen-faults` applies
+- `make spread` fits the model at every trim code at the tester's condition and at the four
+  operating corners, sweeps it across the process spread and past it at tester pin loads of 1 to
+  20 pF and at every code, sets the screening limits, runs the trim's referral over dies drawn at
+  27 C and runs the settling records through the model, into `runs/spread.md`, `runs/spread.csv`,
+  `runs/screen_limits.toml` and `runs/trim_table.toml` (SPREAD_TIME). It exits 1 while corner dies
+  fail a limit on the transistors, which they do above 3 pF. `make screen-faults` applies
   each planted fault and defect to a copy and runs the screen's procedure, into
   `runs/screen_faults.md`. `make datasheet` runs every bench at the four corners and the
   mismatch benches at tt, and renews the table in `doc/datasheet.rst`. CI runs none of them.
@@ -250,7 +290,9 @@ Other targets are these:
   (`headroom`). No row reads them, so `signoff run` skips them.
 
 The design has no logic. The mode pin is a static level that two inverters buffer onto the
-switch gates, so there is no clocked circuit, logic bench or digital flow.
+switch gates, and the trim pins are static levels that the chip's own trim register holds, each
+with one inverter per output stage for its transmission gates, so there is no clocked circuit,
+logic bench or digital flow.
 
 ## Layout of the repository
 

@@ -12,6 +12,10 @@ signoff sim signoff/driver.toml loop_test -j 7 --samples 0 --at vdd=1.8 --at tem
 signoff sim signoff/driver.toml noise_pins -j 7 --samples 0 --at vdd=1.8 --at temp=-40,27,125 --at cpin=1p,2p,3p,5p,10p,20p --out build/spread/noise_pins
 signoff sim signoff/driver.toml screen -j 7 --samples 0 --at vdd=1.8 --at temp=-40,27,125 --at cpin=1p,2p,3p,5p,10p,20p --out build/spread/screen
 signoff sim signoff/driver.toml settle -j 7 --samples 0 --out build/spread/settle
+signoff sim signoff/driver.toml screen -j 7 --samples 0 --corner tt --at vdd=1.8 --at temp=-40,27,125 --at cpin=1p,2p,3p --at code=1 --out build/spread/screen_tt_code1
+signoff sim signoff/driver.toml screen -j 7 --samples 0 --corner ss_hot --at vdd=1.8 --at temp=-40,27,125 --at cpin=1p,2p,3p --at code=7 --out build/spread/screen_ss_hot_code7
+signoff sim signoff/driver.toml screen -j 7 --samples 0 --corner ff_cold --at vdd=1.8 --at temp=-40,27,125 --at cpin=1p,2p,3p --at code=3 --out build/spread/screen_ff_cold_code3
+signoff sim signoff/driver.toml screen -j 7 --samples 0 --corner ss_cold --at vdd=1.8 --at temp=-40,27,125 --at cpin=1p,2p,3p --at code=6 --out build/spread/screen_ss_cold_code6
 ```
 
 and then the model alone. Every margin, overshoot and settling time below is a model figure unless its column says transistors or Tian. The model was fitted at each condition by the model bench to the extracted core in its driver. signoff notes which cells it simulated from SPICE:
@@ -24,6 +28,10 @@ and then the model alone. Every margin, overshoot and settling time below is a m
 - Schematic of bias, feedback, test_mux; runs in build/spread/noise_pins/spec
 - Schematic of bias, feedback, test_mux; runs in build/spread/pin_path/spec
 - Schematic of bias, feedback, test_mux; runs in build/spread/screen/spec
+- Schematic of bias, feedback, test_mux; runs in build/spread/screen_ff_cold_code3/spec
+- Schematic of bias, feedback, test_mux; runs in build/spread/screen_ss_cold_code6/spec
+- Schematic of bias, feedback, test_mux; runs in build/spread/screen_ss_hot_code7/spec
+- Schematic of bias, feedback, test_mux; runs in build/spread/screen_tt_code1/spec
 - Schematic of bias, feedback, test_mux; runs in build/spread/settle/spec
 
 ## Fits at the corners
@@ -348,6 +356,51 @@ The dies' test-mode margins with 1 pF pins at the chosen code, at the tester's c
 | every load of the grid | 2244 | 51.92 to 60.98 | 51.92 to 60.98 | 52.60 to 61.38 | 52.49 to 62.30 | 52.48 to 61.98 | 51.92 | 0 |
 
 0 readings could not be placed by the referral.
+
+## The screen at the trimmed code
+
+Each corner's process is trimmed from its own transistor readings at code zero at 27 C and 1.8 V with 1, 2, 3 pF pins, as the `trim` bench trims it, and the screen is run again at the code that each load chose, at -40, 27 and 125 C (the code is kept over temperature), and decided by the band that holds the load:
+
+| Corner | Temp (C) | Pin load (pF) | Code | Overshoot (%) | Mapped margin (deg) | Band's limit (deg) | Passes |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 1 | 1 | 7.98 | 60.93 | 53.0 | yes |
+| tt | -40 | 2 | 1 | 10.47 | 58.06 | 53.0 | yes |
+| tt | -40 | 3 | 1 | 12.10 | 56.26 | 51.8 | yes |
+| tt | 27 | 1 | 1 | 8.47 | 60.36 | 53.0 | yes |
+| tt | 27 | 2 | 1 | 11.03 | 57.44 | 53.0 | yes |
+| tt | 27 | 3 | 1 | 12.77 | 55.54 | 51.8 | yes |
+| tt | 125 | 1 | 1 | 8.33 | 60.52 | 53.0 | yes |
+| tt | 125 | 2 | 1 | 10.94 | 57.54 | 53.0 | yes |
+| tt | 125 | 3 | 1 | 12.79 | 55.52 | 51.8 | yes |
+| ss_hot | -40 | 1 | 7 | 7.55 | 61.45 | 53.0 | yes |
+| ss_hot | -40 | 2 | 7 | 10.06 | 58.53 | 53.0 | yes |
+| ss_hot | -40 | 3 | 7 | 11.71 | 56.69 | 51.8 | yes |
+| ss_hot | 27 | 1 | 7 | 8.23 | 60.63 | 53.0 | yes |
+| ss_hot | 27 | 2 | 7 | 10.81 | 57.68 | 53.0 | yes |
+| ss_hot | 27 | 3 | 7 | 12.56 | 55.76 | 51.8 | yes |
+| ss_hot | 125 | 1 | 7 | 8.22 | 60.65 | 53.0 | yes |
+| ss_hot | 125 | 2 | 7 | 10.84 | 57.65 | 53.0 | yes |
+| ss_hot | 125 | 3 | 7 | 12.70 | 55.61 | 51.8 | yes |
+| ff_cold | -40 | 1 | 3 | 8.99 | 59.75 | 53.0 | yes |
+| ff_cold | -40 | 2 | 3 | 11.48 | 56.94 | 53.0 | yes |
+| ff_cold | -40 | 3 | 3 | 13.11 | 55.17 | 51.8 | yes |
+| ff_cold | 27 | 1 | 3 | 9.29 | 59.40 | 53.0 | yes |
+| ff_cold | 27 | 2 | 3 | 11.86 | 56.52 | 53.0 | yes |
+| ff_cold | 27 | 3 | 3 | 13.61 | 54.64 | 51.8 | yes |
+| ff_cold | 125 | 1 | 3 | 9.02 | 59.72 | 53.0 | yes |
+| ff_cold | 125 | 2 | 3 | 11.64 | 56.76 | 53.0 | yes |
+| ff_cold | 125 | 3 | 3 | 13.50 | 54.75 | 51.8 | yes |
+| ss_cold | -40 | 1 | 6 | 8.30 | 60.55 | 53.0 | yes |
+| ss_cold | -40 | 2 | 6 | 10.83 | 57.66 | 53.0 | yes |
+| ss_cold | -40 | 3 | 6 | 12.49 | 55.84 | 51.8 | yes |
+| ss_cold | 27 | 1 | 6 | 9.10 | 59.62 | 53.0 | yes |
+| ss_cold | 27 | 2 | 6 | 11.70 | 56.70 | 53.0 | yes |
+| ss_cold | 27 | 3 | 6 | 13.45 | 54.80 | 51.8 | yes |
+| ss_cold | 125 | 1 | 6 | 9.15 | 59.57 | 53.0 | yes |
+| ss_cold | 125 | 2 | 6 | 11.79 | 56.60 | 53.0 | yes |
+| ss_cold | 125 | 3 | 6 | 13.64 | 54.60 | 51.8 | yes |
+
+Every corner's process passes at its trimmed code with 1, 2, 3 pF at every temperature.
 
 ## Settling records
 
