@@ -1335,12 +1335,13 @@ Limits by pin load
 
 The limits come from ``make spread`` (``runs/spread.md``, written to ``runs/screen_limits.toml``,
 which the screen bench's post reads). The model was fitted to the extracted driver at each
-corner's process at 1.8 V and -40, 27 and 125 C, and at the four operating corners. 200 seeded
-dies of the process spread and 864 dies past it toward a defective die were drawn at the tester's
-condition, and each was referred to its least test-mode margin with 1 pF pins over the four
-operating corners. Each guard band is the worst reading error of a modelled die (mapping error,
-the move due to the load and the move to the worst operating corner, together and die by die)
-plus the model's error against the transistors and three sigma of the reading noise.
+corner's process at 1.8 V and -40, 27 and 125 C, and at the four operating corners, at every trim
+code. 200 seeded dies of the process spread and 864 dies past it toward a defective die were
+drawn at the tester's condition and taken at every code, and each die-code was referred to its
+least test-mode margin with 1 pF pins over the four operating corners, so the limits hold at any
+code that the trim picks. Each guard band is the worst reading error of a modelled die (mapping
+error, the move due to the load and the move to the worst operating corner, together and die by
+die) plus the model's error against the transistors and three sigma of the reading noise.
 
 .. list-table::
    :header-rows: 1
@@ -1349,25 +1350,25 @@ plus the model's error against the transistors and three sigma of the reading no
      - Guard band (deg)
      - Limit, mapped margin (deg)
      - Limit, overshoot at the pins
-     - Good dies of the spread failing
-     - Dies under 45 deg passing
+     - Good die-codes of the spread failing
+     - Die-codes under 45 deg passing
    * - 1 to 2 pF
-     - 6.1
-     - 51.1
-     - 17.0% (17.019%)
-     - 36 of 207
-     - 0 of 617
+     - 8.0
+     - 53.0
+     - 15.2% (15.165%)
+     - 424 of 1577
+     - 0 of 5291
    * - 2 to 3 pF
-     - 4.5
-     - 49.5
-     - 18.6% (18.619%)
-     - 37 of 207
-     - 0 of 617
+     - 6.8
+     - 51.8
+     - 16.3% (16.330%)
+     - 447 of 1577
+     - 0 of 5291
 
 **The screen holds with 1 to 3 pF on each pin only.** At heavier loads the pin branch lowers the
 crossover and adds margin to a weak die's loop, and its pole filters the step, so a weak die
 reads as well as a good one. Above 3 pF the limit that passes no modelled die under 45 deg
-(52.7 deg for 3 to 5 pF, 62.5 deg for 5 to 10 pF, and none at all for 10 to 20 pF) also fails
+(54.0 deg for 3 to 5 pF, 64.5 deg for 5 to 10 pF, and none at all for 10 to 20 pF) also fails
 corner dies on the transistors at 5 pF and every corner at 10 and 20 pF (``runs/spread.md``). On
 a die with half its Miller capacitance, 31.4 deg with 1 pF pins at tt, the screen reads 54.0 deg
 at 20 pF (``runs/screen_faults.md``), within the 51.0 to 54.7 deg of the good ff process there
@@ -1377,25 +1378,26 @@ because above 3 pF those limits also fail good dies. The loop itself stays stabl
 with heavy pins (``pm_test_pins`` at 10 pF and the corners' own supplies, ``pm_test_tester`` at
 20 pF and 1.8 V).
 
-The failing good dies are the yield that the guard bands cost over a spread that is wider than
-the corners. Every corner's process passes at every temperature with 1 to 3 pF on the
-transistors (``runs/spread.md``).
+The failing good die-codes are the yield that the guard bands cost over a spread that is wider
+than the corners, at every code, including codes that a trimmed die does not take. Every corner's
+process, trimmed from its own transistor readings at 27 C, passes at its code at every
+temperature with 1 to 3 pF on the transistors. At code 0 the ff process fails at 3 pF, and at
+2 pF at 27 and 125 C, so the screen is read after the trim (``runs/spread.md``).
 
 What a reading means
 ~~~~~~~~~~~~~~~~~~~~
 
 - A reading refused by a check of step 3 or 5 (at either code) fails the die.
 - An overshoot under 0.1% of the step cannot be mapped, since it is below what the reading
-  resolves. With 1 to 2 pF, 4 good dies of the spread read under that floor (strongly damped
-  loops), so such a reading passes there and the DC check of step 3 carries the pin path. With 2
-  to 3 pF no good die reads under the floor, so such a reading fails. The screen's post decides
-  the same way.
+  resolves. With 1 to 2 pF, 40 good die-codes of the spread read under that floor (strongly
+  damped loops), and with 2 to 3 pF 3 do, so such a reading passes in both bands and the DC check
+  of step 3 carries the pin path. The screen's post decides the same way.
 - Any other reading passes at or above the band's limit and fails below it.
 
 The step was chosen from a sweep of 20, 50, 100 and 150 mV at the four corners with 1, 5 and
 10 pF pins (``make screen-step``, ``runs/screen_step.md``, run before the CMFB was rebuilt for
-the full scale). At 150 mV the mapped margin lies within 1.91 deg of Tian's method at every
-corner with 1 pF (``make record``), and within 2.87 deg with 10 and 20 pF pins at 1.8 V
+the full scale). At 150 mV the mapped margin lies within 1.61 deg of Tian's method at every
+corner with 1 pF at code 0 (``make record``), and within 2.88 deg with 10 and 20 pF pins at 1.8 V
 (``screen_tester`` row). In the sweep the outputs' steepest slope was 33 V/us against a slew
 rate of 58 V/us at ss_hot.
 

@@ -321,7 +321,7 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - The screen runs at 1.8 V at any temperature, with a limit table by pin load from the
        spread at that condition, each limit referred to the die's least test-mode margin with
        1 pF pins over the four operating corners.
-     - ``screen_tester`` (mapped error with 10 and 20 pF pins, 2.87 deg at worst) and
+     - ``screen_tester`` (mapped error with 10 and 20 pF pins, 2.88 deg at worst) and
        ``pm_test_tester`` (test-mode margin with 20 pF pins) at every corner's process at 1.8 V
        and -40, 27 and 125 C, and the table by load in ``runs/spread.md`` (``make spread``). The
        screen holds with 1 to 3 pF only: above 3 pF the limit that passes no modelled die under
@@ -388,7 +388,7 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        with its decision (``test_screen_under_the_floor_decides_by_the_band_and_prints_no_margin``
        and ``test_screen_just_above_the_floor_maps_the_overshoot`` in ``tests/test_post.py``).
 
-The test-mode margin is 54.5 to 62.7 deg at the locked corners with 1 pF pins, so the 150 mV
-screening step overshoots by 5.0% to 12.5% at the pins, and the margin read from it lies within
-1.91 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row,
+The test-mode margin is 54.3 to 62.5 deg at the locked corners with 1 pF pins at code 0, so the
+150 mV screening step overshoots by 5.4% to 12.7% at the pins, and the margin read from it lies
+within 1.61 deg of the loop-gain margin at every locked corner (``pm_screen``, a stretch row,
 ``make record``).

@@ -43,21 +43,21 @@ typical column from the tt runs of the same command (`build/signoff/driver/spec/
 
 | Row | Limit | Typical | Worst | Where | Netlist |
 |---|---|---|---|---|---|
-| Settling, 0.5 V step to 0.1% | at most 80 ns | 28.4 ns | 37.0 ns | ss_hot | extracted core |
+| Settling, 0.5 V step to 0.1% | at most 80 ns | 28.4 ns | 37.1 ns | ss_hot | extracted core |
 | Closed-loop gain | 1.98 to 2.02 | 1.997 | 1.996 | ss_hot | extracted core |
 | Gain with mismatch, 8 samples | 1.98 to 2.02 | | 1.993 to 2.003 | tt | extracted core |
-| THD, 1 MHz, 1 V p-p differential | at most -60 dB | -99.5 dB | | tt only | extracted core |
+| THD, 1 MHz, 1 V p-p differential | at most -60 dB | -99.4 dB | | tt only | extracted core |
 | Supply current | at most 2 mA at tt | 0.665 mA | 0.670 mA | ff_cold (`make datasheet`) | extracted core |
-| Phase margin, gain of two | at least 55 deg | 67.9 deg | 65.8 deg | ff_cold | extracted core |
-| Phase margin, test mode | at least 45 deg | 57.7 deg | 54.5 deg | ff_cold | extracted core |
-| Common-mode margin, worse of both modes | at least 45 deg | 68.3 deg | 64.5 deg | ff_cold | extracted core |
+| Phase margin, gain of two | at least 55 deg | 67.7 deg | 65.6 deg | ff_cold | extracted core |
+| Phase margin, test mode | at least 45 deg | 57.5 deg | 54.3 deg | ff_cold | extracted core |
+| Common-mode margin, worse of both modes | at least 45 deg | 68.5 deg | 64.7 deg | ff_cold | extracted core |
 | Conditionally stable crossings, all three loops | none | 0 | 0 | | extracted core |
-| Start-up | at most 10 us | 1.01 us | 1.56 us | ss_cold | extracted core |
+| Start-up | at most 10 us | 1.01 us | 1.03 us | ss_cold | extracted core |
 | DC open-loop gain | at least 60 dB | 66.8 dB | 64.4 dB | ss_hot | extracted core |
-| Output noise, 1 kHz to 1 GHz | at most 450 uV | 360 uV | 397 uV | ss_hot | extracted core |
-| Unity-gain bandwidth (stretch) | at least 60 MHz | | 67.4 MHz | ss_hot | extracted core |
-| Margin from overshoot (stretch) | within 3 deg | 1.32 deg | 1.91 deg | ss_cold | extracted core |
-| Model against transistors, larger of both modes | within 4 deg | 0.72 deg | 0.90 deg | ss_cold | model of the extracted core |
+| Output noise, 1 kHz to 1 GHz | at most 450 uV | 361 uV | 398 uV | ss_hot | extracted core |
+| Unity-gain bandwidth (stretch) | at least 60 MHz | | 66.7 MHz | ss_hot | extracted core |
+| Margin from overshoot (stretch) | within 3 deg | 1.28 deg | 1.61 deg | ss_cold | extracted core |
+| Model against transistors, larger of both modes | within 4 deg | 0.72 deg | 0.98 deg | ss_cold | model of the extracted core |
 
 The specification bounds the supply current at tt, so the row judges that corner alone, and the
 worst column gives the other corners from the datasheet. The project adds rows of its own, held by
@@ -66,48 +66,47 @@ the same run. The full-scale rows run at every corner with the source common mod
 
 | Row | Bound | Worst | Where |
 |---|---|---|---|
-| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 64.5 deg | ff_cold |
-| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 61.4 deg | ss_cold |
+| Common-mode margin in test mode, pins loaded (`pm_cm_test`) | at least 45 deg | 64.7 deg | ff_cold |
+| Test-mode margin at ss_cold, 1.1 V source (`pm_test_high_cm`) | at least 45 deg | 61.3 deg | ss_cold |
 | THD at ss_cold, 1.1 V source (`thd_high_cm`) | at most -60 dB | -95.8 dB | ss_cold |
 | Idle output common mode against vocm (`cm_error`) | within 50 mV | 7.3 mV | ss_hot |
-| The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | 28.4 mV | tt |
-| Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | 6.8 mV | tt |
-| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 55.2 deg | ff_cold |
-| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 0.44 deg | ss_cold |
-| Model against transistors in test mode, 20 pF pins (`model_pm_pins_20`) | within 4 deg | 0.16 deg | ss_hot |
-| Test-mode margin with 10 pF on each test pin (`pm_test_pins`) | at least 45 deg | 47.6 deg | ff_cold |
-| Margin from overshoot with 10 pF pins (`screen_pins`) | within 3 deg | **4.04 deg, missed** | ss_cold |
+| The same with 8 mismatch samples (`cm_error_mismatch`) | within 50 mV | -22.8 mV | tt |
+| Differential output offset, 8 mismatch samples (`offset_mismatch`) | within 20 mV | 8.1 mV | tt |
+| Test-mode margin of the fitted model (`model_pm_test`) | at least 45 deg | 55.0 deg | ff_cold |
+| Model against transistors in test mode, worst of the eight trim codes (`model_pm_trim`) | within 4 deg | 0.98 deg | ss_cold |
+| Model against transistors in test mode, 10 pF pins (`model_pm_pins`) | within 4 deg | 0.67 deg | ss_cold |
+| Model against transistors in test mode, 20 pF pins (`model_pm_pins_20`) | within 4 deg | 0.39 deg | ss_cold |
+| Test-mode margin with 10 pF on each test pin (`pm_test_pins`) | at least 45 deg | 47.5 deg | ff_cold |
+| Margin from overshoot with 10 pF pins (`screen_pins`) | within 3 deg | **3.93 deg, missed** | ss_cold |
 | Screening step at the pins against its expected size (`screen_step`) | within 5% | -0.26% | ss_hot |
-| End-slope bound in sigmas of the averaged reading (`screen_slope_sigmas`) | at least 5 | 5.45 | ss_hot |
+| End-slope bound in sigmas of the averaged reading (`screen_slope_sigmas`) | at least 5 | 5.29 | ss_hot |
 | Screening steps that the pins' noise needs, the tester averaging 5 (`screen_averages`) | at most 5 | 5 | ss_hot |
 | The same at 1.8 V with 1 to 3 pF pins (`screen_averages_tester`) | at most 5 | 5 | tt's process, 125 C, 1 pF |
-| End-slope bound at 1.8 V with 1 to 3 pF pins (`screen_slope_tester`) | at least 5 | 5.38 | ss's process, 125 C, 2 pF |
-| Margin from overshoot at 1.8 V, 10 and 20 pF pins (`screen_tester`) | within 3 deg | 2.87 deg | ff's process, -40 C, 20 pF |
-| Test-mode margin at 1.8 V, 20 pF pins (`pm_test_tester`) | at least 45 deg | 48.6 deg | ff's process, 125 C |
+| End-slope bound at 1.8 V with 1 to 3 pF pins (`screen_slope_tester`) | at least 5 | 5.23 | ss's process, 125 C, 2 pF |
+| Margin from overshoot at 1.8 V, 10 and 20 pF pins (`screen_tester`) | within 3 deg | 2.88 deg | ff's process, -40 C, 20 pF |
+| Test-mode margin at 1.8 V, 20 pF pins (`pm_test_tester`) | at least 45 deg | 48.5 deg | ff's process, 125 C |
 | Pin path at DC at 1.8 V, worse pin (`pin_path`) | at most 350 Ohm | 283.4 Ohm | ss's process, 125 C |
-| Return within 50 mV of vocm after test-mode entry, 20 pF pins at 0 V (`test_entry`) | at most 80 ns | 54.4 ns | ss_hot |
-| Outputs and pins within 1 mV after test-mode entry at 1.8 V (`test_entry_wait`) | at most 250 ns | 176.5 ns | tt's process, 125 C |
+| Return within 50 mV of vocm after test-mode entry, 20 pF pins at 0 V (`test_entry`) | at most 80 ns | 54.3 ns | ss_hot |
+| Outputs and pins within 1 mV after test-mode entry at 1.8 V (`test_entry_wait`) | at most 250 ns | 176.2 ns | tt's process, 125 C |
 | Gain-switch well against its output in test mode (`well_test`) | within 20 mV | 0.07 uV | ss_hot |
 | Supply current in test mode less normal mode (`idd_test`) | within 30 uA | -15.0 uA | ff_cold, 1.1 V |
-| Output common mode at the full-scale peaks against vocm (`cm_peak`) | within 50 mV | -19.9 mV | ff_cold, 1.0 V |
-| THD, 1 MHz, 1.6 V p-p differential (`thd_full_scale`) | at most -66 dB | -84.3 dB | ss_hot, 1.0 V |
+| Output common mode at the full-scale peaks against vocm (`cm_peak`) | within 50 mV | -19.8 mV | ff_cold, 1.0 V |
+| THD, 1 MHz, 1.6 V p-p differential (`thd_full_scale`) | at most -66 dB | -84.2 dB | ss_hot, 1.0 V |
 | Swing at 0.1% gain error (`swing_full_scale`) | at least 1.6 V | 2.30 V | ss_cold, 1.1 V |
-| Recovery of the converter's sampling capacitors to 0.1% (`sample_recovery`) | at most 80 ns | 28.7 ns | tt |
-| Margin at gain of two in the converter's hold phase (`pm_hold`) | at least 55 deg | 74.1 deg | ff_cold |
-| Common-mode margin in the hold phase, worse of both modes (`pm_cm_hold`) | at least 45 deg | 67.5 deg | ff_cold |
+| Recovery of the converter's sampling capacitors to 0.1% (`sample_recovery`) | at most 80 ns | 32.6 ns | ss_hot |
+| Margin at gain of two in the converter's hold phase (`pm_hold`) | at least 55 deg | 73.8 deg | ff_cold |
+| Common-mode margin in the hold phase, worse of both modes (`pm_cm_hold`) | at least 45 deg | 67.6 deg | ff_cold |
 
 The rows at 1.8 V run at each corner's process (its resistors and capacitors too) at -40, 27
 and 125 C, the tester's condition. `screen_pins` is missed at ss_cold, where the pin switch is in
 weak inversion at 1.62 V and its pole with 10 pF hides the overshoot. It stands in
-`signoff/pending`, out of reach with its four attempts (`runs/attempts/`), so the run ends in
-SIGNOFF OPEN.
+`signoff/pending`, out of reach with its four attempts (`runs/attempts/`), and so does the trim's
+settling row (below), so the run ends in SIGNOFF OPEN.
 
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
 extraction, and holds its open-loop gain with its bias and the driver's loads at 64.4 dB or more
 at the four corners (`signoff run signoff/core.toml`, SIGNOFF PASS). The extracted capacitance of
-each pair of mirrored nets agrees within 2% (`make caps`: o1p 51.9 against o1n 53.0 fF, sp 16.8
-against sn 16.8 fF, outp and outn 159.6 fF, senp and senn 29.1 fF, which now carry the CMFB
-dividers' MIM units).
+each pair of mirrored nets agrees within 2% (`make caps`: CAPS_FIGURES).
 
 The differential loop gain in both modes and the settling step at three corners are drawn by
 `make plots` from the folders of the same run.
@@ -116,9 +115,9 @@ The differential loop gain in both modes and the settling step at three corners 
 
 ![Settling](doc/settling.png)
 
-In test mode the 150 mV screening step overshoots by 9.6% at tt (5.0% to 12.5% over the corners)
+In test mode the 150 mV screening step overshoots by 9.9% at tt (5.4% to 12.7% over the corners)
 at the test pins with 1 pF, and the margin read from it by the second-order relation lies within
-1.91 deg of the loop-gain margin (`make record`). The step was chosen from a sweep of 20 to 150 mV at the four
+1.61 deg of the loop-gain margin at code 0 (`make record`). The step was chosen from a sweep of 20 to 150 mV at the four
 corners with 1, 5 and 10 pF pins (`make screen-step`, `runs/screen_step.md`). The screen post
 refuses a reading whose pin step is more than 5% off minus the input step or whose end still
 moves, and the `noise_pins` bench gives the number of steps the tester averages. Every bench was
@@ -140,18 +139,23 @@ driver, and checks the result against its own Tian runs at 10 and 20 pF and at e
 
 A tester screens at its own supply, 1.8 V, at any temperature of the range. It enters test mode
 and waits 250 ns, checks each pin path at DC by forcing 20 uA into the pin (350 Ohm or less), averages 5
-steps of 150 mV, accepts the reading with its step, input and end checks, and passes the die when the
-margin mapped from the overshoot is at or above the limit for its pin load. `make spread` fits
-the model at each corner's process at 1.8 V and -40, 27 and 125 C and at the four operating
-corners, draws 200 seeded dies at the tester's condition and 864 past them toward a defective
-die, refers each die to its least test-mode margin with 1 pF pins over the four operating
-corners, and writes the limits by pin load to `runs/screen_limits.toml` (`runs/spread.md`), which
-the screen's post reads.
+steps of 150 mV, accepts the reading with its step, input and end checks, trims the die (below),
+reads the step again at the trimmed code, and passes the die when the margin mapped from the
+overshoot is at or above the limit for its pin load. `make spread` fits the model at each corner's
+process at 1.8 V and -40, 27 and 125 C and at the four operating corners, at every trim code,
+draws 200 seeded dies at the tester's condition and 864 past them toward a defective die, takes
+each at every code, refers each die-code to its least test-mode margin with 1 pF pins over the
+four operating corners, and writes the limits by pin load that hold at every code to
+`runs/screen_limits.toml` (`runs/spread.md`), which the screen's post reads.
 
-| Tester's pin load | Limit, mapped margin | Limit, overshoot at the pins | Good dies of the spread failing | Dies under 45 deg passing |
+| Tester's pin load | Limit, mapped margin | Limit, overshoot at the pins | Good die-codes of the spread failing | Die-codes under 45 deg passing |
 |---|---|---|---|---|
-| 1 to 2 pF | 51.1 deg | 17.0% | 36 of 207 | 0 of 617 |
-| 2 to 3 pF | 49.5 deg | 18.6% | 37 of 207 | 0 of 617 |
+| 1 to 2 pF | 53.0 deg | 15.2% | 424 of 1577 | 0 of 5291 |
+| 2 to 3 pF | 51.8 deg | 16.3% | 447 of 1577 | 0 of 5291 |
+
+Every corner's process, trimmed from its own transistor readings at 27 C, passes the screen at its
+code at -40, 27 and 125 C with 1 to 3 pF pins (`runs/spread.md`). At code 0 the ff process fails
+at 3 pF, and at 2 pF at 27 and 125 C, which is why the screen is read after the trim.
 
 **The screen holds with 1 to 3 pF on each pin only.** With heavier pins the pin branch adds
 margin to a weak die's loop and its pole filters the step, so a weak die reads as well as a good
