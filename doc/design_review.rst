@@ -275,7 +275,9 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        (``doc/failures.rst``), because the process moves the crossover and the trim does not.
      - ``trim_pins`` at every corner: the ``trim`` bench picks the code on each corner's process
        at 27 C and 1.8 V with 1, 10 and 20 pF pins, and judges every row at the corner's own
-       supply and temperature. TRIM_PINS_FIGURES
+       supply and temperature. Each corner picks one code with all three loads (``make record``), and
+       over 200 dies drawn at 27 C the codes with 1, 10 and 20 pF lie more than one step apart for
+       one die (``runs/spread.md``).
    * - 31
      - A flatness check on the peak-to-peak fails good dies on noise.
      - serious
@@ -353,11 +355,13 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
      - moderate
      - ``make spread`` runs the tester's referral over dies drawn at 27 C and the corner dies there,
        at every load of 1 to 20 pF, against each die's best code (``runs/spread.md``). The largest
-       distance at 1, 10 and 20 pF, REFERRAL_FIGURE, is the referral error that
+       distance at 1, 10 and 20 pF, two steps (one at 1 pF), is the referral error that
        ``runs/trim_table.toml`` carries, and the ``trim`` bench judges every code within it of
        the chosen ones.
      - ``trim_pm_test``, ``trim_screen`` and ``trim_settle`` at every code within the referral
-       error, at every corner. TRIM_ROWS_FIGURES
+       error, at every corner: the margin 55.4 to 62.7 deg and the mapped error 1.70 deg at worst
+       (``make record``). ``trim_settle`` is missed at tt, ss_hot and ss_cold, where the crossover
+       rather than the damping limits the settling, and stands out of reach with four attempts.
    * - 39
      - Entering test mode with 20 pF pins held at 0 V pulls the outputs down (a run of the
        landed driver gave a dip to 0.58 V and a return within 11.4 ns).

@@ -175,7 +175,7 @@ crossover. Each output sink is therefore a fixed part of 0.68 times 250 uA and t
 switches each unit's gate between nbias and vss, so no switch sits in the output's current path.
 The code on `trim2` to `trim0` is the same for both halves and is held by the chip's own trim
 register. The top unit takes the inverted top bit, so an unprogrammed register (code 0) leaves
-exactly the untrimmed 250 uA, at which every row above is met.
+exactly the untrimmed 250 uA, at which the rows above are taken.
 
 TRIM_CODE_TABLE
 
@@ -185,22 +185,35 @@ reads the averaged screening step at code 0 and keeps its overshoot and its 10 t
 path at DC, to the die's test-mode margin with 1 pF pins, and picks the code whose margin lies
 nearest 60 deg at or above the screening limit. The tester then programs the code, reads the step
 again and screens on that reading. The rise time places the crossover, which the process moves
-and the trim hardly does, so it tells a slow die from a typical one with less sink current; a
+and the trim hardly does, so it tells a slow die from a typical one with less sink current. A
 referral from the overshoot alone picked codes two to three steps apart between 1 and 20 pF pins
 at the ss process. The referral reads `runs/trim_table.toml`, which `make spread` writes from the
 model of the tt process at every code, the ss and ff processes at code 0, and the tt process's
 transistor readings against its model's at each pin load, since the model's step rises about 5%
 faster than the transistors'. Over 200 dies drawn at 27 C and the corner processes there, the code
-that the referral picks lies within REFERRAL_SPAN of each die's best code at 1, 10 and 20 pF
+that the referral picks lies within two steps of each die's best code at 1, 10 and 20 pF (one step at 1 pF)
 (`runs/spread.md`).
 
 The `trim` bench runs the tester's trim on each corner's process at 27 C and 1.8 V with 1, 10 and
 20 pF pins, then judges every code within that referral error of the picked codes at the corner's
 own supply and temperature with 1 pF pins (`make record`):
 
-TRIM_ROWS_TABLE
+| Row | Bound | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Codes picked with 1, 10 and 20 pF pins | | 1, 1, 1 | 7, 7, 7 | 6, 6, 6 | 3, 3, 3 |
+| Codes judged, within two steps | | 7, 0, 1, 2, 3 | 5, 6, 7, 0, 1 | 4, 5, 6, 7, 0 | 1, 2, 3 |
+| Spread of the picked codes (`trim_pins`) | at most 1 step | 0 | 0 | 0 | 0 |
+| Test-mode margin, 1 pF pins (`trim_pm_test`) | 55 to 65 deg | 55.9 to 61.4 | 55.7 to 62.7 | 55.4 to 62.5 | 55.7 to 58.0 |
+| Mapped margin against Tian's (`trim_screen`) | within 3 deg | 1.13 to 1.69 | 0.87 to 1.47 | 0.98 to 1.61 | 1.45 to 1.70 |
+| Settling, 0.5 V step to 0.1% (`trim_settle`) | at most 28 ns | **28.26 to 28.57** | **36.70 to 37.08** | **29.35 to 36.94** | 22.45 to 22.62 |
 
-TRIM_SETTLE_TEXT
+`trim_settle` is missed at tt, ss_hot and ss_cold. There the settling is limited by the
+crossover (21.9 MHz at ss_hot, Tian's method in the model bench), not by the damping that the
+trim sets, and over the judged codes it moves by under 0.4 ns at ss_hot. Four attempts (the trim's own range, a capacitor
+across the open gain switch, a smaller Cc and a larger input-pair current) are recorded in
+`runs/attempts/trim_settle_1.md` to `_4.md`, and the row stands in `signoff/pending`, out of
+reach with its best figure. The trim units' gate switches were first drawn at 1 um and raised the
+settling at ss_cold to 42 ns at code 0. They are 4 um now (`doc/failures.rst`).
 
 ## Layout
 
@@ -272,7 +285,7 @@ Other targets are these:
   operating corners, sweeps it across the process spread and past it at tester pin loads of 1 to
   20 pF and at every code, sets the screening limits, runs the trim's referral over dies drawn at
   27 C and runs the settling records through the model, into `runs/spread.md`, `runs/spread.csv`,
-  `runs/screen_limits.toml` and `runs/trim_table.toml` (SPREAD_TIME). It exits 1 while corner dies
+  `runs/screen_limits.toml` and `runs/trim_table.toml` (9.6 minutes with `--cores 7`, more on the default two). It exits 1 while corner dies
   fail a limit on the transistors, which they do above 3 pF. `make screen-faults` applies
   each planted fault and defect to a copy and runs the screen's procedure, into
   `runs/screen_faults.md`. `make datasheet` runs every bench at the four corners and the
