@@ -1253,11 +1253,41 @@ Each output sink is a fixed part of 0.68 times 250 uA and three units of 0.08, 0
 times, in the 10 um fingers of the bias reference. A transmission gate switches each unit's gate
 between the bias line and ``vss``, so no switch sits in the output's current path. ``trim2`` is
 inverted inside the IP, so code 0 (an unprogrammed register) is the untrimmed sink, and every
-figure of the table above is taken at code 0. The code moves the sink and so the output pole,
-while the crossover stays where the input pair and the Miller capacitor put it. It therefore sets
-the damping of the loop, by 1.2 to 2.5 deg of test-mode margin a step.
+figure of the characteristics above but those of the trim by code is taken at code 0. The code
+moves the sink and so the output pole, while the crossover stays where the input pair and the
+Miller capacitor put it. It therefore sets the damping of the loop, by 1.2 to 2.5 deg of
+test-mode margin a step at tt (``runs/spread.md``, the tt process at 27 C and 1.8 V).
 
-TRIM_CODE_TABLE_DS
+.. list-table::
+   :header-rows: 1
+
+   * - Code (``trim2`` ``trim1`` ``trim0``)
+     - 4 (100)
+     - 5 (101)
+     - 6 (110)
+     - 7 (111)
+     - 0 (000)
+     - 1 (001)
+     - 2 (010)
+     - 3 (011)
+   * - Sink, times 250 uA
+     - 0.68
+     - 0.76
+     - 0.84
+     - 0.92
+     - 1.00
+     - 1.08
+     - 1.16
+     - 1.24
+   * - Sink per side (uA)
+     - 170
+     - 190
+     - 210
+     - 230
+     - 250
+     - 270
+     - 290
+     - 310
 
 The test-mode margin at each code is Tian's, from the model bench's runs of the extracted driver
 at each corner with 1 pF pins, and the settling and supply current are the ``settle`` bench's at
@@ -1265,7 +1295,14 @@ each code (``make datasheet``, the trim table of the characteristics above).
 
 A die is trimmed once, at the tester's 1.8 V and 27 C (steps 1 to 6 of the procedure below),
 and keeps its code at every supply and temperature. The code aims the test-mode margin
-with 1 pF pins at 60 deg. TRIM_RESULT_DS
+with 1 pF pins at 60 deg. On each corner's process the tester's trim, run on the extracted driver at
+27 C and 1.8 V (``trim`` bench, ``make record``), picks code 1 at tt, 7 at ss_hot, 6 at ss_cold
+and 3 at ff_cold, the same code with 1, 10 and 20 pF pins. At every code within two steps of
+these (the referral error over the spread, ``runs/spread.md``) the test-mode margin with 1 pF
+pins is 55.4 to 62.7 deg at the corners' own supply and temperature, and the margin mapped from
+the screen lies within 1.70 deg of Tian's. The settling there is 22.4 to 22.6 ns at ff_cold but
+28.3 to 28.6 ns at tt, 36.7 to 37.1 ns at ss_hot and 29.3 to 36.9 ns at ss_cold, where the
+crossover and not the damping limits it, so the trim does not bring the slow corners under 28 ns.
 
 Test mode and screening
 -----------------------
