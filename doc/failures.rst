@@ -562,7 +562,7 @@ Trim settling at the slow corners
 ``signoff sim signoff/driver.toml settle --corner C --samples 0 --schematic --at
 code=0,1,2,3,4,5,6,7``, is:
 
-
+======= ===== ===== ===== ===== ===== ===== ===== =====
 Corner  4     5     6     7     0     1     2     3
 ======= ===== ===== ===== ===== ===== ===== ===== =====
 ss_hot  48.65 44.83 35.22 35.52 36.28 36.22 36.06 35.68
@@ -571,7 +571,10 @@ ss_cold 38.78 36.60 29.68 30.59 40.61 39.74 41.93 41.30
 
 All figures are in ns against the 28 ns of the row. From code 6 up, the settling at ss_hot moves
 by about 1 ns, so the damping that the trim sets does not decide it there, and no code meets the
-row at either corner. The circuits were not changed for it.
+row at either corner. The circuits were not changed for it. Four attempts at the row followed
+(``runs/attempts/trim_settle_1.md`` to ``_4.md``), none of which met it at the slow corners
+without breaking ``trim_pm_test`` elsewhere, so ``trim_settle`` stands out of reach in
+``signoff/pending``.
 
 Trim codes apart with heavy tester pins
 ---------------------------------------
@@ -703,8 +706,12 @@ the script:
   apart across the spread. The corner dies alone already show it: tt at -40 C takes code 4 at
   20 pF against its best code 2.
 
-``firmloop.trim`` is not changed here, and that run wrote ``referral_error_steps = 7`` into its
-table.
+``firmloop.trim`` was not changed in that run, which wrote ``referral_error_steps = 7`` into its
+table. The referral then moved to two dimensions with the rise time and a calibration on the tt
+process's transistors (the note above), and it is judged on dies drawn from the anchors at 27 C,
+where a die is trimmed. On the drawn core ``make spread`` places the chosen code within two steps of
+the best one at 1, 10 and 20 pF (within one at 1 pF), with the codes of the three loads more than
+one step apart for one die of 204 (``runs/spread.md``).
 
 The ff process at code zero under the limits of every code
 ----------------------------------------------------------
@@ -716,7 +723,9 @@ dies past the spread at codes away from zero. The ff process read on the transis
 then fails at 2 and 3 pF at every temperature (51.3 to 52.0 deg mapped at 2 pF), where at code
 zero alone it failed at 3 pF and at 2 pF below 125 C. A die is screened at the code that the trim
 chose for it, which moves the ff process up by two or three steps, but the screen bench at the
-chosen code is not run here.
+chosen code was not run then. ``make spread`` now trims each corner's process from its own
+transistor readings at 27 C and runs the screen again at its code at -40, 27 and 125 C with 1 to
+3 pF pins, and every one of those 36 readings passes (``runs/spread.md``).
 
 Trim unit gates held through narrow switches
 --------------------------------------------
