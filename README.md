@@ -224,7 +224,10 @@ edges of the top n-well band, with the first-stage loads and the CMFB diode in t
 input pair is a two-row common centroid (ABBA over BAAB in finger pairs, dummies at the row
 ends) above its tail, and each CMFB sense pair is drawn A BB A in finger pairs against its
 vocm reference. The output sinks sit at the outer edges of the lower band with the CMFB tails,
-sense pairs and lift sinks toward the centre. The bottom band holds the divider units of each
+sense pairs and lift sinks toward the centre. Each sink is two rows of 10 um fingers, with the
+fixed part and the three trim units spread about the array's centre and a dummy at each row end,
+and the trim units' gate switches and inverters stand beside it. The trim lines cross the core on
+met2 and reach its top edge on met3. The bottom band holds the divider units of each
 half in one stack of horizontal units with a dummy at each end (from the bottom the sense
 divider, the reference divider and the lift unit), under a row of MIM units on the vocm, output and lift plates, and each Miller capacitor (MIM, bottom plate on the output) stands with its
 Rz beside its output stage. The picture is drawn by `layout/plot.py` from the GDS that
