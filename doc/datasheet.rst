@@ -244,6 +244,7 @@ Written by ``make datasheet`` from one run of these commands:
 
 - ``signoff sim signoff/driver.toml settle loop_diff loop_test loop_cm openloop noise function startup screen noise_pins model slew swing rejection well sample hold_diff hold_cm source bias_off pin_path entry -j 4 --samples 0 --out build/datasheet/corners``
 - ``signoff sim signoff/driver.toml settle rejection -j 4 --samples 8 --out build/datasheet/samples --corner tt``
+- ``signoff sim signoff/driver.toml settle -j 4 --samples 0 --out build/datasheet/codes --at code=4,5,6,7,0,1,2,3``
 
 signoff's note of the cells simulated from SPICE, for every bench: Schematic of bias, feedback, test_mux.
 
@@ -262,18 +263,18 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - Settling, 0.5 V differential step to 0.1%
      - 
      - 28.4
-     - 37
+     - 37.1
      - 22.3
-     - 30
+     - 31.1
      - ns
      - at most 80
      - extracted core
    * - Settling, 0.5 V step, model
      - 
      - 25.6
-     - 33.7
+     - 33.9
      - 19.6
-     - 26.5
+     - 27.2
      - ns
      - 
      - model
@@ -306,19 +307,19 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Slew rate, rising
      - 1.6 V differential step
-     - 68.1
-     - 60.2
-     - 77
-     - 61.6
+     - 68
+     - 60.1
+     - 76.9
+     - 61.1
      - V/us
      - 
      - extracted core
    * - Slew rate, falling
      - 1.6 V differential step
-     - 68
-     - 60.1
-     - 76.9
-     - 61.4
+     - 67.9
+     - 60
+     - 76.8
+     - 61
      - V/us
      - 
      - extracted core
@@ -342,7 +343,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Total harmonic distortion
      - 1 MHz, 1 V p-p differential output
-     - -99.5
+     - -99.4
      - 
      - 
      - 
@@ -351,8 +352,8 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Output noise
      - 1 kHz to 1 GHz, differential
-     - 360
-     - 397
+     - 361
+     - 398
      - 330
      - 319
      - uV rms
@@ -373,37 +374,37 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Total harmonic distortion
      - 1 MHz, 1.0 V source
-     - -86.8
-     - -84.3
-     - -85.7
+     - -86.5
+     - -84.2
+     - -85.4
      - -92.9
      - dB
      - at most -66
      - extracted core
    * - Output common mode at the peaks against vocm
      - 1 MHz, 1.0 V source
-     - -11.5
-     - -2.53
-     - -19.9
-     - 3.55
+     - -11.4
+     - -2.49
+     - -19.8
+     - 3.48
      - mV
      - within 50
      - extracted core
    * - Total harmonic distortion
      - 1 MHz, 1.1 V source
-     - -91.1
-     - -85.7
-     - -90.4
+     - -91
+     - -85.8
+     - -90.3
      - -86.1
      - dB
      - at most -66
      - extracted core
    * - Output common mode at the peaks against vocm
      - 1 MHz, 1.1 V source
-     - -0.0754
-     - 6.89
-     - -5.1
-     - 19.5
+     - -0.0357
+     - 6.85
+     - -5.05
+     - 19.4
      - mV
      - within 50
      - extracted core
@@ -422,55 +423,55 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Recovery to 0.1% after the switch closes
      - 2 pF reset to vocm, 0.8 V held
-     - 28.7
-     - 25.6
-     - 24.2
-     - 27.3
+     - 28.9
+     - 32.6
+     - 24.3
+     - 28.5
      - ns
      - 
      - extracted core
    * - Recovery to 0.1% after the switch closes
      - 0.4 V held
-     - 26.4
-     - 24.3
-     - 21.8
-     - 23.9
+     - 26.6
+     - 24.2
+     - 21.9
+     - 25.5
      - ns
      - 
      - extracted core
    * - Recovery to 0.1% after the switch closes
      - 0.2 V held
-     - 25.8
-     - 24
-     - 21.2
-     - 18
+     - 26
+     - 23.9
+     - 21.3
+     - 24.5
      - ns
      - 
      - extracted core
    * - Recovery to 0.1%, worst
      - 
-     - 28.7
-     - 25.6
-     - 24.2
-     - 27.3
+     - 28.9
+     - 32.6
+     - 24.3
+     - 28.5
      - ns
      - at most 80
      - extracted core
    * - Phase margin, gain of two, hold phase
      - switches open, no 2 pF
-     - 75.5
-     - 77.1
-     - 74.1
-     - 76.6
+     - 75.2
+     - 76.8
+     - 73.8
+     - 75.9
      - deg
      - at least 55
      - extracted core
    * - Common-mode loop phase margin, hold phase
      - worse of both modes
-     - 71.1
-     - 74.9
-     - 67.5
-     - 74.1
+     - 71.3
+     - 75.1
+     - 67.7
+     - 74.2
      - deg
      - at least 45
      - extracted core
@@ -547,91 +548,91 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Phase margin, gain of two
      - Tian's method
-     - 67.9
-     - 70.4
-     - 65.8
-     - 70.2
+     - 67.7
+     - 70.1
+     - 65.6
+     - 69.6
      - deg
      - at least 55
      - extracted core
    * - Crossover, gain of two
      - 
-     - 29.1
-     - 22
-     - 37.3
-     - 29.1
+     - 29
+     - 21.9
+     - 37.2
+     - 28.8
      - MHz
      - 
      - extracted core
    * - Gain margin, gain of two
      - 
      - 22.2
-     - 23.9
-     - 20.8
-     - 23.2
+     - 24
+     - 20.7
+     - 23.7
      - dB
      - 
      - extracted core
    * - Phase margin, test mode
      - test pins loaded
-     - 57.7
-     - 61.6
-     - 54.5
-     - 62.7
+     - 57.5
+     - 61.3
+     - 54.3
+     - 62.5
      - deg
      - at least 45
      - extracted core
    * - Gain margin, test mode
      - 
      - 17.5
-     - 19.3
+     - 19.4
      - 16.1
-     - 18.6
+     - 18.9
      - dB
      - 
      - extracted core
    * - Common-mode loop phase margin
      - worse of both modes
-     - 68.3
-     - 72.5
-     - 64.5
-     - 71.7
+     - 68.5
+     - 72.7
+     - 64.7
+     - 71.8
      - deg
      - at least 45
      - extracted core
    * - Common-mode loop gain margin
      - worse of both modes
-     - 23.7
-     - 25.7
-     - 22
-     - 26.4
+     - 24.2
+     - 26.2
+     - 22.4
+     - 26.5
      - dB
      - 
      - extracted core
    * - Phase margin, gain of two, model
      - 
-     - 68.5
-     - 70.9
-     - 66.4
-     - 71
+     - 68.3
+     - 70.6
+     - 66.2
+     - 70.3
      - deg
      - 
      - model
    * - Phase margin, test mode, model
      - 
-     - 58.4
-     - 62.3
-     - 55.2
-     - 63.6
+     - 58.2
+     - 62
+     - 55
+     - 63.5
      - deg
      - at least 45
      - model
    * - Model against Tian's method
      - larger of both modes
      - 0.72
-     - 0.72
+     - 0.71
      - 0.7
-     - 0.9
+     - 0.98
      - deg
      - at most 4
      - model
@@ -659,10 +660,10 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Unity-gain bandwidth
      - into 2 pF per side
-     - 88.5
-     - 67.4
+     - 87.9
+     - 66.7
      - 112
-     - 99.7
+     - 96.7
      - MHz
      - at least 60 at ss (stretch)
      - extracted core
@@ -681,7 +682,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - CMRR, 1 kHz
      - worst of 8 mismatch samples
-     - 53.5
+     - 57.9
      - 
      - 
      - 
@@ -690,7 +691,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - CMRR, 10 MHz
      - worst of 8 mismatch samples
-     - 53.6
+     - 57.9
      - 
      - 
      - 
@@ -699,7 +700,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - PSRR, 1 kHz
      - worst of 8 mismatch samples
-     - 90.2
+     - 92.4
      - 
      - 
      - 
@@ -708,7 +709,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - PSRR, 10 MHz
      - worst of 8 mismatch samples
-     - 51.2
+     - 49.9
      - 
      - 
      - 
@@ -735,16 +736,16 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Supply to output common mode, 10 MHz
      - 
-     - 4.2
-     - 2.7
-     - 5.99
-     - 4.32
+     - 4.24
+     - 2.76
+     - 6.01
+     - 4.36
      - dB
      - 
      - extracted core
    * - Output offset, sigma
      - 8 mismatch samples
-     - 3.96
+     - 4.32
      - 
      - 
      - 
@@ -753,7 +754,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Input-referred offset, sigma
      - 8 samples, output over the noise gain of 3
-     - 1.32
+     - 1.44
      - 
      - 
      - 
@@ -784,46 +785,46 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - From
    * - Phase margin, test mode
      - 10 pF on each test pin
-     - 50
-     - 54
-     - 47.6
-     - 59.9
+     - 49.9
+     - 53.8
+     - 47.5
+     - 59.6
      - deg
      - at least 45
      - extracted core
    * - Screening step overshoot
      - 150 mV step, read at the test pins, 1 pF
-     - 9.61
-     - 6.28
-     - 12.5
-     - 4.99
+     - 9.86
+     - 6.57
+     - 12.7
+     - 5.36
      - %
      - at most the screening limit
      - extracted core
    * - Margin mapped from the overshoot
      - second-order relation, 1 pF
-     - 59
-     - 63
-     - 55.8
-     - 64.6
+     - 58.8
+     - 62.6
+     - 55.6
+     - 64.2
      - deg
      - 
      - extracted core
    * - Mapped margin against Tian's method
      - 1 pF
      - 1.3
-     - 1.4
      - 1.3
-     - 1.9
+     - 1.3
+     - 1.6
      - deg
      - at most 3 (stretch)
      - extracted core
    * - Screening step overshoot
      - 10 pF, beyond the screen's 1 to 3 pF
-     - 16.2
-     - 12.6
-     - 18.3
-     - 5.52
+     - 16.3
+     - 12.7
+     - 18.4
+     - 5.83
      - %
      - 
      - extracted core
@@ -832,7 +833,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 1.9
      - 1.7
      - 2.3
-     - 4
+     - 3.9
      - deg
      - at most 3
      - extracted core
@@ -857,7 +858,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - Noise at the test pins
      - 1 kHz to 500 MHz, differential, 1 pF
      - 271
-     - 298
+     - 299
      - 248
      - 234
      - uV rms
@@ -866,7 +867,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - Mapped margin of one reading, sigma
      - near the screening limit
      - 0.19
-     - 0.2
+     - 0.21
      - 0.17
      - 0.16
      - deg
@@ -876,17 +877,17 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - the tester averages 5
      - 4
      - 5
-     - 3
+     - 4
      - 3
      - 
      - at most 5
      - extracted core
    * - End-slope bound in sigmas of the averaged scatter
      - 5 steps averaged
-     - 6.73
-     - 5.45
-     - 8.2
-     - 7.92
+     - 6.54
+     - 5.29
+     - 7.97
+     - 7.67
      - 
      - at least 5
      - extracted core
@@ -914,10 +915,10 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Phase margin, test mode
      - 20 pF on each test pin, least
-     - 51.5
-     - 54.2
-     - 48.6
-     - 54.6
+     - 51.4
+     - 54.1
+     - 48.5
+     - 54.5
      - deg
      - at least 45
      - extracted core
@@ -926,14 +927,14 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 2.2
      - 1.8
      - 2.4
-     - 1.7
+     - 1.8
      - deg
      - at most 3
      - extracted core
    * - Mapped margin against Tian's method
      - 20 pF on each test pin, worst
      - 2.6
-     - 2
+     - 2.1
      - 2.9
      - 2
      - deg
@@ -941,29 +942,258 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Wait after test-mode entry
      - outputs and pins within 1 mV, 20 pF pins at 0 V, longest
-     - 177
+     - 176
      - 152
      - 170
-     - 151
+     - 152
      - ns
      - at most 250
      - extracted core
    * - Return after test-mode entry
      - outputs within 50 mV of vocm, 20 pF pins, own supply
-     - 42.2
-     - 54.4
-     - 34.5
-     - 34.5
+     - 42.1
+     - 54.3
+     - 34.4
+     - 34.4
      - ns
      - at most 80
      - extracted core
    * - Common-mode dip on test-mode entry
      - 20 pF pins, own supply
-     - 0.568
-     - 0.579
-     - 0.563
-     - 0.61
+     - 0.569
+     - 0.581
+     - 0.564
+     - 0.612
      - V
+     - 
+     - extracted core
+
+.. list-table:: Output trim, each corner's own supply and temperature
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - Unit
+     - Limit
+     - From
+   * - Test-mode phase margin, code 4
+     - sink 0.68 x 250 uA, 1 pF pins, Tian's method
+     - 49.5
+     - 53.2
+     - 46.8
+     - 55.4
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 4
+     - gain of two
+     - 38.8
+     - 47.1
+     - 31.6
+     - 36.9
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 4
+     - idle
+     - 0.501
+     - 0.5
+     - 0.505
+     - 0.502
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 5
+     - sink 0.76 x 250 uA, 1 pF pins, Tian's method
+     - 51.9
+     - 55.7
+     - 49
+     - 57.5
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 5
+     - gain of two
+     - 36.9
+     - 36.7
+     - 30.5
+     - 29.3
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 5
+     - idle
+     - 0.542
+     - 0.541
+     - 0.546
+     - 0.543
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 6
+     - sink 0.84 x 250 uA, 1 pF pins, Tian's method
+     - 54
+     - 57.9
+     - 51
+     - 59.4
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 6
+     - gain of two
+     - 34.2
+     - 37
+     - 29.4
+     - 29.7
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 6
+     - idle
+     - 0.583
+     - 0.581
+     - 0.587
+     - 0.583
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 7
+     - sink 0.92 x 250 uA, 1 pF pins, Tian's method
+     - 55.9
+     - 59.7
+     - 52.8
+     - 61
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 7
+     - gain of two
+     - 28.3
+     - 37.1
+     - 28
+     - 29.9
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 7
+     - idle
+     - 0.624
+     - 0.622
+     - 0.629
+     - 0.624
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 0
+     - sink 1.00 x 250 uA, 1 pF pins, Tian's method
+     - 57.5
+     - 61.3
+     - 54.3
+     - 62.5
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 0
+     - gain of two
+     - 28.4
+     - 37.1
+     - 22.3
+     - 31.1
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 0
+     - idle
+     - 0.665
+     - 0.663
+     - 0.67
+     - 0.665
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 1
+     - sink 1.08 x 250 uA, 1 pF pins, Tian's method
+     - 58.9
+     - 62.7
+     - 55.7
+     - 63.7
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 1
+     - gain of two
+     - 28.5
+     - 36.9
+     - 22.4
+     - 31.2
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 1
+     - idle
+     - 0.706
+     - 0.703
+     - 0.711
+     - 0.705
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 2
+     - sink 1.16 x 250 uA, 1 pF pins, Tian's method
+     - 60.2
+     - 64
+     - 56.9
+     - 64.8
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 2
+     - gain of two
+     - 28.6
+     - 36.5
+     - 22.5
+     - 31.3
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 2
+     - idle
+     - 0.746
+     - 0.744
+     - 0.752
+     - 0.746
+     - mA
+     - 
+     - extracted core
+   * - Test-mode phase margin, code 3
+     - sink 1.24 x 250 uA, 1 pF pins, Tian's method
+     - 61.4
+     - 65.2
+     - 58
+     - 65.7
+     - deg
+     - 
+     - extracted core
+   * - Settling, 0.5 V step to 0.1%, code 3
+     - gain of two
+     - 28.6
+     - 35.9
+     - 22.6
+     - 31.3
+     - ns
+     - 
+     - extracted core
+   * - Supply current, code 3
+     - idle
+     - 0.787
+     - 0.785
+     - 0.793
+     - 0.786
+     - mA
      - 
      - extracted core
 
@@ -991,27 +1221,27 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - fp1, normal mode
      - 
      - 41.5
-     - 41.3
+     - 41.2
      - 46.5
-     - 46
+     - 46.2
      - kHz
      - 
      - model
    * - fp2, normal mode
      - 
-     - 160
-     - 119
-     - 200
-     - 5453
+     - 155
+     - 115
+     - 195
+     - 86.6
      - MHz
      - 
      - model
    * - fz, normal mode
      - negative in the right half plane
-     - 393
-     - 227
-     - 665
-     - -1881
+     - 394
+     - 226
+     - 670
+     - 97.5
      - MHz
      - 
      - model
@@ -1054,27 +1284,27 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - fp1, test mode
      - 
      - 50.4
-     - 48.8
-     - 57.1
-     - 53.2
+     - 48.7
+     - 57
+     - 52.7
      - kHz
      - 
      - model
    * - fp2, test mode
      - 
-     - 106
-     - 91.6
-     - 123
-     - 181
+     - 104
+     - 89
+     - 121
+     - 164
      - MHz
      - 
      - model
    * - fz, test mode
      - negative in the right half plane
-     - 962
-     - 582
-     - 1613
-     - 829
+     - 953
+     - 565
+     - 1612
+     - 637
      - MHz
      - 
      - model
@@ -1132,7 +1362,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - 1.01
      - 1.02
      - 1.01
-     - 1.56
+     - 1.03
      - us
      - at most 10
      - extracted core
@@ -1148,7 +1378,7 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
    * - Supply current, test mode less normal mode
      - 1.1 V source
      - -12.2
-     - -9.69
+     - -9.7
      - -15
      - -10.4
      - uA
@@ -1156,19 +1386,19 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Gain-switch well against its output
      - test mode, worse side
-     - -1.7e-06
-     - -7.3e-05
-     - -5.4e-06
-     - -1.2e-05
+     - -1.8e-06
+     - -7.4e-05
+     - -5.7e-07
+     - -1.3e-05
      - mV
      - within 20
      - extracted core
    * - Supply current, ibias at zero
      - after a 1 us supply ramp
-     - 16.8
-     - 5.54
-     - 32.2
-     - 5.75
+     - 16.9
+     - 5.48
+     - 32.4
+     - 5.79
      - uA
      - 
      - extracted core
@@ -1192,9 +1422,9 @@ signoff's note of the cells simulated from SPICE, for every bench: Schematic of 
      - extracted core
    * - Supply current, ibias cut
      - 20 us after the cut
-     - 0.335
-     - 0.249
-     - 0.529
+     - 0.338
+     - 0.253
+     - 0.531
      - 0.226
      - uA
      - 

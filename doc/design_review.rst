@@ -296,7 +296,7 @@ says otherwise. Bias, feedback and test_mux stay schematic with estimated wire l
        fingers of 5 um carried 4.8 to 7.4% less current at the same gate voltage
        (``doc/failures.rst``).
      - Every locked row at code zero (``make record``), with the idle supply current at tt
-       SUPPLY_FIGURE as before the trim.
+       0.665 mA and at ff_cold 0.670 mA, as before the trim (``make datasheet``).
    * - 33
      - A transmission gate as the converter's switch measures itself.
      - minor

@@ -106,7 +106,8 @@ settling row (below), so the run ends in SIGNOFF OPEN.
 The core's own configuration, `signoff/core.toml`, passes DRC in KLayout and Magic, LVS and
 extraction, and holds its open-loop gain with its bias and the driver's loads at 64.4 dB or more
 at the four corners (`signoff run signoff/core.toml`, SIGNOFF PASS). The extracted capacitance of
-each pair of mirrored nets agrees within 2% (`make caps`: CAPS_FIGURES).
+each pair of mirrored nets agrees within 2% (`make caps`: o1p 54.3 against o1n 55.3 fF, sp 16.8
+against sn 16.8 fF, outp and outn 179.2 fF, senp and senn 35.7 fF).
 
 The differential loop gain in both modes and the settling step at three corners are drawn by
 `make plots` from the folders of the same run.
@@ -177,7 +178,17 @@ The code on `trim2` to `trim0` is the same for both halves and is held by the ch
 register. The top unit takes the inverted top bit, so an unprogrammed register (code 0) leaves
 exactly the untrimmed 250 uA, at which the rows above are taken.
 
-TRIM_CODE_TABLE
+| Code (`trim2` `trim1` `trim0`) | 4 (100) | 5 (101) | 6 (110) | 7 (111) | 0 (000) | 1 (001) | 2 (010) | 3 (011) |
+|---|---|---|---|---|---|---|---|---|
+| Sink, times 250 uA | 0.68 | 0.76 | 0.84 | 0.92 | 1.00 | 1.08 | 1.16 | 1.24 |
+| Supply current at tt (mA) | 0.501 | 0.542 | 0.583 | 0.624 | 0.665 | 0.706 | 0.746 | 0.787 |
+| Test-mode margin at tt (deg) | 49.5 | 51.9 | 54.0 | 55.9 | 57.5 | 58.9 | 60.2 | 61.4 |
+| Test-mode margin at ff_cold (deg) | 46.8 | 49.0 | 51.0 | 52.8 | 54.3 | 55.7 | 56.9 | 58.0 |
+| Test-mode margin at ss_hot (deg) | 53.2 | 55.7 | 57.9 | 59.7 | 61.3 | 62.7 | 64.0 | 65.2 |
+
+The margins are Tian's with 1 pF pins at each corner's own supply and temperature, from the model
+bench's runs of the extracted driver, and the supply current is the `settle` bench's
+(`make datasheet`, which gives every code at the four corners).
 
 The tester trims each die once, at 1.8 V and 27 C, before it screens. After the pin-path check it
 reads the averaged screening step at code 0 and keeps its overshoot and its 10 to 90% rise time.
