@@ -122,7 +122,7 @@ def plot_screening():
     axes.set_xlabel("test-mode phase margin, model (deg)")
     axes.set_ylabel("test-mode step overshoot at 1 pF pins (%)")
     axes.legend(fontsize=8)
-    figure.suptitle("Screening map at every trim code, model fitted to the extracted core (make spread)")
+    figure.suptitle("Screening map, every trim code, model of the extracted core")
     figure.tight_layout()
     figure.savefig(DOC / "screening.png", dpi=90)
 
