@@ -1637,8 +1637,8 @@ crossover and adds margin to a weak die's loop, and its pole filters the step, s
 reads as well as a good one. Above 3 pF the limit that passes no modelled die under 45 deg
 (54.0 deg for 3 to 5 pF, 64.5 deg for 5 to 10 pF, and none at all for 10 to 20 pF) also fails
 corner dies on the transistors at 5 pF and every corner at 10 and 20 pF (``runs/spread.md``). On
-a die with half its Miller capacitance, 31.4 deg with 1 pF pins at tt, the screen reads 54.0 deg
-at 20 pF (``runs/screen_faults.md``), within the 51.0 to 54.7 deg of the good ff process there
+a die with half its Miller capacitance, 31.2 deg with 1 pF pins at tt, the screen reads 53.8 deg
+at 20 pF (``runs/screen_faults.md``), within the 50.9 to 54.6 deg of the good ff process there
 (``runs/spread.md``). The screen's post keeps the whole table up to 20 pF and decides by it (the
 10 to 20 pF band passes no reading), but only the bands up to 3 pF are stated for production,
 because above 3 pF those limits also fail good dies. The loop itself stays stable
@@ -1670,8 +1670,9 @@ rate of 58 V/us at ss_hot.
 
 The record of defects (``make screen-faults``, ``runs/screen_faults.md``) applies the planted
 faults and seven defects of the loop and the pin path to copies of the design and runs the
-procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins. It lists each decision against
-the die's own margin, and its misses.
+procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins, reading the screen at code 0
+without the trim. It lists each decision against the die's own margin, and its misses: 118 of
+144 decisions are right, no bad die passes, and every miss fails a good die.
 
 Layout
 ------

@@ -163,8 +163,9 @@ margin to a weak die's loop and its pole filters the step, so a weak die reads a
 one, and the limit that passes no modelled die under 45 deg fails corner dies on the transistors
 (`runs/spread.md`). That range stands in `signoff/pending` as `screen_pin_range`. A record of
 the planted faults and seven defects of the loop and the pin path, each run through the
-procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins, is `runs/screen_faults.md`
-(`make screen-faults`). The [datasheet](doc/datasheet.rst) gives the pins, the operating
+procedure at the four corners at 1.8 V with 1, 10 and 20 pF pins and read at code 0 without the
+trim, is `runs/screen_faults.md` (`make screen-faults`): 118 of 144 decisions right, no bad die
+passing. The [datasheet](doc/datasheet.rst) gives the pins, the operating
 conditions, the characteristics at each corner from one `make datasheet` run, the tester's
 procedure step by step and the curves.
 
