@@ -98,15 +98,18 @@ def spice_number(text):
     return value
 
 
+def fixture_default(name):
+    """A parameter's value as benches/fixture.spice sets it."""
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    match = re.search(rf"^\.param\b.*\b{name}\s*=\s*(\S+)", fixture, re.MULTILINE)
+    if not match:
+        raise BenchError(f"benches/fixture.spice sets no {name}")
+    return match.group(1)
+
+
 def pin_load():
     """The run's tester pin load, as written in the decks and in farads."""
-    text = os.environ.get(PIN_LOAD_ENV)
-    if not text:
-        fixture = (ROOT / "benches" / "fixture.spice").read_text()
-        match = re.search(r"^\.param\s+cpin\s*=\s*(\S+)", fixture, re.MULTILINE)
-        if not match:
-            raise BenchError("benches/fixture.spice sets no cpin")
-        text = match.group(1)
+    text = os.environ.get(PIN_LOAD_ENV) or fixture_default("cpin")
     value = spice_number(text)
     if not 0 < value < spice_number(CHECK_PIN):
         raise BenchError(f"pin load {text} must be positive and below the checked load {CHECK_PIN}")
@@ -126,14 +129,7 @@ def trim_code(text):
 
 def own_code():
     """The run's own trim code, or the fixture's where the run sets none."""
-    text = os.environ.get(TRIM_CODE_ENV)
-    if not text:
-        fixture = (ROOT / "benches" / "fixture.spice").read_text()
-        match = re.search(r"^\.param\b.*\bcode\s*=\s*(\S+)", fixture, re.MULTILINE)
-        if not match:
-            raise BenchError("benches/fixture.spice sets no code")
-        text = match.group(1)
-    return trim_code(text)
+    return trim_code(os.environ.get(TRIM_CODE_ENV) or fixture_default("code"))
 
 
 def fixture(cpin, code=None):

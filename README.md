@@ -285,7 +285,7 @@ make typical
 ```
 
 Pass the tests (pytest, the layout and its mirrored-net check, then `signoff run` on every
-configuration in `signoff/`, about four minutes on eight cores from a clean clone):
+configuration in `signoff/`, about seven minutes on eight cores from a clean clone):
 
 ```
 make test
