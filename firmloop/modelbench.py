@@ -637,21 +637,27 @@ def figures(folder):
     return lines, remarks
 
 
-def main():
+def run_command(figures, name):
+    """A command bench's run: its figures from the run folder printed as name = number lines,
+    then its remarks, which never read as a figure."""
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
         lines, remarks = figures(folder)
-        for name, value in lines:
+        for figure, value in lines:
             if not math.isfinite(value):
-                raise BenchError(f"{name} is not finite")
+                raise BenchError(f"{figure} is not finite")
     except MeasurementError as error:
-        print(f"firmloop.modelbench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        print(f"{name} = {format_figure(value)}")
+    for figure, value in lines:
+        print(f"{figure} = {format_figure(value)}")
     for remark in remarks:
-        print(remark)
+        print(remark.replace(" = ", " of "))
     return 0
+
+
+def main():
+    return run_command(figures, "firmloop.modelbench")
 
 
 if __name__ == "__main__":

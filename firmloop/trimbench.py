@@ -9,8 +9,8 @@ from pathlib import Path
 
 from firmloop.errors import MeasurementError
 from firmloop.limits import read_limits
-from firmloop.modelbench import ROOT, BenchError, includes, simulate, spice_number
-from firmloop.post import Remark, build_parser, format_figure, read_screen, read_tran
+from firmloop.modelbench import ROOT, BenchError, includes, run_command, simulate, spice_number
+from firmloop.post import Remark, build_parser, read_screen, read_tran
 from firmloop.reading import decide
 from firmloop.trim import CODES, choose, read_table, reading_of, refer, step_of
 
@@ -301,20 +301,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
-    try:
-        lines, remarks = figures(folder)
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise BenchError(f"{name} is not finite")
-    except MeasurementError as error:
-        print(f"firmloop.trimbench: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {format_figure(value)}")
-    for remark in remarks:
-        print(remark.replace(" = ", " of "))
-    return 0
+    return run_command(figures, "firmloop.trimbench")
 
 
 if __name__ == "__main__":

@@ -1263,10 +1263,8 @@ def write_record(context):
     for (corner, temp, load), values in transistors.items():
         band = band_record(bands, load)
         referred = min(operating[corner, condition]["figures"]["pm_tian_test_deg"] for condition in OPERATING)
-        mapped = "refused" if values["refused"] else (
-            "under the floor" if values["inferred"] is None else f"{values['inferred']:.2f}")
         cells.append([corner, temp, f"{load:g}", f"{100 * values['step_error']:+.2f}",
-                      f"{100 * values['overshoot']:.2f}", f"{100 * values['model_overshoot']:.2f}", mapped,
+                      f"{100 * values['overshoot']:.2f}", f"{100 * values['model_overshoot']:.2f}", mapped_text(values),
                       f"{values['tian']:.2f}", f"{referred:.2f}", f"{band['limit_pm']:.1f}",
                       "yes" if values["passes"] else "**no**"])
     lines += table(["Corner", "Temp (C)", "Pin load (pF)", "Step error (%)", "Overshoot (%), transistors",
@@ -1299,6 +1297,13 @@ def write_record(context):
     RECORD.write_text("\n".join(lines) + "\n")
 
 
+def mapped_text(values):
+    """A transistor reading's mapped margin as the record gives it."""
+    if values["refused"]:
+        return "refused"
+    return "under the floor" if values["inferred"] is None else f"{values['inferred']:.2f}"
+
+
 def trimmed_text(trimmed, bands):
     temp = TRIM_ANCHOR[1]
     loads = ", ".join(f"{load:g}" for load in TRIMMED_PINS_PF)
@@ -1315,9 +1320,7 @@ def trimmed_text(trimmed, bands):
     cells = []
     for (corner, temp_c, load), values in trimmed.items():
         band = band_record(bands, load)
-        mapped = "refused" if values["refused"] else (
-            "under the floor" if values["inferred"] is None else f"{values['inferred']:.2f}")
-        cells.append([corner, temp_c, f"{load:g}", values["code"], f"{100 * values['overshoot']:.2f}", mapped,
+        cells.append([corner, temp_c, f"{load:g}", values["code"], f"{100 * values['overshoot']:.2f}", mapped_text(values),
                       f"{band['limit_pm']:.1f}", "yes" if values["passes"] else "**no**"])
     lines += table(["Corner", "Temp (C)", "Pin load (pF)", "Code", "Overshoot (%)", "Mapped margin (deg)",
                     "Band's limit (deg)", "Passes"], cells)
